@@ -1,0 +1,42 @@
+# Impelo build and checks.
+
+PYTHON_BASE ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+export IMPELO_PYTHON := $(abspath $(PY))
+export PYTHONPATH := $(abspath .)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv tables lock check test signoff clean
+
+all: venv
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Device tables for sizing, at tt
+tables: venv
+	$(PY) benches/tables.py build/tables
+
+# Transistor loop at typical, with the lock-transient plot
+LOOP_RUN := build/signoff/impelo.sim.loop/spec/loop/tt
+lock: venv
+	signoff sim signoff/impelo.toml loop --corner tt
+	$(PY) benches/lock_plot.py $(LOOP_RUN) build/lock/lock.png
+	@echo "plot: build/lock/lock.png"
+
+test: venv
+	$(PY) -m pytest -q tests
+
+signoff: venv
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+check: test signoff
+
+clean:
+	rm -rf build

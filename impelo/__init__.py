@@ -1,0 +1,1 @@
+"""Impelo PLL: loop model and bench measurements."""

@@ -1,0 +1,140 @@
+"""Deck parts for the closed-loop benches: drivers, loads and the preset point."""
+
+import numpy as np
+
+from impelo import edges
+from impelo.spice import BenchError, deck, run, table
+
+F_REF = 50e6
+PERIOD = 1 / F_REF
+REF_DELAY = 5e-9
+
+BAND_DWELL = 60e-9
+CURVE_POINTS = np.round(np.arange(0.45, 1.3001, 0.05), 3)
+CURVE_DWELL = 40e-9
+
+# Bench parts outside the IP: a kit inverter pair gives the reference real
+# edges, and the converter's sampling switch loads the buffer.
+FIXTURE = """
+.subckt bench_driver in out vdd vss
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+.subckt bench_adc_load clk vss
+xswitch vss clk vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+cwire clk vss 50f
+.ends
+"""
+
+
+def level(name, value, vdd):
+    """A control input held at a logic level through 1 kOhm."""
+    return f"v{name}_src {name}_src vss {vdd if value else 0}\nr{name} {name}_src {name} 1k\n"
+
+
+def steps(name, times, values, vdd, edge=100e-12):
+    """A control input that changes level at given times, through 1 kOhm."""
+    points = [(0.0, values[0])]
+    for when, value in zip(times, values[1:]):
+        points += [(when, points[-1][1]), (when + edge, value)]
+    pwl = " ".join(f"{t:.4e} {v * vdd:.4g}" for t, v in points)
+    return f"v{name}_src {name}_src vss pwl({pwl})\nr{name} {name}_src {name} 1k\n"
+
+
+def bits(value, width):
+    return [(value >> i) & 1 for i in range(width)]
+
+
+def reference(vdd):
+    """The 50 MHz reference with 100 ps edges, through the bench driver."""
+    return (f"vref_src ref_src vss pulse(0 {vdd} {REF_DELAY:.4e} 100p 100p "
+            f"{PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})\n"
+            "xref_driver ref_src ref vdd vss bench_driver\n")
+
+
+def oscillator_deck(corner, band_times, band_codes, vctrl_pwl, stop):
+    """The oscillator with its bias and next stages, for band and curve runs."""
+    vdd = corner.vdd
+    body = FIXTURE + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+xbias vdd vss icp_ref iamp_ref ivco_ref vmid bias
+xicp_load icp_ref icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xiamp_load iamp_ref iamp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vvctrl_src vctrl_src vss pwl({vctrl_pwl})
+rvctrl vctrl_src vctrl 1k
+{steps("stby", [2e-9], [1, 0], vdd)}
+"""
+    for bit in range(3):
+        body += steps(f"band{bit}", band_times, [(code >> bit) & 1 for code in band_codes], vdd)
+    body += f"""
+xvco vdd vss vctrl band0 band1 band2 stby ivco_ref vco_out vco
+xpresc vdd vss vco_out vss vdd prescaled presc
+xclkbuf vdd vss vco_out clk_adc clkbuf
+xadc clk_adc vss bench_adc_load
+.save v(vco_out)
+.options method=trap
+.control
+set num_threads=1
+tran 10p {stop:.4e} 0 20p
+wrdata oscillator.dat v(vco_out)
+.endc
+"""
+    return deck(corner, "oscillator runs for a preset point", body)
+
+
+def windowed_frequency(time, wave, vdd, starts, dwell):
+    """Mean frequency in the settled second half of each dwell window."""
+    rising = edges.crossings(time, wave, vdd / 2)
+    result = []
+    for start in starts:
+        inside = rising[(rising > start + dwell / 2) & (rising < start + dwell)]
+        if inside.size < 4:
+            raise BenchError(f"oscillator gave {inside.size} edges in the window at {start:.3e} s")
+        result.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(result)
+
+
+class Curve:
+    """One band's tuning curve at the bench's corner."""
+
+    def __init__(self, band, vctrl, frequency):
+        if np.any(np.diff(frequency) <= 0):
+            raise BenchError(f"band {band} curve is not monotonic")
+        self.band = band
+        self.vctrl = vctrl
+        self.frequency = frequency
+
+    def vctrl_for(self, frequency):
+        if not self.frequency[0] <= frequency <= self.frequency[-1]:
+            raise BenchError(f"{frequency / 1e6:.0f} MHz lies outside band {self.band} "
+                             f"({self.frequency[0] / 1e6:.0f} to {self.frequency[-1] / 1e6:.0f} MHz)")
+        return float(np.interp(frequency, self.frequency, self.vctrl))
+
+    def gain_at(self, vctrl):
+        slope = np.gradient(self.frequency, self.vctrl)
+        return float(np.interp(vctrl, self.vctrl, slope))
+
+
+def preset_point(corner, target):
+    """The band whose mid-rail frequency is nearest the target, and its curve."""
+    codes = list(range(8))
+    starts = [10e-9 + i * BAND_DWELL for i in codes]
+    vctrl_mid = 0.875
+    run(corner, "bands", oscillator_deck(corner, starts[1:], codes, f"0 {vctrl_mid} 1 {vctrl_mid}",
+                                         starts[-1] + BAND_DWELL))
+    data = table(corner.workdir / "oscillator.dat", 2)
+    mid = windowed_frequency(data[:, 0], data[:, 1], corner.vdd, starts, BAND_DWELL)
+    band = int(np.argmin(np.abs(mid - target)))
+
+    starts = [10e-9 + i * CURVE_DWELL for i in range(len(CURVE_POINTS))]
+    pwl = [(0.0, CURVE_POINTS[0])]
+    for when, value in zip(starts[1:], CURVE_POINTS[1:]):
+        pwl += [(when, pwl[-1][1]), (when + 1e-9, value)]
+    text = " ".join(f"{t:.4e} {v:.4g}" for t, v in pwl)
+    run(corner, "curve", oscillator_deck(corner, [], [band], text, starts[-1] + CURVE_DWELL))
+    data = table(corner.workdir / "oscillator.dat", 2)
+    frequency = windowed_frequency(data[:, 0], data[:, 1], corner.vdd, starts, CURVE_DWELL)
+    return Curve(band, CURVE_POINTS, frequency)

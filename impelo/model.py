@@ -1,0 +1,305 @@
+"""Sampled loop model and loop gain of the charge-pump PLL."""
+
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from impelo.edges import phase_errors
+
+F_REF = 50e6
+
+
+@dataclass(frozen=True)
+class Filter:
+    """R in series with C1, C2 across, from vctrl to ground."""
+
+    r: float
+    c1: float
+    c2: float  # every capacitance on vctrl, parasitics included
+
+    @property
+    def total(self):
+        return self.c1 + self.c2
+
+    @property
+    def series(self):
+        return self.c1 * self.c2 / self.total
+
+    @property
+    def zero(self):
+        return 1 / (self.r * self.c1)
+
+    @property
+    def pole(self):
+        return 1 / (self.r * self.series)
+
+    def impedance(self, s):
+        return (1 + s * self.r * self.c1) / (s * self.total * (1 + s * self.r * self.series))
+
+
+# Loop at N = 15, Icp = 50 uA and Kvco = 250 MHz/V. circuits/lpf.spice draws
+# this filter less the estimated load of pump, scf and oscillator on vctrl.
+ICP = 50e-6
+KVCO = 250e6
+DIVIDE = 15
+FILTER = Filter(r=15.7e3, c1=25.85e-12, c2=1.035e-12)
+
+
+def size_filter(crossover, icp, kvco, divide, ratio):
+    """R, C1, C2 whose crossover sits at the peak of the filter's phase lead.
+
+    With m = sqrt(1 + C1/C2) the zero is at crossover / m and the pole at
+    crossover * m, and the loop gain Icp Kvco / (N (C1 + C2)) equals wc^2 / m.
+    """
+    wc = 2 * np.pi * crossover
+    m = np.sqrt(1 + ratio)
+    total = icp * kvco * m / (divide * wc**2)
+    c2 = total / (1 + ratio)
+    c1 = total - c2
+    return Filter(r=m / (wc * c1), c1=c1, c2=c2)
+
+
+# Loop gain
+
+def loop_gain(frequency, loop_filter=FILTER, icp=ICP, kvco=KVCO, divide=DIVIDE, f_ref=F_REF,
+              hold=True):
+    """Open-loop gain in phase, with the pump's sample-and-hold at the reference.
+
+    Kvco is in Hz/V, so the 2 pi of the detector (Icp / 2 pi) and of the
+    oscillator (2 pi Kvco) cancel.
+    """
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    gain = icp * loop_filter.impedance(s) * kvco / (divide * s)
+    if hold:
+        gain = gain * (1 - np.exp(-s / f_ref)) * f_ref / s
+    return gain
+
+
+@dataclass
+class Margin:
+    crossover: float
+    phase_margin: float  # degrees
+
+
+def margin(loop_filter=FILTER, icp=ICP, kvco=KVCO, divide=DIVIDE, f_ref=F_REF, hold=True):
+    """Crossover frequency and phase margin of the loop gain."""
+    def magnitude(f):
+        return abs(loop_gain(f, loop_filter, icp, kvco, divide, f_ref, hold))
+
+    low, high = 1e3, f_ref / 2
+    if not magnitude(low) > 1 > magnitude(high):
+        raise ValueError("the loop gain does not cross unity below half the reference")
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    crossover = np.sqrt(low * high)
+
+    # The hold's phase is exactly -w T / 2 below the reference, where its sinc stays positive.
+    lead = np.degrees(np.angle(loop_gain(crossover, loop_filter, icp, kvco, divide, f_ref,
+                                         hold=False)))
+    delay = 180 * crossover / f_ref if hold else 0.0
+    return Margin(crossover=crossover, phase_margin=180 + lead - delay)
+
+
+# Filter response
+
+@dataclass(frozen=True)
+class FilterState:
+    charge: float  # on C1 and C2 together
+    across: float  # v(C2) - v(C1), the drop across R
+
+
+def settle_state(loop_filter, vctrl):
+    return FilterState(charge=loop_filter.total * vctrl, across=0.0)
+
+
+def control_voltage(loop_filter, state):
+    return (state.charge + loop_filter.c1 * state.across) / loop_filter.total
+
+
+def advance(loop_filter, state, current, duration):
+    """Exact response to a constant pump current.
+
+    The total charge integrates the current, and the drop across R relaxes
+    with tau = R C1 C2 / (C1 + C2) toward the level the current holds.
+    """
+    tau = loop_filter.r * loop_filter.series
+    held = current * tau / loop_filter.c2
+    decay = np.exp(-np.asarray(duration) / tau)
+    return FilterState(charge=state.charge + current * duration,
+                       across=held + (state.across - held) * decay)
+
+
+# Oscillator
+
+@dataclass(frozen=True)
+class LinearGain:
+    """Frequency rising by kvco Hz/V from f0 at v0, with a floor."""
+
+    f0: float
+    kvco: float
+    v0: float = 0.0
+    floor: float = 1e6
+
+    def __call__(self, vctrl):
+        return np.maximum(self.f0 + self.kvco * (np.asarray(vctrl) - self.v0), self.floor)
+
+
+@dataclass(frozen=True)
+class TabulatedGain:
+    """A measured band curve, held flat beyond its ends."""
+
+    volts: tuple
+    hertz: tuple
+
+    def __call__(self, vctrl):
+        return np.interp(vctrl, self.volts, self.hertz)
+
+
+# Loop transient
+
+@dataclass(frozen=True)
+class Pump:
+    up: float = ICP
+    down: float = ICP
+    reset: float = 300e-12  # PFD reset delay, both sources on
+
+
+@dataclass
+class Run:
+    reference_edges: np.ndarray
+    divided_edges: np.ndarray
+    error_time: np.ndarray
+    phase_error: np.ndarray  # divided minus reference edge, positive when div lags
+    vctrl: np.ndarray  # at each reference edge
+    frequency: np.ndarray  # oscillator mean over each period, from its reference edge
+    trace_time: np.ndarray
+    trace_vctrl: np.ndarray
+
+
+SUBSTEPS = 40
+
+
+def simulate(periods, gain, divide, vctrl, offset=0.0, loop_filter=FILTER, pump=Pump(),
+             f_ref=F_REF):
+    """Reference periods of the loop from vctrl, with the first divided edge offset from t = 0.
+
+    divide is N or a function giving N for each divided cycle, counted from 0.
+    Events are reference edges, divided edges and the end of the PFD reset.
+    Between them the pump current is constant, the filter is exact and the
+    oscillator phase is integrated on a grid of SUBSTEPS a period, taking the
+    frequency as linear in time inside each step. The up pulse lasts the
+    phase error plus the reset delay, and both sources run through the reset,
+    which is where their mismatch enters. The pump sources are ideal and do
+    not follow vctrl.
+    """
+    period = 1 / f_ref
+    if not -period / 2 < offset < period / 2:
+        raise ValueError("the starting offset must be within half a reference period")
+    ratio = divide if callable(divide) else (lambda cycle: divide)
+    step = period / SUBSTEPS
+
+    # Start half a period early with the PFD idle and the divider due at offset
+    time = -period / 2
+    state = settle_state(loop_filter, vctrl)
+    phase = ratio(0) - float(gain(vctrl)) * (offset - time)
+    target = float(ratio(0))
+    cycle = 0
+    up = down = False
+    reset_at = None
+
+    reference = np.arange(periods + 1) * period
+    divided, sampled, cycles = [], [], []
+    trace_time, trace_vctrl = [time], [vctrl]
+    next_reference = 0
+
+    while next_reference <= periods:
+        current = pump.up * up - pump.down * down
+        event = reference[next_reference] if reset_at is None else min(reference[next_reference],
+                                                                        reset_at)
+
+        # Phase over the segment until the divider fires or the event comes
+        crossed = None
+        while time < event and crossed is None:
+            span = min(step, event - time)
+            ahead = advance(loop_filter, state, current, span)
+            f_start = float(gain(control_voltage(loop_filter, state)))
+            f_end = float(gain(control_voltage(loop_filter, ahead)))
+            gained = (f_start + f_end) / 2 * span
+            if phase + gained >= target:
+                crossed = _time_to_phase(target - phase, f_start, f_end, span)
+                span = crossed
+                ahead = advance(loop_filter, state, current, span)
+                gained = target - phase
+            time = event if crossed is None and span == event - time else time + span
+            state, phase = ahead, phase + gained
+            trace_time.append(time)
+            trace_vctrl.append(control_voltage(loop_filter, state))
+
+        if crossed is not None:
+            divided.append(time)
+            cycle += 1
+            target += ratio(cycle)
+            if not (up and down):
+                down = True
+        elif reset_at is not None and time >= reset_at:
+            up = down = False
+            reset_at = None
+        else:
+            sampled.append(control_voltage(loop_filter, state))
+            cycles.append(phase)
+            next_reference += 1
+            if not (up and down):
+                up = True
+
+        # Edges that come while both are set are lost in the reset.
+        if up and down and reset_at is None:
+            reset_at = time + pump.reset
+
+    divided = np.array([edge for edge in divided if edge <= reference[-1] + period / 2])
+    errors = phase_errors(reference, divided)
+    return Run(reference_edges=reference, divided_edges=divided, error_time=errors.time,
+               phase_error=errors.error, vctrl=np.array(sampled), frequency=np.diff(cycles) / period,
+               trace_time=np.array(trace_time), trace_vctrl=np.array(trace_vctrl))
+
+
+def _time_to_phase(phase, f_start, f_end, span):
+    """Time for the phase to advance by the given cycles with f linear over span."""
+    slope = (f_end - f_start) / span
+    if abs(slope) * span < 1e-9 * f_start:
+        return phase / f_start
+    # Root of phase = f_start t + slope t^2 / 2, written to avoid cancellation
+    return 2 * phase / (f_start + np.sqrt(f_start**2 + 2 * slope * phase))
+
+
+def locked_vctrl(gain, divide, f_ref=F_REF, low=0.0, high=1.8):
+    """Control voltage at which the oscillator runs at N f_ref, by bisection."""
+    target = divide * f_ref
+    if not float(gain(low)) < target < float(gain(high)):
+        raise ValueError("the band does not reach N times the reference")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if float(gain(middle)) < target else (low, middle)
+    return (low + high) / 2
+
+
+# Margin table
+
+def margin_table(loop_filter=FILTER, icp=ICP, kvco=KVCO, divide=DIVIDE, divides=range(12, 19),
+                 spread=(1 / 1.4, 1.0, 1.4)):
+    """Crossover and margin for every N with Kvco proportional to N, at each gain spread."""
+    rows = []
+    for n in divides:
+        band_gain = kvco * n / divide
+        for scale in spread:
+            result = margin(loop_filter, icp * scale, band_gain, n)
+            rows.append((n, band_gain, scale, result.crossover, result.phase_margin))
+    return rows
+
+
+if __name__ == "__main__":
+    print(f"R = {FILTER.r / 1e3:.2f} kOhm, C1 = {FILTER.c1 * 1e12:.2f} pF, "
+          f"C2 = {FILTER.c2 * 1e12:.3f} pF, Icp = {ICP * 1e6:.0f} uA")
+    print("N   Kvco MHz/V  gain  crossover MHz  margin deg")
+    for n, band_gain, scale, crossover, phase in margin_table():
+        print(f"{n:2d}  {band_gain / 1e6:7.1f}  {scale:5.2f}  {crossover / 1e6:8.3f}  {phase:8.2f}")

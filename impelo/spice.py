@@ -1,0 +1,110 @@
+"""Deck writing and ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+
+
+class BenchError(RuntimeError):
+    """A bench that cannot produce a trustworthy figure."""
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+    seed: str
+
+    @classmethod
+    def from_env(cls):
+        needed = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+                  "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+        missing = [key for key in needed if not os.environ.get(key)]
+        if missing:
+            raise BenchError("not run by signoff: missing " + ", ".join(missing))
+        corner = cls(
+            name=os.environ["SIGNOFF_CORNER"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            workdir=Path(os.environ["SIGNOFF_DIR"]),
+            seed=os.environ.get("SIGNOFF_SEED", ""),
+        )
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} does not exist")
+        corner.workdir.mkdir(parents=True, exist_ok=True)
+        return corner
+
+
+def deck(corner, title, body, above=()):
+    """A deck with the corner's models, the listed cells and the levels above them."""
+    lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {CIRCUITS / name}" for name in above]
+    lines += [body.strip(), ".end", ""]
+    return "\n".join(lines)
+
+
+# Lines that void a run even when ngspice exits with 0.
+FATAL = re.compile(r"^(error|.*\berror:|.*fatal|.*singular matrix|.*timestep too small"
+                   r"|.*failed to converge|.*could not find a valid modelname)", re.I | re.M)
+
+
+def run(corner, name, text):
+    """Run one deck in the corner's folder and return its log."""
+    path = corner.workdir / f"{name}.sp"
+    log = corner.workdir / f"{name}.log"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.workdir,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {path}, see {log}")
+    bad = FATAL.search(result.stdout)
+    if bad:
+        raise BenchError(f"ngspice reported '{bad.group(0).strip()}' in {log}")
+    return result.stdout
+
+
+def measures(log, names):
+    """Values of .meas results by name; a failed or missing one is an error."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+        if not found:
+            raise BenchError(f"measure {name} missing or failed")
+        values[name] = float(found[-1])
+    return values
+
+
+def table(path, columns):
+    """A wrdata file as an array with the given number of columns."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"{path} is missing or empty")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != columns:
+        raise BenchError(f"{path} has {data.shape[1]} columns, expected {columns}")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds a value that is not finite")
+    return data
+
+
+def figure(name, value, digits=3):
+    """Print one figure for signoff; a value that is not finite is an error."""
+    value = float(value)
+    if not np.isfinite(value):
+        raise BenchError(f"figure {name} is not finite")
+    print(f"{name} = {value:.{digits}f}", flush=True)

@@ -1,0 +1,154 @@
+import numpy as np
+import pytest
+
+from impelo import model
+from impelo.edges import lock, static_phase_error, step_response
+
+GAIN = model.LinearGain(f0=750e6, kvco=250e6, v0=0.8)
+PERIOD = 1 / model.F_REF
+
+
+# Filter
+
+def test_filter_holds_the_charge_it_is_given():
+    loop_filter = model.Filter(r=16e3, c1=26e-12, c2=1e-12)
+    state = model.settle_state(loop_filter, 0.7)
+    state = model.advance(loop_filter, state, 50e-6, 2e-9)
+    state = model.advance(loop_filter, state, 0.0, 2e-6)
+    assert model.control_voltage(loop_filter, state) == pytest.approx(0.7 + 100e-15 / 27e-12,
+                                                                      abs=1e-9)
+
+
+def test_filter_matches_a_fine_integration():
+    loop_filter = model.Filter(r=16e3, c1=26e-12, c2=1e-12)
+    c2, c1 = 0.7, 0.7
+    dt = 1e-12
+    for k in range(30000):
+        current = 50e-6 if k < 5000 else 0.0
+        flow = (c2 - c1) / loop_filter.r
+        c2 += (current - flow) / loop_filter.c2 * dt
+        c1 += flow / loop_filter.c1 * dt
+    state = model.settle_state(loop_filter, 0.7)
+    state = model.advance(loop_filter, state, 50e-6, 5e-9)
+    state = model.advance(loop_filter, state, 0.0, 25e-9)
+    assert model.control_voltage(loop_filter, state) == pytest.approx(c2, abs=2e-5)
+    assert state.across == pytest.approx(c2 - c1, abs=2e-5)
+
+
+def test_short_pulse_lands_on_c2():
+    loop_filter = model.Filter(r=16e3, c1=26e-12, c2=1e-12)
+    state = model.advance(loop_filter, model.settle_state(loop_filter, 0.0), 50e-6, 10e-12)
+    assert model.control_voltage(loop_filter, state) == pytest.approx(500e-18 / 1e-12, rel=2e-3)
+
+
+# Loop gain
+
+def test_sized_filter_crosses_where_asked():
+    loop_filter = model.size_filter(2e6, 50e-6, 250e6, 15, 25)
+    found = model.margin(loop_filter, 50e-6, 250e6, 15, hold=False)
+    assert found.crossover == pytest.approx(2e6, rel=1e-6)
+    m = np.sqrt(26)
+    lead = np.degrees(np.arctan(m) - np.arctan(1 / m))
+    assert found.phase_margin == pytest.approx(lead, abs=1e-4)
+
+
+def test_hold_costs_half_a_reference_period():
+    loop_filter = model.size_filter(2e6, 50e-6, 250e6, 15, 25)
+    bare = model.margin(loop_filter, 50e-6, 250e6, 15, hold=False)
+    held = model.margin(loop_filter, 50e-6, 250e6, 15, hold=True)
+    assert bare.phase_margin - held.phase_margin == pytest.approx(7.2, abs=0.1)
+    assert held.crossover == pytest.approx(2e6, rel=0.005)
+
+
+def test_crossover_follows_the_loop_gain():
+    loop_filter = model.size_filter(2e6, 50e-6, 250e6, 15, 25)
+    base = model.margin(loop_filter, 50e-6, 250e6, 15, hold=False)
+    doubled = model.margin(loop_filter, 50e-6, 500e6, 15, hold=False)
+    halved = model.margin(loop_filter, 50e-6, 250e6, 30, hold=False)
+    assert doubled.crossover > 1.6 * base.crossover
+    assert halved.crossover < base.crossover / 1.6
+
+
+def test_chosen_filter_keeps_its_margin():
+    for scale in (1 / 1.4, 1.0, 1.4):
+        found = model.margin(model.FILTER, model.ICP * scale)
+        assert found.phase_margin >= 56
+    assert model.margin().phase_margin == pytest.approx(60, abs=1.5)
+    assert model.margin().crossover == pytest.approx(2e6, rel=0.05)
+
+
+def test_margin_refuses_a_loop_that_never_crosses():
+    with pytest.raises(ValueError):
+        model.margin(model.FILTER, 1e-12)
+
+
+# Loop transient
+
+def test_phase_step_settles_to_zero():
+    vctrl = model.locked_vctrl(GAIN, 15)
+    assert vctrl == pytest.approx(0.8, abs=1e-9)
+    run = model.simulate(200, GAIN, 15, vctrl, offset=1e-9)
+    assert run.phase_error[0] == pytest.approx(1e-9, abs=20e-12)
+    assert run.vctrl[1] > vctrl  # div lags, so the pump raises vctrl
+    assert abs(run.phase_error[-1]) < 0.1e-12
+    assert run.vctrl[-1] == pytest.approx(vctrl, abs=1e-6)
+    found = lock(run.error_time, run.phase_error)
+    assert found is not None and found.holds
+
+
+def test_phase_step_response_of_the_chosen_loop():
+    vctrl = model.locked_vctrl(GAIN, 15)
+    early = model.simulate(150, GAIN, 15, vctrl, offset=-1e-9)
+    late = model.simulate(150, GAIN, 15, vctrl, offset=1e-9)
+    # The early start sees one more divided edge, at the end of the record. A late
+    # edge comes after 1 ns of pump current, so the first errors differ by 8 ps.
+    assert early.phase_error[:150] == pytest.approx(-late.phase_error[:150], abs=10e-12)
+    result = step_response(late.error_time, late.phase_error, 0.0, initial=1e-9, final=0.0)
+    # A 60 degree type-II loop at 2 MHz settles in about 0.7 us with 10 to 15% overshoot.
+    assert 0.08 < result.overshoot < 0.2
+    assert 0.4e-6 < result.settling_time < 1.0e-6
+
+
+@pytest.mark.parametrize("up, down, expected", [(50.5e-6, 50e-6, -3e-12),
+                                                (50e-6, 50.5e-6, +3e-12)])
+def test_mismatch_in_the_reset_pulse_sets_the_static_error(up, down, expected):
+    # In lock the charges balance, so the longer pulse is on the weaker side
+    # and the error is the reset delay times the mismatch.
+    pump = model.Pump(up=up, down=down, reset=300e-12)
+    run = model.simulate(300, GAIN, 15, 0.8, offset=0.0, pump=pump)
+    assert static_phase_error(run.phase_error, 20) == pytest.approx(
+        expected * 50e-6 / min(up, down), abs=0.05e-12)
+
+
+def test_divide_step_moves_the_frequency():
+    vctrl = model.locked_vctrl(GAIN, 16)
+    run = model.simulate(300, GAIN, lambda cycle: 16 if cycle < 20 else 17, vctrl)
+    assert run.frequency[0] == pytest.approx(16 * model.F_REF, rel=1e-9)
+    assert run.frequency[-1] == pytest.approx(17 * model.F_REF, rel=1e-6)
+    result = step_response(run.reference_edges[:-1], run.frequency, 20.5 * PERIOD,
+                           final=17 * model.F_REF)
+    assert 0.1 < result.overshoot < 0.3
+    assert run.vctrl[-1] - vctrl == pytest.approx(0.2, abs=1e-5)
+    assert lock(run.error_time, run.phase_error).index == 0
+    after = run.error_time > 21 * PERIOD
+    found = lock(run.error_time[after], run.phase_error[after])
+    assert found.holds and found.time > 21 * PERIOD
+    assert np.max(np.abs(run.phase_error[after])) > 1e-9
+
+
+def test_large_frequency_error_slips_cycles_and_then_locks():
+    curve = model.TabulatedGain(volts=(0.0, 0.45, 1.3, 1.8), hertz=(400e6, 600e6, 900e6, 950e6))
+    target = model.locked_vctrl(curve, 12)
+    run = model.simulate(600, curve, 12, 1.25)
+    # The divided clock starts about 4.7 MHz fast, so the error wraps before lock.
+    assert np.max(np.abs(run.phase_error)) > 9e-9
+    found = lock(run.error_time, run.phase_error)
+    assert found.holds
+    assert run.vctrl[-1] == pytest.approx(target, abs=1e-4)
+
+
+def test_simulate_refuses_an_offset_beyond_half_a_period():
+    with pytest.raises(ValueError):
+        model.simulate(10, GAIN, 15, 0.8, offset=0.6 * PERIOD)
+    with pytest.raises(ValueError):
+        model.locked_vctrl(GAIN, 40)
