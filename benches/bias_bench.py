@@ -5,16 +5,18 @@ import subprocess
 import sys
 from pathlib import Path
 
+from impelo.spice import kit_header
+
 ROOT = Path(__file__).resolve().parent.parent
-HEADERS = Path("/tmp/impelo_headers")
 
 # The crossings reuse a corner's models at the other end of the ranges.
+# process, resistor and capacitor corner, supply, temperature
 CORNERS = {
-    "tt": ("tt", None, None),
-    "ss_hot": ("ss_hot", None, None),
-    "ff_cold": ("ff_cold", None, None),
-    "ss_cold": ("ss_hot", 1.71, -40),
-    "ff_hot": ("ff_cold", 1.71, 125),
+    "tt": ("tt", "nom", "nom", 1.8, 27),
+    "ss_hot": ("ss", "high", "high", 1.71, 125),
+    "ff_cold": ("ff", "low", "low", 1.89, -40),
+    "ss_cold": ("ss", "high", "high", 1.71, -40),
+    "ff_hot": ("ff", "low", "low", 1.71, 125),
 }
 FILTER_RESISTOR = "w=1 l=48"
 STEP = 0.43
@@ -99,13 +101,8 @@ meas dc ivco_high find i(vivco) at=1.2
 
 
 def header_for(corner, rundir):
-    source, vdd, temp = CORNERS[corner]
-    text = (HEADERS / f"{source}.spice").read_text()
-    if vdd is not None:
-        text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
-        text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
     path = rundir / f"header_{corner}.spice"
-    path.write_text(text)
+    path.write_text(kit_header(*CORNERS[corner]))
     return path
 
 

@@ -108,3 +108,25 @@ def figure(name, value, digits=3):
     if not np.isfinite(value):
         raise BenchError(f"figure {name} is not finite")
     print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def kit_header(process, res, cap, vdd, temp):
+    """A corner header from the kit's model files, for development benches run outside signoff."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    if not kit.is_dir():
+        raise BenchError(f"{kit} does not exist")
+    # The kit names the nominal resistor and capacitor files "typical".
+    rescap = f"res_{res}__cap_{cap}".replace("nom", "typical")
+    lines = [f"* {process}, res {res}, cap {cap}, {vdd} V, {temp} C",
+             ".param mc_mm_switch=0", ".param mc_pr_switch=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {kit}/continuous/{name}.spice" for name in
+              (f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}",
+               "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
+               "models_capacitors")]
+    lines += [f".include {kit}/corners/{process}.spice",
+              f".include {kit}/corners/{process}/specialized_cells.spice",
+              f".include {kit}/rescap/{rescap}.spice",
+              f".include {kit}/rescap/{rescap}__lin.spice",
+              f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
