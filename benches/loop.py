@@ -1,4 +1,4 @@
-"""Transistor loop from a preset point: a 1 ns phase error, then N from 16 to 17."""
+"""Transistor loop from a preset point: a 1 ns phase error, and N from 16 to 17."""
 
 import resource
 import sys
@@ -8,7 +8,7 @@ import numpy as np
 from impelo import edges, spur
 from impelo.closedloop import (F_REF, FIXTURE, PERIOD, REF_DELAY, bits, level, preset_point,
                                reference, steps)
-from impelo.spice import BenchError, Corner, deck, figure, run, table
+from impelo.spice import BenchError, Corner, deck, figure, run_together, table
 
 N_START = 16
 N_STEP = 17
@@ -19,13 +19,14 @@ PHASE_ERROR = 1e-9
 # after N cycles from the release of div_rst.
 DIVIDER_LATENCY = 1.5e-9
 
-# Releases and the divide change fall on reference cycles counted from REF_DELAY.
+# Both runs release the loop on the same reference cycle, counted from REF_DELAY.
 RELEASE_CYCLE = 5
-STEP_CYCLE = RELEASE_CYCLE + 70
-STOP_CYCLE = STEP_CYCLE + 100
+PHASE_STOP_CYCLE = RELEASE_CYCLE + 70
+STEP_CYCLE = RELEASE_CYCLE + 5
+DIVIDE_STOP_CYCLE = STEP_CYCLE + 100
 
 
-def loop_deck(corner, band, vctrl_start, release, step, stop):
+def loop_deck(corner, band, vctrl_start, release, step, stop, name):
     vdd = corner.vdd
     s_start, s_step = N_START - 12, N_STEP - 12
     body = FIXTURE + f"""
@@ -52,10 +53,27 @@ xadc clk_adc vss bench_adc_load
 set num_threads=1
 option klu
 tran 10p {stop:.4e} 0 25p
-wrdata loop.dat v(ref) v(div) v(xpll.vctrl) v(lock_ok) i(vdd)
+wrdata {name}.dat v(ref) v(div) v(xpll.vctrl) v(lock_ok) i(vdd)
 .endc
 """
-    return deck(corner, "closed loop from a preset point", body, above=["cp.spice", "pll.spice"])
+    return deck(corner, f"closed loop from a preset point, {name} run", body,
+                above=["cp.spice", "pll.spice"])
+
+
+class Record:
+    """Waveforms of one loop run and the phase error of each divided edge."""
+
+    def __init__(self, corner, folder, name, release):
+        data = table(folder / f"{name}.dat", 10)
+        self.time, self.ref, div, self.vctrl, self.lock_ok = (data[:, i] for i in (0, 1, 3, 5, 7))
+        self.supply = data[:, 9]
+        self.ref_edges = edges.crossings(self.time, self.ref, corner.vdd / 2)
+        div_edges = edges.crossings(self.time, div, corner.vdd / 2)
+        self.div_edges = div_edges[div_edges > release]
+        if self.div_edges.size < 2 * LOCKED_CYCLES:
+            raise BenchError(f"{name} run gave only {self.div_edges.size} divided edges after release")
+        self.errors = edges.phase_errors(self.ref_edges[self.ref_edges > release - PERIOD],
+                                         self.div_edges)
 
 
 def main():
@@ -71,69 +89,71 @@ def main():
     kvco = curve.gain_at(vctrl_final)
     figure("kvco_mhz_per_v", kvco / 1e6, 1)
 
-    # Releasing the divider this much after a reference edge makes the first
-    # divided edge lag the next reference edge by about PHASE_ERROR.
+    # The phase run releases the divider so that its first edge lags the next
+    # reference edge by about PHASE_ERROR. The divide run starts in phase at
+    # N = 16 and changes N five cycles later. The two run at once to halve the
+    # bench's time, each on one thread.
     ref_edge = REF_DELAY + 50e-12
-    release = ref_edge + RELEASE_CYCLE * PERIOD + PHASE_ERROR - DIVIDER_LATENCY
+    phase_release = ref_edge + RELEASE_CYCLE * PERIOD + PHASE_ERROR - DIVIDER_LATENCY
+    divide_release = ref_edge + RELEASE_CYCLE * PERIOD - DIVIDER_LATENCY
     step = ref_edge + STEP_CYCLE * PERIOD + 0.5e-9
-    stop = ref_edge + STOP_CYCLE * PERIOD + 0.5e-9
-    run(corner, "loop", loop_deck(corner, band, vctrl_start, release, step, stop))
-    data = table(corner.workdir / "loop.dat", 10)
-    time, ref, div, vctrl, lock_ok = (data[:, i] for i in (0, 1, 3, 5, 7))
-    supply = data[:, 9]
+    phase_stop = ref_edge + PHASE_STOP_CYCLE * PERIOD + 0.5e-9
+    divide_stop = ref_edge + DIVIDE_STOP_CYCLE * PERIOD + 0.5e-9
+    phase_folder, divide_folder = run_together(corner, [
+        ("phase", loop_deck(corner, band, vctrl_start, phase_release, phase_stop, phase_stop, "phase")),
+        ("divide", loop_deck(corner, band, vctrl_start, divide_release, step, divide_stop, "divide")),
+    ])
+    phase = Record(corner, phase_folder, "phase", phase_release)
+    divide = Record(corner, divide_folder, "divide", divide_release)
 
-    ref_edges = edges.crossings(time, ref, corner.vdd / 2)
-    div_edges = edges.crossings(time, div, corner.vdd / 2)
-    div_edges = div_edges[div_edges > release]
-    if div_edges.size < 2 * LOCKED_CYCLES:
-        raise BenchError(f"only {div_edges.size} divided edges after release")
-    errors = edges.phase_errors(ref_edges[ref_edges > release - PERIOD], div_edges)
-    figure("initial_error_ps", errors.error[0] * 1e12, 1)
-
-    before = errors.time < step
-    after = ~before
-    first = edges.lock(errors.time[before], errors.error[before])
-    second = edges.lock(errors.time[after], errors.error[after])
-    tail = errors.error[-LOCKED_CYCLES:]
-    holds = second is not None and second.holds and np.all(np.abs(tail) <= edges.LOCK_WINDOW)
-    locked = first is not None and holds
-    figure("locked", int(locked), 0)
+    # Lock from the preset point with the phase error
+    figure("initial_error_ps", phase.errors.error[0] * 1e12, 1)
+    first = edges.lock(phase.errors.time, phase.errors.error)
     if first is not None:
-        figure("lock_us", (first.flag_time - release) * 1e6)
+        figure("lock_us", (first.flag_time - phase_release) * 1e6)
+
+    # Relock after the divide change, then the locked cycles
+    after = divide.errors.time >= step
+    second = edges.lock(divide.errors.time[after], divide.errors.error[after])
     if second is not None:
         figure("relock_after_step_us", (second.flag_time - step) * 1e6)
+    tail = divide.errors.error[-LOCKED_CYCLES:]
+    holds = second is not None and second.holds and np.all(np.abs(tail) <= edges.LOCK_WINDOW)
+    locked = first is not None and first.holds and holds
+    figure("locked", int(locked), 0)
 
     # Phase step: the phase error per period from its preset value
     try:
-        phase = edges.step_response(errors.time[before], errors.error[before], errors.time[0],
-                                    initial=errors.error[0])
-        figure("phase_step_settle_us", phase.settling_time * 1e6)
-        figure("phase_step_overshoot_pct", phase.overshoot * 100, 1)
+        response = edges.step_response(phase.errors.time, phase.errors.error, phase.errors.time[0],
+                                       initial=phase.errors.error[0])
+        figure("phase_step_settle_us", response.settling_time * 1e6)
+        figure("phase_step_overshoot_pct", response.overshoot * 100, 1)
     except edges.MeasurementError as error:
         print(f"phase step not measured: {error}", file=sys.stderr)
 
     # Divide step: the oscillator frequency per divided period
-    periods = np.diff(div_edges)
-    counts = np.where(div_edges[1:] <= step, N_START, N_STEP)
+    periods = np.diff(divide.div_edges)
+    counts = np.where(divide.div_edges[1:] <= step, N_START, N_STEP)
     try:
-        divide = edges.step_response(div_edges[1:], counts / periods, step)
-        figure("divide_step_settle_us", divide.settling_time * 1e6)
-        figure("divide_step_overshoot_pct", divide.overshoot * 100, 1)
+        response = edges.step_response(divide.div_edges[1:], counts / periods, step)
+        figure("divide_step_settle_us", response.settling_time * 1e6)
+        figure("divide_step_overshoot_pct", response.overshoot * 100, 1)
     except edges.MeasurementError as error:
         print(f"divide step not measured: {error}", file=sys.stderr)
 
     if locked:
-        static = edges.static_phase_error(errors.error, LOCKED_CYCLES)
+        static = edges.static_phase_error(divide.errors.error, LOCKED_CYCLES)
         figure("phase_error_ps", abs(static) * 1e12, 2)
         figure("phase_error_signed_ps", static * 1e12, 2)
-        window = time >= ref_edges[-LOCKED_CYCLES - 1]
-        tone = spur.reference_spur(time[window], vctrl[window], F_REF, kvco)
+        window = divide.time >= divide.ref_edges[-LOCKED_CYCLES - 1]
+        tone = spur.reference_spur(divide.time[window], divide.vctrl[window], F_REF, kvco)
         figure("spur_dbc", tone.reference_dbc, 1)
-        figure("vctrl_locked_v", float(np.mean(vctrl[window])))
-        figure("loop_power_mw", -float(np.mean(supply[window])) * corner.vdd * 1e3)
-        figure("lock_ok_locked_v", float(np.min(lock_ok[time >= ref_edges[-10]])))
+        figure("vctrl_locked_v", float(np.mean(divide.vctrl[window])))
+        figure("loop_power_mw", -float(np.mean(divide.supply[window])) * corner.vdd * 1e3)
+        figure("lock_ok_locked_v", float(np.min(divide.lock_ok[divide.time >= divide.ref_edges[-10]])))
 
-    figure("lock_ok_in_reset_v", float(np.max(lock_ok[(time > 20e-9) & (time < release)])))
+    in_reset = (phase.time > 20e-9) & (phase.time < phase_release)
+    figure("lock_ok_in_reset_v", float(np.max(phase.lock_ok[in_reset])))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", usage.ru_utime + usage.ru_stime, 0)
 

@@ -5,7 +5,8 @@ import resource
 import sys
 
 from impelo import edges
-from impelo.closedloop import FIXTURE, F_REF, PERIOD, REF_DELAY, bits, level, preset_point, reference, steps
+from impelo.closedloop import (FIXTURE, F_REF, PERIOD, REF_DELAY, bits, level, preset_point, reference,
+                               split_supplies, steps)
 from impelo.spice import CIRCUITS, BenchError, Corner, deck, figure, run, table
 
 DIVIDE = 18
@@ -13,25 +14,6 @@ ICP_CODE = 1
 RELEASE_CYCLE = 2
 SETTLE_CYCLES = 4
 MEASURED_CYCLES = 10
-
-
-def split_supplies(text):
-    """pll.spice with each block on a supply port of its own, so each can be metered."""
-    blocks = []
-    lines = []
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith("x") and fields[1] == "vdd":
-            blocks.append(fields[0].lower())
-            fields[1] = f"vdd_{fields[0].lower()}"
-            line = " ".join(fields)
-        lines.append(line)
-    text = "\n".join(lines)
-    ports = " ".join(f"vdd_{name}" for name in blocks)
-    text, count = re.subn(r"^\.subckt pll vdd ", f".subckt pll_metered {ports} ", text, flags=re.M)
-    if count != 1 or not blocks:
-        raise BenchError("pll.spice does not have the expected top-level line and instances")
-    return text, blocks
 
 
 def main():
@@ -72,9 +54,11 @@ vss vss 0 0
 xpll {supplies} vss ref clk_adc div lock_ok s0 s1 s2 band0 band1 band2 icp0 icp1 stby pfd_en preset div_rst pll_metered
 xadc clk_adc vss bench_adc_load
 .ic v(xpll.vctrl)={vctrl_start:.4f} v(xpll.xlpf.c1_top)={vctrl_start:.4f} v(xpll.vref)={vctrl_start:.4f}
+.save v(xpll.vco_out) {currents}
 .options method=trap
 .control
 set num_threads=1
+option klu
 tran 10p {stop:.4e} 0 25p
 """
     for name in blocks:
@@ -87,7 +71,7 @@ tran 10p {stop:.4e} 0 25p
         found = re.findall(rf"^current_{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
         if not found:
             raise BenchError(f"no supply current for {name}")
-        powers[name[1:]] = -float(found[-1]) * vdd * 1e3
+        powers[name[1:]] = float(found[-1]) * vdd * 1e3
     data = table(corner.workdir / "power.dat", 2)
     rising = edges.crossings(data[:, 0], data[:, 1], vdd / 2)
     rising = rising[(rising >= start) & (rising <= stop)]

@@ -76,6 +76,11 @@ def core(replica_swap=False):
     o += tg("Tup", "dup", "steer", "ups_n", "ups_p", SW_N, SW_P, "same as the up switch")
     o += tg("Sdn", "ddn", "vctrl", "dn_n", "dn_p", SW_N, SW_P, "same as the up switch")
     o += tg("Tdn", "ddn", "steer", "dns_n", "dns_p", SW_N, SW_P, "same as the up switch")
+    o += ["", "* half-size dummies on vctrl and steer, each gated in antiphase to its switch"]
+    o += tg("Dsup", "vctrl", "vctrl", "up_p", "up_n", SW_N / 2, SW_P / 2, "half-size dummy, takes back the charge of the up switch")
+    o += tg("Dsdn", "vctrl", "vctrl", "dn_p", "dn_n", SW_N / 2, SW_P / 2, "half-size dummy, takes back the charge of the down switch")
+    o += tg("Dtup", "steer", "steer", "ups_p", "ups_n", SW_N / 2, SW_P / 2, "half-size dummy, takes back the charge of the up steering switch")
+    o += tg("Dtdn", "steer", "steer", "dns_p", "dns_n", SW_N / 2, SW_P / 2, "half-size dummy, takes back the charge of the down steering switch")
     o += ["", "* replica branch, switches held on while running"]
     o += [fet("Upr", "dupr", "icp_ref", "vdd", "p", 120, 1, 12, "copy of the up source"),
           fet("Dnr", "ddnr", "vbn", "vss", "n", 60, 2, 6, "copy of the down source")]

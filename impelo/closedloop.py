@@ -1,5 +1,7 @@
 """Deck parts for the closed-loop benches: drivers, loads and the preset point."""
 
+import re
+
 import numpy as np
 
 from impelo import edges
@@ -138,3 +140,24 @@ def preset_point(corner, target):
     data = table(corner.workdir / "oscillator.dat", 2)
     frequency = windowed_frequency(data[:, 0], data[:, 1], corner.vdd, starts, CURVE_DWELL)
     return Curve(band, CURVE_POINTS, frequency)
+
+
+def split_supplies(text):
+    """pll.spice with each block on a supply port of its own, so each can be metered."""
+    blocks = []
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower().startswith("x") and fields[1] == "vdd":
+            blocks.append(fields[0].lower())
+            fields[1] = f"vdd_{fields[0].lower()}"
+            line = " ".join(fields)
+        lines.append(line)
+    text = "\n".join(lines)
+    ports = " ".join(f"vdd_{name}" for name in blocks)
+    text, count = re.subn(r"^\.subckt pll vdd ", f".subckt pll_metered {ports} ", text, flags=re.M)
+    if count != 1 or not blocks:
+        raise BenchError("pll.spice does not have the expected top-level line and instances")
+    if re.search(r"^x.*\bvdd\b", text, flags=re.M | re.I):
+        raise BenchError("an instance takes vdd at a port other than its first, so it cannot be metered")
+    return text, blocks

@@ -78,6 +78,30 @@ def run(corner, name, text):
     return result.stdout
 
 
+def run_together(corner, decks):
+    """Run several decks at once, each in a folder of its own, and return their folders."""
+    started = []
+    for name, text in decks:
+        folder = corner.workdir / name
+        folder.mkdir(exist_ok=True)
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        log = open(folder / f"{name}.log", "w")
+        started.append((folder, path, log, subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
+                                                            stdout=log, stderr=subprocess.STDOUT)))
+    for folder, path, log, process in started:
+        process.wait()
+        log.close()
+    for folder, path, log, process in started:
+        text = Path(log.name).read_text()
+        if process.returncode != 0:
+            raise BenchError(f"ngspice exited with {process.returncode} on {path}, see {log.name}")
+        bad = FATAL.search(text)
+        if bad:
+            raise BenchError(f"ngspice reported '{bad.group(0).strip()}' in {log.name}")
+    return [folder for folder, *_ in started]
+
+
 def measures(log, names):
     """Values of .meas results by name; a failed or missing one is an error."""
     values = {}

@@ -1,0 +1,76 @@
+import numpy as np
+import pytest
+
+from impelo.closedloop import Curve, split_supplies, windowed_frequency
+from impelo.spice import BenchError
+
+
+def square(frequencies, dwell, step=5e-12, vdd=1.8):
+    """A square wave that changes frequency at each dwell boundary."""
+    time = np.arange(0, dwell * len(frequencies), step)
+    frequency = np.array(frequencies)[np.minimum((time // dwell).astype(int), len(frequencies) - 1)]
+    phase = np.cumsum(frequency) * step
+    return time, np.where(np.sin(2 * np.pi * phase) > 0, vdd, 0.0)
+
+
+@pytest.mark.parametrize("order", [(800e6, 900e6), (900e6, 800e6)])
+def test_windowed_frequency_reads_each_window(order):
+    dwell = 40e-9
+    time, wave = square(order, dwell)
+    measured = windowed_frequency(time, wave, 1.8, [0.0, dwell], dwell)
+    assert measured == pytest.approx(order, rel=2e-3)
+
+
+def test_windowed_frequency_refuses_a_silent_window():
+    time, wave = square([800e6], 40e-9)
+    wave[time > 20e-9] = 0.0
+    with pytest.raises(BenchError):
+        windowed_frequency(time, wave, 1.8, [0.0], 40e-9)
+
+
+def test_curve_interpolates_and_gives_the_gain():
+    vctrl = np.array([0.45, 0.85, 1.3])
+    curve = Curve(3, vctrl, 600e6 + 400e6 * (vctrl - 0.45))
+    assert curve.vctrl_for(800e6) == pytest.approx(0.95)
+    assert curve.gain_at(0.9) == pytest.approx(400e6)
+
+
+def test_curve_refuses_a_target_outside_the_band():
+    vctrl = np.array([0.45, 1.3])
+    curve = Curve(3, vctrl, np.array([600e6, 940e6]))
+    with pytest.raises(BenchError):
+        curve.vctrl_for(950e6)
+    with pytest.raises(BenchError):
+        curve.vctrl_for(590e6)
+
+
+def test_curve_refuses_a_falling_curve():
+    with pytest.raises(BenchError):
+        Curve(3, np.array([0.45, 0.9, 1.3]), np.array([600e6, 700e6, 690e6]))
+
+
+PLL = """* top
+.subckt pll vdd vss ref out
+xbias vdd vss nb bias
+xlpf vctrl vss lpf
+xvco vdd vss vctrl out vco
+.ends pll
+"""
+
+
+def test_split_supplies_gives_each_block_a_port():
+    text, blocks = split_supplies(PLL)
+    assert blocks == ["xbias", "xvco"]
+    assert ".subckt pll_metered vdd_xbias vdd_xvco vss ref out" in text
+    assert "xbias vdd_xbias vss nb bias" in text
+    assert "xlpf vctrl vss lpf" in text
+
+
+def test_split_supplies_refuses_another_top_level():
+    with pytest.raises(BenchError):
+        split_supplies(PLL.replace(".subckt pll ", ".subckt top "))
+
+
+def test_split_supplies_refuses_a_supply_it_cannot_meter():
+    with pytest.raises(BenchError):
+        split_supplies(PLL.replace("xlpf vctrl vss lpf", "xlpf vctrl vss vdd lpf"))
