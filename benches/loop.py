@@ -1,6 +1,5 @@
 """Transistor loop from a preset point: a 1 ns phase error, and N from 16 to 17."""
 
-import resource
 import sys
 
 import numpy as np
@@ -8,7 +7,7 @@ import numpy as np
 from impelo import edges, spur
 from impelo.closedloop import (F_REF, FIXTURE, PERIOD, REF_DELAY, bits, level, preset_point,
                                reference, steps)
-from impelo.spice import BenchError, Corner, deck, figure, run_together, table
+from impelo.spice import bench, BenchError, Corner, deck, figure, run_together, table
 
 N_START = 16
 N_STEP = 17
@@ -154,13 +153,7 @@ def main():
 
     in_reset = (phase.time > 20e-9) & (phase.time < phase_release)
     figure("lock_ok_in_reset_v", float(np.max(phase.lock_ok[in_reset])))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", usage.ru_utime + usage.ru_stime, 0)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench(main, "loop")

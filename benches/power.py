@@ -1,13 +1,11 @@
 """Transistor loop at N = 18 started in lock, power of each block over ten reference cycles."""
 
 import re
-import resource
-import sys
 
 from impelo import edges
 from impelo.closedloop import (FIXTURE, F_REF, PERIOD, REF_DELAY, bits, level, preset_point, reference,
                                split_supplies, steps)
-from impelo.spice import CIRCUITS, BenchError, Corner, deck, figure, run, table
+from impelo.spice import bench, CIRCUITS, BenchError, Corner, deck, figure, run, table
 
 DIVIDE = 18
 ICP_CODE = 1
@@ -81,13 +79,7 @@ tran 10p {stop:.4e} 0 25p
     figure("total_mw", total)
     for name, value in powers.items():
         figure(f"{name}_mw", value)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", usage.ru_utime + usage.ru_stime, 0)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"power bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench(main, "power")

@@ -224,12 +224,7 @@ def main():
     spice.figure("amp_a_pm_deg", min(g[0][1] for g in gains), 1)
     spice.figure("amp_b_gain_db", min(g[1][0] for g in gains), 1)
     spice.figure("amp_b_pm_deg", min(g[1][1] for g in gains), 1)
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spice.BenchError as error:
-        print(f"pump bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench(main, "pump")

@@ -1,11 +1,9 @@
 """Ring bench: tuning curve of every band at one corner."""
 
 import re
-import resource
-import sys
 import numpy as np
 
-from impelo.spice import BenchError, Corner, deck, figure, run, table
+from impelo.spice import bench, BenchError, Corner, deck, figure, run, table
 from impelo.tuning import TuningError, fit_band, frequencies, range_ends, smallest_overlap
 
 KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -154,14 +152,8 @@ def main():
     nearest = min(power)
     figure("power_near_900_mw", nearest[1], 3)
     figure("power_near_900_at_mhz", nearest[2] / 1e6, 1)
-    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# smallest overlap between bands {faster} and {slower}, "
-          f"ngspice used {spent.ru_utime + spent.ru_stime:.0f} s of CPU", flush=True)
+    figure("overlap_faster_band", faster, 0)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"ring bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench(main, "ring")

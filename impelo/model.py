@@ -1,6 +1,6 @@
 """Sampled loop model and loop gain of the charge-pump PLL."""
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 

@@ -2,7 +2,9 @@
 
 import os
 import re
+import resource
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -132,6 +134,17 @@ def figure(name, value, digits=3):
     if not np.isfinite(value):
         raise BenchError(f"figure {name} is not finite")
     print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def bench(main, name):
+    """Run a bench, print its CPU time, and exit non-zero when a simulation failed."""
+    try:
+        main()
+    except BenchError as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", usage.ru_utime + usage.ru_stime, 0)
 
 
 def kit_header(process, res, cap, vdd, temp):
