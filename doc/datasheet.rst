@@ -77,11 +77,13 @@ Blocks
      - 25 MOSFETs
      - beta multiplier with start-up; icp_ref is 0.8 V (a supply ratio) over
        res_high_po, so Icp R holds within 5.5% over the corners
+       (benches/bias_bench.py)
    * - PFD
      - pfd.spice
      - 120 MOSFETs
-     - static flip-flops, reset through about 230 ps (tt) to 330 ps (ss_hot),
-       matched true and complement drives, lock window cell
+     - static flip-flops, reset through two inverters, matched true and
+       complement drives, lock window cell (a development run, not kept in
+       the project, gave reset pulses of 230 ps at tt and 330 ps at ss_hot)
    * - Pump core
      - cp_core.spice
      - 85 MOSFETs
@@ -120,7 +122,189 @@ Blocks
 Results
 -------
 
-RESULTS
+The figures of the rows come from the clean-clone CI run (``signoff run
+signoff/impelo.toml``) of the committed design, on the schematic.
+
+Oscillator (ring bench)
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Lowest band at 0.45 V (MHz)
+     - at most 600
+     - 389.3
+     - 256.7
+     - 554.6
+   * - Highest band at 1.3 V (MHz)
+     - at least 900
+     - 1438.5
+     - 1024.1
+     - 2024.4
+   * - Smallest neighbour overlap (% of a span)
+     - at least 10
+     - 54.2
+     - 44.5
+     - 65.6
+   * - Gain of band 3 (MHz/V)
+     -
+     - 369
+     - 231
+     - 642
+
+The gain of one band moves about 2.8 times between ss_hot and ff_cold, far
+more than the 0.7 to 1.4 times the loop was planned for. The band step is
+about 14%, because seven equal steps of 17% would span more than the whole
+range (doc/failures/vco-band-step.md).
+
+Pump (pump bench, icp code 1)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Worst mismatch over 0.45 to 1.3 V (%)
+     - at most 1
+     - 0.216
+     - 0.454
+     - 0.116
+   * - Icp (uA)
+     -
+     - 48.9
+     - 39.2
+     - 61.1
+   * - Op-amp A gain (dB) and margin (deg)
+     -
+     - 69.6, 60.6
+     - 68.3, 56.4
+     - 69.6, 61.5
+   * - Op-amp B gain (dB) and margin (deg)
+     -
+     - 74.0, 68.9
+     - 71.8, 65.5
+     - 74.1, 70.3
+   * - Worst switch drop (mV)
+     -
+     - 22.4
+     - 24.1
+     - 19.3
+   * - Pump power with op-amps (mW)
+     -
+     - 0.63
+     - 0.55
+     - 0.75
+
+The stretch row on a fixed-seed mismatch run is unmet: the worst of 20
+samples at tt is 3.22% against 3%, and the median is about 1%. It gates
+nothing.
+
+Closed loop (loop bench)
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench runs two transients at once on the whole transistor loop. The
+phase run releases the loop from its preset band and vctrl with about 1 ns of
+phase error and runs 70 reference cycles. The divide run releases it in phase
+at N = 16, changes N to 17 five cycles later and runs 100 more. Neither run
+locks from the release yet, because the bench releases the PFD just before a
+reference edge and the kick swings the phase error by up to 8 ns
+(doc/failures/loop-lock-window.md). doc/lock_transient.png shows both runs at
+tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band and preset vctrl (V)
+     -
+     - 3, 0.861
+     - 1, 0.963
+     - 6, 0.910
+   * - Gain at the N = 17 point (MHz/V)
+     -
+     - 442.6
+     - 268.9
+     - 593.8
+   * - Phase error at the first divided edge (ps)
+     -
+     - -988.6
+     - 307.3
+     - not read
+   * - Locked (both runs)
+     - 1
+     - 0
+     - 0
+     - not read
+   * - Relock after N from 16 to 17 (us)
+     -
+     - 0.86
+     - none
+     - not read
+   * - lock_ok while pfd_en is low (V)
+     - at most 0.18
+     - 0.000
+     - 0.000
+     - not read
+   * - CPU of both runs (s)
+     -
+     - 6528
+     - 5536
+     - not read
+
+The ff_cold loop run of that CI run was still running when this table was
+written, so its cells say not read. Static phase error and spur are measured only in lock, so they have no
+figure yet. The open-loop pump bench predicts a static phase error of -39 ps
+at tt and about -75 ps at ss_hot (doc/failures/pump-static-phase-error.md).
+
+Power (power bench, tt, N = 18, started in lock)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop starts at its preset band and vctrl, 0.836 V in band 2, and
+settles for four reference cycles before ten are averaged. The oscillator
+runs at 896.1 MHz there, 0.4% under 900 MHz, because the preset comes from a
+curve interpolated between 50 mV points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+   * - Bias
+     - 0.209
+   * - PFD
+     - 0.039
+   * - Pump with op-amps and switched-capacitor filter
+     - 0.665
+   * - Oscillator
+     - 1.049
+   * - Prescaler
+     - 0.074
+   * - Counters
+     - 0.086
+   * - Buffer into the sampling switch
+     - 0.584
+   * - Total (limit 14)
+     - 2.707
+
+Not measured yet
+~~~~~~~~~~~~~~~~
+
+Jitter, cold lock and relock times and the phase margin over corners need the
+model bench, which is not built. The model is not yet compared with the
+transistor loop. Nothing is drawn, so no figure is from an extracted layout.
 
 Control logic
 -------------
