@@ -264,8 +264,8 @@ tt.
      - 5536
      - not read
 
-The ff_cold loop run of that CI run was still running when this table was
-written, so its cells say not read. Static phase error and spur are measured only in lock, so they have no
+The ff_cold loop run of that CI run was stopped at the 75-minute limit then
+in force, so its cells say not read. The limit is now 100 minutes. Static phase error and spur are measured only in lock, so they have no
 figure yet. The open-loop pump bench predicts a static phase error of -39 ps
 at tt and about -75 ps at ss_hot (doc/failures/pump-static-phase-error.md).
 

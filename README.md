@@ -29,7 +29,7 @@ All figures come from ngspice on the schematic (nothing is drawn or extracted ye
 | Divide run, relock after N from 16 to 17 | | 0.86 us | none | not read | loop |
 | Power at N = 18, buffer and load included | at most 14 mW | 2.707 | | | power |
 
-The loop bench runs two transients at once. The phase run releases the loop from its preset band and vctrl with about 1 ns of phase error. The divide run starts in phase at N = 16, changes N to 17 five reference cycles later, and runs 100 more cycles. Lock means 20 consecutive reference edges within 100 ps. The ff_cold loop run was still running when this table was written, so its cells say not read. At ss_hot the two runs took 5536 s of CPU together (about 50 minutes of wall time), over the 30 minutes a corner that the specification aims at, so the split form of the loop bench is the next step. The loop does not yet lock from the bench's release, because the bench releases the PFD just before a reference edge and the kick that follows swings the phase error by up to 8 ns (doc/failures/loop-lock-window.md). doc/lock_transient.png (written by benches/lock_plot.py from the CI run's tt waveforms) shows both runs.
+The loop bench runs two transients at once. The phase run releases the loop from its preset band and vctrl with about 1 ns of phase error. The divide run starts in phase at N = 16, changes N to 17 five reference cycles later, and runs 100 more cycles. Lock means 20 consecutive reference edges within 100 ps. The ff_cold loop run was stopped at the 75-minute limit then in force, so its cells say not read; the limit is now 100 minutes. At ss_hot the two runs took 5536 s of CPU together (about 50 minutes of wall time), over the 30 minutes a corner that the specification aims at, so the split form of the loop bench is the next step. The loop does not yet lock from the bench's release, because the bench releases the PFD just before a reference edge and the kick that follows swings the phase error by up to 8 ns (doc/failures/loop-lock-window.md). doc/lock_transient.png (written by benches/lock_plot.py from the CI run's tt waveforms) shows both runs.
 
 Rows not met, and parts not built, stand in signoff/pending with their reasons. The static phase error misses its limit because the pump's switches inject charge that does not cancel (doc/failures/pump-static-phase-error.md). The model, jitter, lock-time and logic rows wait for the model bench and the control logic.
 
