@@ -64,6 +64,15 @@ FATAL = re.compile(r"^(error|.*\berror:|.*fatal|.*singular matrix|.*timestep too
                    r"|.*failed to converge|.*could not find a valid modelname)", re.I | re.M)
 
 
+def check(returncode, path, log, text):
+    """Refuse a run that exited badly or whose log holds a fatal line."""
+    if returncode != 0:
+        raise BenchError(f"ngspice exited with {returncode} on {path}, see {log}")
+    bad = FATAL.search(text)
+    if bad:
+        raise BenchError(f"ngspice reported '{bad.group(0).strip()}' in {log}")
+
+
 def run(corner, name, text):
     """Run one deck in the corner's folder and return its log."""
     path = corner.workdir / f"{name}.sp"
@@ -72,11 +81,7 @@ def run(corner, name, text):
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.workdir,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {path}, see {log}")
-    bad = FATAL.search(result.stdout)
-    if bad:
-        raise BenchError(f"ngspice reported '{bad.group(0).strip()}' in {log}")
+    check(result.returncode, path, log, result.stdout)
     return result.stdout
 
 
@@ -95,12 +100,7 @@ def run_together(corner, decks):
         process.wait()
         log.close()
     for folder, path, log, process in started:
-        text = Path(log.name).read_text()
-        if process.returncode != 0:
-            raise BenchError(f"ngspice exited with {process.returncode} on {path}, see {log.name}")
-        bad = FATAL.search(text)
-        if bad:
-            raise BenchError(f"ngspice reported '{bad.group(0).strip()}' in {log.name}")
+        check(process.returncode, path, log.name, Path(log.name).read_text())
     return [folder for folder, *_ in started]
 
 
