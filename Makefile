@@ -24,10 +24,10 @@ tables: venv
 	$(PY) benches/tables.py build/tables
 
 # Transistor loop at typical, with the lock-transient plot
-LOOP_RUN := build/signoff/impelo.sim.loop/spec/loop/tt
+LOCK_RUN := build/signoff/impelo.sim.lock/spec/lock/tt
 lock: venv
-	signoff sim signoff/impelo.toml loop --corner tt
-	$(PY) benches/lock_plot.py $(LOOP_RUN) build/lock/lock.png
+	signoff sim signoff/impelo.toml lock --corner tt
+	$(PY) benches/lock_plot.py $(LOCK_RUN) build/lock/lock.png
 	@echo "plot: build/lock/lock.png"
 
 test: venv

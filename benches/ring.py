@@ -1,4 +1,4 @@
-"""Ring bench: tuning curve of every band at one corner."""
+"""Ring bench: both ends of every band at one corner."""
 
 import re
 import numpy as np
@@ -7,7 +7,8 @@ from impelo.spice import bench, BenchError, Corner, deck, figure, run, table
 from impelo.tuning import TuningError, fit_band, frequencies, range_ends, smallest_overlap
 
 KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-LEVELS = np.linspace(0.45, 1.3, 5)
+# The rows need only each band's ends; the model bench draws the curves.
+LEVELS = np.array([0.45, 1.3])
 STEP = 25e-9  # each control level in band 0, longer in slower bands
 SETTLE = 10e-9  # control RC and ring settle before counting
 START = 2e-9  # standby released at 1 ns

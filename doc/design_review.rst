@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work began, by reading it against the
 specification and working cases by hand. A second reading of the plan added
-three cases on the control logic. The table keeps each failing case, how bad
-it was, what we changed, and the test or run that covers it now. A cover
+three cases on the control logic, and a review of the first transistor loop
+as built added fifteen more (8 to 22). The tables keep each failing case, how
+bad it was, what we changed, and the test or run that covers it now. A cover
 marked pending has no test yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -77,7 +78,20 @@ marked pending has no test yet and stands in ``signoff/pending``.
        only the block runs it needs.
      - The loop bench prints its own CPU time. The timed CI run is recorded
        in the README.
-   * - 8
+
+Cases on the control logic
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
      - Standby during a band search keeps an unfinished trial code, and wake
        acquires on it without a search. At N = 18 that band tops out near
        664 MHz, so the loop never locks.
@@ -85,7 +99,7 @@ marked pending has no test yet and stands in ``signoff/pending``.
      - The logic keeps a band-valid flag, cleared when a search starts and set
        when it ends. A wake with the flag clear goes to preset and search.
      - Pending with the logic (a cocotb case with standby mid-search).
-   * - 9
+   * - L2
      - A lasting frequency error under 1/64 (1.56%) never moves the 64-cycle
        count by two, so loss of lock is never declared while the output is
        1% low.
@@ -93,7 +107,7 @@ marked pending has no test yet and stands in ``signoff/pending``.
      - Loss of lock is also declared when lock_ok has been low for 32
        consecutive reference periods.
      - Pending with the logic (a cocotb case with a 1% frequency error).
-   * - 10
+   * - L3
      - With the PFD held in reset, up and dn are both low, so their difference
        is zero and lock_ok would read high. locked could then rise during a
        search.
@@ -104,3 +118,116 @@ marked pending has no test yet and stands in ``signoff/pending``.
      - The PFD part: the loop bench prints lock_ok while pfd_en is low
        (row lock_ok_in_reset). lock_detect and the model: pending with the
        logic.
+
+The first loop as built
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - The whole transistor loop costs 15 to 17 CPU minutes a simulated
+       microsecond, and the loop bench took 95 to 122 CPU minutes a corner,
+       so CI would take over three hours on two cores.
+     - blocks landing on a small machine
+     - Bench ``lock`` runs the whole transistor loop at tt alone (row
+       lock_typical). Bench ``loop`` runs the split form at every corner.
+     - Every bench prints cpu_s, and the README records the CI run's wall
+       time and summed CPU.
+   * - 9
+     - With the measured 443 MHz/V and 48.9 uA the loop crosses near
+       3.1 MHz, not 2 MHz.
+     - misses the bandwidth
+     - Re-size the filter from the measured gain and keep Icp.
+     - Pending (row bandwidth, which waits for the model bench).
+   * - 10
+     - The model's margin assumes a half-period hold and reads about 9
+       degrees low.
+     - erodes margin on paper
+     - The margin from the exact sampled loop gain.
+     - Pending with the model bench (a pytest case against a closed form).
+   * - 11
+     - The PMOS switch gates fall slower than the reset pulse at ss_hot, so
+       the N and P halves switch 20 to 80 ps apart.
+     - blocks phase error
+     - Size each switch drive so both gate edges match within 10 ps at
+       ss_hot.
+     - Pending (row phase_error, and the pump bench printing the gate edge
+       times).
+   * - 12
+     - Preset reaches C1 only through R, 45 mV off after 0.5 us.
+     - erodes cold lock
+     - Preset C1 directly.
+     - Pending (a preset bench at every corner).
+   * - 13
+     - Op-amp B restarts from vbn = 0 after standby, 0.35 us at ss_hot.
+     - erodes relock
+     - Hold vbn near its running level in standby.
+     - Pending (the held-filter bench through wake).
+   * - 14
+     - Icp follows the supply through a 0.8 V tap, and the V-to-I resistors
+       are drawn at a width the kit does not draw.
+     - erodes margin
+     - A supply-independent reference for Icp R, resistors at the filter's
+       width.
+     - Pending (the model margin sweep at every corner).
+   * - 15
+     - The preset-point oscillator deck holds the prescaler in reset and
+       leaves out the counters.
+     - erodes the model comparison
+     - Instance the prescaler running, with the counters loading it.
+     - Pending (the loop bench's preset vctrl against its locked vctrl).
+   * - 16
+     - The ring and bank nodes carry no estimated wire load.
+     - erodes range
+     - Estimated wire loads on every ring and bank node.
+     - Pending (the ring bench at every corner and temperature).
+   * - 17
+     - Ten transistor cycles started in lock cannot show a static phase
+       error of a few picoseconds.
+     - blocks phase error and spur
+     - phase_error and spur come from the settling run's locked tail, where
+       the PFD, pump, filter and bias are transistors. The ten cycles show
+       the count and the sign of the correction.
+     - The loop bench at every corner. The lock bench prints its own phase
+       error at tt beside it.
+   * - 18
+     - The extracted pump is flat, so the pump bench's probes, its loop-gain
+       deck and its fault no longer reach the simulation.
+     - blocks the pump rows
+     - Probe only labelled nets, keep the loop-gain diagnostics on the
+       schematic, and patch the layout script in the fault too.
+     - Pending with the pump layout.
+   * - 19
+     - Lowering Icp to reach 2 MHz doubles the static phase error.
+     - blocks phase error
+     - Reach 2 MHz with the filter and keep Icp.
+     - Pending (rows bandwidth and phase_error).
+   * - 20
+     - The CI budget of the split form and the faults was never measured.
+     - erodes the CI budget
+     - Measure the settling run at tt and ss_hot before fixing its length,
+       and record the CI run's total.
+     - Every bench prints cpu_s, and the README records the CI run.
+   * - 21
+     - The loop gain at ss_hot is 0.58 of typical, so relock has little
+       margin.
+     - erodes relock
+     - Sweep margin and relock over the measured spread, with each corner's
+       divider latency and the ring's phase at wake.
+     - Pending with the model bench (row relock_time).
+   * - 22
+     - At ff, 1.89 V and 125 °C the lowest band starts at 659 MHz, because
+       the floor current grows by half when hot.
+     - blocks range
+     - The range and pump rows run at -40 and 125 °C at every corner, and
+       the ring bench measures only each band's ends. The floor current
+       must not grow hot, or band 7 must reach lower.
+     - The ring bench at both temperatures at every corner. Row range_low
+       is pending with 659.4 MHz (doc/failures/vco-range-fast-hot.md).

@@ -11,9 +11,9 @@ F_REF = 50e6
 PERIOD = 1 / F_REF
 REF_DELAY = 5e-9
 
-BAND_DWELL = 60e-9
-CURVE_POINTS = np.round(np.arange(0.45, 1.3001, 0.05), 3)
-CURVE_DWELL = 40e-9
+BAND_DWELL = 30e-9
+CURVE_POINTS = np.round(np.linspace(0.45, 1.3, 10), 3)
+CURVE_DWELL = 30e-9
 
 # Bench parts outside the IP: a kit inverter pair gives the reference real
 # edges, and the converter's sampling switch loads the buffer.
@@ -77,7 +77,8 @@ xpresc vdd vss vco_out vss vdd prescaled presc
 xclkbuf vdd vss vco_out clk_adc clkbuf
 xadc clk_adc vss bench_adc_load
 .save v(vco_out)
-.options method=trap
+* reltol 1e-3 moves the preset vctrl by 5 mV at tt and takes a third of the time.
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 tran 10p {stop:.4e} 0 20p
@@ -161,3 +162,54 @@ def split_supplies(text):
     if re.search(r"^x.*\bvdd\b", text, flags=re.M | re.I):
         raise BenchError("an instance takes vdd at a port other than its first, so it cannot be metered")
     return text, blocks
+
+
+def ring_start(vdd, path):
+    """Initial ring levels that no inverter agrees with, so the ring runs from t = 0."""
+    return f" v({path}ring1)=0 v({path}ring2)={vdd} v({path}ring3)=0"
+
+
+def pll_deck(corner, name, band, vctrl_start, pfd_release, div_release, stop, divide=16,
+             divide_after=None, step=None, save=("v(ref)", "v(div)", "v(xpll.vctrl)", "v(lock_ok)", "i(vdd)"),
+             icp_code=1, awake=False, reltol=None):
+    """The whole transistor loop from a preset point, with the PFD and the dividers released apart.
+
+    With awake, standby is low from the operating point and the ring starts from
+    an initial condition, so the pump's clamps have settled before pfd_en rises.
+    Otherwise the whole loop wakes at 2 ns.
+    """
+    vdd = corner.vdd
+    wake = level("stby", 0, vdd) if awake else steps("stby", [2e-9], [1, 0], vdd)
+    body = FIXTURE + f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+{reference(vdd)}{wake}
+{steps("pfd_en", [pfd_release], [0, 1], vdd)}
+{steps("div_rst", [div_release], [1, 0], vdd)}
+{level("preset", 0, vdd)}
+"""
+    if divide_after is None:
+        for bit, value in enumerate(bits(divide - 12, 3)):
+            body += level(f"s{bit}", value, vdd)
+    else:
+        for bit, (before, after) in enumerate(zip(bits(divide - 12, 3), bits(divide_after - 12, 3))):
+            body += steps(f"s{bit}", [step], [before, after], vdd)
+    for bit, value in enumerate(bits(band, 3)):
+        body += level(f"band{bit}", value, vdd)
+    for bit, value in enumerate(bits(icp_code, 2)):
+        body += level(f"icp{bit}", value, vdd)
+    vectors = " ".join(save)
+    body += f"""
+xpll vdd vss ref clk_adc div lock_ok s0 s1 s2 band0 band1 band2 icp0 icp1 stby pfd_en preset div_rst pll
+xadc clk_adc vss bench_adc_load
+.ic v(xpll.vctrl)={vctrl_start:.4f} v(xpll.xlpf.c1_top)={vctrl_start:.4f} v(xpll.vref)={vctrl_start:.4f}{ring_start(vdd, "xpll.xvco.") if awake else ""}
+.save {vectors}
+.options method=trap{f" reltol={reltol:g}" if reltol else ""}
+.control
+set num_threads=1
+option klu
+tran 10p {stop:.4e} 0 25p
+wrdata {name}.dat {vectors}
+.endc
+"""
+    return deck(corner, f"whole transistor loop, {name} run", body, above=["cp.spice", "pll.spice"])

@@ -1,0 +1,63 @@
+"""Whole transistor loop at typical, released as the sequencer will, until it locks."""
+
+import numpy as np
+
+from impelo import edges
+from impelo.closedloop import F_REF, PERIOD, REF_DELAY, pll_deck, preset_point
+from impelo.spice import bench, BenchError, Corner, figure, run, table
+
+DIVIDE = 16
+PHASE_ERROR = 1e-9
+# The first divided edge comes one reference period and this long after
+# div_rst falls. The ring's phase at the release moves it by up to one
+# oscillator period, so the bench prints the error it really starts from.
+DIVIDER_LATENCY = 1.75e-9
+# The sequencer's flip-flop raises pfd_en this long after the reference edge.
+CLOCK_TO_OUTPUT = 0.3e-9
+RELEASE_CYCLE = 5
+CYCLES = 70
+# At tt, reltol 1e-3 takes 28 CPU minutes for 1.73 us where 1e-4 takes 63, and
+# the two runs end 2 ps apart in static phase error (-37 and -39 ps).
+RELTOL = 1e-3
+
+
+def main():
+    corner = Corner.from_env()
+    curve = preset_point(corner, DIVIDE * F_REF)
+    vctrl_start = curve.vctrl_for(DIVIDE * F_REF)
+    figure("band", curve.band, 0)
+    figure("vctrl_preset_v", vctrl_start)
+
+    # pfd_en rises just after a reference edge, so the PFD first sees the next
+    # one; div_rst falls early enough that the divided edge lags it by 1 ns.
+    ref_edge = REF_DELAY + 50e-12 + RELEASE_CYCLE * PERIOD
+    pfd_release = ref_edge + CLOCK_TO_OUTPUT
+    div_release = ref_edge + PHASE_ERROR - DIVIDER_LATENCY
+    stop = ref_edge + (CYCLES + 0.5) * PERIOD
+    run(corner, "lock", pll_deck(corner, "lock", curve.band, vctrl_start, pfd_release, div_release, stop,
+                                 divide=DIVIDE, reltol=RELTOL))
+
+    data = table(corner.workdir / "lock.dat", 10)
+    time, ref, div, vctrl = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    ref_edges = edges.crossings(time, ref, corner.vdd / 2)
+    div_edges = edges.crossings(time, div, corner.vdd / 2)
+    div_edges = div_edges[div_edges > div_release]
+    if div_edges.size < edges.LOCK_COUNT + 1:
+        raise BenchError(f"only {div_edges.size} divided edges after the release")
+    errors = edges.phase_errors(ref_edges[ref_edges > ref_edge + PERIOD / 2], div_edges)
+    figure("initial_error_ps", errors.error[0] * 1e12, 1)
+
+    found = edges.lock(errors.time, errors.error)
+    locked = found is not None and found.holds
+    figure("locked", int(locked), 0)
+    if found is not None:
+        figure("lock_us", (found.flag_time - pfd_release) * 1e6)
+    if locked:
+        tail = errors.error[found.index:]
+        static = edges.static_phase_error(tail, min(tail.size, edges.LOCK_COUNT))
+        figure("phase_error_ps", static * 1e12, 1)
+        figure("vctrl_locked_v", float(np.mean(vctrl[time >= errors.time[-edges.LOCK_COUNT]])))
+
+
+if __name__ == "__main__":
+    bench(main, "lock")
