@@ -6,4 +6,4 @@ At tt the phase run then decays only to -119 ps in its 70 cycles, so 20 edges wi
 
 The fix is in the bench: release pfd_en just after a reference edge, as the sequencer will, and set the phase error with div_rst alone. An earlier tt run released both 1 ns after the edge, started at +2.5 ns, and locked after 61 cycles without the kick.
 
-The lock bench now does this. pfd_en rises 0.3 ns after a reference edge, as from the sequencer's flip-flop, and div_rst falls 0.75 ns before that edge, so the first divided edge lags the next reference edge by about 1 ns. At tt (lock bench, schematic, reltol 1e-3) the run starts from +1.16 ns, undershoots to about -120 ps, and flags lock 0.96 us after the release, ending at -44.3 ps over its last 20 edges. Row lock_typical is met. The start error is not exactly 1 ns, because the ring's phase when div_rst falls moves the first divided edge by up to one oscillator period, so the bench prints the error it starts from.
+The lock bench now does this. pfd_en rises 0.3 ns after a reference edge, as from the sequencer's flip-flop, and div_rst falls 0.75 ns before that edge, so the first divided edge lags the next reference edge by about 1 ns. At tt (lock bench, schematic, reltol 1e-3) the run starts from +1.16 ns, undershoots to -128 ps, and flags lock 0.96 us after the release, ending at -44.3 ps over its last 20 edges. Row lock_typical is met. The start error is not exactly 1 ns, because the ring's phase when div_rst falls moves the first divided edge by up to one oscillator period, so the bench prints the error it starts from.
