@@ -123,44 +123,52 @@ Results
 -------
 
 The figures of the rows come from the clean-clone CI run (``signoff run
-signoff/impelo.toml``) of the committed design, on the schematic.
+signoff/impelo.toml``) of the committed design, on the schematic. The range
+and pump rows run at -40 and 125 C at each corner's process and supply.
 
 Oscillator (ring bench)
 ~~~~~~~~~~~~~~~~~~~~~~~
 
+The ring bench measures only the two ends of each band, which is what the
+rows need.
+
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Lowest band at 0.45 V (MHz)
-     - at most 600
-     - 389.3
+   * - Corner and temperature
+     - Lowest band at 0.45 V (MHz, at most 600)
+     - Highest band at 1.3 V (MHz, at least 900)
+     - Smallest overlap (% of a span, at least 10)
+   * - tt process and supply, -40 C
+     - 326.6
+     - 1377.3
+     - 64.5
+   * - tt process and supply, 125 C
+     - 411.0
+     - 1450.3
+     - 44.8
+   * - ss_hot process and supply, -40 C
+     - 196.6
+     - 947.5
+     - 62.6
+   * - ss_hot process and supply, 125 C
      - 256.7
+     - 1020.3
+     - 44.3
+   * - ff_cold process and supply, -40 C
      - 554.6
-   * - Highest band at 1.3 V (MHz)
-     - at least 900
-     - 1438.5
-     - 1024.1
-     - 2024.4
-   * - Smallest neighbour overlap (% of a span)
-     - at least 10
-     - 54.2
-     - 44.5
+     - 2020.3
      - 65.6
-   * - Gain of band 3 (MHz/V)
-     -
-     - 369
-     - 231
-     - 642
+   * - ff_cold process and supply, 125 C
+     - 659.4
+     - 2048.3
+     - 44.5
 
-The gain of one band moves about 2.8 times between ss_hot and ff_cold, far
-more than the 0.7 to 1.4 times the loop was planned for. The band step is
-about 14%, because seven equal steps of 17% would span more than the whole
-range (doc/failures/vco-band-step.md).
+At ff and 125 C the lowest band starts over 600 MHz, because the floor
+current follows the beta multiplier and grows by half when hot
+(doc/failures/vco-range-fast-hot.md). The band step is about 14%, because
+seven equal steps of 17% would span more than the whole range
+(doc/failures/vco-band-step.md).
 
 Pump (pump bench, icp code 1)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -168,57 +176,75 @@ Pump (pump bench, icp code 1)
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Worst mismatch over 0.45 to 1.3 V (%)
-     - at most 1
-     - 0.216
+   * - Corner and temperature
+     - Worst mismatch over 0.45 to 1.3 V (%, at most 1)
+     - Icp (uA)
+   * - tt process and supply, -40 C
+     - 0.167
+     - 49.7
+   * - tt process and supply, 125 C
+     - 0.280
+     - 46.7
+   * - ss_hot process and supply, -40 C
+     - 0.238
+     - 41.4
+   * - ss_hot process and supply, 125 C
      - 0.454
+     - 39.1
+   * - ff_cold process and supply, -40 C
      - 0.116
-   * - Icp (uA)
-     -
-     - 48.9
-     - 39.2
      - 61.1
-   * - Op-amp A gain (dB) and margin (deg)
-     -
-     - 69.6, 60.6
-     - 68.3, 56.4
-     - 69.6, 61.5
-   * - Op-amp B gain (dB) and margin (deg)
-     -
-     - 74.0, 68.9
-     - 71.8, 65.5
-     - 74.1, 70.3
-   * - Worst switch drop (mV)
-     -
-     - 22.4
-     - 24.1
-     - 19.3
-   * - Pump power with op-amps (mW)
-     -
-     - 0.63
-     - 0.55
-     - 0.75
+   * - ff_cold process and supply, 125 C
+     - 0.314
+     - 57.0
 
 The stretch row on a fixed-seed mismatch run is unmet: the worst of 20
-samples at tt is 3.22% against 3%, and the median is about 1%. It gates
-nothing.
+samples at tt is 3.22% against 3%. It gates nothing. The pump bench also
+prints each op-amp's gain and margin and each switch's drop beside the
+mismatch.
 
-Closed loop (loop bench)
-~~~~~~~~~~~~~~~~~~~~~~~~
+Whole transistor loop (lock bench, tt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop bench runs two transients at once on the whole transistor loop. The
-phase run releases the loop from its preset band and vctrl with about 1 ns of
-phase error and runs 70 reference cycles. The divide run releases it in phase
-at N = 16, changes N to 17 five cycles later and runs 100 more. Neither run
-locks from the release yet, because the bench releases the PFD just before a
-reference edge and the kick swings the phase error by up to 8 ns
-(doc/failures/loop-lock-window.md). doc/lock_transient.png shows both runs at
-tt.
+The lock bench releases the whole transistor loop from its preset band and
+vctrl as the sequencer will. pfd_en rises 0.3 ns after a reference edge, and
+div_rst falls 0.75 ns before it, so the first divided edge lags the next
+reference edge by about 1 ns. The ring's phase when div_rst falls moves that
+edge by up to one oscillator period, so the bench prints the error it starts
+from. doc/lock_transient.png shows the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Band and preset vctrl (V)
+     - 3, 0.862
+   * - Phase error at the first divided edge (ps)
+     - 1161.5
+   * - Locked (row lock_typical)
+     - 1
+   * - Lock flagged after the release (us)
+     - 0.96
+   * - Mean phase error of the last 20 edges (ps)
+     - -44.3
+   * - CPU (s)
+     - 1694
+
+Split loop (loop bench)
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling runs keep the PFD, the pump, the loop filter and the bias as
+transistors. The oscillator and dividers are a behavioural integrator of
+f(vctrl)/N, fitted at the corner to the preset band's measured curve, with a
+delay line for the dividers' measured latency and the kit inverters driving
+the PFD. The oscillator's own V-to-I stage stays on vctrl as its load. The
+static phase error is the error at which each of the last 20 periods would
+balance (its error less its net charge over Icp), because the tails still
+settle with the filter zero. Ten reference cycles on the whole transistor
+loop, started in lock, check the count and the sign of the correction. The
+model figures compare the sampled model, run with the corner's measured Icp,
+R, C1, C2 and curve, against the settling runs.
 
 .. list-table::
    :header-rows: 1
@@ -228,54 +254,88 @@ tt.
      - tt
      - ss_hot
      - ff_cold
-   * - Band and preset vctrl (V)
-     -
-     - 3, 0.861
-     - 1, 0.963
-     - 6, 0.910
-   * - Gain at the N = 17 point (MHz/V)
-     -
-     - 442.6
-     - 268.9
-     - 593.8
-   * - Phase error at the first divided edge (ps)
-     -
-     - -988.6
-     - 307.3
-     - not read
-   * - Locked (both runs)
+   * - Locked (row lock)
+     - 1
      - 1
      - 0
-     - 0
-     - not read
-   * - Relock after N from 16 to 17 (us)
-     -
-     - 0.86
+     - 1
+   * - Static phase error (ps)
+     - at most 30
+     - 50.71
      - none
-     - not read
+     - 37.25
+   * - Balance at N = 16 (ps)
+     - 
+     - -18.8
+     - -92.8
+     - -18.1
+   * - Balance at N = 17 (ps)
+     - 
+     - -50.7
+     - -146.1
+     - -37.2
+   * - Reference spur (dBc)
+     - at most -35
+     - -52.9
+     - none
+     - -50.6
+   * - Phase step settling, runs and model (us)
+     - 
+     - 0.42, 0.36
+     - 0.54, 0.46
+     - 0.32, 0.30
+   * - Divide step settling, runs and model (us)
+     - 
+     - 0.58, 0.48
+     - 0.92, 0.76
+     - 0.44, 0.36
+   * - Model against runs, settling (%)
+     - at most 20
+     - 17.2
+     - 17.4
+     - 18.1
+   * - Model against runs, overshoot (%)
+     - at most 20
+     - 16.3
+     - 24.5
+     - 8.4
    * - lock_ok while pfd_en is low (V)
      - at most 0.18
      - 0.000
      - 0.000
-     - not read
-   * - CPU of both runs (s)
-     -
-     - 6528
-     - 5536
-     - not read
+     - 0.000
+   * - Ten cycles: count and right sign
+     - 16, 1
+     - 16 to 16, 1
+     - 16 to 16, 1
+     - 16 to 16, 1
+   * - Divider latency (ns)
+     - 
+     - 1.54
+     - 1.79
+     - 1.36
+   * - Icp up (uA), R (kOhm), C1 (pF)
+     - 
+     - 48.8, 15.67, 25.88
+     - 38.8, 18.71, 29.13
+     - 60.9, 13.09, 22.87
+   * - CPU (s)
+     - 
+     - 1051
+     - 983
+     - 1145
 
-The ff_cold loop run of that CI run was stopped at the 75-minute limit then
-in force, so its cells say not read. The limit is now 100 minutes. Static phase error and spur are measured only in lock, so they have no
-figure yet. The open-loop pump bench predicts a static phase error of -39 ps
-at tt and about -75 ps at ss_hot (doc/failures/pump-static-phase-error.md).
+At ss_hot the static phase error balances beyond the 100 ps window after the
+divide step, so that corner neither holds lock nor gives a spur figure
+(doc/failures/loop-static-phase-error.md). The model settles sooner and
+overshoots less than the runs, because it takes the pump's DC current and has
+no loop latency (doc/failures/model-pump-gain.md).
 
 Power (power bench, tt, N = 18, started in lock)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop starts at its preset band and vctrl, 0.836 V in band 2, and
-settles for four reference cycles before ten are averaged. The oscillator
-runs at 896.1 MHz there, 0.4% under 900 MHz, because the preset comes from a
-curve interpolated between 50 mV points.
+The loop starts at its preset band and vctrl and settles for four reference
+cycles before ten are averaged.
 
 .. list-table::
    :header-rows: 1
@@ -289,22 +349,22 @@ curve interpolated between 50 mV points.
    * - Pump with op-amps and switched-capacitor filter
      - 0.665
    * - Oscillator
-     - 1.049
+     - 1.050
    * - Prescaler
      - 0.074
    * - Counters
      - 0.086
    * - Buffer into the sampling switch
-     - 0.584
+     - 0.586
    * - Total (limit 14)
-     - 2.707
+     - 2.710
 
 Not measured yet
 ~~~~~~~~~~~~~~~~
 
-Jitter, cold lock and relock times and the phase margin over corners need the
-model bench, which is not built. The model is not yet compared with the
-transistor loop. Nothing is drawn, so no figure is from an extracted layout.
+Jitter, cold lock and relock times, the bandwidth and the phase margin over
+corners need the model bench, which is not built. Nothing is drawn, so no
+figure is from an extracted layout.
 
 Control logic
 -------------

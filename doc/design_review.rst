@@ -35,8 +35,9 @@ marked pending has no test yet and stands in ``signoff/pending``.
        div_rst are released on the same reference edge. The mid-rail level is
        buffered under 500 Ohm.
      - The PFD reset and the buffered level exist in the transistors. The
-       loop bench starts with pfd_en low and releases it with div_rst. The
-       preset bench and the held-filter bench through wake are pending.
+       lock bench starts with pfd_en low and raises it just after a
+       reference edge, as the sequencer will. The preset bench and the
+       held-filter bench through wake are pending.
    * - 3
      - Four count windows take 2.56 us, so lock cannot be flagged within 2 us
        of wake, and a loop 3% off passes as locked.
@@ -76,8 +77,8 @@ marked pending has no test yet and stands in ``signoff/pending``.
      - erodes margin
      - Faults aim at short benches, never at a loop row. The loop bench runs
        only the block runs it needs.
-     - The loop bench prints its own CPU time. The timed CI run is recorded
-       in the README.
+     - Every bench prints its own CPU time. The timed CI run is recorded in
+       the README.
 
 Cases on the control logic
 --------------------------
@@ -139,7 +140,8 @@ The first loop as built
      - Bench ``lock`` runs the whole transistor loop at tt alone (row
        lock_typical). Bench ``loop`` runs the split form at every corner.
      - Every bench prints cpu_s, and the README records the CI run's wall
-       time and summed CPU.
+       time and summed CPU. The split loop bench took 17 to 23 CPU minutes a
+       corner in its development runs.
    * - 9
      - With the measured 443 MHz/V and 48.9 uA the loop crosses near
        3.1 MHz, not 2 MHz.
@@ -195,8 +197,9 @@ The first loop as built
      - phase_error and spur come from the settling run's locked tail, where
        the PFD, pump, filter and bias are transistors. The ten cycles show
        the count and the sign of the correction.
-     - The loop bench at every corner. The lock bench prints its own phase
-       error at tt beside it.
+     - The loop bench at every corner, which reads the error at which each
+       of the last 20 periods would balance. The lock bench prints its own
+       phase error at tt beside it.
    * - 18
      - The extracted pump is flat, so the pump bench's probes, its loop-gain
        deck and its fault no longer reach the simulation.
@@ -214,7 +217,9 @@ The first loop as built
      - erodes the CI budget
      - Measure the settling run at tt and ss_hot before fixing its length,
        and record the CI run's total.
-     - Every bench prints cpu_s, and the README records the CI run.
+     - One settling run took 168 s for 60 cycles at tt and 173 s at ss_hot
+       before its length was fixed. Every bench prints cpu_s, and the README
+       records the CI run.
    * - 21
      - The loop gain at ss_hot is 0.58 of typical, so relock has little
        margin.
