@@ -14,7 +14,7 @@ Every analog block is hand-written SPICE on the kit's devices, one subcircuit a 
 
 ## Results
 
-All figures come from ngspice on the schematic (nothing is drawn or extracted yet), from the bench named in each row, in the clean-clone CI run of this commit unless a row says otherwise. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range and pump rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two.
+All figures come from ngspice on the schematic (nothing is drawn or extracted yet), from the bench named in each row, in the clean-clone CI run of commit 9e5c75f (the design as committed here) unless a row says otherwise. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range and pump rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Rows not met, and parts not built, stand in signoff/pending with their reasons. 
 
 ### CI time
 
-The CI run of this commit took 41.3 minutes of wall time on 8 cores, and its benches took 164.5 CPU minutes in all (the sum of every cpu_s line, samples and the fault included). The largest are the loop bench (53.0 minutes over three corners), the pump bench (45.0, 20 of its runs being mismatch samples) and the lock bench (28.2). The ring bench took 28.8, the power bench 7.1 and the pump fault 2.4. That is over the 150 CPU minutes that keep CI under 120 minutes on a 2-core machine, so the miss stands in signoff/pending under ci_budget.
+The CI run of commit 9e5c75f took 41.3 minutes of wall time on 8 cores, and its benches took 164.5 CPU minutes in all (the sum of every cpu_s line, samples and the fault included). The largest are the loop bench (53.0 minutes over three corners), the pump bench (45.0, 20 of its runs being mismatch samples) and the lock bench (28.2). The ring bench took 28.8, the power bench 7.1 and the pump fault 2.4. That is over the 150 CPU minutes that keep CI under 120 minutes on a 2-core machine, so the miss stands in signoff/pending under ci_budget.
 
 ## Use
 
