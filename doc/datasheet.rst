@@ -112,8 +112,7 @@ Blocks
    * - Counters
      - divctl.spice
      - 203 MOSFETs
-     - P = 6 program counter and S = 0 to 6 swallow counter, written by
-       circuits/divctl.py
+     - P = 6 program counter and S = 0 to 6 swallow counter
    * - Buffer
      - clkbuf.spice
      - 8 MOSFETs
