@@ -1,0 +1,436 @@
+"""Control logic closed around the loop plant, one cocotb test a case."""
+
+import dataclasses
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from impelo.model import F_REF
+from impelo.plant import Controls, Plant, load_parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+# Sequencer timing in reference cycles, as the RTL's parameters give it
+BIAS_CYCLES = 50
+PRESET_CYCLES = 25
+GAP_CYCLES = 2
+TRIAL_CYCLES = 32
+TRIALS = 3
+CHOICE_CYCLES = 64
+CLAMP_CYCLES = 10
+LOCK_PERIODS = 20
+LOSS_PERIODS = 32
+
+# Registers
+ADDRESS_DIVIDE = 0
+ADDRESS_BAND = 1
+ADDRESS_CONTROL = 2
+ADDRESS_STATUS = 3
+CONTROL_STANDBY = 0x01
+ICP_CODE = 1
+
+PERIOD_PS = round(1e12 / F_REF)
+DIVIDED_PULSE_PS = 2000
+LOCK_OK_AT_PS = 15000
+MICROSECOND = round(F_REF * 1e-6)
+
+# Limits of the cases, in reference cycles
+COLD_LOCK_LIMIT = 20 * MICROSECOND
+RELOCK_LIMIT = 2 * MICROSECOND
+STANDBY_CYCLES = 100 * MICROSECOND
+FREQUENCY_TOLERANCE = 0.002
+VCTRL_LOCKED = (0.5, 1.25)
+
+
+@dataclasses.dataclass
+class Record:
+    cycle: int
+    band: int
+    s: int
+    stby: int
+    pfd_en: int
+    preset: int
+    div_rst: int
+    locked: int
+    cal_fail: int
+    vctrl: float
+    frequency: float
+    one_sided: float
+    lock_ok: bool
+
+
+class Loop:
+    """Steps the plant on every reference edge with the controls the RTL has just set."""
+
+    def __init__(self, dut, parameters):
+        self.dut = dut
+        self.plant = Plant(parameters)
+        self.trace = []
+        self.task = None
+
+    def start(self):
+        self.task = cocotb.start_soon(self.run())
+
+    def stop(self):
+        if self.task is not None:
+            self.task.cancel()
+
+    def outputs(self):
+        dut = self.dut
+        return {name: int(getattr(dut, name).value) for name in
+                ("band", "s", "icp", "stby", "pfd_en", "preset", "div_rst", "locked", "cal_fail")}
+
+    async def run(self):
+        dut = self.dut
+        pending = []
+        cycle = 0
+        while True:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            start = get_sim_time("ps")
+            values = self.outputs()
+            period = self.plant.step(Controls(
+                band=values["band"], s=values["s"], icp=values["icp"], stby=bool(values["stby"]),
+                pfd_en=bool(values["pfd_en"]), preset=bool(values["preset"]),
+                div_rst=bool(values["div_rst"])))
+            self.trace.append(Record(
+                cycle=cycle, band=values["band"], s=values["s"], stby=values["stby"],
+                pfd_en=values["pfd_en"], preset=values["preset"], div_rst=values["div_rst"],
+                locked=values["locked"], cal_fail=values["cal_fail"], vctrl=period.vctrl,
+                frequency=period.frequency, one_sided=period.one_sided,
+                lock_ok=period.lock_ok))
+            cycle += 1
+
+            events = list(pending)
+            for edge in period.divided_edges:
+                rise = start + max(1, round(edge * 1e12))
+                events += [(rise, "div", 1), (rise + DIVIDED_PULSE_PS, "div", 0)]
+            events.append((start + LOCK_OK_AT_PS, "lock_ok", int(period.lock_ok)))
+            events.sort()
+            now_events = [event for event in events if event[0] < start + PERIOD_PS]
+            pending = [event for event in events if event[0] >= start + PERIOD_PS]
+
+            now = start
+            for when, name, level in now_events:
+                if when > now:
+                    await Timer(when - now, unit="ps")
+                    now = when
+                elif now == start:
+                    await Timer(1, unit="ps")
+                    now += 1
+                getattr(dut, name).value = level
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.clk)
+        await Timer(1, unit="ns")
+
+    async def until(self, predicate, limit):
+        """Cycles until predicate holds for the newest record, or None past the limit."""
+        for _ in range(limit):
+            await RisingEdge(self.dut.clk)
+            await Timer(1, unit="ns")
+            if self.trace and predicate(self.trace[-1]):
+                return self.trace[-1]
+        return None
+
+
+async def write(dut, address, value):
+    await FallingEdge(dut.clk)
+    dut.addr.value = address
+    dut.wdata.value = value
+    dut.we.value = 1
+    await FallingEdge(dut.clk)
+    dut.we.value = 0
+
+
+async def read(dut, address):
+    await FallingEdge(dut.clk)
+    dut.addr.value = address
+    await Timer(1, unit="ns")
+    return int(dut.rdata.value)
+
+
+async def start_loop(dut, parameters, divide):
+    """Reset with the divide ratio written straight after, then the plant running."""
+    cocotb.start_soon(Clock(dut.clk, PERIOD_PS, unit="ps").start())
+    dut.rst_n.value = 0
+    dut.we.value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+    dut.div.value = 0
+    dut.lock_ok.value = 0
+    await Timer(5 * PERIOD_PS, unit="ps")
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    loop = Loop(dut, parameters)
+    loop.start()
+    await write(dut, ADDRESS_DIVIDE, divide)
+    return loop
+
+
+def parameter_set(name):
+    return load_parameters(CASES / name)
+
+
+def contract_problems(trace, start=0):
+    """Departures from the sequencer timing in the trace from index start on."""
+    problems = []
+    records = trace[start:]
+    preset_on = next((k for k, r in enumerate(records) if r.preset), None)
+    release = next((k for k, r in enumerate(records) if r.pfd_en), None)
+    if preset_on is None or release is None:
+        return ["no preset or no release in the trace"]
+
+    # Counting windows between preset and release
+    windows, run = [], 0
+    gaps, gap = [], 0
+    for record in records[preset_on:release]:
+        if record.div_rst:
+            if run:
+                windows.append(run)
+                run = 0
+            gap += 1
+        else:
+            if gap:
+                gaps.append(gap)
+                gap = 0
+            run += 1
+    expected = [TRIAL_CYCLES] * TRIALS + [CHOICE_CYCLES]
+    if windows[:4] != expected or len(windows) not in (4, 5) or any(
+            w != CHOICE_CYCLES for w in windows[4:]):
+        problems.append(f"count windows {windows}, expected {expected} and one more of 64")
+    if gaps[0] != PRESET_CYCLES + GAP_CYCLES or any(g != GAP_CYCLES for g in gaps[1:]):
+        problems.append(f"gaps {gaps}, expected {PRESET_CYCLES + GAP_CYCLES} then {GAP_CYCLES}")
+
+    # Acquire: preset falls, one cycle later pfd_en and div_rst on one edge
+    if release < 2 or not records[release - 2].preset or records[release - 1].preset \
+            or records[release - 1].pfd_en or not records[release - 1].div_rst \
+            or records[release].div_rst:
+        problems.append("acquire does not follow preset by one cycle with pfd_en and div_rst "
+                        "on one edge")
+    return problems
+
+
+def locked_problems(record, divide):
+    problems = []
+    target = divide * F_REF
+    if abs(record.frequency / target - 1) > FREQUENCY_TOLERANCE:
+        problems.append(f"locked at {record.frequency / 1e6:.2f} MHz, target "
+                        f"{target / 1e6:.0f} MHz")
+    if not VCTRL_LOCKED[0] <= record.vctrl <= VCTRL_LOCKED[1]:
+        problems.append(f"locked vctrl {record.vctrl:.3f} V outside {VCTRL_LOCKED} V")
+    return problems
+
+
+async def cold_lock(dut, set_name, divide):
+    loop = await start_loop(dut, parameter_set(set_name), divide)
+    record = await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT)
+    loop.stop()
+    assert record is not None, f"no lock within {COLD_LOCK_LIMIT / MICROSECOND:.0f} us"
+    problems = contract_problems(loop.trace)
+    first_preset = next(k for k, r in enumerate(loop.trace) if r.preset) + 1
+    if first_preset != BIAS_CYCLES:
+        problems.append(f"bias wait of {first_preset} cycles")
+    if record.cal_fail:
+        problems.append("cal_fail set")
+    problems += locked_problems(record, divide)
+    dut._log.info("N = %d: locked %.2f us after reset in band %d, vctrl %.3f V, %.2f MHz",
+                  divide, record.cycle / MICROSECOND, record.band, record.vctrl,
+                  record.frequency / 1e6)
+    assert not problems, "; ".join(problems)
+
+
+# Cold lock at every ratio, at both ends of the typical corner's temperature range
+
+for set_name in ("plant_tt_cold.json", "plant_tt_hot.json"):
+    for ratio in range(12, 19):
+        def make(set_name=set_name, ratio=ratio):
+            async def case(dut):
+                await cold_lock(dut, set_name, ratio)
+            case.__name__ = f"cold_lock_{set_name[6:-5]}_n{ratio}"
+            case.__qualname__ = case.__name__
+            return cocotb.test()(case)
+        globals()[f"cold_lock_{set_name[6:-5]}_n{ratio}"] = make()
+
+
+@cocotb.test()
+async def relock_after_standby(dut):
+    loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 16)
+    assert await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT), "no cold lock"
+    await loop.cycles(2 * MICROSECOND)
+    band = loop.trace[-1].band
+
+    await write(dut, ADDRESS_CONTROL, (ICP_CODE << 4) | CONTROL_STANDBY)
+    assert await loop.until(lambda r: r.stby, 10), "stby does not rise"
+    asleep = len(loop.trace)
+    await loop.cycles(STANDBY_CYCLES)
+    assert not any(r.locked for r in loop.trace[asleep + 2:]), "locked stays high in standby"
+
+    await write(dut, ADDRESS_CONTROL, ICP_CODE << 4)
+    wake = len(loop.trace)
+    record = await loop.until(lambda r: r.locked, RELOCK_LIMIT)
+    loop.stop()
+    after = loop.trace[wake:]
+    problems = []
+    if record is None:
+        problems.append(f"no relock within {RELOCK_LIMIT / MICROSECOND:.0f} us of the wake write")
+    if any(r.preset for r in after):
+        problems.append("the wake searched again")
+    if any(r.band != band for r in after):
+        problems.append("the band changed")
+    awake = next(k for k, r in enumerate(after) if not r.stby)
+    release = next((k for k, r in enumerate(after) if r.pfd_en), None)
+    if release is None or release - awake != CLAMP_CYCLES or after[release].div_rst:
+        problems.append("pfd_en and div_rst are not released together after the clamp wait")
+    if record is not None:
+        problems += locked_problems(record, 16)
+        dut._log.info("relocked %.2f us after the wake write", (record.cycle - wake) / MICROSECOND)
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def divide_written_in_standby(dut):
+    loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 15)
+    assert await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT), "no cold lock"
+    await write(dut, ADDRESS_CONTROL, (ICP_CODE << 4) | CONTROL_STANDBY)
+    await loop.cycles(MICROSECOND)
+    await write(dut, ADDRESS_DIVIDE, 17)
+    await loop.cycles(MICROSECOND)
+    await write(dut, ADDRESS_CONTROL, ICP_CODE << 4)
+    wake = len(loop.trace)
+    record = await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT)
+    loop.stop()
+    assert record is not None, "no lock after the wake"
+    problems = contract_problems(loop.trace, wake)
+    problems += locked_problems(record, 17)
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def standby_during_search(dut):
+    loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 16)
+    assert await loop.until(lambda r: r.preset and not r.div_rst, COLD_LOCK_LIMIT), \
+        "no search trial"
+    await loop.cycles(10)
+    await write(dut, ADDRESS_CONTROL, (ICP_CODE << 4) | CONTROL_STANDBY)
+    await loop.cycles(MICROSECOND)
+    await write(dut, ADDRESS_CONTROL, ICP_CODE << 4)
+    wake = len(loop.trace)
+    record = await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT)
+    loop.stop()
+    assert record is not None, "no lock after the wake"
+    problems = contract_problems(loop.trace, wake)
+    problems += locked_problems(record, 16)
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def small_frequency_error(dut):
+    """The locked band moves so that its slow end sits 1% above the target."""
+    parameters = parameter_set("plant_tt_hot.json")
+    loop = await start_loop(dut, parameters, 16)
+    assert await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT), "no cold lock"
+    await loop.cycles(MICROSECOND)
+    band = loop.trace[-1].band
+    target = 16 * F_REF
+    loop.plant.scale[band] = 1.01 * target / parameters.bands_hz[band][0]
+    moved = len(loop.trace)
+    record = await loop.until(lambda r: not r.locked, 10 * MICROSECOND)
+    assert record is not None, "lock is never lost"
+    lost = len(loop.trace)
+    searched = await loop.until(lambda r: r.preset, 10)
+    loop.stop()
+    assert searched is not None, "no search after the loss"
+    error = loop.trace[lost - 2].frequency / target - 1
+    dut._log.info("lost %.2f us after the band moved, running %.2f%% fast",
+                  (lost - moved) / MICROSECOND, 100 * error)
+    assert 0.005 < error < 0.015, f"the loop ran {100 * error:.2f}% off, not near 1%"
+
+
+@cocotb.test()
+async def steady_phase_error(dut):
+    """A leak the pump must answer with 150 ps of up current every period, from the release on.
+
+    The band the search picks is scaled to run exactly at the target at the preset level, and
+    the divider starts 150 ps late, so the loop begins at its balance and stays there.
+    """
+    error = 150e-12
+    parameters = parameter_set("plant_tt_hot.json")
+    icp = parameters.icp_unit * (1 + ICP_CODE)
+    parameters = dataclasses.replace(parameters, leak=error * F_REF * icp)
+    divide, band = 16, 3
+    loop = await start_loop(dut, parameters, divide)
+    loop.plant.scale[band] = divide * F_REF / loop.plant.frequency(band, parameters.preset_v)
+    loop.plant.latency = error
+    released = await loop.until(lambda r: r.pfd_en, COLD_LOCK_LIMIT)
+    assert released is not None, "no release"
+    assert released.band == band, f"the search picked band {released.band}, not {band}"
+    await loop.cycles(10 * MICROSECOND)
+    loop.stop()
+    after = loop.trace[released.cycle:]
+    clean = sum(r.lock_ok for r in after)
+    smallest = min(r.one_sided for r in after[1:])
+    frequency = sum(r.frequency for r in after) / len(after)
+    dut._log.info("one-sided pump time from %.1f to %.1f ps at %.3f MHz, %d clean periods",
+                  smallest * 1e12, max(r.one_sided for r in after[1:]) * 1e12, frequency / 1e6,
+                  clean)
+    assert smallest > 140e-12, f"the error fell to {smallest * 1e12:.1f} ps"
+    assert abs(frequency / (divide * F_REF) - 1) < FREQUENCY_TOLERANCE, "the loop is off frequency"
+    assert not any(r.locked for r in after), "locked rose with a 150 ps error"
+
+
+async def unreachable(dut, divide, scale, end_band):
+    parameters = parameter_set("plant_tt_hot.json")
+    loop = await start_loop(dut, parameters, divide)
+    loop.plant.scale = [scale] * 8
+    released = await loop.until(lambda r: r.pfd_en, COLD_LOCK_LIMIT)
+    assert released is not None, "acquire never starts"
+    await loop.cycles(5 * MICROSECOND)
+    loop.stop()
+    after = loop.trace[released.cycle:]
+    problems = contract_problems(loop.trace)
+    if not all(r.cal_fail for r in after):
+        problems.append("cal_fail is not held through acquire")
+    if not all(r.pfd_en for r in after):
+        problems.append("acquire stops")
+    if any(r.locked for r in after):
+        problems.append("locked rose")
+    if released.band != end_band:
+        problems.append(f"the search ended at band {released.band}")
+    status = await read(dut, ADDRESS_STATUS)
+    if not status & 0x02:
+        problems.append(f"status reads {status:#04x} without cal_fail")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def unreachable_too_slow(dut):
+    """Every band scaled to 0.6, so band 0 tops out near 870 MHz against 900."""
+    await unreachable(dut, 18, 0.6, 0)
+
+
+@cocotb.test()
+async def unreachable_too_fast(dut):
+    """Every band scaled to 1.6, so band 7 starts near 658 MHz against 600."""
+    await unreachable(dut, 12, 1.6, 7)
+
+
+@cocotb.test()
+async def band_override(dut):
+    loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 17)
+    await write(dut, ADDRESS_BAND, 0x80 | 3)
+    record = await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT)
+    loop.stop()
+    assert record is not None, "no lock on the override band"
+    problems = locked_problems(record, 17)
+    if record.band != 3:
+        problems.append(f"band {record.band} in place of the override 3")
+    if any(not r.div_rst for r in loop.trace if r.preset):
+        problems.append("a search count ran with the override on")
+    assert not problems, "; ".join(problems)
+
