@@ -47,12 +47,10 @@ module band_search #(
     logic [COUNT_WIDTH-1:0] neighbour_distance;
     logic                   trial_fast;
     logic                   found_fast;
-    logic                   found_slow;
 
     assign count              = divided_count - start_count;
     assign trial_fast         = count > COUNT_WIDTH'(TRIAL_CYCLES);
     assign found_fast         = found_count > COUNT_WIDTH'(CHOICE_CYCLES);
-    assign found_slow         = found_count < COUNT_WIDTH'(CHOICE_CYCLES);
     assign found_distance     = found_fast ? found_count - COUNT_WIDTH'(CHOICE_CYCLES)
                                            : COUNT_WIDTH'(CHOICE_CYCLES) - found_count;
     assign neighbour_distance = count > COUNT_WIDTH'(CHOICE_CYCLES)

@@ -239,8 +239,8 @@ async def cold_lock(dut, set_name, divide):
     if record.cal_fail:
         problems.append("cal_fail set")
     problems += locked_problems(record, divide)
-    dut._log.info("N = %d: locked %.2f us after reset in band %d, vctrl %.3f V, %.2f MHz",
-                  divide, record.cycle / MICROSECOND, record.band, record.vctrl,
+    dut._log.info("%s, ratio %d, locked %.2f us after reset in band %d, vctrl %.3f V, %.2f MHz",
+                  set_name, divide, record.cycle / MICROSECOND, record.band, record.vctrl,
                   record.frequency / 1e6)
     assert not problems, "; ".join(problems)
 
@@ -376,7 +376,8 @@ async def steady_phase_error(dut):
     clean = sum(r.lock_ok for r in after)
     smallest = min(r.one_sided for r in after[1:])
     frequency = sum(r.frequency for r in after) / len(after)
-    dut._log.info("one-sided pump time from %.1f to %.1f ps at %.3f MHz, %d clean periods",
+    dut._log.info("one-sided pump time from %.1f to %.1f ps at %.3f MHz, lock_ok high in %d "
+                  "periods",
                   smallest * 1e12, max(r.one_sided for r in after[1:]) * 1e12, frequency / 1e6,
                   clean)
     assert smallest > 140e-12, f"the error fell to {smallest * 1e12:.1f} ps"

@@ -1,0 +1,157 @@
+"""Logic bench: synthesis, the Icarus reset test and the cocotb cases around the loop plant."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TB = ROOT / "tb"
+MODULES = ["pll_regs", "pll_seq", "band_search", "lock_detect", "pll_ctrl"]
+TOP = "pll_ctrl"
+
+CASES = [f"cold_lock_tt_{temperature}_n{ratio}" for temperature in ("cold", "hot")
+         for ratio in range(12, 19)] + [
+    "relock_after_standby", "divide_written_in_standby", "standby_during_search",
+    "small_frequency_error", "steady_phase_error", "unreachable_too_slow", "unreachable_too_fast",
+    "band_override"]
+
+
+class BenchError(RuntimeError):
+    """A step of the bench that could not run."""
+
+
+def sources():
+    files = [RTL / f"{name}.sv" for name in MODULES]
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return files
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise BenchError(f"{name} is not on PATH")
+    return path
+
+
+def call(command, log, cwd):
+    with open(log, "w") as output:
+        result = subprocess.run(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT)
+    return result.returncode
+
+
+def synthesis(workdir):
+    """Each module alone and the top, read by slang and synthesised with no latch."""
+    yosys = tool("yosys")
+    failed = []
+    for module in MODULES:
+        files = " ".join(str(path) for path in sources()) if module == TOP \
+            else str(RTL / f"{module}.sv")
+        script = (f"read_slang {files} --top {module}; synth -top {module}; "
+                  "select -assert-none t:$*latch*")
+        log = workdir / f"synth_{module}.log"
+        if call([yosys, "-q", "-p", script], log, workdir) != 0:
+            failed.append(module)
+            print(f"synthesis of {module} failed or holds a latch, see {log}")
+    return failed
+
+
+def reset_test(workdir):
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    image = workdir / "reset_test.vvp"
+    log = workdir / "reset_build.log"
+    if call([iverilog, "-g2012", "-o", str(image), str(TB / "reset_test.sv"),
+             *map(str, sources())], log, workdir) != 0:
+        raise BenchError(f"the reset test does not compile, see {log}")
+    log = workdir / "reset_test.log"
+    if call([vvp, "-n", str(image)], log, workdir) != 0:
+        raise BenchError(f"the reset test did not finish, see {log}")
+    text = log.read_text()
+    found = re.search(r"^reset_unknowns = (\d+)$", text, re.MULTILINE)
+    checks = re.search(r"^reset_checks = (\d+)$", text, re.MULTILINE)
+    if found is None or checks is None or int(checks.group(1)) == 0:
+        raise BenchError(f"the reset test printed no count, see {log}")
+    return int(found.group(1))
+
+
+def cocotb_cases(workdir):
+    """Pass or miss of each case; an error other than a failed check stops the bench."""
+    tool("iverilog")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise BenchError(f"cocotb is not installed: {error}") from error
+
+    build = workdir / "cocotb"
+    results = build / "results.xml"
+    if results.exists():
+        results.unlink()
+    os.environ["PYTHONPATH"] = os.pathsep.join([str(ROOT), str(TB)])
+    runner = get_runner("icarus")
+    log = workdir / "cocotb.log"
+    try:
+        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=build,
+                     timescale=("1ns", "1ps"), build_args=["-g2012"], always=True,
+                     log_file=workdir / "cocotb_build.log")
+        runner.test(test_module="test_loop", hdl_toplevel=TOP, build_dir=build, test_dir=TB,
+                    results_xml=str(results), log_file=log)
+    except Exception as error:  # the runner raises its own kinds for a failed build or run
+        raise BenchError(f"cocotb could not run: {error}; see {log}") from error
+    if not results.is_file():
+        raise BenchError(f"cocotb wrote no results, see {log}")
+
+    outcome = {}
+    for case in ElementTree.parse(results).iter("testcase"):
+        name = case.get("name")
+        failure = case.find("failure")
+        if case.find("skipped") is not None or case.find("error") is not None:
+            raise BenchError(f"case {name} did not run, see {log}")
+        if failure is not None and "AssertionError" not in (failure.get("message", "") +
+                                                            (failure.text or "")):
+            raise BenchError(f"case {name} crashed: {failure.get('message')}, see {log}")
+        outcome[name] = failure is None
+    missing = [name for name in CASES if name not in outcome]
+    if missing:
+        raise BenchError(f"cases {missing} did not run, see {log}")
+    return outcome, log
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    failed_modules = synthesis(workdir)
+    unknowns = reset_test(workdir)
+    outcome, log = cocotb_cases(workdir)
+
+    for name in CASES:
+        print(f"case {name} {'passed' if outcome[name] else 'missed'}")
+    for line in log.read_text().splitlines():
+        if "INFO" in line and "cocotb.pll_ctrl" in line:
+            print(line.split("cocotb.pll_ctrl", 1)[1].strip())
+    misses = [name for name in CASES if not outcome[name]] + \
+        [f"synthesis of {module}" for module in failed_modules]
+    if misses:
+        print("missed: " + ", ".join(misses))
+
+    print(f"failures = {len(misses)}")
+    print(f"reset_unknowns = {unknowns}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_s = {cpu:.0f}", flush=True)
