@@ -8,7 +8,7 @@ export PYTHONPATH := $(abspath .)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables lock check test signoff clean
+.PHONY: all venv tables lock logic check test signoff clean
 
 all: venv
 
@@ -29,6 +29,10 @@ lock: venv
 	signoff sim signoff/impelo.toml lock --corner tt
 	$(PY) benches/lock_plot.py $(LOCK_RUN) build/lock/lock.png
 	@echo "plot: build/lock/lock.png"
+
+# Control logic: synthesis, reset test and the cocotb cases around the loop plant
+logic: venv
+	signoff sim signoff/impelo.toml logic --corner tt
 
 test: venv
 	$(PY) -m pytest -q tests

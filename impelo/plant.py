@@ -249,8 +249,8 @@ class Plant:
         if self.reset_at is not None:
             self.reset_at -= period
         self.time += period
-        lock_ok = controls.pfd_en and one_sided < self.parameters.window
-        return Period(edges, lock_ok, one_sided, self.vctrl,
+        lock_ok = bool(controls.pfd_en and one_sided < self.parameters.window)
+        return Period(edges, lock_ok, float(one_sided), float(self.vctrl),
                       self.frequency(controls.band, self.vctrl))
 
 

@@ -1,8 +1,9 @@
 // Control logic of the PLL, clocked by the reference.
-// The divided clock drives a Gray counter in its own domain, and the reference domain reads
-// it back through a two-flop synchroniser, so the band search and the loss check take
-// differences of one free-running count. The search reads the first stage, because it only
-// reads while the divider has been held in reset since the previous edge.
+// The divided clock drives a Gray counter in its own domain, which the reference domain reads
+// back through two flops, so the band search and the loss check each take differences of one
+// free-running count. The search reads the first flop on the edge after the divider is put in
+// reset, because the next band code must be set inside the two-cycle gap. By then the count
+// is still and the flop has had a whole period to settle.
 module pll_ctrl #(
     parameter int unsigned COUNT_WIDTH = 9
 ) (

@@ -259,6 +259,21 @@ for set_name in ("plant_tt_cold.json", "plant_tt_hot.json"):
 
 
 @cocotb.test()
+async def target_below_fast_band(dut):
+    """Every band scaled to 0.93, so 900 MHz lies under band 1's slow end (900.6 MHz) and just
+    over band 2's mid-rail frequency (899.5 MHz), where the slowest fast band cannot lock."""
+    loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 18)
+    loop.plant.scale = [0.93] * 8
+    record = await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT)
+    loop.stop()
+    assert record is not None, f"no lock within {COLD_LOCK_LIMIT / MICROSECOND:.0f} us"
+    problems = contract_problems(loop.trace) + locked_problems(record, 18)
+    if record.band != 2:
+        problems.append(f"locked in band {record.band}, not 2")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
 async def relock_after_standby(dut):
     loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 16)
     assert await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT), "no cold lock"
