@@ -71,6 +71,7 @@ class Loop:
         self.plant = Plant(parameters)
         self.trace = []
         self.task = None
+        self.lock_ok_forced = False
 
     def start(self):
         self.task = cocotb.start_soon(self.run())
@@ -109,7 +110,8 @@ class Loop:
             for edge in period.divided_edges:
                 rise = start + max(1, round(edge * 1e12))
                 events += [(rise, "div", 1), (rise + DIVIDED_PULSE_PS, "div", 0)]
-            events.append((start + LOCK_OK_AT_PS, "lock_ok", int(period.lock_ok)))
+            events.append((start + LOCK_OK_AT_PS, "lock_ok",
+                           int(period.lock_ok or self.lock_ok_forced)))
             events.sort()
             now_events = [event for event in events if event[0] < start + PERIOD_PS]
             pending = [event for event in events if event[0] >= start + PERIOD_PS]
@@ -201,6 +203,8 @@ def contract_problems(trace, start=0):
                 gap = 0
             run += 1
     expected = [TRIAL_CYCLES] * TRIALS + [CHOICE_CYCLES]
+    if not gaps:
+        return problems + ["no count window between preset and release"]
     if windows[:4] != expected or len(windows) not in (4, 5) or any(
             w != CHOICE_CYCLES for w in windows[4:]):
         problems.append(f"count windows {windows}, expected {expected} and one more of 64")
@@ -233,9 +237,9 @@ async def cold_lock(dut, set_name, divide):
     loop.stop()
     assert record is not None, f"no lock within {COLD_LOCK_LIMIT / MICROSECOND:.0f} us"
     problems = contract_problems(loop.trace)
-    first_preset = next(k for k, r in enumerate(loop.trace) if r.preset) + 1
-    if first_preset != BIAS_CYCLES:
-        problems.append(f"bias wait of {first_preset} cycles")
+    first_preset = next((k for k, r in enumerate(loop.trace) if r.preset), None)
+    if first_preset is None or first_preset + 1 != BIAS_CYCLES:
+        problems.append(f"bias wait ends at record {first_preset}")
     if record.cal_fail:
         problems.append("cal_fail set")
     problems += locked_problems(record, divide)
@@ -274,6 +278,20 @@ async def target_below_fast_band(dut):
 
 
 @cocotb.test()
+async def lock_ok_high_in_reset(dut):
+    """lock_ok held high from reset on, so only the counters' clearing keeps locked low."""
+    loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 16)
+    loop.lock_ok_forced = True
+    record = await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT)
+    loop.stop()
+    assert record is not None, "no lock"
+    release = next((r.cycle for r in loop.trace if r.pfd_en), None)
+    assert release is not None, "locked rose before pfd_en"
+    assert record.cycle - release >= LOCK_PERIODS, \
+        f"locked {record.cycle - release} cycles after pfd_en rose"
+
+
+@cocotb.test()
 async def relock_after_standby(dut):
     loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 16)
     assert await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT), "no cold lock"
@@ -298,9 +316,10 @@ async def relock_after_standby(dut):
         problems.append("the wake searched again")
     if any(r.band != band for r in after):
         problems.append("the band changed")
-    awake = next(k for k, r in enumerate(after) if not r.stby)
+    awake = next((k for k, r in enumerate(after) if not r.stby), None)
     release = next((k for k, r in enumerate(after) if r.pfd_en), None)
-    if release is None or release - awake != CLAMP_CYCLES or after[release].div_rst:
+    if awake is None or release is None or release - awake != CLAMP_CYCLES \
+            or after[release].div_rst:
         problems.append("pfd_en and div_rst are not released together after the clamp wait")
     if record is not None:
         problems += locked_problems(record, 16)

@@ -87,5 +87,6 @@ The plant steps one reference period at a time with the controls the RTL set on 
 | steady_phase_error | 125 °C | a leak answered by 150 ps of up current each period from the release on, which must never show lock |
 | unreachable_too_slow, unreachable_too_fast | 125 °C | every band scaled by 0.6 at N = 18, or by 1.6 at N = 12, so cal_fail is set and held, acquire goes on, and locked stays low |
 | band_override | 125 °C | band 3 by override at N = 17 locks with no search count |
+| lock_ok_high_in_reset | 125 °C | lock_ok forced high from reset on, and locked must not rise sooner than 20 cycles after pfd_en |
 
 A case that fails stays in the list and counts as a miss in `failures`.
