@@ -387,6 +387,26 @@ async def small_frequency_error(dut):
 
 
 @cocotb.test()
+async def count_loss_with_lock_ok_stuck(dut):
+    """lock_ok stuck high and the locked band moved 4% fast, so only the 64-cycle count sees it."""
+    parameters = parameter_set("plant_tt_hot.json")
+    loop = await start_loop(dut, parameters, 16)
+    assert await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT), "no cold lock"
+    loop.lock_ok_forced = True
+    band = loop.trace[-1].band
+    target = 16 * F_REF
+    loop.plant.scale[band] = 1.04 * target / parameters.bands_hz[band][0]
+    moved = len(loop.trace)
+    record = await loop.until(lambda r: not r.locked, 4 * CHOICE_CYCLES)
+    assert record is not None, "lock is never lost"
+    searched = await loop.until(lambda r: r.preset, 10)
+    loop.stop()
+    assert searched is not None, "no search after the loss"
+    dut._log.info("lost %.2f us after the band moved 4%% with lock_ok stuck high",
+                  (record.cycle - moved) / MICROSECOND)
+
+
+@cocotb.test()
 async def steady_phase_error(dut):
     """A leak the pump must answer with 150 ps of up current every period, from the release on.
 

@@ -84,6 +84,7 @@ The plant steps one reference period at a time with the controls the RTL set on 
 | divide_written_in_standby | 125 °C | N from 15 to 17 in standby, then a full search and lock at 850 MHz |
 | standby_during_search | 125 °C | standby in the first trial, then a full search on wake and lock |
 | small_frequency_error | 125 °C | the locked band moves so its slow end is 1% above the target, and lock must be lost and the search must start again |
+| count_loss_with_lock_ok_stuck | 125 °C | after lock, lock_ok stuck high and the band moved so its slow end is 4% above the target, so only the 64-cycle count can see the loss |
 | steady_phase_error | 125 °C | a leak answered by 150 ps of up current each period from the release on, which must never show lock |
 | unreachable_too_slow, unreachable_too_fast | 125 °C | every band scaled by 0.6 at N = 18, or by 1.6 at N = 12, so cal_fail is set and held, acquire goes on, and locked stays low |
 | band_override | 125 °C | band 3 by override at N = 17 locks with no search count |
