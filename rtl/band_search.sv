@@ -1,8 +1,8 @@
-// Band search against the reference, run with vctrl preset to mid-rail.
-// Three binary trials of 32 reference cycles find the slowest band that still runs fast,
-// then that band and one neighbour are counted over 64 cycles and the one nearer the target
-// is kept. Each count follows a two-cycle gap in which the divider is held in reset and the
-// band code changes. A search that ends fast at code 7 or slow at code 0 sets fail.
+// With vctrl preset to mid-rail, three binary trials of 32 reference cycles find the slowest
+// band that still runs fast. That band and one neighbour are then counted over 64 cycles, and
+// the one nearer the target is kept. Each count follows a two-cycle gap in which the divider
+// is held in reset and the band code changes, and a search that ends fast at code 7 or slow at
+// code 0 sets fail.
 module band_search #(
     parameter int unsigned GAP_CYCLES    = 2,
     parameter int unsigned TRIAL_CYCLES  = 32,

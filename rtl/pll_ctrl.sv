@@ -1,4 +1,3 @@
-// Control logic of the PLL, clocked by the reference.
 // The divided clock drives a Gray counter in its own domain, which the reference domain reads
 // back through two flops, so the band search and the loss check each take differences of one
 // free-running count. The search reads the first flop on the edge after the divider is put in

@@ -1,7 +1,6 @@
-// Start-up and standby sequencer of the loop.
-// After reset it waits for the bias, presets the filter to mid-rail, runs the band search
-// and then releases the PFD and the divider on one reference edge. A valid band lets a wake
-// from standby skip the search. A divide or band write, a loss of lock, or a standby that
+// After reset the sequencer waits for the bias, presets the filter to mid-rail, runs the band
+// search and then releases the PFD and the divider on one reference edge. A valid band lets a
+// wake from standby skip the search. A divide or band write, a loss of lock, or a standby that
 // interrupts the search clears the band and sends the loop back through preset and search.
 module pll_seq #(
     parameter int unsigned BIAS_CYCLES   = 50,
