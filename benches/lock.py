@@ -15,7 +15,9 @@ DIVIDER_LATENCY = 1.75e-9
 # The sequencer's flip-flop raises pfd_en this long after the reference edge.
 CLOCK_TO_OUTPUT = 0.3e-9
 RELEASE_CYCLE = 5
-CYCLES = 70
+# The run stops a few periods after lock_ok has held for the lock count, or
+# after this many cycles. At tt it locked 48 cycles after the release.
+CYCLES = 90
 # At tt, reltol 1e-3 takes 28 CPU minutes for 1.73 us where 1e-4 takes 63, and
 # the two runs end 2 ps apart in static phase error (-37 and -39 ps).
 RELTOL = 1e-3
@@ -34,8 +36,9 @@ def main():
     pfd_release = ref_edge + CLOCK_TO_OUTPUT
     div_release = ref_edge + PHASE_ERROR - DIVIDER_LATENCY
     stop = ref_edge + (CYCLES + 0.5) * PERIOD
+    first_check = ref_edge + edges.LOCK_COUNT * PERIOD
     run(corner, "lock", pll_deck(corner, "lock", curve.band, vctrl_start, pfd_release, div_release, stop,
-                                 divide=DIVIDE, reltol=RELTOL))
+                                 divide=DIVIDE, reltol=RELTOL, until_locked=(first_check, edges.LOCK_COUNT)))
 
     data = table(corner.workdir / "lock.dat", 10)
     time, ref, div, vctrl = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
@@ -46,6 +49,7 @@ def main():
         raise BenchError(f"only {div_edges.size} divided edges after the release")
     errors = edges.phase_errors(ref_edges[ref_edges > ref_edge + PERIOD / 2], div_edges)
     figure("initial_error_ps", errors.error[0] * 1e12, 1)
+    figure("stopped_us", (time[-1] - pfd_release) * 1e6)
 
     found = edges.lock(errors.time, errors.error)
     locked = found is not None and found.holds

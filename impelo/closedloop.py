@@ -169,14 +169,51 @@ def ring_start(vdd, path):
     return f" v({path}ring1)=0 v({path}ring2)={vdd} v({path}ring3)=0"
 
 
+# Lock is checked every few periods once the run could have locked.
+CHECK_INTERVAL = 2
+AFTER_LOCK = 3
+
+
+def transient(stop, until_locked, vdd):
+    """The transient command, or a run that pauses to check lock_ok and stops once it holds."""
+    if until_locked is None:
+        return f"tran 10p {stop:.4e} 0 25p"
+    first, periods = until_locked
+    # A failed measure keeps its old value inside a loop, so it is cleared first.
+    return f"""let check = {first:.4e}
+stop when time > $&check
+tran 10p {stop:.4e} 0 25p
+let held = 0
+dowhile held < 1
+  let now = time[length(time) - 1]
+  if now > {stop - PERIOD:.4e}
+    break
+  end
+  let from = now - {periods * PERIOD:.4e}
+  let lowest = 0
+  meas tran lowest min v(lock_ok) from=$&from to=$&now
+  delete all
+  if lowest > {vdd / 2:.4f}
+    let held = 1
+    let check = now + {AFTER_LOCK * PERIOD:.4e}
+  else
+    let check = now + {CHECK_INTERVAL * PERIOD:.4e}
+  end
+  stop when time > $&check
+  resume
+end"""
+
+
 def pll_deck(corner, name, band, vctrl_start, pfd_release, div_release, stop, divide=16,
              divide_after=None, step=None, save=("v(ref)", "v(div)", "v(xpll.vctrl)", "v(lock_ok)", "i(vdd)"),
-             icp_code=1, awake=False, reltol=None):
+             icp_code=1, awake=False, reltol=None, until_locked=None):
     """The whole transistor loop from a preset point, with the PFD and the dividers released apart.
 
     With awake, standby is low from the operating point and the ring starts from
     an initial condition, so the pump's clamps have settled before pfd_en rises.
-    Otherwise the whole loop wakes at 2 ns.
+    Otherwise the whole loop wakes at 2 ns. With until_locked, a pair (first
+    check, periods), the run ends a few periods after lock_ok has stayed high
+    for that many reference periods, or at stop.
     """
     vdd = corner.vdd
     wake = level("stby", 0, vdd) if awake else steps("stby", [2e-9], [1, 0], vdd)
@@ -208,7 +245,7 @@ xadc clk_adc vss bench_adc_load
 .control
 set num_threads=1
 option klu
-tran 10p {stop:.4e} 0 25p
+{transient(stop, until_locked, vdd)}
 wrdata {name}.dat {vectors}
 .endc
 """
