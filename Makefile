@@ -8,7 +8,7 @@ export PYTHONPATH := $(abspath .)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables lock check test signoff clean
+.PHONY: all venv tables lock crossings check test signoff clean
 
 all: venv
 
@@ -29,6 +29,13 @@ lock: venv
 	signoff sim signoff/impelo.toml lock --corner tt
 	$(PY) benches/lock_plot.py $(LOCK_RUN) build/lock/lock.png
 	@echo "plot: build/lock/lock.png"
+
+# Each block's shortest bench at the range crossings, once and outside CI
+CROSSING_JOBS ?= 4
+crossings: venv
+	$(PY) benches/crossings.py --list | xargs -P $(CROSSING_JOBS) -n 2 $(PY) benches/crossings.py --run
+	$(PY) benches/crossings.py
+	@echo "table: doc/crossings.rst"
 
 test: venv
 	$(PY) -m pytest -q tests
