@@ -32,6 +32,9 @@ PHASE_CYCLES = 55
 STEP_EDGE = 6
 DIVIDE_CYCLES = 115
 TEN_CYCLES = 10
+# The ten cycles give a count and a sign only, so they run at ngspice's own
+# reltol, which halves their CPU. On the lock bench 1e-3 and 1e-4 end 2 ps apart.
+TEN_RELTOL = 1e-3
 # The settling runs keep their phase errors to 2 ps of a 25 ps step at this
 # step and the corner's reltol. 400 ps moves them by up to 9 ps, and reltol
 # 1e-3 by up to 40 ps.
@@ -553,7 +556,8 @@ def main():
         ("divide", settling_deck(corner, loop_text, curve, "divide", divide_release, divide_stop, line_delay,
                                  STEP_EDGE)),
         ("ten", pll_deck(corner, "ten", curve.band, v_start, ten_pfd_release, ten_release, ten_stop,
-                         divide=N_START, save=[f"v({name})" for name in TEN_VECTORS], awake=True)),
+                         divide=N_START, save=[f"v({name})" for name in TEN_VECTORS], awake=True,
+                         reltol=TEN_RELTOL)),
     ])
     stage("runs")
     names = ("ref", "div", "vctrl", "c1", "lock_ok", "up", "dn")
