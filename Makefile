@@ -8,7 +8,7 @@ export PYTHONPATH := $(abspath .)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables lock logic check test signoff clean
+.PHONY: all venv tables lock logic crossings check test signoff clean
 
 all: venv
 
@@ -33,6 +33,13 @@ lock: venv
 # Control logic: synthesis, reset test and the cocotb cases around the loop plant
 logic: venv
 	signoff sim signoff/impelo.toml logic --corner tt
+
+# Each block's shortest bench at the range crossings, once and outside CI
+CROSSING_JOBS ?= 4
+crossings: venv
+	$(PY) benches/crossings.py --list | xargs -P $(CROSSING_JOBS) -n 2 $(PY) benches/crossings.py --run
+	$(PY) benches/crossings.py
+	@echo "table: doc/crossings.rst"
 
 test: venv
 	$(PY) -m pytest -q tests
