@@ -47,19 +47,26 @@ def call(command, log, cwd):
     return result.returncode
 
 
-def synthesis(workdir):
-    """Each module alone and the top, read by slang and synthesised with no latch."""
+def synthesise(top, files, log, workdir):
+    """True when slang reads the files and Yosys synthesises top with no latch or loop."""
     yosys = tool("yosys")
+    # After synth a latch is a $_DLATCH_*_ cell, and a selection pattern is case sensitive,
+    # so we match both spellings. read_slang turns an incomplete always_comb into a
+    # combinational loop rather than a latch, which only check -assert catches.
+    script = (f"read_slang {' '.join(str(path) for path in files)} --top {top}; "
+              f"synth -top {top}; check -assert; select -assert-none t:*latch* t:*LATCH*; stat")
+    return call([yosys, "-p", script], log, workdir) == 0
+
+
+def synthesis(workdir):
+    """Each module alone and the top."""
     failed = []
     for module in MODULES:
-        files = " ".join(str(path) for path in sources()) if module == TOP \
-            else str(RTL / f"{module}.sv")
-        script = (f"read_slang {files} --top {module}; synth -top {module}; "
-                  "select -assert-none t:$*latch*")
+        files = sources() if module == TOP else [RTL / f"{module}.sv"]
         log = workdir / f"synth_{module}.log"
-        if call([yosys, "-q", "-p", script], log, workdir) != 0:
+        if not synthesise(module, files, log, workdir):
             failed.append(module)
-            print(f"synthesis of {module} failed or holds a latch, see {log}")
+            print(f"synthesis of {module} failed, holds a latch or a loop, see {log}")
     return failed
 
 

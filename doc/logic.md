@@ -72,7 +72,7 @@ We chose this over a request and acknowledge pair because the divider is held in
 
 ## Testbench
 
-benches/logic.py (bench `logic`, `make logic`) synthesises each module and the top in Yosys with read_slang and fails on any latch. It then runs the reset test in Icarus (tb/reset_test.sv), which leaves every register unknown, applies reset and counts every output bit that is X or Z during reset and in the 120 cycles after, at all four read addresses. Last, it runs the cocotb cases of tb/test_loop.py, which close the RTL around impelo/plant.py.
+benches/logic.py (bench `logic`, `make logic`) synthesises each module and the top in Yosys with read_slang and fails on any latch or combinational loop (read_slang turns an incomplete always_comb into a loop, so Yosys check -assert runs beside the latch search). It then runs the reset test in Icarus (tb/reset_test.sv), which leaves every register unknown, applies reset and counts every output bit that is X or Z during reset and in the 120 cycles after, at all four read addresses. Last, it runs the cocotb cases of tb/test_loop.py, which close the RTL around impelo/plant.py.
 
 The plant steps one reference period at a time with the controls the RTL set on that period's opening edge. It integrates the pump charge through the model's exact R, C1, C2 response, advances the ring through the chosen band's curve and schedules the divided edges, and it drives lock_ok high for a period whose one-sided pump time stayed under 100 ps. Its parameter sets in tests/cases/ hold the band ends of the ring bench at tt (-40 and 125 °C, schematic) with the schematic's Icp and filter. Every figure below comes from that plant, not from a transistor run.
 
