@@ -19,7 +19,7 @@ CASES = [f"cold_lock_tt_{temperature}_n{ratio}" for temperature in ("cold", "hot
          for ratio in range(12, 19)] + [
     "target_below_fast_band", "relock_after_standby", "divide_written_in_standby", "standby_during_search",
     "small_frequency_error", "count_loss_with_lock_ok_stuck", "steady_phase_error", "unreachable_too_slow", "unreachable_too_fast",
-    "band_override", "lock_ok_high_in_reset"]
+    "end_band_fast_at_preset", "band_override", "lock_ok_high_in_reset"]
 
 
 class BenchError(RuntimeError):

@@ -1,8 +1,8 @@
 // With vctrl preset to mid-rail, three binary trials of 32 reference cycles find the slowest
 // band that still runs fast. That band and one neighbour are then counted over 64 cycles, and
 // the one nearer the target is kept. Each count follows a two-cycle gap in which the divider
-// is held in reset and the band code changes, and a search that ends fast at code 7 or slow at
-// code 0 sets fail.
+// is held in reset and the band code changes. A search that ends fast at code 7 or slow at
+// code 0 sets fail, which a later lock clears, because the end band then reaches the target.
 module band_search #(
     parameter int unsigned GAP_CYCLES    = 2,
     parameter int unsigned TRIAL_CYCLES  = 32,
@@ -16,6 +16,7 @@ module band_search #(
     input  logic                   load,
     input  logic [2:0]             load_band,
     input  logic [COUNT_WIDTH-1:0] divided_count,
+    input  logic                   locked,
 
     output logic [2:0]             band,
     output logic                   hold_divider,
@@ -77,6 +78,7 @@ module band_search #(
             fail         <= 1'b0;
         end else begin
             done <= 1'b0;
+            if (locked) fail <= 1'b0;
 
             if (load) begin
                 phase        <= IDLE;

@@ -96,7 +96,7 @@ module pll_ctrl #(
     band_search #(.COUNT_WIDTH(COUNT_WIDTH)) search (
         .clk, .rst_n,
         .start(search_start), .abort(search_abort), .load(search_load), .load_band(override_band),
-        .divided_count(count_first),
+        .divided_count(count_first), .locked,
         .band, .hold_divider, .done(search_done), .fail(cal_fail)
     );
 

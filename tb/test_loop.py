@@ -39,7 +39,7 @@ LOCK_OK_AT_PS = 15000
 MICROSECOND = round(F_REF * 1e-6)
 
 # Limits of the cases, in reference cycles
-COLD_LOCK_LIMIT = 20 * MICROSECOND
+COLD_LOCK_LIMIT = 10 * MICROSECOND
 RELOCK_LIMIT = 2 * MICROSECOND
 STANDBY_CYCLES = 100 * MICROSECOND
 FREQUENCY_TOLERANCE = 0.002
@@ -473,6 +473,28 @@ async def unreachable_too_slow(dut):
 async def unreachable_too_fast(dut):
     """Every band scaled to 1.6, so band 7 starts near 658 MHz against 600."""
     await unreachable(dut, 12, 1.6, 7)
+
+
+@cocotb.test()
+async def end_band_fast_at_preset(dut):
+    """Every band scaled by 1.28, so band 7 runs near 630 MHz at the preset level against 600
+    but reaches down to 526 MHz. The search ends fast at code 7 and sets cal_fail, and the lock
+    that follows clears it."""
+    loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 12)
+    loop.plant.scale = [1.28] * 8
+    record = await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT)
+    await loop.cycles(5)
+    loop.stop()
+    assert record is not None, f"no lock within {COLD_LOCK_LIMIT / MICROSECOND:.0f} us"
+    released = next(r for r in loop.trace if r.pfd_en)
+    problems = contract_problems(loop.trace) + locked_problems(record, 12)
+    if record.band != 7:
+        problems.append(f"locked in band {record.band}, not 7")
+    if not all(r.cal_fail for r in loop.trace[released.cycle:record.cycle]):
+        problems.append("cal_fail is not set from the end of the search to the lock")
+    if loop.trace[-1].cal_fail:
+        problems.append("cal_fail stays set after the lock")
+    assert not problems, "; ".join(problems)
 
 
 @cocotb.test()
