@@ -30,9 +30,9 @@ The control logic is synthesisable SystemVerilog in rtl/, clocked by the 50 MHz 
 | preset | out | 1 | ties vctrl, C1 and vref to the mid-rail level |
 | div_rst | out | 1 | holds the divider in reset |
 | locked | out | 1 | lock flag |
-| cal_fail | out | 1 | the band search ended at an end code still on the wrong side |
+| cal_fail | out | 1 | the band search ended at an end code still on the wrong side, and no lock has followed |
 
-Every output except rdata and s comes straight from a flop, so no decode glitch reaches the analog blocks.
+Every output except rdata, s and div_rst comes straight from a flop, so no decode glitch reaches the analog blocks. div_rst is the AND of the sequencer's flop and the search's, and the two never change in opposite directions on one edge.
 
 ## Registers
 
@@ -58,7 +58,7 @@ Every step counts reference cycles, and the RTL names each count as a parameter.
 | loss | 32 | consecutive periods with lock_ok low, or a 64-cycle count off by two or more, sends the loop back to preset and search |
 | wake | 10 | clamp wait after standby, then pfd_en and div_rst are released on one edge with no search |
 
-With the neighbour, the search takes 3 × 34 + 2 × 66 = 234 cycles (4.68 us). A first 64-cycle count of exactly 64 keeps the code found and skips the neighbour. When the code found is 7 and still fast, or 0 and still slow, there is no neighbour, so cal_fail is set and acquire goes on with that code.
+With the neighbour, the search takes 3 × 34 + 2 × 66 = 234 cycles (4.68 us). A first 64-cycle count of exactly 64 keeps the code found and skips the neighbour. When the code found is 7 and still fast, or 0 and still slow, there is no neighbour, so cal_fail is set and acquire goes on with that code. The search only sees the band at mid-rail, and the end band may still reach the target nearer a rail. A lock proves it does, so lock clears cal_fail, and a cal_fail that stays high means the target lies outside the end band.
 
 The band-valid flag is set at the end of a search (or when an override is taken) and cleared whenever preset starts and by a DIVIDE or BAND write. A standby that interrupts preset or the search therefore finds it clear and searches again on wake.
 
@@ -78,7 +78,7 @@ The plant steps one reference period at a time with the controls the RTL set on 
 
 | Case | Parameter set | What it checks |
 |---|---|---|
-| cold_lock_tt_cold_n12 to n18, cold_lock_tt_hot_n12 to n18 | both | lock within 20 us, the sequence timing above, locked at N × 50 MHz within 0.2% with vctrl within 0.5 to 1.25 V, cal_fail low |
+| cold_lock_tt_cold_n12 to n18, cold_lock_tt_hot_n12 to n18 | both | lock within 10 us of reset (the specification's cold lock), the sequence timing above, locked at N × 50 MHz within 0.2% with vctrl within 0.5 to 1.25 V, cal_fail low |
 | target_below_fast_band | 125 °C | every band scaled by 0.93 at N = 18, so the trials end on band 1, whose slow end is 900.6 MHz, and the final choice must take band 2 and lock |
 | relock_after_standby | 125 °C | 100 us of standby, then relock within 2 us with no preset, the same band and the clamp wait |
 | divide_written_in_standby | 125 °C | N from 15 to 17 in standby, then a full search and lock at 850 MHz |
@@ -87,6 +87,7 @@ The plant steps one reference period at a time with the controls the RTL set on 
 | count_loss_with_lock_ok_stuck | 125 °C | after lock, lock_ok stuck high and the band moved so its slow end is 4% above the target, so only the 64-cycle count can see the loss |
 | steady_phase_error | 125 °C | a leak answered by 150 ps of up current each period from the release on, which must never show lock |
 | unreachable_too_slow, unreachable_too_fast | 125 °C | every band scaled by 0.6 at N = 18, or by 1.6 at N = 12, so cal_fail is set and held, acquire goes on, and locked stays low |
+| end_band_fast_at_preset | 125 °C | every band scaled by 1.28 at N = 12, so band 7 runs near 631 MHz at mid-rail but reaches down to 526 MHz. cal_fail is set from the end of the search and cleared by the lock in band 7 |
 | band_override | 125 °C | band 3 by override at N = 17 locks with no search count |
 | lock_ok_high_in_reset | 125 °C | lock_ok forced high from reset on, and locked must not rise sooner than 20 cycles after pfd_en |
 
