@@ -127,6 +127,9 @@ def cocotb_cases(workdir):
     missing = [name for name in CASES if name not in outcome]
     if missing:
         raise BenchError(f"cases {missing} did not run, see {log}")
+    unlisted = [name for name in outcome if name not in CASES]
+    if unlisted:
+        raise BenchError(f"cases {unlisted} ran but are not listed in {Path(__file__).name}")
     return outcome, log
 
 
