@@ -42,13 +42,25 @@ module pll_ctrl #(
     logic       sequence_div_rst;
     logic       lost;
 
-    // Divided-clock domain. rst_n is released while div_rst holds the divider, so no divided
+    // Reset goes at once and comes back on the reference clock, so no flop of this domain
+    // sees rst_n rise near its clock edge.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= '0;
+        else reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Divided-clock domain. reset_n is released while div_rst holds the divider, so no divided
     // edge can meet the reset release.
     logic [COUNT_WIDTH-1:0] divided_binary;
     logic [COUNT_WIDTH-1:0] divided_gray;
 
-    always_ff @(posedge div or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge div or negedge reset_n) begin
+        if (!reset_n) begin
             divided_binary <= '0;
             divided_gray   <= '0;
         end else begin
@@ -63,8 +75,8 @@ module pll_ctrl #(
     logic [COUNT_WIDTH-1:0] count_first;
     logic [COUNT_WIDTH-1:0] count_second;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             gray_first  <= '0;
             gray_second <= '0;
         end else begin
@@ -81,27 +93,27 @@ module pll_ctrl #(
     end
 
     pll_regs registers (
-        .clk, .rst_n, .addr, .wdata, .we, .rdata,
+        .clk, .rst_n(reset_n), .addr, .wdata, .we, .rdata,
         .locked, .cal_fail, .searching, .band,
         .divide, .override, .override_band, .icp, .standby, .retune
     );
 
     pll_seq sequencer (
-        .clk, .rst_n, .standby, .retune, .override, .search_done, .lost,
+        .clk, .rst_n(reset_n), .standby, .retune, .override, .search_done, .lost,
         .search_start, .search_abort, .search_load, .searching,
         .stby, .pfd_en, .preset,
         .div_rst(sequence_div_rst)
     );
 
     band_search #(.COUNT_WIDTH(COUNT_WIDTH)) search (
-        .clk, .rst_n,
+        .clk, .rst_n(reset_n),
         .start(search_start), .abort(search_abort), .load(search_load), .load_band(override_band),
         .divided_count(count_first), .locked,
         .band, .hold_divider, .done(search_done), .fail(cal_fail)
     );
 
     lock_detect #(.COUNT_WIDTH(COUNT_WIDTH)) detector (
-        .clk, .rst_n, .pfd_en, .lock_ok,
+        .clk, .rst_n(reset_n), .pfd_en, .lock_ok,
         .divided_count(count_second),
         .locked, .lost
     );

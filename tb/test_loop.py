@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 # Sequencer timing in reference cycles, as the RTL's parameters give it
+RESET_SYNC_CYCLES = 2
 BIAS_CYCLES = 50
 PRESET_CYCLES = 25
 GAP_CYCLES = 2
@@ -171,6 +172,8 @@ async def start_loop(dut, parameters, divide):
     dut.rst_n.value = 1
     loop = Loop(dut, parameters)
     loop.start()
+    for _ in range(RESET_SYNC_CYCLES):
+        await RisingEdge(dut.clk)
     await write(dut, ADDRESS_DIVIDE, divide)
     return loop
 
@@ -238,7 +241,7 @@ async def cold_lock(dut, set_name, divide):
     assert record is not None, f"no lock within {COLD_LOCK_LIMIT / MICROSECOND:.0f} us"
     problems = contract_problems(loop.trace)
     first_preset = next((k for k, r in enumerate(loop.trace) if r.preset), None)
-    if first_preset is None or first_preset + 1 != BIAS_CYCLES:
+    if first_preset is None or first_preset + 1 != RESET_SYNC_CYCLES + BIAS_CYCLES:
         problems.append(f"bias wait ends at record {first_preset}")
     if record.cal_fail:
         problems.append("cal_fail set")

@@ -15,7 +15,7 @@ The control logic is synthesisable SystemVerilog in rtl/, clocked by the 50 MHz 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
 | clk | in | 1 | 50 MHz reference |
-| rst_n | in | 1 | reset, active low, asynchronous |
+| rst_n | in | 1 | reset, active low. It acts at once and is released on the second rising edge of clk after it rises, so a write in those two cycles is dropped |
 | addr | in | 2 | register address |
 | wdata | in | 8 | write data |
 | we | in | 1 | write strobe, taken on the rising edge of clk |
@@ -49,7 +49,7 @@ Every step counts reference cycles, and the RTL names each count as a parameter.
 
 | Step | Cycles | What happens |
 |---|---|---|
-| bias wait | 50 | after rst_n, preset and pfd_en low, div_rst high |
+| bias wait | 50 | after the reset release, preset and pfd_en low, div_rst high |
 | preset | 25 | preset high |
 | band trials | 3 of 32, each after a 2-cycle gap | binary search over codes 0 to 7 with preset still high. More than 32 divided cycles means too fast, so the next trial takes a higher code |
 | final choice | 64 for the code found, then 64 for one neighbour, each after a 2-cycle gap | the neighbour is on the side the first 64-cycle count points to, and the count nearer 64 wins, a tie keeping the lower code |
