@@ -368,15 +368,112 @@ figure is from an extracted layout.
 Control logic
 -------------
 
-The control logic is not built yet. It will hold these rules, which came from
-reading the plan:
+The control logic is synthesisable SystemVerilog in rtl/, clocked by the
+50 MHz reference. After reset it waits 50 cycles for the bias, presets vctrl,
+C1 and vref to mid-rail for 25 cycles, and searches the band with three
+binary trials of 32 cycles and then the code found and one neighbour over 64
+cycles, keeping the count nearer the target. It then releases the PFD and the
+divider on one reference edge. Locked rises after 20 consecutive lock_ok
+periods, and falls after 32 periods with lock_ok low or a 64-cycle count off
+by two or more, which sends the loop back to preset and search. Standby keeps
+the band with a band-valid flag, so a wake waits 10 cycles for the clamps and
+relocks without a search unless the search was interrupted or N was written
+meanwhile. doc/logic.md describes the design.
 
-- A band-valid flag is cleared when a search starts and set when it ends. A
-  wake from standby with the flag clear goes to preset and a new search, so a
-  standby in mid-search cannot leave the loop on an unfinished trial band.
-- Loss of lock is declared when lock_ok has been low for 32 consecutive
-  reference periods, as well as when the 64-cycle count is off by two, so a
-  lasting error under 1/64 is caught.
-- lock_detect keeps its counters clear while pfd_en is low, so locked needs 20
-  good comparisons made after the PFD was released. The PFD already holds
-  lock_ok low while pfd_en is low.
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - clk
+     - in
+     - 1
+     - 50 MHz reference
+   * - rst_n
+     - in
+     - 1
+     - reset, active low, released on the second clk edge after it rises
+   * - addr, wdata, we
+     - in
+     - 2, 8, 1
+     - register write port, taken on the rising edge of clk
+   * - rdata
+     - out
+     - 8
+     - register at addr
+   * - div, lock_ok
+     - in
+     - 1, 1
+     - divided clock and the PFD's window flag
+   * - band, s, icp
+     - out
+     - 3, 3, 2
+     - band code, S = N - 12 and pump code
+   * - stby, pfd_en, preset, div_rst
+     - out
+     - 1 each
+     - standby, PFD release, mid-rail preset and divider reset
+   * - locked, cal_fail
+     - out
+     - 1, 1
+     - lock flag, and a search that ended at an end code with no lock since
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Meaning
+   * - 0
+     - DIVIDE
+     - 4:0
+     - 16
+     - N from 12 to 18. Other values are dropped. A write searches again
+   * - 1
+     - BAND
+     - 7, 2:0
+     - 0
+     - band override on and its code. A write restarts from preset
+   * - 2
+     - CONTROL
+     - 5:4, 0
+     - 0x10
+     - pump code and standby
+   * - 3
+     - STATUS
+     - 5:3, 2, 1, 0
+     -
+     - band in use, searching, cal_fail, locked (read only)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - Failing cases (row logic_bench)
+     - 0
+     - 0 of 26
+   * - Output bits unknown after reset (row logic_reset)
+     - 0
+     - 0
+   * - Cold lock, N = 12 to 18, tt band ends at -40 and 125 C
+     - 10 us
+     - 6.70 to 8.12 us
+   * - Relock after 100 us of standby
+     - 2 us
+     - 0.64 us
+   * - Loss after a 1% frequency error
+     - lost
+     - 0.70 us
+   * - Steady 150 ps error
+     - never locked
+     - never locked
+
+The figures come from a development run of the logic bench (signoff sim at
+tt), which runs the RTL in Icarus around impelo/plant.py with the ring
+bench's tt band ends on the schematic, not from a transistor run.
