@@ -26,7 +26,9 @@ marked pending has no test yet and stands in ``signoff/pending``.
        cycles and the one nearer the target is kept. The bank is graded so
        every step is the same ratio.
      - The bank: the ring bench (every band at every corner). The search:
-       pending, with the model cold-lock run and a cocotb case.
+       the logic bench (cases cold_lock at N = 12 to 18 and
+       target_below_fast_band). The model's cold-lock run is pending with
+       the model bench.
    * - 2
      - The PFD and pump run during preset, search and standby, pulling vctrl
        off mid-rail and dumping charge on the filter at wake.
@@ -46,7 +48,8 @@ marked pending has no test yet and stands in ``signoff/pending``.
        stays under about 100 ps (lock_ok). Locked after 20 clean periods. The
        64-cycle count is kept for loss only.
      - lock_ok exists in the PFD and the loop bench prints its level. The
-       cocotb cases are pending.
+       logic bench runs relock_after_standby, small_frequency_error,
+       steady_phase_error and divide_written_in_standby.
    * - 4
      - Lone NMOS or PMOS pump switches turn off at the ends of the control
        range, and neither input pair alone covers 0.5 to 0.8 V.
@@ -99,7 +102,7 @@ Cases on the control logic
      - blocks relock
      - The logic keeps a band-valid flag, cleared when a search starts and set
        when it ends. A wake with the flag clear goes to preset and search.
-     - Pending with the logic (a cocotb case with standby mid-search).
+     - The logic bench, case standby_during_search.
    * - L2
      - A lasting frequency error under 1/64 (1.56%) never moves the 64-cycle
        count by two, so loss of lock is never declared while the output is
@@ -107,7 +110,7 @@ Cases on the control logic
      - wrong clock with locked high
      - Loss of lock is also declared when lock_ok has been low for 32
        consecutive reference periods.
-     - Pending with the logic (a cocotb case with a 1% frequency error).
+     - The logic bench, case small_frequency_error.
    * - L3
      - With the PFD held in reset, up and dn are both low, so their difference
        is zero and lock_ok would read high. locked could then rise during a
@@ -117,8 +120,8 @@ Cases on the control logic
        its counters cleared while pfd_en is low, and the model's lock_ok
        follows the same rule.
      - The PFD part: the loop bench prints lock_ok while pfd_en is low
-       (row lock_ok_in_reset). lock_detect and the model: pending with the
-       logic.
+       (row lock_ok_in_reset). lock_detect: the logic bench, case
+       lock_ok_high_in_reset. The model: pending with the model bench.
 
 The first loop as built
 -----------------------
