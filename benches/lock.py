@@ -15,8 +15,10 @@ DIVIDER_LATENCY = 1.75e-9
 # The sequencer's flip-flop raises pfd_en this long after the reference edge.
 CLOCK_TO_OUTPUT = 0.3e-9
 RELEASE_CYCLE = 5
-# The run stops a few periods after lock_ok has held for the lock count, or
-# after this many cycles. At tt it locked 48 cycles after the release.
+# Once lock_ok has held for the lock count the run goes on for three periods
+# more than that, so the static phase error is read over the lock count of
+# edges after the flag. It stops at this many cycles if it never locks. At tt
+# it locked 48 cycles after the release.
 CYCLES = 90
 # At tt, reltol 1e-3 takes 28 CPU minutes for 1.73 us where 1e-4 takes 63, and
 # the two runs end 2 ps apart in static phase error (-37 and -39 ps).
@@ -38,7 +40,7 @@ def main():
     stop = ref_edge + (CYCLES + 0.5) * PERIOD
     first_check = ref_edge + edges.LOCK_COUNT * PERIOD
     run(corner, "lock", pll_deck(corner, "lock", curve.band, vctrl_start, pfd_release, div_release, stop,
-                                 divide=DIVIDE, reltol=RELTOL, until_locked=(first_check, edges.LOCK_COUNT)))
+                                 divide=DIVIDE, reltol=RELTOL, until_locked=(first_check, edges.LOCK_COUNT, edges.LOCK_COUNT + 3)))
 
     data = table(corner.workdir / "lock.dat", 10)
     time, ref, div, vctrl = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
@@ -47,7 +49,11 @@ def main():
     div_edges = div_edges[div_edges > div_release]
     if div_edges.size < edges.LOCK_COUNT + 1:
         raise BenchError(f"only {div_edges.size} divided edges after the release")
-    errors = edges.phase_errors(ref_edges[ref_edges > ref_edge + PERIOD / 2], div_edges)
+    # The run stops anywhere in a period, so its last divided edge may come
+    # before a reference edge that was never recorded. Drop such an edge.
+    ref_edges = ref_edges[ref_edges > ref_edge + PERIOD / 2]
+    div_edges = div_edges[div_edges < ref_edges[-1] + PERIOD / 2]
+    errors = edges.phase_errors(ref_edges, div_edges)
     figure("initial_error_ps", errors.error[0] * 1e12, 1)
     figure("stopped_us", (time[-1] - pfd_release) * 1e6)
 
@@ -57,8 +63,10 @@ def main():
     if found is not None:
         figure("lock_us", (found.flag_time - pfd_release) * 1e6)
     if locked:
-        tail = errors.error[found.index:]
-        static = edges.static_phase_error(tail, min(tail.size, edges.LOCK_COUNT))
+        after = errors.error[errors.time > found.flag_time]
+        if after.size < edges.LOCK_COUNT:
+            raise BenchError(f"only {after.size} edges after the lock flag")
+        static = edges.static_phase_error(after, edges.LOCK_COUNT)
         figure("phase_error_ps", static * 1e12, 1)
         figure("vctrl_locked_v", float(np.mean(vctrl[time >= errors.time[-edges.LOCK_COUNT]])))
 

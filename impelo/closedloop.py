@@ -171,14 +171,13 @@ def ring_start(vdd, path):
 
 # Lock is checked every few periods once the run could have locked.
 CHECK_INTERVAL = 2
-AFTER_LOCK = 3
 
 
 def transient(stop, until_locked, vdd):
     """The transient command, or a run that pauses to check lock_ok and stops once it holds."""
     if until_locked is None:
         return f"tran 10p {stop:.4e} 0 25p"
-    first, periods = until_locked
+    first, periods, after = until_locked
     # A failed measure keeps its old value inside a loop, so it is cleared first.
     return f"""let check = {first:.4e}
 stop when time > $&check
@@ -195,7 +194,7 @@ dowhile held < 1
   delete all
   if lowest > {vdd / 2:.4f}
     let held = 1
-    let check = now + {AFTER_LOCK * PERIOD:.4e}
+    let check = now + {after * PERIOD:.4e}
   else
     let check = now + {CHECK_INTERVAL * PERIOD:.4e}
   end
@@ -211,9 +210,9 @@ def pll_deck(corner, name, band, vctrl_start, pfd_release, div_release, stop, di
 
     With awake, standby is low from the operating point and the ring starts from
     an initial condition, so the pump's clamps have settled before pfd_en rises.
-    Otherwise the whole loop wakes at 2 ns. With until_locked, a pair (first
-    check, periods), the run ends a few periods after lock_ok has stayed high
-    for that many reference periods, or at stop.
+    Otherwise the whole loop wakes at 2 ns. With until_locked, a triple (first
+    check, periods, after), the run ends after more periods once lock_ok has
+    stayed high for periods reference periods, or at stop.
     """
     vdd = corner.vdd
     wake = level("stby", 0, vdd) if awake else steps("stby", [2e-9], [1, 0], vdd)
