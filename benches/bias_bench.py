@@ -18,7 +18,7 @@ CORNERS = {
     "ss_cold": ("ss", "high", "high", 1.71, -40),
     "ff_hot": ("ff", "low", "low", 1.71, 125),
 }
-FILTER_RESISTOR = "w=1 l=48"
+FILTER_RESISTOR = "w=1.41 l=42.2"
 STEP = 0.43
 
 BODY = """

@@ -75,8 +75,8 @@ REPLACED = ("vco", "presc", "divctl", "clkbuf")
 # The oscillator's control input, its bias rails and its standby inverse
 VCO_INPUT = ("xstbyn_n", "xstbyn_p", "xpref", "xpfloor", "xpfloor_en", "xnfloor_d", "xnfloor_m", "xnv",
              "xrdeg", "xnv_en", "xpbias_d", "xpnb", "xnbias_d", "xpbias_off", "xnbias_off", "xnfloor_off")
-SETTLING_VECTORS = ("ref", "div", "vctrl", "xlpf.c1_top", "lock_ok", "up", "dn")
-TEN_VECTORS = ("ref", "div", "xpll.vctrl", "xpll.xlpf.c1_top", "xpll.vco_out", "lock_ok")
+SETTLING_VECTORS = ("ref", "div", "vctrl", "c1_top", "lock_ok", "up", "dn")
+TEN_VECTORS = ("ref", "div", "xpll.vctrl", "xpll.c1_top", "xpll.vco_out", "lock_ok")
 
 
 def reference_edge(cycle):
@@ -189,7 +189,7 @@ vss vss 0 0
 {controls(corner, pfd_release)}
 {loop_text}
 {parts}
-.ic v(vctrl)={vctrl_start:.4f} v(xlpf.c1_top)={vctrl_start:.4f} v(vref)={vctrl_start:.4f} v(cycles)={start:.6f}
+.ic v(vctrl)={vctrl_start:.4f} v(c1_top)={vctrl_start:.4f} v(vref)={vctrl_start:.4f} v(cycles)={start:.6f}
 .save {vectors}
 .options method=trap
 .control
@@ -331,11 +331,11 @@ iinject 0 vctrl dc 0 ac 1
 .control
 set num_threads=1
 ac dec {FILTER_POINTS} {FILTER_BAND[0]:.4e} {FILTER_BAND[1]:.4e}
-wrdata filter_low.dat v(vctrl) v(xlpf.c1_top)
+wrdata filter_low.dat v(vctrl) v(c1_top)
 destroy all
 alter vreference dc = {vdd}
 ac dec {FILTER_POINTS} {FILTER_BAND[0]:.4e} {FILTER_BAND[1]:.4e}
-wrdata filter_high.dat v(vctrl) v(xlpf.c1_top)
+wrdata filter_high.dat v(vctrl) v(c1_top)
 .endc
 """
     return deck(corner, "loop filter and its loads on vctrl", body, above=["cp.spice"])

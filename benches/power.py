@@ -51,7 +51,7 @@ vss vss 0 0
     body += f"""
 xpll {supplies} vss ref clk_adc div lock_ok s0 s1 s2 band0 band1 band2 icp0 icp1 stby pfd_en preset div_rst pll_metered
 xadc clk_adc vss bench_adc_load
-.ic v(xpll.vctrl)={vctrl_start:.4f} v(xpll.xlpf.c1_top)={vctrl_start:.4f} v(xpll.vref)={vctrl_start:.4f}
+.ic v(xpll.vctrl)={vctrl_start:.4f} v(xpll.c1_top)={vctrl_start:.4f} v(xpll.vref)={vctrl_start:.4f}
 .save v(xpll.vco_out) {currents}
 * At tt reltol 1e-3 gives 2.710 mW, where 1e-4 gave 2.707 mW in the first loop's CI run.
 .options method=trap reltol=1e-3

@@ -49,7 +49,7 @@ def subckt(text, name):
 def prepared(corner):
     """The corner, after checking that the netlist holds the pump's neighbours."""
     text = corner.netlist.read_text()
-    for name, ports in (("cp_scf", 8), ("bias", 6)):
+    for name, ports in (("cp_scf", 9), ("bias", 6)):
         found = subckt(text, name)
         if found is None or len(found[0]) != ports or not found[1]:
             raise spice.BenchError(f"{name} is missing or empty in the netlist")
@@ -80,7 +80,7 @@ def sweep_deck(corner, bias, code, reltol):
               "Vpre preset_src 0 dc 0", "Xdpre preset_src preset vdd vss drive",
               f".param vpoint={STEPS[0]}", "Vforce vctrl 0 dc {vpoint}",
               # the pump supply also carries the two reference currents, which its mirrors draw
-              "Xcp vdd_cp vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl vref cp",
+              "Xcp vdd_cp vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl vctrl vref cp",
               ".ic v(vref)={vpoint}",
               f".options method=trap reltol={reltol}",
               ".control", "set num_threads=1"]
@@ -129,7 +129,7 @@ def gain_deck(corner, bias):
                     "Vref ref 0 dc 0", "Vstby stby 0 dc 0", "Vpre preset 0 dc 0",
                     "Vicp0 icp0 0 dc {vdd}", "Vicp1 icp1 0 dc 0",
                     f"Vforce vctrl 0 dc {STEPS[0]}", f"Vvref vref 0 dc {STEPS[0]}",
-                    "Xcp vdd vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl vref cp_open",
+                    "Xcp vdd vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl vctrl vref cp_open",
                     ".control", "set num_threads=1", "set wr_singlescale"]
     for k, value in enumerate(STEPS):
         lines += [f"alter vforce dc = {value}", f"alter vvref dc = {value}",

@@ -202,7 +202,7 @@ vss vss 0 0
     body += f"""
 xpll vdd vss ref clk_adc div lock_ok s0 s1 s2 band0 band1 band2 icp0 icp1 stby pfd_en preset div_rst pll
 xadc clk_adc vss bench_adc_load
-.ic v(xpll.vctrl)={vctrl_start:.4f} v(xpll.xlpf.c1_top)={vctrl_start:.4f} v(xpll.vref)={vctrl_start:.4f}{ring_start(vdd, "xpll.xvco.") if awake else ""}
+.ic v(xpll.vctrl)={vctrl_start:.4f} v(xpll.c1_top)={vctrl_start:.4f} v(xpll.vref)={vctrl_start:.4f}{ring_start(vdd, "xpll.xvco.") if awake else ""}
 .save {vectors}
 .options method=trap{f" reltol={reltol:g}" if reltol else ""}
 .control
