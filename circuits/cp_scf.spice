@@ -76,8 +76,8 @@ xnsp vmid pon vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 
 xpsp vmid ponb vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * C1 preset switch
 * We preset C1 here rather than through R, whose time constant with C1 is 0.4 us.
-xnsc vmid pon c1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.3 kOhm at ss_hot with the p, 52 ns on 40 pF
-xpsc vmid ponb c1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; lvt for conductance at mid-rail and 1.71 V
+xnsc vmid pon c1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 2.6 kOhm at ss_hot with the p, 0.1 us on 40 pF
+xpsc vmid ponb c1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; lvt for conductance at mid-rail and 1.71 V
 * sampling and holding capacitors
 xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 100 fF sampling
 xch vref vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 fF holding
