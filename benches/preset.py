@@ -1,8 +1,10 @@
-"""Preset bench: vctrl, C1 and vref from power-up to the first band trial, and C1's hold in standby."""
+"""Preset of vctrl, C1 and vref from power-up to the first band trial, and C1's hold in standby."""
 
 import numpy as np
 
 from impelo.closedloop import FIXTURE, PERIOD, bits, level
+from impelo.edges import MeasurementError
+from impelo.preset import error_at, preset_level, settling_time, worst
 from impelo.spice import bench, BenchError, Corner, deck, figure, run, table
 from loop import split_loop
 
@@ -100,22 +102,22 @@ def main():
     waves = {node: data[:, 2 * k + 1] for k, node in enumerate(NODES)}
     if time[-1] < STOP * 0.999:
         raise BenchError(f"the power-up run ended at {time[-1]:.3e} s")
-    settled = time >= STOP - SETTLED
-    preset = float(np.mean(waves["vmid"][settled]))
-    if not 0.3 * corner.vdd < preset < 0.7 * corner.vdd:
-        raise BenchError(f"vmid settles at {preset:.3f} V, so the bias has not started")
-    figure("preset_level_v", preset, 4)
-    figure("vmid_drift_mv", np.ptp(waves["vmid"][settled]) * 1e3, 2)
-    errors, settles = {}, []
-    for node in ("vctrl", "c1", "vref"):
-        wave = waves["c1_top" if node == "c1" else node]
-        errors[node] = abs(float(np.interp(TRIAL, time, wave)) - preset) * 1e3
-        figure(f"{node}_error_mv", errors[node], 2)
-        quiet = time < REFERENCE_START
-        outside = np.nonzero(np.abs(wave[quiet] - preset) > LIMIT)[0]
-        settles.append(time[outside[-1] + 1] if outside.size else 0.0)
-    figure("error_mv", max(errors.values()), 2)
-    figure("settle_us", max(settles) * 1e6, 3)
+    try:
+        preset, drift = preset_level(time, waves["vmid"], STOP - SETTLED)
+        if not 0.3 * corner.vdd < preset < 0.7 * corner.vdd:
+            raise BenchError(f"vmid settles at {preset:.3f} V, so the bias has not started")
+        figure("preset_level_v", preset, 4)
+        figure("vmid_drift_mv", drift * 1e3, 2)
+        errors, settles = {}, []
+        for node in ("vctrl", "c1", "vref"):
+            wave = waves["c1_top" if node == "c1" else node]
+            errors[node] = error_at(time, wave, preset, TRIAL, node) * 1e3
+            figure(f"{node}_error_mv", errors[node], 2)
+            settles.append(settling_time(time, wave, preset, LIMIT, REFERENCE_START, node))
+        figure("error_mv", worst(errors)[1], 2)
+        figure("settle_us", max(settles) * 1e6, 3)
+    except MeasurementError as error:
+        raise BenchError(str(error)) from error
 
     run(corner, "hold", hold_deck(corner))
     data = table(corner.workdir / "hold.dat", 2 * len(HOLD_LEVELS))
