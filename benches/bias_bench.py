@@ -9,7 +9,8 @@ from impelo.spice import kit_header
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The crossings reuse a corner's models at the other end of the ranges.
+# The crossings reuse a corner's models at the other end of the ranges, and the
+# supply points show that Icp R does not follow the supply.
 # process, resistor and capacitor corner, supply, temperature
 CORNERS = {
     "tt": ("tt", "nom", "nom", 1.8, 27),
@@ -17,6 +18,8 @@ CORNERS = {
     "ff_cold": ("ff", "low", "low", 1.89, -40),
     "ss_cold": ("ss", "high", "high", 1.71, -40),
     "ff_hot": ("ff", "low", "low", 1.71, 125),
+    "tt_low_supply": ("tt", "nom", "nom", 1.71, 27),
+    "tt_high_supply": ("tt", "nom", "nom", 1.89, 27),
 }
 FILTER_RESISTOR = "w=1.41 l=42.2"
 STEP = 0.43
@@ -152,7 +155,7 @@ def main():
         v = run(corner, rundir)
         rfilter = -1 / v["rfilter"]
         product = -v["icp_ua"] * rfilter
-        vdd = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}.get(corner, 1.71)
+        vdd = CORNERS[corner][3]
         print(f"{corner}: icp {-v['icp_ua'] * 1e6:.2f} uA (at {v['vicp_d']:.2f} V), "
               f"iamp {-v['iamp_ua'] * 1e6:.2f} uA (at {v['viamp_d']:.2f} V), "
               f"ivco {-v['ivco_ua'] * 1e6:.2f} uA, vmid {v['vmid_v']:.4f} V, "

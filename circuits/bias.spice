@@ -1,9 +1,10 @@
-* Beta-multiplier bias, resistor-matched pump current and buffered mid-rail level
+* Beta-multiplier bias, bandgap pump current matched to the filter resistor, and a buffered mid-rail level
 .subckt bias vdd vss icp_ref iamp_ref ivco_ref vmid
 
 * beta multiplier core, 10 uA a branch
-xcore_pd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror at 1 uA/um, gm/ID 9, Vsg 0.6 for headroom at 1.71 V
-xcore_pm nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches core_pd
+* p mirror at 1 uA/um, gm/ID 9, Vsg 0.6 for headroom at 1.71 V
+xcore_pd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcore_pm nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcore_n1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit NMOS at 1.25 uA/um for Vdsat under 0.2 V
 xcore_n4 pb nb ns vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four units, K = 4
 xcore_r ns vss vss sky130_fd_pr__res_high_po w=0.35 l=6.8 $ sets the core current
@@ -13,38 +14,82 @@ xstart_pull st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd
 xstart_sense st nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers the pull-up once nb is up
 xstart_kick pb st nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pb down and nb up from the zero state
 
-* amplifier and oscillator references
-xiamp iamp_ref nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, long L for output resistance
-xivco ivco_ref nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, long L for output resistance
+* amplifier and oscillator references, one unit each, long L for output resistance
+xiamp iamp_ref nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xivco ivco_ref nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* level divider, 10 uA
-* The pump current's tap is a fixed share of vdd, so Icp moves 5% either way with the
-* supply. The loop's margin is budgeted over that spread with the oscillator's.
+* mid-rail divider, 10 uA
 xdiv_top vdd vref_mid vss sky130_fd_pr__res_high_po w=0.35 l=90.5 $ 0.927 V drop
-xdiv_mid vref_mid vref_vi vss sky130_fd_pr__res_high_po w=0.35 l=11.4 $ 0.117 V drop
-xdiv_bottom vref_vi vss vss sky130_fd_pr__res_high_po w=0.35 l=73.8 $ 0.756 V tap for the pump current
+xdiv_bottom vref_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=86.2 $ 0.879 V at 1.8 V
 
-* pump current, 0.756 V over three units of the filter resistor
+* pump current reference, a current-mode bandgap
+* The op-amp holds va and vb equal, so each branch carries VT ln 8 / R1 through its pnp
+* and Veb / R2 through R2, and R3 turns that into a 0.756 V level that follows neither the
+* supply nor the temperature. Icp R then holds at every supply, where a tap of vdd moved it 5%.
+xbg_tail bt pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half of core_pd, 5 uA
+* p inputs for va down to 0.6 V hot
+xbg_inp bo1 va bt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbg_inn bo2 vb bt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror load, long L for gain
+xbg_loadd bo1 bo1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbg_load bo2 bo1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbg_cc bo2 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, the loop's dominant pole
+xbg_drive bpg bo2 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ near the load's density at 6 uA, so bo2 sits near bo1
+* branch mirror, 6 uA each, lvt for headroom over va at -40 C
+xbg_diode bpg bpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbg_a va bpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbg_b vb bpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbg_out vref_vi bpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* branch a, one pnp
+xbg_q1 vss vss va sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_r2a va vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ R2, its ratio to R1 cancels Veb's slope
+* branch b, eight pnp
+xbg_r1 vb qe vss sky130_fd_pr__res_high_po w=0.35 l=24.2 $ R1, 2.2 uA from VT ln 8
+xbg_q8_1 vss vss qe sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q8_2 vss vss qe sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q8_3 vss vss qe sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q8_4 vss vss qe sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q8_5 vss vss qe sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q8_6 vss vss qe sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q8_7 vss vss qe sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_q8_8 vss vss qe sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_r2b vb vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ R2
+xbg_r3 vref_vi vss vss sky130_fd_pr__res_high_po w=0.35 l=122.5 $ R3, 0.756 V at tt
+* bandgap start-up
+* With va and vb both below the pnp turn-on, the two branches look alike and the op-amp
+* raises the current only slowly (2.5 us after the supply at tt without this). We charge
+* bo2 until a copy of the branch current outweighs a 0.5 uA sink, because a kick on bpg
+* itself let go before bo2 had followed and the loop relaxed on and off.
+xbg_start_copy bsn bpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of a branch, 1.5 uA
+xbg_start_sink bsn nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.05 of a unit, 0.5 uA
+xbg_start_kick bo2 bsn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once bsn is near vdd
+
+* pump current, the 0.756 V reference over three units of the filter resistor
 xvi_tail t1 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half unit, 5 uA
-xvi_inp o1a vr t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion so the tail keeps 0.2 V at a 0.75 V input
-xvi_inn gvi vref_vi t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches vi_inp
-xvi_loadd o1a o1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, long L for gain
-xvi_load gvi o1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches vi_loadd
+* weak inversion so the tail keeps 0.2 V at a 0.75 V input
+xvi_inp o1a vr t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvi_inn gvi vref_vi t1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mirror load, long L for gain
+xvi_loadd o1a o1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvi_load gvi o1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvi_pass vr gvi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 1 uA/um, Vsd 1.0 V
 xvi_copy nc gvi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA copy at vi_pass density, saves 15 uA
-xvi_ra vr vra vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ filter resistor unit, 10 kOhm
-xvi_rb vra vrb vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ filter resistor unit
-xvi_rc vrb vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2 $ filter resistor unit
+* V-to-I resistor, three units of the filter resistor, 30 kOhm
+xvi_ra vr vra vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xvi_rb vra vrb vss sky130_fd_pr__res_high_po w=1.41 l=42.2
+xvi_rc vrb vss vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 xvi_cc gvi vr sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ Miller compensation, 0.5 pF
 xicp_diode nc nc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit at 10 uA
 xicp icp_ref nc vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=2 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ 2.4 units, 4% under 2.5 for the drain voltage difference of the two mirrors
 
 * mid-rail buffer, two stages with Miller compensation
 xmid_tail t2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half unit, 5 uA
-xmid_inp o2a vmid t2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID near 20 at 2.5 uA
-xmid_inn o2 vref_mid t2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches mid_inp
-xmid_loadd o2a o2a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, long L for gain
-xmid_load o2 o2a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches mid_loadd
+* inputs at gm/ID near 20, 2.5 uA each
+xmid_inp o2a vmid t2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmid_inn o2 vref_mid t2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror load, long L for gain
+xmid_loadd o2a o2a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmid_load o2 o2a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmid_source vmid o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ sources the filter charge, gm near 0.35 mS at 40 uA
 xmid_sink vmid nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four units, 40 uA, sets the sink slew
 xmid_cc o2 cz sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ Miller compensation, 1 pF
