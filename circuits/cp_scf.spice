@@ -1,6 +1,6 @@
 * Switched-capacitor filter that averages vctrl onto vref at the reference rate
 .subckt cp_scf vdd vss ref stby preset vmid vctrl c1 vref
-* ref buffers, minimum n with p for equal edges
+* ref buffers, minimum n, p at 1 um for equal edges
 xpri refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnri refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprt reft refb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -30,7 +30,7 @@ xpg1c ph1 hold1 g1_s2 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522
 xng1a ph1 reft vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xng1b ph1 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xng1c ph1 hold1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* phase 2 while ref is high
+* phase 2 while ref is high, sized as phase 1
 xpg2a g2_s1 refb vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xpg2b g2_s2 d1 g2_s1 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xpg2c ph2 stby g2_s2 vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
@@ -57,13 +57,14 @@ xpd21 d2_1 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.5
 xnd21 d2_1 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd22 d2 d2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd22 d2 d2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sampling switch and its dummies
-xns1 vctrl p1 cs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; settles 100 fF in well under a phase, as does the p
+* sampling switch, settles 100 fF in well under a phase
+xns1 vctrl p1 cs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xps1 vctrl p1b cs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xns1d cs p1b cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy cancels the injection onto cs
-xps1d cs p1 cs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy cancels the injection onto cs
-* sharing switch and its dummies
-xns2 cs p2 vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long channel for low leakage in standby, as is the p
+* half-size dummies cancel the injection onto cs
+xns1d cs p1b cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xps1d cs p1 cs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sharing switch, long channel for low leakage in standby
+xns2 cs p2 vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xps2 cs p2b vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * A dummy on each side of the sharing switch, because one on vref alone leaves the turn-on charge on vref every period.
 * We keep n and p widths equal on vref so their junction leakages cancel in standby.
@@ -71,12 +72,12 @@ xns2c cs p2b cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 xps2c cs p2 cs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, cs side
 xns2d vref p2b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, vref side
 xps2d vref p2 vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, vref side
-* vref preset switch
-xnsp vmid pon vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long channel for low leakage in standby, as is the p
+* vref preset switch, long channel for low leakage in standby
+xnsp vmid pon vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpsp vmid ponb vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * C1 preset switch
 * We preset C1 here rather than through R, whose time constant with C1 is 0.4 us.
-xnsc vmid pon c1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 2.6 kOhm at ss_hot with the p, 0.1 us on 40 pF
+xnsc vmid pon c1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 2.4 kOhm with the p at mid-rail at ss_hot, 0.1 us on 40 pF
 xpsc vmid ponb c1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; lvt for conductance at mid-rail and 1.71 V
 * sampling and holding capacitors
 xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 100 fF sampling

@@ -2,7 +2,7 @@
 .subckt lpf vctrl c1_top vss
 
 * R, 10.0 kOhm at tt
-* We draw it at 1.41 um, the kit's fixed width, and the bias draws its V-to-I resistor
+* We draw it at 1.41 um, a width the kit draws, and the bias draws its V-to-I resistor
 * from the same unit, so Icp R does not follow the resistor corner.
 xr vctrl c1_top vss sky130_fd_pr__res_high_po w=1.41 l=42.2
 
