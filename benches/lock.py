@@ -36,7 +36,9 @@ def main():
     pfd_release = ref_edge + CLOCK_TO_OUTPUT
     div_release = ref_edge + PHASE_ERROR - DIVIDER_LATENCY
     stop = ref_edge + (CYCLES + 0.5) * PERIOD
-    first_check = ref_edge + edges.LOCK_COUNT * PERIOD
+    # The checks, and so the stop, fall half a period from the reference edges.
+    # A stop on a reference edge cut it off from a divided edge leading it.
+    first_check = ref_edge + (edges.LOCK_COUNT + 0.5) * PERIOD
     run(corner, "lock", pll_deck(corner, "lock", curve.band, vctrl_start, pfd_release, div_release, stop,
                                  divide=DIVIDE, reltol=RELTOL, until_locked=(first_check, edges.LOCK_COUNT)))
 
