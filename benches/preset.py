@@ -2,28 +2,22 @@
 
 import numpy as np
 
-from impelo.closedloop import FIXTURE, PERIOD, bits, level
+from impelo.closedloop import FIXTURE, PERIOD, REF_DELAY, bits, level, steps
 from impelo.edges import MeasurementError
 from impelo.preset import error_at, preset_level, settling_time, worst
 from impelo.spice import bench, BenchError, Corner, deck, figure, run, table
 from loop import split_loop
 
 ICP_CODE = 1
-# The supply rises in this time from t = 0, and the first band trial starts
-# after 1 us of bias wait and 0.5 us of preset.
+# The supply rises in this time from t = 0. The sequencer waits 50 reference
+# cycles for the bias, then holds preset for 25, and the first band trial starts.
 RAMP = 100e-9
-TRIAL = 1.5e-6
+PRESET_START = 50 * PERIOD
+TRIAL = PRESET_START + 25 * PERIOD
 # The preset level is vmid's mean over the run's last 0.1 us, after the trial starts.
-STOP = 1.6e-6
+STOP = TRIAL + 0.1e-6
 SETTLED = 0.1e-6
 LIMIT = 10e-3
-# The reference starts 15 cycles before the trial. Before that its edges would
-# cost five times the CPU of the rest of the run, and each cycle of the sharing
-# switch settles on vref within a few nanoseconds through the preset switch.
-# Its first sharing cycle dumps the sampling capacitor, still at 0 V, onto vref
-# (113 mV at ff_cold, back within 10 mV in 14 ns), so the settling time is read
-# before the reference starts.
-REFERENCE_START = TRIAL - 15 * PERIOD
 MAXIMUM_STEP = 5e-9
 NODES = ("vctrl", "c1_top", "vref", "vmid")
 
@@ -33,17 +27,16 @@ HOLD_LEVELS = (0.45, 1.3)
 
 
 def power_up_deck(corner, loop_text):
-    """The split loop from every node at 0 V, preset high and the bias starting with the supply."""
+    """The split loop from every node at 0 V, the bias starting with the supply and preset after the bias wait."""
     vdd = corner.vdd
     # Inputs that the sequencer holds high follow the supply, as its own gates would.
     body = FIXTURE + f"""
 vdd vdd 0 pwl(0 0 {RAMP:.4e} {vdd})
 vss vss 0 0
-vref_src ref_src vss pulse(0 {vdd} {REFERENCE_START:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
+vref_src ref_src vss pulse(0 {vdd} {REF_DELAY:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
 xref_driver ref_src ref vdd vss bench_driver
 {level("stby", 0, vdd)}{level("pfd_en", 0, vdd)}{level("div", 0, vdd)}
-rpreset vdd preset 1k
-"""
+{steps("preset", [PRESET_START], [0, 1], vdd)}"""
     for bit, value in enumerate(bits(ICP_CODE, 2)):
         body += f"r{bit}icp vdd icp{bit} 1k\n" if value else level(f"icp{bit}", 0, vdd)
     vectors = " ".join(f"v({node})" for node in NODES)
@@ -113,7 +106,7 @@ def main():
             wave = waves["c1_top" if node == "c1" else node]
             errors[node] = error_at(time, wave, preset, TRIAL, node) * 1e3
             figure(f"{node}_error_mv", errors[node], 2)
-            settles.append(settling_time(time, wave, preset, LIMIT, REFERENCE_START, node))
+            settles.append(settling_time(time, wave, preset, LIMIT, TRIAL, node) - PRESET_START)
         figure("error_mv", worst(errors)[1], 2)
         figure("settle_us", max(settles) * 1e6, 3)
     except MeasurementError as error:
