@@ -21,3 +21,5 @@ The model gives these crossings at N = 16 with 443 MHz/V and 48.9 uA scaled by t
 | 1.4 | 2.81 MHz | 56.6° | 66.7° |
 
 The hold reads the margin low (design review finding 10 puts the exact sampled figure near 63° for the first cut, where the hold gives 54.6°), so the truth lies between the two columns. The bandwidth row itself waits for the model bench.
+
+The lock bench at tt (`signoff sim`, the whole transistor loop on the schematic, 449 CPU seconds) locks with this filter. It starts from a 1123 ps error, overshoots to -194 ps 0.38 us after the release, and flags lock 1.18 us after the release, where the first cut flagged it at 0.96 us. The error then creeps back with the filter zero's slow tail (-55 ps when the run stops at 1.23 us), so the bench's phase_error_ps of -71.0 ps, the mean of the last 20 edges, is not yet the static error.
