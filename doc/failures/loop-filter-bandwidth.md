@@ -10,7 +10,15 @@ We kept Icp, because the pump's injected charge sets a static phase error that s
 | C1 | 25.85 pF | 40.1 pF | twenty 31.5 um squares, 40.07 pF at tt |
 | C2 | 1.035 pF | 1.6 pF | 1.43 pF drawn and 0.165 pF of estimated load on vctrl |
 
-The drawn values come from ngspice on lpf alone at tt (the schematic). The loop bench fits R, C1 and C2 with every load on vctrl, and has not been run on this filter yet.
+The drawn values come from ngspice on lpf alone at tt (the schematic). The loop bench at tt (`signoff sim`, schematic) fits the filter with every load on vctrl and measures the pump and the oscillator at the preset point. With its figures the margin function gives a crossing at N = 16 inside the row's range.
+
+| Loop bench at tt | Value |
+|---|---|
+| R, C1, C2 | 9.989 kOhm, 40.12 pF, 1.667 pF |
+| Icp up and down, code 1 | 48.98 uA, 49.04 uA |
+| Oscillator gain at the preset point | 465.9 MHz/V |
+| Crossing and margin, with the hold | 2.16 MHz, 59.6° |
+| Margin without the hold | 67.3° |
 
 The model gives these crossings at N = 16 with 443 MHz/V and 48.9 uA scaled by the gain spread between corners (0.58 of tt at ss_hot, design review finding 21, up to 1.4). That spread was set while Icp still moved 5% with the supply. The bandgap in the bias now holds Icp R within 0.7% over the supply at tt (doc/failures/bias-icp-supply.md), so the spread is if anything wide.
 
