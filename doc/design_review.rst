@@ -169,7 +169,11 @@ The first loop as built
      - Preset reaches C1 only through R, 45 mV off after 0.5 us.
      - erodes cold lock
      - Preset C1 directly.
-     - Pending (a preset bench at every corner).
+     - C1 has its own preset switch in cp_scf. The preset bench at every
+       corner (row preset_settled) reads vctrl, C1 and vref at the first
+       band trial. In its development runs the worst error was 0.73, 4.61
+       and 0.22 mV at tt, ss_hot and ff_cold, against 280 mV at tt with the
+       switch's gates tied off.
    * - 13
      - Op-amp B restarts from vbn = 0 after standby, 0.35 us at ss_hot.
      - erodes relock
@@ -181,7 +185,10 @@ The first loop as built
      - erodes margin
      - A supply-independent reference for Icp R, resistors at the filter's
        width.
-     - Pending (the model margin sweep at every corner).
+     - A current-mode bandgap sets Icp R, and the V-to-I resistors are units
+       of the filter resistor. The bias bench (benches/bias_bench.py) reads
+       icp_ref at 1.71, 1.8 and 1.89 V at tt, 0.64% either way in its
+       development run. The model bench sweeps the margin at every corner.
    * - 15
      - The preset-point oscillator deck holds the prescaler in reset and
        leaves out the counters.
