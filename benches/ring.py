@@ -4,15 +4,22 @@ import re
 import numpy as np
 
 from impelo.spice import bench, BenchError, Corner, deck, figure, run, table
-from impelo.tuning import TuningError, fit_band, frequencies, range_ends, smallest_overlap
+from impelo.tuning import (TuningError, fit_band, range_ends, rising_crossings, settled_frequency,
+                           smallest_overlap)
 
 KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # The rows need only each band's ends; the model bench draws the curves.
-LEVELS = np.array([0.45, 1.3])
-STEP = 25e-9  # each control level in band 0, longer in slower bands
-SETTLE = 10e-9  # control RC and ring settle before counting
-START = 2e-9  # standby released at 1 ns
+LEVELS = (0.45, 1.3)
 BANDS = range(8)
+STEPS_PER_CYCLE = 50
+SKIP_CYCLES = 4
+COUNT_CYCLES = 10
+# Band 0 starts from a guess above what any corner has given, and each later band
+# from the band before it. A run that turns out faster than its guess, or much
+# slower, is repeated with the frequency it measured.
+FIRST_GUESS = 2.4e9
+NEXT_BAND = 0.9
+SLOWEST = 0.8
 
 
 def landed(netlist, name):
@@ -22,28 +29,6 @@ def landed(netlist, name):
         return False
     body = found.group(0).splitlines()[1:-1]
     return any(line.strip()[:1].upper() in ("X", "M", "R", "C") for line in body)
-
-
-def level_time(band):
-    """Time on each control level, so every band counts about as many cycles."""
-    return STEP * 1.15 ** band
-
-
-def staircase(band):
-    """PWL points of the control staircase, with 1 ns ramps."""
-    step = level_time(band)
-    points = [(0.0, LEVELS[0])]
-    for index in range(1, len(LEVELS)):
-        edge = START + index * step
-        points += [(edge, LEVELS[index - 1]), (edge + 1e-9, LEVELS[index])]
-    points.append((START + len(LEVELS) * step, LEVELS[-1]))
-    return " ".join(f"{t:.4g} {v:.4g}" for t, v in points)
-
-
-def windows(band):
-    step = level_time(band)
-    return [(START + index * step + SETTLE, START + (index + 1) * step)
-            for index in range(len(LEVELS))]
 
 
 def reference_source(netlist):
@@ -79,41 +64,65 @@ Xload2 out 0 0 vdd vdd load2 sky130_fd_sc_hd__inv_1
 """
 
 
-def band_deck(corner, netlist, band):
+def point_deck(corner, netlist, band, vctrl, guess):
+    """One band at one control level, with the ring started from initial levels."""
     bits = [(band >> bit) & 1 for bit in range(3)]
     drive = "\n".join(
         f"Vbit{bit} bit{bit} 0 {value * corner.vdd:g}\n"
         f"Xbit{bit}a bit{bit} 0 0 vdd vdd bitn{bit} sky130_fd_sc_hd__inv_1\n"
         f"Xbit{bit}b bitn{bit} 0 0 vdd vdd band{bit} sky130_fd_sc_hd__inv_1"
         for bit, value in enumerate(bits))
-    stop = START + len(LEVELS) * level_time(band)
-    # 50 steps a cycle at the fastest this band reaches at ff_cold
-    fastest = 2.1e9 * 0.88 ** band
-    step = 1 / (50 * fastest)
-    wave = corner.workdir / f"ring_band{band}.txt"
+    step = 1 / (STEPS_PER_CYCLE * guess)
+    stop = (SKIP_CYCLES + COUNT_CYCLES + 1) / (SLOWEST * guess)
+    name = f"ring_band{band}_{vctrl:g}v"
+    wave = corner.workdir / f"{name}.txt"
     body = f"""
 .include {KIT_CELLS}
 Vdd vdd 0 {{vdd}}
-Vring vdd_ring 0 {{vdd}}
-* standby released through a logic-like source
-Vstby stby_source 0 PWL(0 {{vdd}} 1n {{vdd}} 1.1n 0)
+* standby held low through a logic-like source
+Vstby stby_source 0 0
 Rstby stby_source stby 300
 * control through a resistor, as from the loop filter
-Vctrl ctrl_source 0 PWL({staircase(band)})
+Vctrl ctrl_source 0 {vctrl:g}
 Rctrl ctrl_source vctrl 2k
 Cctrl vctrl 0 500f
 {drive}
 {reference_source(netlist)}
-Xvco vdd_ring 0 vctrl band0 band1 band2 stby ivco_ref out vco
+Xvco vdd 0 vctrl band0 band1 band2 stby ivco_ref out vco
 {output_load(netlist)}
+* Bias and control start at their operating point, so only the ring has to start.
+.ic v(xvco.ring1)=0 v(xvco.ring2)={{vdd}} v(xvco.ring3)=0
+.save v(out)
 .options method=trap
 .control
 set num_threads=1
 tran {step:.3g} {stop:.4g} 0 {step:.3g}
-wrdata {wave} v(out) i(Vring)
+wrdata {wave} v(out)
 .endc
 """
-    return deck(corner, f"ring band {band}", body), wave
+    return name, deck(corner, f"ring band {band} at {vctrl:g} V", body), wave
+
+
+def measure(corner, netlist, band, vctrl, guess):
+    """Settled frequency of one band at one level, repeated while the guess was poor."""
+    level = 0.5 * corner.vdd
+    for attempt in range(3):
+        name, text, wave = point_deck(corner, netlist, band, vctrl, guess)
+        run(corner, name, text)
+        data = table(wave, 2)
+        try:
+            rate = settled_frequency(data[:, 0], data[:, 1], level, SKIP_CYCLES, COUNT_CYCLES)
+        except TuningError as error:
+            edges = rising_crossings(data[:, 0], data[:, 1], level)
+            if edges.size < 3:
+                raise BenchError(f"band {band} at {vctrl:g} V, {corner.name}: {error}") from error
+            guess = (edges.size - 1) / (edges[-1] - edges[0])
+            continue
+        if SLOWEST * guess <= rate <= 1.02 * guess:
+            return rate
+        guess = rate
+    raise BenchError(f"band {band} at {vctrl:g} V, {corner.name}: three runs did not fit "
+                     "the ring's frequency into their time step and span")
 
 
 def main():
@@ -122,22 +131,17 @@ def main():
     if not landed(netlist, "vco"):
         raise BenchError("the vco cell in the netlist holds no devices")
     bands = []
-    power = []
+    guesses = {vctrl: FIRST_GUESS for vctrl in LEVELS}
     for band in BANDS:
-        text, wave = band_deck(corner, netlist, band)
-        run(corner, f"ring_band{band}", text)
-        data = table(wave, 4)
-        time, out, current = data[:, 0], data[:, 1], data[:, 3]
+        rates = []
+        for vctrl in LEVELS:
+            rate = measure(corner, netlist, band, vctrl, guesses[vctrl])
+            guesses[vctrl] = NEXT_BAND * rate
+            rates.append(rate)
         try:
-            rates = frequencies(time, out, windows(band), 0.5 * corner.vdd)
-            fit = fit_band(band, LEVELS, rates / 1e6)
+            bands.append(fit_band(band, np.array(LEVELS), np.array(rates) / 1e6))
         except TuningError as error:
             raise BenchError(f"band {band} at {corner.name}: {error}") from error
-        bands.append(fit)
-        for (start, stop), rate in zip(windows(band), rates):
-            inside = (time >= start) & (time <= stop)
-            supply = -np.trapezoid(current[inside], time[inside]) / (stop - start)
-            power.append((abs(rate - 900e6), supply * corner.vdd * 1e3, rate))
     try:
         low, high = range_ends(bands)
         share, faster, slower = smallest_overlap(bands)
@@ -146,14 +150,11 @@ def main():
     figure("f_min_mhz", low, 1)
     figure("f_max_mhz", high, 1)
     figure("overlap_pct", 100 * share, 1)
+    figure("overlap_faster_band", faster, 0)
     for band in bands:
         figure(f"band{band.code}_low_mhz", band.low, 1)
         figure(f"band{band.code}_high_mhz", band.high, 1)
         figure(f"band{band.code}_gain_mhz_per_v", band.gain, 1)
-    nearest = min(power)
-    figure("power_near_900_mw", nearest[1], 3)
-    figure("power_near_900_at_mhz", nearest[2] / 1e6, 1)
-    figure("overlap_faster_band", faster, 0)
 
 
 if __name__ == "__main__":

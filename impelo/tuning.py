@@ -41,6 +41,17 @@ def frequencies(time, wave, windows, level, min_cycles=4):
     return np.array(result)
 
 
+def settled_frequency(time, wave, level, skip, count):
+    """Mean frequency in Hz over the last count whole cycles, after at least skip cycles."""
+    if skip < 0 or count < 1:
+        raise TuningError("skip must not be negative and count must be at least one")
+    edges = rising_crossings(time, wave, level)
+    if edges.size < skip + count + 1:
+        raise TuningError(f"only {edges.size} rising edges, {skip + count + 1} needed;"
+                          " the ring stopped or runs too slowly")
+    return count / (edges[-1] - edges[-1 - count])
+
+
 @dataclass
 class Band:
     code: int

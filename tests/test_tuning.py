@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from impelo.tuning import (TuningError, fit_band, frequencies, overlap_share, range_ends,
-                           rising_crossings, smallest_overlap)
+                           rising_crossings, settled_frequency, smallest_overlap)
 
 VCTRL = np.linspace(0.45, 1.3, 5)
 
@@ -42,6 +42,29 @@ def test_stopped_ring_raises():
     time = np.linspace(0, 50e-9, 5001)
     with pytest.raises(TuningError, match="rising edges"):
         frequencies(time, np.full_like(time, 1.8), [(10e-9, 50e-9)], 0.9)
+
+
+
+def test_settled_frequency_reads_the_last_cycles():
+    # 500 MHz for 20 ns, then 800 MHz; only the last eight cycles count
+    time = np.arange(0, 40e-9, 1e-12)
+    rate = np.where(time < 20e-9, 500e6, 800e6)
+    wave = np.sin(2 * np.pi * np.cumsum(rate) * 1e-12)
+    assert settled_frequency(time, wave, 0.0, 4, 8) == pytest.approx(800e6, rel=1e-3)
+
+
+def test_settled_frequency_needs_enough_cycles():
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = np.sin(2 * np.pi * 1e9 * time)
+    assert settled_frequency(time, wave, 0.0, 2, 6) == pytest.approx(1e9, rel=1e-3)
+    with pytest.raises(TuningError, match="rising edges"):
+        settled_frequency(time, wave, 0.0, 4, 6)
+
+
+def test_settled_frequency_of_a_stopped_ring_raises():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(TuningError, match="rising edges"):
+        settled_frequency(time, np.full_like(time, 1.8), 0.9, 0, 4)
 
 
 @pytest.mark.parametrize("time, wave", [
