@@ -14,6 +14,10 @@ REF_DELAY = 5e-9
 BAND_DWELL = 30e-9
 CURVE_POINTS = np.round(np.linspace(0.45, 1.3, 10), 3)
 CURVE_DWELL = 30e-9
+PRESET_DIVIDE = 16
+# The prescaler resets only while it is clocked, so the dividers are released
+# a few ring cycles after standby falls at 2 ns.
+DIVIDER_RELEASE = 6e-9
 
 # Bench parts outside the IP: a kit inverter pair gives the reference real
 # edges, and the converter's sampling switch loads the buffer.
@@ -71,9 +75,14 @@ rvctrl vctrl_src vctrl 1k
 """
     for bit in range(3):
         body += steps(f"band{bit}", band_times, [(code >> bit) & 1 for code in band_codes], vdd)
+    for bit, value in enumerate(bits(PRESET_DIVIDE - 12, 3)):
+        body += level(f"s{bit}", value, vdd)
     body += f"""
+* dividers counting, as in the running loop
+{steps("div_rst", [DIVIDER_RELEASE], [1, 0], vdd)}
 xvco vdd vss vctrl band0 band1 band2 stby ivco_ref vco_out vco
-xpresc vdd vss vco_out vss vdd prescaled presc
+xpresc vdd vss vco_out mc div_rst prescaled presc
+xdivctl vdd vss prescaled s0 s1 s2 div_rst mc div divctl
 xclkbuf vdd vss vco_out clk_adc clkbuf
 xadc clk_adc vss bench_adc_load
 .save v(vco_out)

@@ -94,3 +94,15 @@ def test_loop_wakes_at_two_nanoseconds_by_default():
     text = whole_loop(awake=False)
     assert "vstby_src stby_src vss pwl(0.0000e+00 1.8 2.0000e-09 1.8 2.1000e-09 0)" in text
     assert "xvco.ring" not in text
+
+
+def test_preset_oscillator_runs_the_dividers():
+    from pathlib import Path
+    from impelo.closedloop import oscillator_deck
+    from impelo.spice import Corner
+    corner = Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), Path("."), "")
+    text = oscillator_deck(corner, [], [3], "0 0.875 1 0.875", 100e-9)
+    assert "xpresc vdd vss vco_out mc div_rst prescaled presc\n" in text
+    assert "xdivctl vdd vss prescaled s0 s1 s2 div_rst mc div divctl\n" in text
+    assert "vdiv_rst_src div_rst_src vss pwl(0.0000e+00 1.8 6.0000e-09 1.8 6.1000e-09 0)" in text
+    assert "vs2_src s2_src vss 1.8\n" in text and "vs0_src s0_src vss 0\n" in text
