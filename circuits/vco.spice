@@ -11,7 +11,7 @@ Xstbyn_p stby_n stby vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * at ff and 125 C while the other bands keep the whole floor.
 Xpref ivco_ref ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 10 uA diode, long for matching
 Xpfloor pfloor_d ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; 45 uA in every band
-Xpfloor_upper pfloor_u ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.78 ps=6.78  ; 32 uA more below band 7
+Xpfloor_upper pfloor_u ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.78 ps=6.78  ; 32 uA more in bands 0 to 6
 Xpfloor_band pfloor_d therm7 pfloor_u vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; band switch, small drop
 Xpfloor_en nfloor stby pfloor_d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; standby switch, small drop
 Xnfloor_d nfloor nfloor vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; floor diode, long for matching
