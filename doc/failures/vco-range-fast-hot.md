@@ -29,7 +29,7 @@ Attempt 3 tried the other way out, the whole 77 uA floor in every band and a dee
 | attempt 2 | 581.9 MHz | 985.2 MHz | 39.2% |
 | attempt 3 | 586.4 MHz | 933.4 MHz | 15.4% |
 
-The deeper group puts its larger switch and open-switch share on every ring node in band 0 too, and the step from band 6 to band 7 grows to about 25%, so the two bands barely overlap at ff and 125 °C. We kept attempt 2.
+The deeper group puts its larger switch and open-switch share on every ring node in band 0 too, and the step from band 6 to band 7 grows to about 22%, so the two bands barely overlap at ff and 125 °C. We kept attempt 2.
 
 With attempt 2 the ring bench gives these figures on the schematic (signoff sim, ring, one run each, 385 CPU seconds for the six).
 
