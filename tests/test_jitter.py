@@ -1,0 +1,187 @@
+import numpy as np
+import pytest
+
+from impelo import jitter
+from impelo.edges import MeasurementError
+from impelo.model import FILTER, ICP, KVCO, DIVIDE, F_REF, margin
+from impelo.spice import BenchError
+
+CARRIER = 800e6
+LOOP = jitter.Loop(filter=FILTER, icp=ICP, kvco=KVCO, divide=DIVIDE, f_ref=F_REF, band=3, vctrl=0.85)
+
+
+# Integration
+
+def test_flat_profile():
+    # -100 dBc/Hz over 10 kHz to 25 MHz: 2e-10 (25e6 - 1e4) rad^2, 14.07 ps at 800 MHz.
+    frequency = np.logspace(3, 8, 11)
+    sigma = jitter.integrated_jitter(frequency, np.full(11, -100.0), CARRIER)
+    expected = np.sqrt(2e-10 * (25e6 - 1e4)) / (2 * np.pi * CARRIER)
+    assert sigma == pytest.approx(expected, rel=1e-9)
+    assert sigma * 1e12 == pytest.approx(14.07, abs=0.01)
+
+
+def test_sloped_profile_on_a_coarse_grid():
+    # L = 1e-8 (1e4 / f)^2 integrates to 1e-8 1e8 (1/1e4 - 1/25e6).
+    frequency = np.logspace(3, 8, 6)
+    level = -80 - 20 * np.log10(frequency / 1e4)
+    sigma = jitter.integrated_jitter(frequency, level, CARRIER)
+    expected = np.sqrt(2 * 1e-8 * 1e8 * (1 / 1e4 - 1 / 25e6)) / (2 * np.pi * CARRIER)
+    assert sigma == pytest.approx(expected, rel=1e-9)
+
+
+def test_band_outside_the_profile_fails():
+    frequency = np.logspace(5, 8, 7)
+    with pytest.raises(MeasurementError):
+        jitter.integrated_jitter(frequency, np.full(7, -100.0), CARRIER)
+
+
+def test_shares_add_in_squares():
+    frequency = np.logspace(3, 8, 11)
+    spectra = {"one": np.full(11, 2e-10), "two": np.full(11, 8e-10)}
+    total, shares = jitter.combine(frequency, spectra, CARRIER)
+    assert shares["two"] == pytest.approx(2 * shares["one"], rel=1e-9)
+    assert total ** 2 == pytest.approx(shares["one"] ** 2 + shares["two"] ** 2, rel=1e-9)
+
+
+# Loop shaping
+
+def test_shaping_far_below_crossover():
+    crossover = margin().crossover
+    low = np.array([crossover / 1000])
+    gain = jitter.open_loop(low, LOOP)
+    assert jitter.low_pass(low, LOOP)[0] == pytest.approx(DIVIDE ** 2, rel=1e-3)
+    assert jitter.high_pass(low, LOOP)[0] == pytest.approx(1 / abs(gain[0]) ** 2, rel=1e-3)
+    assert jitter.high_pass(low, LOOP)[0] < 1e-6
+
+
+def test_shaping_far_above_crossover():
+    crossover = margin().crossover
+    high = np.array([crossover * 8])
+    gain = abs(jitter.open_loop(high, LOOP)[0])
+    assert gain < 0.1
+    assert jitter.high_pass(high, LOOP)[0] == pytest.approx(1, abs=2.5 * gain)
+    assert jitter.low_pass(high, LOOP)[0] == pytest.approx(DIVIDE ** 2 * gain ** 2, rel=2.5 * gain)
+
+
+def test_resistor_noise_reaches_vctrl_between_the_corners():
+    f = FILTER
+    low = jitter.resistor_to_vctrl(np.array([1.0]), f)[0]
+    high = jitter.resistor_to_vctrl(np.array([1e11]), f)[0]
+    assert low == pytest.approx((f.c1 / (f.c1 + f.c2)) ** 2, rel=1e-6)
+    assert high < 1e-4
+
+
+# Impulse sensitivity
+
+def synthetic_edges(sensitivity, kicks, nodes, charge, period, width, count):
+    """Rising edges of a ring whose phase steps by the given sensitivity at each kick."""
+    edges, shift, index = [], 0.0, 0
+    kick = 0
+    for n in range(count):
+        t = n * period + shift
+        while kick < len(kicks) and kicks[kick] + width / 2 < t:
+            phase = np.mod((kicks[kick] + width / 2 - shift) / period, 1.0)
+            shift -= sensitivity(nodes[kick], phase) * charge * period / (2 * np.pi)
+            kick += 1
+            t = n * period + shift
+        edges.append(t)
+    return np.array(edges)
+
+
+def known(node, phase):
+    return 1e13 * (0.3 * (node - 1) + np.sin(2 * np.pi * (phase + node / 3)))
+
+
+def test_isf_from_synthetic_kicks():
+    period, charge, width = 1.25e-9, 1e-15, 25e-12
+    count = 48
+    kicks = (20 + jitter.KICK_SPACING * np.arange(count)) * period
+    nodes = np.arange(count) % 3
+    edges = synthetic_edges(known, kicks, nodes, charge, period, width, 300)
+    result = jitter.kick_response(edges, kicks, nodes, charge, width)
+    assert result.period == pytest.approx(period, rel=1e-9)
+    expected = known(nodes, result.phase)
+    assert np.allclose(result.sensitivity, expected, rtol=1e-6, atol=1e7)
+    # A kick that delays the edge reads as a negative sensitivity.
+    assert np.sign(result.sensitivity[np.argmax(np.abs(expected))]) == np.sign(
+        expected[np.argmax(np.abs(expected))])
+    # Cycle mean and rms of node 0: -0.3e13 and sqrt(0.09 + 0.5) 1e13.
+    chosen = result.node == 0
+    mean = jitter.cycle_average(result.phase[chosen], result.sensitivity[chosen])
+    rms = jitter.cycle_average(result.phase[chosen], result.sensitivity[chosen] ** 2) ** 0.5
+    assert mean == pytest.approx(-0.3e13, rel=0.05)
+    assert rms == pytest.approx(np.sqrt(0.09 + 0.5) * 1e13, rel=0.05)
+
+
+def test_kicks_without_settled_edges_fail():
+    period, width = 1.25e-9, 25e-12
+    kicks = np.array([20.0, 20.5]) * period
+    edges = np.arange(40) * period
+    with pytest.raises(MeasurementError):
+        jitter.kick_response(edges, kicks, [0, 1], 1e-15, width)
+
+
+def test_ring_spectra_weights():
+    # A steady node noise with an ISF of mean m and rms r gives r^2 S_w / w^2 and m^2 S_f / w^2.
+    period, charge, width = 1.25e-9, 1e-15, 25e-12
+    count = 48
+    kicks = (20 + jitter.KICK_SPACING * np.arange(count)) * period
+    nodes = np.arange(count) % 3
+    edges = synthetic_edges(lambda node, phase: 1e13 * (0.5 + np.sin(2 * np.pi * phase)) * (node == 0),
+                            kicks, nodes, charge, period, width, 300)
+    result = jitter.kick_response(edges, kicks, nodes, charge, width)
+    offsets = np.array([1e5, 1e6])
+    points = jitter.POINTS
+    white = [[1e-24] * points for _ in range(3)]
+    flicker = [[np.array([1e-22, 1e-23])] * points for _ in range(3)]
+    spectrum_white, spectrum_flicker = jitter.ring_spectra(offsets, result, white, flicker)
+    omega = 2 * np.pi * offsets
+    # Straight lines between 16 kicks read the sine's power about 6% low.
+    assert spectrum_white == pytest.approx(1e26 * 0.75 * 1e-24 / omega ** 2, rel=0.1)
+    assert spectrum_flicker == pytest.approx(1e26 * 0.25 * np.array([1e-22, 1e-23]) / omega ** 2,
+                                             rel=0.05)
+
+
+# Noise files
+
+def write_noise(path, frequency, density):
+    np.savetxt(path, np.column_stack((frequency, density)))
+
+
+def test_noise_table_reads_density_squared(tmp_path):
+    frequency = np.logspace(3, 9, 31)
+    write_noise(tmp_path / "noise.dat", frequency, np.full(31, 2e-12))
+    read_frequency, density = jitter.noise_table(tmp_path / "noise.dat")
+    assert np.allclose(read_frequency, frequency)
+    assert np.allclose(density, 4e-24)
+
+
+def test_missing_noise_output_fails(tmp_path):
+    with pytest.raises(BenchError):
+        jitter.noise_table(tmp_path / "absent.dat")
+    (tmp_path / "empty.dat").write_text("")
+    with pytest.raises(BenchError):
+        jitter.noise_table(tmp_path / "empty.dat")
+
+
+def test_garbled_noise_output_fails(tmp_path):
+    (tmp_path / "text.dat").write_text("1e3 2e-12\n1e4 nan\n" + "1e5 oops\n" * 10)
+    with pytest.raises(BenchError):
+        jitter.noise_table(tmp_path / "text.dat")
+    frequency = np.logspace(3, 9, 31)
+    write_noise(tmp_path / "short.dat", frequency[:3], np.full(3, 1e-12))
+    with pytest.raises(BenchError):
+        jitter.noise_table(tmp_path / "short.dat")
+    write_noise(tmp_path / "backward.dat", frequency[::-1], np.full(31, 1e-12))
+    with pytest.raises(BenchError):
+        jitter.noise_table(tmp_path / "backward.dat")
+
+
+def test_split_noise_white_and_flicker():
+    frequency = np.logspace(3, 10, 36)
+    density = 1e-24 * (1 + 1e6 / frequency)
+    white, flicker = jitter.split_noise(frequency, density, 8e8, np.array([1e4, 1e6]))
+    assert white == pytest.approx(1e-24 * (1 + 1e6 / 8e8), rel=1e-3)
+    floor = 1e-24 * (1 + 1e6 / 2e8)
+    assert flicker == pytest.approx(1e-24 * (1 + 1e6 / np.array([1e4, 1e6])) - floor, rel=1e-3)
