@@ -17,14 +17,15 @@ BAND = (10e3, 25e6)
 OFFSETS = np.logspace(3, np.log10(50e6), 121)
 
 NODES = ("ring1", "ring2", "ring3")
-KICKS_PER_NODE = 16
+KICKS_PER_NODE = 12
 KICK_CHARGE = 1e-15  # about 1.5% of a ring node's swing charge
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100
 KICK_STEPS = 4  # triangle base, in time steps
 # Kicks land a golden fraction of a cycle apart, so their phases spread without a first run.
-KICK_SPACING = 5 + (np.sqrt(5) - 1) / 2
+KICK_SPACING = 4 + (np.sqrt(5) - 1) / 2
 SETTLE_CYCLES = 2  # after a kick, before its edges count
-START_CYCLES = 20  # free running before the first kick
+START_CYCLES = 12  # free running before the first kick
+LEAD_CYCLES = 6  # before the first kick, in the fit
 POINTS = 16  # frozen points over one cycle
 NOISE_SWEEP = "dec 5 1e3 4e9"
 ICP_CODE = 1
@@ -182,16 +183,18 @@ class Kicks:
     phase: np.ndarray  # cycles after a rising ring1 crossing
     node: np.ndarray  # index into NODES
     sensitivity: np.ndarray  # rad/C, positive when the kick advances the phase
-    period: float
-    offsets: np.ndarray  # ring1 edge at index 0, one per settled stretch
+    period: float  # median local period
+    last_edges: np.ndarray  # the ring1 edge before each kick
 
 
 def kick_response(edges, kick_times, kick_nodes, charge, width, settle_cycles=SETTLE_CYCLES):
     """Settled phase shift of each kick from the edge times of one node.
 
-    The edges between kicks, less the first settle_cycles after each, are
-    fitted as n T + offset with one period and one offset a stretch. A kick's
-    sensitivity is the step in offset, as phase, over its charge.
+    The settled edges on either side of a kick, which skip the first
+    settle_cycles after the kick before, are fitted as one local period, its
+    drift and two offsets, because the ring's period still creeps by a few
+    tenths of a percent as its bias settles. A kick's sensitivity is the step in offset,
+    as phase, over its charge.
     """
     edges = checked_series(edges, "edges", minimum=4)
     check_increasing(edges, "edges")
@@ -200,32 +203,41 @@ def kick_response(edges, kick_times, kick_nodes, charge, width, settle_cycles=SE
     if len(kick_nodes) != kick_times.size:
         raise MeasurementError("one node a kick is needed")
     period = float(np.median(np.diff(edges)))
-    bounds = np.concatenate(([-np.inf], kick_times + width + settle_cycles * period))
+    bounds = np.concatenate(([kick_times[0] - LEAD_CYCLES * period],
+                             kick_times + width + settle_cycles * period))
     ends = np.concatenate((kick_times, [np.inf]))
     index = np.arange(edges.size)
-    rows, columns, times = [], [], []
+    stretches = []
     for stretch, (start, stop) in enumerate(zip(bounds, ends)):
         chosen = index[(edges > start) & (edges < stop)]
         if chosen.size < 2:
             raise MeasurementError(f"stretch {stretch} holds {chosen.size} settled edges")
-        rows += list(chosen)
-        columns += [stretch] * chosen.size
-        times += list(edges[chosen])
-    rows, columns, times = np.array(rows), np.array(columns), np.array(times)
-    design = np.zeros((rows.size, kick_times.size + 2))
-    design[:, 0] = rows
-    design[np.arange(rows.size), columns + 1] = 1
-    solution, *_ = np.linalg.lstsq(design, times, rcond=None)
-    period, offsets = solution[0], solution[1:]
-    residual = np.max(np.abs(design @ solution - times))
-    if residual > 0.05 * np.max(np.abs(np.diff(offsets))) + 1e-3 * period:
-        raise MeasurementError(f"edges stray {residual * 1e12:.3f} ps from a steady period")
-    shift = np.diff(offsets)
+        stretches.append(chosen)
+
+    shift, local, residual = [], [], []
+    for before, after in zip(stretches[:-1], stretches[1:]):
+        rows = np.concatenate((before, after))
+        count = rows - before[-1]
+        design = np.column_stack((count, count ** 2, np.r_[np.ones(before.size), np.zeros(after.size)],
+                                  np.r_[np.zeros(before.size), np.ones(after.size)]))
+        solution, *_ = np.linalg.lstsq(design, edges[rows], rcond=None)
+        local.append(solution[0])
+        shift.append(solution[3] - solution[2])
+        residual.append(np.max(np.abs(design @ solution - edges[rows])))
+    shift, local = np.array(shift), np.array(local)
+    if max(residual) > 0.02 * np.max(np.abs(shift)):
+        raise MeasurementError(f"edges stray {max(residual) * 1e12:.4f} ps from a steady local "
+                               f"period, against kicks of up to {np.max(np.abs(shift)) * 1e12:.3f} ps")
+
+    # Phase from the last edge before each kick
     centre = kick_times + width / 2
-    phase = np.mod((centre - offsets[:-1]) / period, 1.0)
-    sensitivity = -2 * np.pi * shift / period / charge
-    return Kicks(phase=phase, node=np.asarray(kick_nodes), sensitivity=sensitivity, period=period,
-                 offsets=offsets)
+    last = np.searchsorted(edges, centre) - 1
+    if np.any(last < 0):
+        raise MeasurementError("a kick comes before the first edge")
+    phase = np.mod((centre - edges[last]) / local, 1.0)
+    sensitivity = -2 * np.pi * shift / local / charge
+    return Kicks(phase=phase, node=np.asarray(kick_nodes), sensitivity=sensitivity,
+                 period=float(np.median(local)), last_edges=edges[last])
 
 
 def cycle_average(phase, values):
@@ -352,7 +364,7 @@ def kick_deck(corner, loop):
         body += f"ikick{node + 1} 0 {name} pwl({' '.join(points)})\n"
     body += f"""
 .ic v(ring1)=0 v(ring2)={corner.vdd} v(ring3)=0
-.options method=trap
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
@@ -432,11 +444,10 @@ wrdata noise_pump.dat onoise_spectrum
     return deck(corner, "pump current noise with both sources on", body, above=["cp.spice"])
 
 
-def frozen_levels(time, waves, kicks, first_kick):
-    """Node levels at POINTS phases of the last settled cycle before the first kick."""
-    period, origin = kicks.period, kicks.offsets[0]
-    cycles = np.floor((first_kick - origin) / period) - 1
-    start = origin + cycles * period
+def frozen_levels(time, waves, kicks):
+    """Node levels at POINTS phases of the last whole cycle before the first kick."""
+    period = kicks.period
+    start = kicks.last_edges[0] - period
     if start < time[0] + 5 * period:
         raise BenchError("no settled cycle before the first kick")
     moments = start + np.arange(POINTS) / POINTS * period
@@ -472,7 +483,7 @@ def estimate(corner, directory, loop):
                          f"from {carrier / 1e6:.1f} MHz at band {loop.band} and {loop.vctrl:.3f} V")
 
     # Frozen points and the pump
-    levels = frozen_levels(time, waves, kicks, times[0])
+    levels = frozen_levels(time, waves, kicks)
     run(corner, "frozen", frozen_deck(corner, loop, levels))
     run(corner, "bias", bias_deck(corner, loop, levels))
     run(corner, "pump", pump_deck(corner, loop))

@@ -74,18 +74,20 @@ def test_resistor_noise_reaches_vctrl_between_the_corners():
 
 # Impulse sensitivity
 
-def synthetic_edges(sensitivity, kicks, nodes, charge, period, width, count):
-    """Rising edges of a ring whose phase steps by the given sensitivity at each kick."""
-    edges, shift, index = [], 0.0, 0
-    kick = 0
-    for n in range(count):
-        t = n * period + shift
-        while kick < len(kicks) and kicks[kick] + width / 2 < t:
-            phase = np.mod((kicks[kick] + width / 2 - shift) / period, 1.0)
-            shift -= sensitivity(nodes[kick], phase) * charge * period / (2 * np.pi)
+def synthetic_edges(sensitivity, kicks, nodes, charge, period, width, count, creep=0.0):
+    """Rising edges of a ring whose phase steps by the given sensitivity at each kick.
+
+    creep is the period's relative change over the count, as a slow drift.
+    """
+    edges, shift, kick = [0.0], 0.0, 0
+    bend = creep * period / (2 * count)
+    for n in range(1, count):
+        local = period + bend * (2 * n - 1)
+        while kick < len(kicks) and kicks[kick] + width / 2 < n * period + bend * n ** 2 + shift:
+            phase = (kicks[kick] + width / 2 - edges[-1]) / local
+            shift -= sensitivity(nodes[kick], phase) * charge * local / (2 * np.pi)
             kick += 1
-            t = n * period + shift
-        edges.append(t)
+        edges.append(n * period + bend * n ** 2 + shift)
     return np.array(edges)
 
 
@@ -98,11 +100,12 @@ def test_isf_from_synthetic_kicks():
     count = 48
     kicks = (20 + jitter.KICK_SPACING * np.arange(count)) * period
     nodes = np.arange(count) % 3
-    edges = synthetic_edges(known, kicks, nodes, charge, period, width, 300)
+    # The period creeps by 0.3% over the run, as the ring's does while its bias settles.
+    edges = synthetic_edges(known, kicks, nodes, charge, period, width, 300, creep=3e-3)
     result = jitter.kick_response(edges, kicks, nodes, charge, width)
-    assert result.period == pytest.approx(period, rel=1e-9)
+    assert result.period == pytest.approx(period * 1.0015, rel=1e-3)
     expected = known(nodes, result.phase)
-    assert np.allclose(result.sensitivity, expected, rtol=1e-6, atol=1e7)
+    assert np.allclose(result.sensitivity, expected, rtol=5e-3, atol=2e10)
     # A kick that delays the edge reads as a negative sensitivity.
     assert np.sign(result.sensitivity[np.argmax(np.abs(expected))]) == np.sign(
         expected[np.argmax(np.abs(expected))])
