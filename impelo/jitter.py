@@ -47,13 +47,14 @@ def divider_dbc(frequency):
 
 @dataclass
 class Loop:
-    filter: Filter
+    filter: Filter  # R, C1, C2
     icp: float  # A
     kvco: float  # Hz/V
     divide: int
     f_ref: float  # Hz
     band: int
-    vctrl: float  # V
+    vctrl: float  # V, the locked point in that band
+    latency: float = 0.0  # s, from a reference edge to the pump's response
 
 
 @dataclass
@@ -122,7 +123,13 @@ def to_dbc(phase_spectrum):
 # Loop shaping
 
 def open_loop(frequency, loop):
-    return loop_gain(frequency, loop.filter, loop.icp, loop.kvco, loop.divide, loop.f_ref)
+    """The model's loop gain with the pump's hold, delayed by the loop's latency.
+
+    The model offers no exact sampled gain, so this is the continuous one.
+    """
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    gain = loop_gain(frequency, loop.filter, loop.icp, loop.kvco, loop.divide, loop.f_ref)
+    return gain * np.exp(-s * loop.latency)
 
 
 def low_pass(frequency, loop):

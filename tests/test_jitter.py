@@ -64,6 +64,15 @@ def test_shaping_far_above_crossover():
     assert jitter.low_pass(high, LOOP)[0] == pytest.approx(DIVIDE ** 2 * gain ** 2, rel=2.5 * gain)
 
 
+def test_latency_only_turns_the_phase():
+    frequency = np.logspace(4, 7, 7)
+    delayed = jitter.Loop(**{**LOOP.__dict__, "latency": 2e-9})
+    plain, late = jitter.open_loop(frequency, LOOP), jitter.open_loop(frequency, delayed)
+    assert np.allclose(np.abs(late), np.abs(plain), rtol=1e-12)
+    turn = np.angle(late / plain)
+    assert np.allclose(turn, -2 * np.pi * frequency * 2e-9, atol=1e-12)
+
+
 def test_resistor_noise_reaches_vctrl_between_the_corners():
     f = FILTER
     low = jitter.resistor_to_vctrl(np.array([1.0]), f)[0]
@@ -188,3 +197,4 @@ def test_split_noise_white_and_flicker():
     assert white == pytest.approx(1e-24 * (1 + 1e6 / 8e8), rel=1e-3)
     floor = 1e-24 * (1 + 1e6 / 2e8)
     assert flicker == pytest.approx(1e-24 * (1 + 1e6 / np.array([1e4, 1e6])) - floor, rel=1e-3)
+
