@@ -26,7 +26,8 @@ KICK_SPACING = 4 + (np.sqrt(5) - 1) / 2
 SETTLE_CYCLES = 2  # after a kick, before its edges count
 START_CYCLES = 12  # free running before the first kick
 LEAD_CYCLES = 6  # before the first kick, in the fit
-POINTS = 16  # frozen points over one cycle
+POINTS = 32  # frozen points over one cycle
+RAILS = ("pbias", "nbias")
 NOISE_SWEEP = "dec 5 1e3 4e9"
 ICP_CODE = 1
 
@@ -67,6 +68,8 @@ class Estimate:
     spectra: dict  # source to one-sided phase noise in dBc/Hz at the output
     carrier: float
     isf: dict = field(default_factory=dict)  # node to (rms, mean) in rad/C
+    rail_gains: dict = field(default_factory=dict)  # rail to Hz/V
+    ring_kvco: float = float("nan")  # Hz/V, through the rails
     free_running_1mhz_dbc: float = float("nan")
 
     def save(self, path, run_name):
@@ -75,7 +78,8 @@ class Estimate:
                 "cpu_s": self.cpu_s, "reference": self.reference, "carrier": self.carrier,
                 "frequency": list(map(float, self.frequency)),
                 "spectra": {name: list(map(float, values)) for name, values in self.spectra.items()},
-                "isf": self.isf, "free_running_1mhz_dbc": self.free_running_1mhz_dbc}
+                "isf": self.isf, "rail_gains": self.rail_gains, "ring_kvco": self.ring_kvco,
+                "free_running_1mhz_dbc": self.free_running_1mhz_dbc}
         Path(path).write_text(json.dumps(data, indent=1))
 
 
@@ -153,9 +157,9 @@ def resistor_to_vctrl(frequency, loop_filter):
 def output_spectra(frequency, loop, sources, temperature):
     """One-sided output phase spectra in rad^2/Hz by source.
 
-    sources holds the free-running ring spectra (rad^2/Hz), the bias chain's
-    noise referred to vctrl (V^2/Hz) and the pump's on-state current noise
-    (A^2/Hz), each on the frequency grid.
+    sources holds the free-running ring spectra (rad^2/Hz), the ring's
+    frequency noise from its starve rails (Hz^2/Hz) and the pump's on-state
+    current noise (A^2/Hz), each on the frequency grid.
     """
     frequency = np.asarray(frequency, dtype=float)
     shaping = high_pass(frequency, loop)
@@ -166,7 +170,7 @@ def output_spectra(frequency, loop, sources, temperature):
     return {
         "ring_white": sources["ring_white"] * shaping,
         "ring_flicker": sources["ring_flicker"] * shaping,
-        "ring_bias": sources["bias_vctrl"] * vco * shaping,
+        "ring_bias": sources["rail_frequency"] / frequency ** 2 * shaping,
         "pump": sources["pump_on"] * duty * (2 * np.pi / loop.icp) ** 2 * passing,
         "filter_resistor": (4 * BOLTZMANN * kelvin * loop.filter.r
                             * resistor_to_vctrl(frequency, loop.filter) * vco * shaping),
@@ -261,6 +265,21 @@ def at_phase(kicks, node, phase):
     if np.count_nonzero(chosen) < 4:
         raise MeasurementError(f"node {node} has fewer than four kicks")
     return np.interp(phase, kicks.phase[chosen], kicks.sensitivity[chosen], period=1.0)
+
+
+def rail_gain(kicks, conductance):
+    """The ring's frequency change per volt on a starve rail, in Hz/V.
+
+    conductance[k][j] is the current the rail pushes into node k per volt at
+    frozen point j. A steady current i into a node moves the phase at the
+    cycle mean of h i, so the frequency moves by the cycle mean of the sum
+    over the nodes of h g, over 2 pi.
+    """
+    points = len(conductance[0])
+    phase = np.arange(points) / points
+    total = sum(np.mean(at_phase(kicks, node, phase) * np.asarray(conductance[node]))
+                for node in range(len(NODES)))
+    return float(total / (2 * np.pi))
 
 
 # Device noise at the frozen points
@@ -382,7 +401,11 @@ wrdata kicks.dat v(ring1) v(ring2) v(ring3) v(pbias) v(nbias)
 
 
 def frozen_deck(corner, loop, levels):
-    """Every ring node and both starve rails held at each frozen point, each node's current sensed."""
+    """Every ring node and both starve rails held at each frozen point.
+
+    Each node's current is sensed for its noise and for its gain from each
+    rail.
+    """
     body = _common(corner, loop, f"vvctrl vctrl 0 dc {loop.vctrl:.4f}")
     names = list(NODES) + ["pbias", "nbias"]
     for name, value in zip(names, levels[0]):
@@ -397,22 +420,36 @@ def frozen_deck(corner, loop, levels):
         for name in NODES:
             body += (f"noise v(sense_{name}) vhold_{name} {NOISE_SWEEP}\nsetplot noise1\n"
                      f"wrdata noise_{name}_{point}.dat onoise_spectrum\ndestroy all\n")
+        # Each rail alone drives the held nodes, at a frequency low enough to count as DC.
+        body += "".join(f"alter vhold_{name} acmag = 0\n" for name in NODES)
+        for rail in RAILS:
+            currents = " ".join(f"real(i(vhold_{name}))" for name in NODES)
+            body += (f"alter vhold_{rail} acmag = 1\nac lin 1 1e3 1e3\n"
+                     f"wrdata rail_{rail}_{point}.dat {currents}\ndestroy all\n"
+                     f"alter vhold_{rail} acmag = 0\n")
+        body += "".join(f"alter vhold_{name} acmag = 1\n" for name in NODES)
     body += ".endc\n"
     return deck(corner, "ring current noise at frozen points", body)
 
 
-def bias_deck(corner, loop, levels):
-    """The bias chain's noise at nbias referred to vctrl, with the ring nodes held."""
+def bias_deck(corner, loop, levels, gains):
+    """The ring's frequency noise from both starve rails, with the ring nodes held.
+
+    A controlled source weighs each rail by its gain in Hz/V, so the noise of
+    the two rails adds with its correlation.
+    """
     body = _common(corner, loop, f"vvctrl vctrl 0 dc {loop.vctrl:.4f} ac 1")
     for name, value in zip(NODES, levels[0]):
         body += f"vhold_{name} {name} 0 dc {value:.5f}\n"
-    body += f"""
+    pbias, nbias = (gains[rail] for rail in RAILS)
+    body += f"""efrequency frequency 0 poly(2) pbias 0 nbias 0 0 {pbias:.6e} {nbias:.6e}
 .options sparse
 .control
 set num_threads=1
-noise v(nbias) vvctrl {NOISE_SWEEP}
+noise v(frequency) vvctrl {NOISE_SWEEP}
 setplot noise1
-wrdata noise_bias.dat inoise_spectrum
+wrdata noise_bias.dat onoise_spectrum
+wrdata gain_bias.dat inoise_spectrum
 .endc
 """
     return deck(corner, "starve bias noise referred to vctrl", body)
@@ -449,6 +486,40 @@ wrdata noise_pump.dat onoise_spectrum
 .endc
 """
     return deck(corner, "pump current noise with both sources on", body, above=["cp.spice"])
+
+
+def free_deck(corner, loop, vctrl, cycles):
+    """The ring running free at a held vctrl, for its frequency."""
+    period = 1 / (loop.divide * loop.f_ref)
+    step = period / STEPS_PER_CYCLE
+    body = _common(corner, loop, f"vvctrl vctrl 0 dc {vctrl:.4f}")
+    body += f"""
+.ic v(ring1)=0 v(ring2)={corner.vdd} v(ring3)=0
+.options method=trap reltol=1e-3
+.control
+set num_threads=1
+tran {step:.4e} {cycles * period:.4e} 0 {step:.4e}
+wrdata free.dat v(ring1)
+.endc
+"""
+    return deck(corner, "ring running free", body)
+
+
+def ring_gain(corner, directory, loop, step=0.02, cycles=60):
+    """The ring's Kvco in Hz/V at the loop's band and vctrl, from two free runs."""
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    corner = type(corner)(**{**corner.__dict__, "workdir": directory})
+    frequency = []
+    for vctrl in (loop.vctrl - step, loop.vctrl + step):
+        run(corner, "free", free_deck(corner, loop, vctrl, cycles))
+        data = _table(directory / "free.dat", 2)
+        edges = crossings(data[:, 0], data[:, 1], corner.vdd / 2)
+        settled = edges[edges > START_CYCLES / (loop.divide * loop.f_ref)]
+        if settled.size < cycles / 2:
+            raise BenchError(f"the ring gives {settled.size} settled edges at {vctrl:.3f} V")
+        frequency.append((settled.size - 1) / (settled[-1] - settled[0]))
+    return (frequency[1] - frequency[0]) / (2 * step)
 
 
 def frozen_levels(time, waves, kicks):
@@ -492,7 +563,14 @@ def estimate(corner, directory, loop):
     # Frozen points and the pump
     levels = frozen_levels(time, waves, kicks)
     run(corner, "frozen", frozen_deck(corner, loop, levels))
-    run(corner, "bias", bias_deck(corner, loop, levels))
+    gains = {}
+    for rail in RAILS:
+        conductance = np.zeros((len(NODES), POINTS))
+        for point in range(POINTS):
+            data = _table(directory / f"rail_{rail}_{point}.dat", 2 * len(NODES))
+            conductance[:, point] = data[0, 1::2]
+        gains[rail] = rail_gain(kicks, conductance)
+    run(corner, "bias", bias_deck(corner, loop, levels, gains))
     run(corner, "pump", pump_deck(corner, loop))
 
     white = [[0.0] * POINTS for _ in NODES]
@@ -504,22 +582,29 @@ def estimate(corner, directory, loop):
                                                                    OFFSETS)
     ring_white, ring_flicker = ring_spectra(OFFSETS, kicks, white, flicker)
     frequency, density = noise_table(directory / "noise_bias.dat")
-    bias_vctrl = log_interp(OFFSETS, frequency, density)
+    rail_frequency = log_interp(OFFSETS, frequency, density)
+    # The rails' gain from vctrl is the ring's own Kvco, a check on the rail gains.
+    _, referred = noise_table(directory / "gain_bias.dat")
+    low = frequency <= 1e6
+    ring_kvco = float(np.median(np.sqrt(density[low] / referred[low])))
+    if not 0.5 < ring_kvco / loop.kvco < 2:
+        raise BenchError(f"the rail gains give a Kvco of {ring_kvco / 1e6:.0f} MHz/V against the "
+                         f"loop's {loop.kvco / 1e6:.0f} MHz/V")
     frequency, density = noise_table(directory / "noise_pump.dat")
     pump_on = log_interp(OFFSETS, frequency, density)
 
-    sources = {"ring_white": ring_white, "ring_flicker": ring_flicker, "bias_vctrl": bias_vctrl,
-               "pump_on": pump_on}
+    sources = {"ring_white": ring_white, "ring_flicker": ring_flicker,
+               "rail_frequency": rail_frequency, "pump_on": pump_on}
     spectra = output_spectra(OFFSETS, loop, sources, corner.temp)
     total, shares = combine(OFFSETS, spectra, carrier)
-    free = ring_white + ring_flicker + bias_vctrl * loop.kvco ** 2 / OFFSETS ** 2
+    free = ring_white + ring_flicker + rail_frequency / OFFSETS ** 2
     isf = {name: (cycle_average(kicks.phase[kicks.node == k], kicks.sensitivity[kicks.node == k] ** 2)
                   ** 0.5,
                   cycle_average(kicks.phase[kicks.node == k], kicks.sensitivity[kicks.node == k]))
            for k, name in enumerate(NODES)}
     return Estimate(total_ps=total, shares=shares, cpu_s=sample_cpu() - started, reference=REFERENCE,
                     frequency=OFFSETS, spectra={name: to_dbc(values) for name, values in spectra.items()},
-                    carrier=carrier, isf=isf,
+                    carrier=carrier, isf=isf, rail_gains=gains, ring_kvco=ring_kvco,
                     free_running_1mhz_dbc=float(np.interp(6.0, np.log10(OFFSETS), to_dbc(free))))
 
 
