@@ -155,6 +155,32 @@ def test_ring_spectra_weights():
                                              rel=0.05)
 
 
+
+def test_rail_gain_is_the_cycle_mean_of_isf_times_conductance():
+    # Node 0 has h = 1e13 (0.5 + sin 2 pi phase) and takes 1 mS from the rail all cycle, so the
+    # rail moves the frequency by 0.5e13 1e-3 / 2 pi Hz/V; the other nodes take nothing.
+    period, charge, width = 1.25e-9, 1e-15, 25e-12
+    count = 48
+    kicks = (20 + jitter.KICK_SPACING * np.arange(count)) * period
+    nodes = np.arange(count) % 3
+    edges = synthetic_edges(lambda node, phase: 1e13 * (0.5 + np.sin(2 * np.pi * phase)) * (node == 0),
+                            kicks, nodes, charge, period, width, 300)
+    result = jitter.kick_response(edges, kicks, nodes, charge, width)
+    conductance = np.zeros((3, jitter.POINTS))
+    conductance[0] = 1e-3
+    gain = jitter.rail_gain(result, conductance)
+    assert gain == pytest.approx(0.5e13 * 1e-3 / (2 * np.pi), rel=0.02)
+
+
+def test_rail_noise_reaches_the_output_as_frequency_noise():
+    # Far above crossover the loop leaves the ring alone: S_phi = S_f / f^2.
+    high = np.array([margin().crossover * 8])
+    sources = {"ring_white": np.zeros(1), "ring_flicker": np.zeros(1),
+               "rail_frequency": np.array([1e4]), "pump_on": np.zeros(1)}
+    spectra = jitter.output_spectra(high, LOOP, sources, 27)
+    assert spectra["ring_bias"][0] == pytest.approx(1e4 / high[0] ** 2, rel=0.25)
+
+
 # Noise files
 
 def write_noise(path, frequency, density):
