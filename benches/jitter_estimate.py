@@ -4,6 +4,7 @@ import argparse
 from pathlib import Path
 
 from impelo import jitter
+from impelo.closedloop import preset_point
 from impelo.model import FILTER, ICP, KVCO, F_REF
 from impelo.spice import CIRCUITS, BenchError, Corner, kit_header
 
@@ -16,13 +17,28 @@ CORNERS = {
 CELLS = ("bias", "vco", "presc", "clkbuf", "cp_core", "cp_amp", "cp_scf")
 
 
+def locked_point(corner, directory, loop):
+    """Band, vctrl and Kvco where the ring runs at N f_ref.
+
+    The preset search gives the band and a first vctrl from a coarse curve,
+    and one step along the slope of two free runs corrects it.
+    """
+    target = loop.divide * loop.f_ref
+    preset_corner = Corner(**{**corner.__dict__, "workdir": directory / "preset"})
+    preset_corner.workdir.mkdir(parents=True, exist_ok=True)
+    curve = preset_point(preset_corner, target)
+    loop.band, loop.vctrl = curve.band, round(curve.vctrl_for(target), 4)
+    kvco, frequency = jitter.ring_gain(corner, directory / "gain", loop)
+    loop.vctrl = round(loop.vctrl + (target - frequency) / kvco, 4)
+    loop.kvco, frequency = jitter.ring_gain(corner, directory / "gain", loop)
+    return frequency
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", choices=CORNERS)
     parser.add_argument("directory", type=Path)
     parser.add_argument("--divide", type=int, default=16)
-    parser.add_argument("--band", type=int, default=3)
-    parser.add_argument("--vctrl", type=float, default=0.862)
     parser.add_argument("--latency", type=float, default=0.0)
     options = parser.parse_args()
 
@@ -37,11 +53,12 @@ def main():
     corner = Corner(options.corner, vdd, temp, header, cells, directory, "1")
 
     loop = jitter.Loop(filter=FILTER, icp=ICP, kvco=KVCO, divide=options.divide, f_ref=F_REF,
-                       band=options.band, vctrl=options.vctrl, latency=options.latency)
+                       band=0, vctrl=0.0, latency=options.latency)
     try:
         # The loop runs with the ring's own gain, not the model's nominal one.
-        loop.kvco = jitter.ring_gain(corner, directory / "gain", loop)
-        print(f"kvco = {loop.kvco / 1e6:.1f} MHz/V, from two free runs")
+        frequency = locked_point(corner, directory, loop)
+        print(f"band {loop.band} at {loop.vctrl:.4f} V runs at {frequency / 1e6:.1f} MHz, "
+              f"kvco = {loop.kvco / 1e6:.1f} MHz/V, from two free runs")
         result = jitter.estimate(corner, directory, loop)
     except BenchError as error:
         raise SystemExit(f"jitter estimate failed: {error}")

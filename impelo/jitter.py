@@ -508,7 +508,7 @@ wrdata free.dat v(ring1)
 
 
 def ring_gain(corner, directory, loop, step=0.02, cycles=60):
-    """The ring's Kvco in Hz/V at the loop's band and vctrl, from two free runs."""
+    """The ring's Kvco in Hz/V and its frequency at the loop's band and vctrl, from two free runs."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     corner = type(corner)(**{**corner.__dict__, "workdir": directory})
@@ -521,7 +521,7 @@ def ring_gain(corner, directory, loop, step=0.02, cycles=60):
         if settled.size < cycles / 2:
             raise BenchError(f"the ring gives {settled.size} settled edges at {vctrl:.3f} V")
         frequency.append((settled.size - 1) / (settled[-1] - settled[0]))
-    return (frequency[1] - frequency[0]) / (2 * step)
+    return (frequency[1] - frequency[0]) / (2 * step), (frequency[0] + frequency[1]) / 2
 
 
 def frozen_levels(time, waves, kicks):
