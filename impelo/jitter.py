@@ -23,8 +23,10 @@ KICK_CHARGE = 1e-15  # small against a node's swing charge, so the response stay
 # and the total within 0.1 ps, at about 60% of the CPU.
 STEPS_PER_CYCLE = 100
 KICK_STEPS = 4  # triangle base, in time steps
-# Kicks land a golden fraction of a cycle apart, so their phases spread without a first run.
-KICK_SPACING = 4 + (np.sqrt(5) - 1) / 2
+# A node's kicks come 14.618 cycles apart, so its phases step by the golden fraction and spread
+# evenly over the cycle for any count.
+KICK_SPACING = (14 + (np.sqrt(5) - 1) / 2) / 3
+MAX_GAP = 0.15  # cycles between neighbouring kick phases of a node
 SETTLE_CYCLES = 2  # after a kick, before its edges count
 START_CYCLES = 12  # free running before the first kick
 LEAD_CYCLES = 6  # before the first kick, in the fit
@@ -253,6 +255,12 @@ def kick_response(edges, kick_times, kick_nodes, charge, width, settle_cycles=SE
                  period=float(np.median(local)), last_edges=edges[last])
 
 
+def largest_gap(phase):
+    """The widest stretch of the cycle, in cycles, that holds no kick."""
+    ordered = np.sort(np.mod(phase, 1.0))
+    return float(np.max(np.diff(np.concatenate((ordered, [ordered[0] + 1])))))
+
+
 def cycle_average(phase, values):
     """Mean over one cycle of samples at scattered phases, by the periodic trapezoid rule."""
     order = np.argsort(phase)
@@ -369,9 +377,8 @@ xadc clk_adc vss bench_adc_load
     return text
 
 
-def kick_plan(loop):
-    """Kick start times, nodes, width and the run's stop and step."""
-    period = 1 / (loop.divide * loop.f_ref)
+def kick_plan(period):
+    """Kick start times, nodes, width and the run's stop and step, for the ring's period."""
     step = period / STEPS_PER_CYCLE
     width = KICK_STEPS * step
     count = KICKS_PER_NODE * len(NODES)
@@ -381,8 +388,8 @@ def kick_plan(loop):
     return times, nodes, width, stop, step
 
 
-def kick_deck(corner, loop):
-    times, nodes, width, stop, step = kick_plan(loop)
+def kick_deck(corner, loop, period):
+    times, nodes, width, stop, step = kick_plan(period)
     peak = 2 * KICK_CHARGE / width
     body = _common(corner, loop, f"vvctrl vctrl 0 dc {loop.vctrl:.4f}")
     for node, name in enumerate(NODES):
@@ -507,21 +514,25 @@ wrdata free.dat v(ring1)
     return deck(corner, "ring running free", body)
 
 
+def ring_frequency(corner, loop, vctrl, cycles):
+    """The ring's frequency from a free run in the corner's folder, after START_CYCLES."""
+    run(corner, "free", free_deck(corner, loop, vctrl, cycles))
+    data = _table(corner.workdir / "free.dat", 2)
+    edges = crossings(data[:, 0], data[:, 1], corner.vdd / 2)
+    settled = edges[edges > START_CYCLES / (loop.divide * loop.f_ref)]
+    if settled.size < (cycles - START_CYCLES) / 2:
+        raise BenchError(f"the ring gives {settled.size} settled edges at {vctrl:.3f} V")
+    return (settled.size - 1) / (settled[-1] - settled[0])
+
+
 def ring_gain(corner, directory, loop, step=0.02, cycles=60):
     """The ring's Kvco in Hz/V and its frequency at the loop's band and vctrl, from two free runs."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     corner = type(corner)(**{**corner.__dict__, "workdir": directory})
-    frequency = []
-    for vctrl in (loop.vctrl - step, loop.vctrl + step):
-        run(corner, "free", free_deck(corner, loop, vctrl, cycles))
-        data = _table(directory / "free.dat", 2)
-        edges = crossings(data[:, 0], data[:, 1], corner.vdd / 2)
-        settled = edges[edges > START_CYCLES / (loop.divide * loop.f_ref)]
-        if settled.size < cycles / 2:
-            raise BenchError(f"the ring gives {settled.size} settled edges at {vctrl:.3f} V")
-        frequency.append((settled.size - 1) / (settled[-1] - settled[0]))
-    return (frequency[1] - frequency[0]) / (2 * step), (frequency[0] + frequency[1]) / 2
+    low, high = (ring_frequency(corner, loop, vctrl, cycles)
+                 for vctrl in (loop.vctrl - step, loop.vctrl + step))
+    return (high - low) / (2 * step), (low + high) / 2
 
 
 def frozen_levels(time, waves, kicks):
@@ -547,20 +558,27 @@ def estimate(corner, directory, loop):
     started = sample_cpu()
     carrier = loop.divide * loop.f_ref
 
+    # Ring period, so the kicks spread over the cycle
+    frequency = ring_frequency(corner, loop, loop.vctrl, START_CYCLES + 20)
+    if abs(frequency / carrier - 1) > 0.1:
+        raise BenchError(f"the ring runs at {frequency / 1e6:.1f} MHz, more than 10% "
+                         f"from {carrier / 1e6:.1f} MHz at band {loop.band} and {loop.vctrl:.3f} V")
+
     # Kicks
-    run(corner, "kicks", kick_deck(corner, loop))
+    run(corner, "kicks", kick_deck(corner, loop, 1 / frequency))
     data = _table(directory / "kicks.dat", 10)
     time = data[:, 0]
     waves = [data[:, 2 * k + 1] for k in range(5)]
-    times, nodes, width, _, _ = kick_plan(loop)
+    times, nodes, width, _, _ = kick_plan(1 / frequency)
     try:
         edges = crossings(time, waves[0], corner.vdd / 2)
         kicks = kick_response(edges, times, nodes, KICK_CHARGE, width)
     except MeasurementError as error:
         raise BenchError(f"impulse sensitivity at {corner.name}: {error}") from error
-    if abs(kicks.period * carrier - 1) > 0.1:
-        raise BenchError(f"the ring runs at {1e-6 / kicks.period:.1f} MHz, more than 10% "
-                         f"from {carrier / 1e6:.1f} MHz at band {loop.band} and {loop.vctrl:.3f} V")
+    for node, name in enumerate(NODES):
+        gap = largest_gap(kicks.phase[kicks.node == node])
+        if gap > MAX_GAP:
+            raise BenchError(f"the kicks on {name} leave {gap:.2f} of a cycle unsampled")
 
     # Frozen points and the pump
     levels = frozen_levels(time, waves, kicks)

@@ -134,6 +134,21 @@ def test_kicks_without_settled_edges_fail():
         jitter.kick_response(edges, kicks, [0, 1], 1e-15, width)
 
 
+
+def test_kick_spacing_covers_each_node_cycle():
+    # A node's kicks step by the golden fraction, and a 1% slower ring still leaves no wide gap.
+    count = jitter.KICKS_PER_NODE * 3
+    for stretch in (1.0, 0.99, 1.01):
+        start = jitter.START_CYCLES + jitter.KICK_SPACING * np.arange(count)
+        phase = start * stretch
+        for node in range(3):
+            assert jitter.largest_gap(phase[node::3]) < jitter.MAX_GAP
+
+
+def test_largest_gap_finds_an_empty_half_cycle():
+    assert jitter.largest_gap(np.array([0.3, 0.4, 0.5, 0.6, 0.7, 0.8])) == pytest.approx(0.5)
+    assert jitter.largest_gap(np.array([0.95, 0.05, 0.5])) == pytest.approx(0.45)
+
 def test_ring_spectra_weights():
     # A steady node noise with an ISF of mean m and rms r gives r^2 S_w / w^2 and m^2 S_f / w^2.
     period, charge, width = 1.25e-9, 1e-15, 25e-12
