@@ -19,7 +19,7 @@ OFFSETS = np.logspace(3, np.log10(50e6), 121)
 NODES = ("ring1", "ring2", "ring3")
 KICKS_PER_NODE = 16
 KICK_CHARGE = 1e-15  # small against a node's swing charge, so the response stays linear
-# 100 steps a cycle at reltol 1e-3 keep each node's ISF rms within 3% of 200 steps at 1e-4,
+# 100 steps a cycle at reltol 1e-3 keep each node's ISF rms within 1.1% of 200 steps at 1e-4,
 # and the total within 0.1 ps, at about 60% of the CPU.
 STEPS_PER_CYCLE = 100
 KICK_STEPS = 4  # triangle base, in time steps
