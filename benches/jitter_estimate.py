@@ -5,7 +5,7 @@ from pathlib import Path
 
 from impelo import jitter
 from impelo.closedloop import preset_point
-from impelo.model import FILTER, ICP, KVCO, F_REF
+from impelo.model import ICP, KVCO, F_REF, Filter
 from impelo.spice import CIRCUITS, BenchError, Corner, kit_header
 
 # The same corners as signoff/impelo.limits.toml
@@ -14,6 +14,8 @@ CORNERS = {
     "ss_hot": ("ss", "high", "high", 1.71, 125),
     "ff_cold": ("ff", "low", "low", 1.89, -40),
 }
+# As drawn in circuits/lpf.spice, C2 with its estimated load on vctrl
+FILTER = Filter(r=10.0e3, c1=40.1e-12, c2=1.6e-12)
 CELLS = ("bias", "vco", "presc", "clkbuf", "cp_core", "cp_amp", "cp_scf")
 
 

@@ -483,8 +483,9 @@ vdnb dnb 0 dc 0
     for bit, value in enumerate(bits(ICP_CODE, 2)):
         body += f"vicp{bit} icp{bit} 0 dc {vdd if value else 0}\n"
     body += f"""
-xcp vdd vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl vref cp
+xcp vdd vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl c1 vref cp
 vhold vctrl 0 dc {loop.vctrl:.4f} ac 1
+vhold_c1 c1 0 dc {loop.vctrl:.4f}
 hsense sense 0 vhold 1
 .options sparse
 .control
