@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from impelo.edges import phase_errors
+from impelo.edges import lock, phase_errors
 
 F_REF = 50e6
 
@@ -101,6 +101,47 @@ def margin(loop_filter=FILTER, icp=ICP, kvco=KVCO, divide=DIVIDE, f_ref=F_REF, h
     return Margin(crossover=crossover, phase_margin=180 + lead - delay)
 
 
+def sampled_loop_gain(frequency, loop_filter=FILTER, icp=ICP, kvco=KVCO, divide=DIVIDE, f_ref=F_REF,
+                      latency=0.0):
+    """Open-loop gain of the sampled loop on the unit circle, z = exp(j w T).
+
+    Each period the pump delivers one charge packet, taken as an impulse at the
+    reference edge, and the PFD samples the divided phase latency later than
+    the oscillator makes it. The continuous loop's impulse response is
+    g(t) = K / C (t + (tz - tp) (1 - exp(-t / tp))) with K = Icp Kvco / N, so
+    the loop is T sum over k >= 1 of g(k T - latency) z^-k, summed in closed form.
+    """
+    period = 1 / f_ref
+    if not 0 <= latency < period:
+        raise ValueError("the latency must lie within one reference period")
+    z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) * period)
+    gain = icp * kvco / (divide * loop_filter.total)
+    tau_zero = loop_filter.r * loop_filter.c1
+    tau_pole = loop_filter.r * loop_filter.series
+    decay = np.exp(-period / tau_pole)
+    step = 1 / (z - 1)
+    ramp = z / (z - 1) ** 2
+    relax = np.exp((latency - period) / tau_pole) / (z - decay)
+    return period * gain * (period * ramp - latency * step + (tau_zero - tau_pole) * (step - relax))
+
+
+def sampled_margin(loop_filter=FILTER, icp=ICP, kvco=KVCO, divide=DIVIDE, f_ref=F_REF, latency=0.0):
+    """Crossover and phase margin of the sampled loop gain, below half the reference."""
+    def gain(f):
+        return sampled_loop_gain(f, loop_filter, icp, kvco, divide, f_ref, latency)
+
+    low, high = 1e3, 0.499 * f_ref
+    if not abs(gain(low)) > 1 > abs(gain(high)):
+        raise ValueError("the sampled loop gain does not cross unity below half the reference")
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+    crossover = np.sqrt(low * high)
+    # The sampled gain starts near -180 degrees and its lead stays under 180, so
+    # the principal angle needs no unwrapping.
+    return Margin(crossover=crossover, phase_margin=180 + float(np.degrees(np.angle(gain(crossover)))))
+
+
 # Filter response
 
 @dataclass(frozen=True)
@@ -181,8 +222,11 @@ SUBSTEPS = 40
 
 
 def simulate(periods, gain, divide, vctrl, offset=0.0, loop_filter=FILTER, pump=Pump(),
-             f_ref=F_REF):
+             f_ref=F_REF, across=0.0, kicks=()):
     """Reference periods of the loop from vctrl, with the first divided edge offset from t = 0.
+
+    across starts the filter with that drop over R (vctrl above C1), and
+    kicks[k] adds a charge to vctrl at reference edge k, on top of the pump.
 
     divide is N or a function giving N for each divided cycle, counted from 0.
     Events are reference edges, divided edges and the end of the PFD reset.
@@ -201,7 +245,8 @@ def simulate(periods, gain, divide, vctrl, offset=0.0, loop_filter=FILTER, pump=
 
     # Start half a period early with the PFD idle and the divider due at offset
     time = -period / 2
-    state = settle_state(loop_filter, vctrl)
+    state = FilterState(charge=loop_filter.total * vctrl - loop_filter.c1 * across, across=across)
+    kicks = list(kicks)
     phase = ratio(0) - float(gain(vctrl)) * (offset - time)
     target = float(ratio(0))
     cycle = 0
@@ -246,6 +291,9 @@ def simulate(periods, gain, divide, vctrl, offset=0.0, loop_filter=FILTER, pump=
             up = down = False
             reset_at = None
         else:
+            if next_reference < len(kicks):
+                kick = kicks[next_reference]
+                state = FilterState(charge=state.charge + kick, across=state.across + kick / loop_filter.c2)
             sampled.append(control_voltage(loop_filter, state))
             cycles.append(phase)
             next_reference += 1
@@ -281,6 +329,96 @@ def locked_vctrl(gain, divide, f_ref=F_REF, low=0.0, high=1.8):
         middle = (low + high) / 2
         low, high = (middle, high) if float(gain(middle)) < target else (low, middle)
     return (low + high) / 2
+
+
+# Sequencer
+
+# Reference cycles of each step, as the sequencer in the logic counts them
+BIAS_WAIT = 50
+PRESET = 25
+TRIALS = 3
+TRIAL = 32
+GAP = 2
+FINAL = 64
+FINAL_CODES = 2
+RELEASE = 1  # from preset falling to pfd_en rising and div_rst falling
+CLAMP_WAIT = 10
+BANDS = 8
+# pfd_en rises and div_rst falls this long after the reference edge.
+CLOCK_TO_OUTPUT = 0.3e-9
+
+
+def sequence_cycles():
+    """Reference cycles from rst_n to the edge that raises pfd_en and releases div_rst."""
+    return (BIAS_WAIT + PRESET + TRIALS * (GAP + TRIAL) + FINAL_CODES * (GAP + FINAL) + RELEASE)
+
+
+def divided_count(frequency, divide, cycles, latency, f_ref=F_REF):
+    """Divided edges within a count window opened by div_rst falling at its start."""
+    span = cycles / f_ref - latency
+    return max(int(np.floor(span * frequency / divide)), 0)
+
+
+@dataclass
+class Search:
+    code: int
+    trials: list  # (code, count) over 32 cycles
+    finals: list  # (code, count) over 64 cycles
+    cal_fail: bool
+
+
+def band_search(frequencies, divide, latency, f_ref=F_REF):
+    """Band code the sequencer keeps, from each band's frequency at the preset level.
+
+    Three trials set the code's bits from the top, a bit staying set while the
+    count says too fast. The last trial's code and its neighbour on the side
+    its count points to are then counted over 64 cycles, and the count nearer
+    64 wins, the lower code on a tie.
+    """
+    if len(frequencies) != BANDS:
+        raise ValueError(f"the search needs {BANDS} band frequencies")
+    code, trials = 0, []
+    for bit in reversed(range(TRIALS)):
+        code |= 1 << bit
+        count = divided_count(frequencies[code], divide, TRIAL, latency, f_ref)
+        trials.append((code, count))
+        fast = count > TRIAL
+        if not fast and bit:
+            code &= ~(1 << bit)
+    last_code, last_count = trials[-1]
+    neighbour = last_code + 1 if last_count > TRIAL else last_code - 1
+    finals = [(candidate, divided_count(frequencies[candidate], divide, FINAL, latency, f_ref))
+              for candidate in sorted({last_code, neighbour}) if 0 <= candidate < BANDS]
+    kept, count = min(finals, key=lambda item: (abs(item[1] - FINAL), item[0]))
+    cal_fail = (kept == BANDS - 1 and count > FINAL) or (kept == 0 and count < FINAL)
+    return Search(code=kept, trials=trials, finals=finals, cal_fail=cal_fail)
+
+
+@dataclass
+class Acquire:
+    lock_time: float  # from the start of the sequence, or the wake, to the lock flag
+    initial_error: float
+    run: Run
+
+
+def acquire(gain, divide, vctrl, start_cycles, latency, phase=0.0, loop_filter=FILTER, pump=Pump(),
+            f_ref=F_REF, across=0.0, kicks=(), periods=200):
+    """Loop from its release until 20 consecutive edges lie within 100 ps.
+
+    The release edge comes start_cycles after the sequence starts. div_rst
+    falls just after it, so the first divided edge follows N oscillator
+    cycles, the dividers' latency and phase of an oscillator cycle later,
+    and the PFD, enabled on the same edge, first sees the next reference edge.
+    """
+    period = 1 / f_ref
+    oscillator = float(gain(vctrl))
+    offset = CLOCK_TO_OUTPUT + (divide + phase) / oscillator + latency - period
+    run = simulate(periods, gain, divide, vctrl, offset=offset, loop_filter=loop_filter, pump=pump,
+                   f_ref=f_ref, across=across, kicks=kicks)
+    found = lock(run.error_time, run.phase_error)
+    if found is None or not found.holds:
+        raise ValueError(f"the loop does not hold lock within {periods} periods at N = {divide}")
+    return Acquire(lock_time=(start_cycles + 1) * period + found.flag_time, initial_error=offset, run=run)
 
 
 # Margin table

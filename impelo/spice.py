@@ -136,15 +136,22 @@ def figure(name, value, digits=3):
     print(f"{name} = {value:.{digits}f}", flush=True)
 
 
-def bench(main, name):
-    """Run a bench, print its CPU time, and exit non-zero when a simulation failed."""
+def bench(main, name, own=False):
+    """Run a bench, print its CPU time, and exit non-zero when a simulation failed.
+
+    The CPU time is the simulations', and with own the script's too.
+    """
     try:
         main()
     except BenchError as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", usage.ru_utime + usage.ru_stime, 0)
+    total = usage.ru_utime + usage.ru_stime
+    if own:
+        usage = resource.getrusage(resource.RUSAGE_SELF)
+        total += usage.ru_utime + usage.ru_stime
+    figure("cpu_s", total, 0)
 
 
 def kit_header(process, res, cap, vdd, temp):

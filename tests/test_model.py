@@ -125,9 +125,12 @@ def test_divide_step_moves_the_frequency():
     run = model.simulate(300, GAIN, lambda cycle: 16 if cycle < 20 else 17, vctrl)
     assert run.frequency[0] == pytest.approx(16 * model.F_REF, rel=1e-9)
     assert run.frequency[-1] == pytest.approx(17 * model.F_REF, rel=1e-6)
-    result = step_response(run.reference_edges[:-1], run.frequency, 20.5 * PERIOD,
+    # The first 17-cycle count starts at reference edge 20, whose period already
+    # holds the first pump pulse, so the step is taken there.
+    result = step_response(run.reference_edges[:-1], run.frequency, 20 * PERIOD,
                            final=17 * model.F_REF)
-    assert 0.1 < result.overshoot < 0.3
+    assert result.initial == pytest.approx(16 * model.F_REF, rel=1e-9)
+    assert 0.1 < result.overshoot < 0.2
     assert run.vctrl[-1] - vctrl == pytest.approx(0.2, abs=1e-5)
     assert lock(run.error_time, run.phase_error).index == 0
     after = run.error_time > 21 * PERIOD

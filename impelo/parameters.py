@@ -1,0 +1,101 @@
+"""Loop model parameters from block runs: tuning curves from a control ramp, settling and droop."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from impelo.edges import MeasurementError, check_increasing, checked_series, crossings
+
+# Lags tried when lining up the rising and falling halves of a ramp
+LAGS = np.arange(0.0, 6e-9, 0.05e-9)
+
+
+@dataclass
+class RampCurve:
+    volts: np.ndarray
+    hertz: np.ndarray
+    lag: float  # s, control to frequency
+
+
+def ramp_curve(time, wave, vctrl, threshold, rising, falling, grid, lags=LAGS):
+    """A band's curve from one control ramp up and back down.
+
+    Each oscillator cycle gives a frequency, placed at the control voltage of
+    its middle. The oscillator follows the control with a lag, so the rising
+    half reads low and the falling half high. We pick the lag that lines the
+    two halves up inside the grid, and average them on the grid.
+    """
+    time = checked_series(time, "time")
+    wave = checked_series(wave, "wave")
+    vctrl = checked_series(vctrl, "control")
+    grid = checked_series(grid, "grid")
+    if not time.size == wave.size == vctrl.size:
+        raise MeasurementError("time, wave and control differ in length")
+    check_increasing(time, "time")
+    check_increasing(grid, "grid")
+    edges = crossings(time, wave, threshold)
+    middle = (edges[1:] + edges[:-1]) / 2
+    frequency = 1 / np.diff(edges)
+
+    halves = []
+    for start, stop in (rising, falling):
+        inside = (middle > start) & (middle < stop)
+        if np.count_nonzero(inside) < 6:
+            raise MeasurementError(f"only {np.count_nonzero(inside)} cycles from {start:g} to {stop:g} s")
+        halves.append((middle[inside], frequency[inside]))
+
+    def on_grid(lag):
+        curves = []
+        for when, rate in halves:
+            level = np.interp(when - lag, time, vctrl)
+            order = np.argsort(level)
+            level, rate = level[order], rate[order]
+            if level[0] > grid[0] or level[-1] < grid[-1]:
+                return None
+            curves.append(np.interp(grid, level, rate))
+        return curves
+
+    scored = []
+    for lag in lags:
+        curves = on_grid(lag)
+        if curves is not None:
+            scored.append((float(np.sum((curves[0] - curves[1]) ** 2)), lag, curves))
+    if not scored:
+        raise MeasurementError("the ramp does not cover the grid in both directions")
+    _, lag, (up, down) = min(scored, key=lambda item: item[0])
+    hertz = (up + down) / 2
+    if np.any(np.diff(hertz) <= 0):
+        raise MeasurementError("the curve does not rise with the control voltage")
+    return RampCurve(volts=grid.copy(), hertz=hertz, lag=float(lag))
+
+
+def settling_time(time, value, start, final, tolerance):
+    """Time from start until the value stays within tolerance of final to the end of the record."""
+    time = checked_series(time, "time")
+    value = checked_series(value, "value")
+    if time.size != value.size:
+        raise MeasurementError("time and value differ in length")
+    check_increasing(time, "time")
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError("the start lies outside the record")
+    if not tolerance > 0:
+        raise MeasurementError("the tolerance must be positive")
+    after = time >= start
+    outside = np.flatnonzero(np.abs(value[after] - final) > tolerance)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == np.count_nonzero(after) - 1:
+        raise MeasurementError("the value does not settle within the record")
+    return float(time[after][outside[-1] + 1] - start)
+
+
+def level_change(time, value, before, after):
+    """Change of a waveform from one instant to a later one."""
+    time = checked_series(time, "time")
+    value = checked_series(value, "value")
+    if time.size != value.size:
+        raise MeasurementError("time and value differ in length")
+    check_increasing(time, "time")
+    if not time[0] <= before < after <= time[-1]:
+        raise MeasurementError("the instants must lie in order inside the record")
+    return float(np.interp(after, time, value) - np.interp(before, time, value))
