@@ -20,8 +20,10 @@ N_CENTRE = 16
 ICP_CODE = 1
 
 # Tuning curves, one ramp up and down a band
-RAMP_LOW, RAMP_HIGH = 0.30, 1.45
-RAMP = 12e-9  # band 0, 10% longer each code so every band counts about as many cycles
+RAMP_LOW, RAMP_HIGH = 0.25, 1.50
+# Band 0's ramp, 10% longer each code so every band counts about as many cycles.
+# At 30 ns the slowest band still gives a cycle every 0.1 V of the ramp.
+RAMP = 30e-9
 RAMP_GROWTH = 1.1
 RAMP_GAP = 2e-9
 RAMP_START = 10e-9

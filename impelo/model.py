@@ -103,7 +103,7 @@ def margin(loop_filter=FILTER, icp=ICP, kvco=KVCO, divide=DIVIDE, f_ref=F_REF, h
 
 def sampled_loop_gain(frequency, loop_filter=FILTER, icp=ICP, kvco=KVCO, divide=DIVIDE, f_ref=F_REF,
                       latency=0.0):
-    """Open-loop gain of the sampled loop on the unit circle, z = exp(j w T).
+    """Open-loop gain of the sampled loop at z = exp(j 2 pi f T), on the unit circle for a real f.
 
     Each period the pump delivers one charge packet, taken as an impulse at the
     reference edge, and the PFD samples the divided phase latency later than
@@ -114,7 +114,7 @@ def sampled_loop_gain(frequency, loop_filter=FILTER, icp=ICP, kvco=KVCO, divide=
     period = 1 / f_ref
     if not 0 <= latency < period:
         raise ValueError("the latency must lie within one reference period")
-    z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) * period)
+    z = np.exp(2j * np.pi * np.asarray(frequency, dtype=complex) * period)
     gain = icp * kvco / (divide * loop_filter.total)
     tau_zero = loop_filter.r * loop_filter.c1
     tau_pole = loop_filter.r * loop_filter.series

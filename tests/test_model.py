@@ -77,6 +77,54 @@ def test_chosen_filter_keeps_its_margin():
     assert model.margin().crossover == pytest.approx(2e6, rel=0.05)
 
 
+@pytest.mark.parametrize("latency", [0.0, 2e-9])
+def test_sampled_margin_without_c2_matches_its_closed_form(latency):
+    # With C2 gone each packet steps the phase by K R Q and then ramps it, so the
+    # sampled gain is a T (T z / (z - 1)^2 + tau / (z - 1)) with tau = R C1 less
+    # the latency. On the unit circle its margin is
+    # atan(tau sin wT / (T + tau (1 - cos wT))), and we set a for a chosen crossover.
+    loop_filter = model.Filter(r=10e3, c1=40e-12, c2=40e-12 * 1e-9)
+    crossover = 2e6
+    theta = 2 * np.pi * crossover * PERIOD
+    tau = loop_filter.r * loop_filter.c1 - latency
+    sine = np.sin(theta / 2)
+    real = PERIOD / (4 * sine**2) + tau / 2
+    imaginary = tau * np.cos(theta / 2) / (2 * sine)
+    a = 1 / (PERIOD * np.hypot(real, imaginary))
+    icp = a * 16 * loop_filter.total / 250e6
+    found = model.sampled_margin(loop_filter, icp, 250e6, 16, latency=latency)
+    assert found.crossover == pytest.approx(crossover, rel=1e-6)
+    expected = np.degrees(np.arctan(tau * np.sin(theta) / (PERIOD + tau * (1 - np.cos(theta)))))
+    assert found.phase_margin == pytest.approx(expected, abs=1e-3)
+
+
+def test_sampled_gain_sums_the_impulse_response():
+    loop_filter = model.Filter(r=10e3, c1=40e-12, c2=1.6e-12)
+    frequency, latency = 1.3e6, 3e-9
+    # Outside the unit circle the sum converges, so we compare there.
+    z = 1.01 * np.exp(2j * np.pi * frequency * PERIOD)
+    k = np.arange(1, 20000)
+    t = k * PERIOD - latency
+    tau_zero = loop_filter.r * loop_filter.c1
+    tau_pole = loop_filter.r * loop_filter.series
+    gain = 50e-6 * 250e6 / (16 * loop_filter.total)
+    response = gain * (t + (tau_zero - tau_pole) * (1 - np.exp(-t / tau_pole)))
+    summed = PERIOD * np.sum(response * z ** -k.astype(float))
+    closed = model.sampled_loop_gain(np.log(z) / (2j * np.pi * PERIOD), loop_filter, 50e-6, 250e6, 16,
+                                     latency=latency)
+    assert closed == pytest.approx(summed, rel=1e-6)
+
+
+def test_sampled_margin_nears_the_continuous_margin_for_a_slow_loop():
+    # The pump acts on the phase error at the edge that measures it, so sampling
+    # costs no half-period delay, only terms of second order in w T.
+    loop_filter = model.size_filter(0.2e6, 50e-6, 250e6, 15, 25)
+    bare = model.margin(loop_filter, 50e-6, 250e6, 15, hold=False)
+    sampled = model.sampled_margin(loop_filter, 50e-6, 250e6, 15)
+    assert sampled.crossover == pytest.approx(bare.crossover, rel=1e-3)
+    assert sampled.phase_margin == pytest.approx(bare.phase_margin, abs=0.05)
+
+
 def test_margin_refuses_a_loop_that_never_crosses():
     with pytest.raises(ValueError):
         model.margin(model.FILTER, 1e-12)
