@@ -10,8 +10,9 @@ import numpy as np
 from benches.loop import latency_deck, pump_deck, split_loop, subcircuit, waveforms, without
 from impelo import edges, model
 from impelo.closedloop import F_REF, FIXTURE, PERIOD, REF_DELAY, bits, level, steps
-from impelo.parameters import level_change, ramp_curve, settling_time
-from impelo.spice import CIRCUITS, bench, BenchError, Corner, deck, figure, run, table
+from impelo.jitter import Loop, estimate
+from impelo.parameters import held_droop, ramp_curve, settling_time
+from impelo.spice import CIRCUITS, bench, BenchError, Corner, deck, figure, measures, run, table
 from impelo.splitloop import both_high_widths, divider_latency, fit_filter, period_charges
 from impelo.edges import MeasurementError
 
@@ -31,9 +32,13 @@ GRID = np.round(np.arange(0.45, 1.3001, 0.05), 3)
 
 # Held filter
 STANDBY = 100e-6
-PRE_CYCLES = 6
-AFTER_CYCLES = 18
+RUN_CYCLES = 6
+WAKE_EDGE = 2
+AFTER_CYCLES = 24
 QUIET = 0.5e-9
+# Leakage is read at the held level and this far below it, for its conductance.
+LEAK_STEP = 10e-3
+CAPACITANCE_FREQUENCY = 100e3
 # Op-amp B counts as settled once vbn stays this close to its running level.
 REPLICA_BAND = 2e-3
 
@@ -59,7 +64,16 @@ def pulses(cycles, vdd):
         rise = edge_time(cycle) - 50e-12
         fall = rise + PERIOD / 2
         points += [(rise, 0.0), (rise + 100e-12, vdd), (fall, vdd), (fall + 100e-12, 0.0)]
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return " ".join(f"{t:.9e} {v:.4g}" for t, v in points)
+
+
+def fine_steps(name, times, values, vdd, edge=100e-12):
+    """A control input stepping at given times, written finely enough for 100 ps edges at 100 us."""
+    points = [(0.0, values[0])]
+    for when, value in zip(times, values[1:]):
+        points += [(when, points[-1][1]), (when + edge, value)]
+    pwl = " ".join(f"{t:.9e} {v * vdd:.4g}" for t, v in points)
+    return f"v{name}_src {name}_src vss pwl({pwl})\nr{name} {name}_src {name} 1k\n"
 
 
 # Netlist parts
@@ -126,12 +140,12 @@ xvco vdd vss vctrl band0 band1 band2 stby ivco_ref vco_out vco
 xpresc vdd vss vco_out vss vdd prescaled presc
 xclkbuf vdd vss vco_out clk_adc clkbuf
 xadc clk_adc vss bench_adc_load
-.save v(vco_out) v(vctrl)
+.save v(vco_out) v(vctrl) v(vmid)
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
 tran 10p {time:.4e} 0 20p
-wrdata curves.dat v(vco_out) v(vctrl)
+wrdata curves.dat v(vco_out) v(vctrl) v(vmid)
 .endc
 """
     return deck(corner, "band curves from control ramps", body), halves
@@ -172,61 +186,121 @@ wrdata filter_high.dat v({vctrl_net}) v({c1_net})
     return deck(corner, "loop filter and its loads on vctrl", body, above=["cp.spice"])
 
 
-class HeldTimes:
-    """Reference edges of the held-filter run."""
-
-    def __init__(self):
-        self.entry = PRE_CYCLES
-        self.wake = PRE_CYCLES + int(round(STANDBY / PERIOD))
-        self.release = self.wake + model.CLAMP_WAIT
-        self.last = self.release + AFTER_CYCLES
-        self.stop = edge_time(self.last) + PERIOD / 2
-
-
-def held_deck(corner, loop_text, vctrl_net, c1_net, vctrl_start, times):
-    """The loop less its oscillator, running, then held in standby and woken as the sequencer does.
-
-    div is a copy of ref, so the PFD gives only its reset pulses and each
-    period's charge is the pump's own error.
-    """
+def loop_inputs(corner, ref_cycles, div_cycles, pfd_en, stby, stops):
+    """Reference and divided pulses through drivers, and the sequencer's levels stepping at stops."""
     vdd = corner.vdd
-    offset = model.CLOCK_TO_OUTPUT
-    # ref is held low through the standby. Its edges reach the held nodes only
-    # through open switches, and 5000 periods of them would cost most of the bench.
-    ref_cycles = list(range(0, times.entry + 2)) + list(range(times.wake - 2, times.last + 1))
-    div_cycles = list(range(0, times.entry)) + list(range(times.release + 1, times.last + 1))
-    body = FIXTURE + f"""
+    text = f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
 vref_src ref_src vss pwl({pulses(ref_cycles, vdd)})
 xref_driver ref_src ref vdd vss bench_driver
 vdiv_src div_src vss pwl({pulses(div_cycles, vdd)})
 xdiv_driver div_src div vdd vss bench_driver
-{steps("pfd_en", [edge_time(times.entry) + offset, edge_time(times.release) + offset], [1, 0, 1], vdd)}
-{steps("stby", [edge_time(times.entry) + offset, edge_time(times.wake) + offset], [0, 1, 0], vdd)}
+{fine_steps("pfd_en", stops, pfd_en, vdd)}
+{fine_steps("stby", stops, stby, vdd)}
 {level("preset", 0, vdd)}
 """
     for bit, value in enumerate(bits(ICP_CODE, 2)):
-        body += level(f"icp{bit}", value, vdd)
-    vectors = f"v(ref) v(up) v(dn) v({vctrl_net}) v({c1_net}) v(vref) v(xcp.vbn) v(vmid)"
-    body += loop_text + f"""
-.ic v({vctrl_net})={vctrl_start:.4f} v({c1_net})={vctrl_start:.4f} v(vref)={vctrl_start:.4f}
+        text += level(f"icp{bit}", value, vdd)
+    return text
+
+
+def running_deck(corner, loop_text, vctrl_net, c1_net, held):
+    """The loop less its oscillator, running at the held level with div a copy of ref.
+
+    The PFD then gives only its reset pulses, so each period's charge is the
+    pump's own error.
+    """
+    cycles = list(range(RUN_CYCLES + 1))
+    vectors = f"v(ref) v(up) v(dn) v({vctrl_net}) v({c1_net}) v(xcp.vbn) v(vmid)"
+    body = FIXTURE + loop_inputs(corner, cycles, cycles, [1, 1], [0, 0], [PERIOD]) + loop_text + f"""
+.ic v({vctrl_net})={held:.4f} v({c1_net})={held:.4f} v(vref)={held:.4f}
 .save {vectors}
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
 option klu
-tran 10p {times.stop:.6e} 0 {STANDBY / 200:.3e}
-wrdata held.dat {vectors}
+tran 10p {edge_time(RUN_CYCLES) + PERIOD / 2:.6e}
+wrdata running.dat {vectors}
 .endc
 """
-    return deck(corner, "held filter through 100 us of standby and the wake", body, above=["cp.spice"])
+    return deck(corner, "loop running at the held level", body, above=["cp.spice"])
+
+
+def leak_deck(corner, loop_text, vctrl_net, c1_net, held):
+    """Currents into vctrl, C1 and vref held in standby, at the held level and just below it.
+
+    Then the small-signal current into vref at that level gives its capacitance.
+    """
+    body = FIXTURE + loop_inputs(corner, [], [], [0, 0], [1, 1], [PERIOD]) + loop_text + f"""
+.param level={held:.5f}
+vhold_vctrl {vctrl_net} 0 dc {{level}}
+vhold_c1 {c1_net} 0 dc {{level}}
+vhold_vref vref 0 dc {{level}} ac 1
+.control
+set num_threads=1
+op
+let leak_vctrl = i(vhold_vctrl)
+let leak_c1 = i(vhold_c1)
+let leak_vref = i(vhold_vref)
+print leak_vctrl leak_c1 leak_vref
+ac lin 1 {CAPACITANCE_FREQUENCY:.4e} {CAPACITANCE_FREQUENCY:.4e}
+let vref_susceptance = -imag(i(vhold_vref))
+print vref_susceptance
+destroy all
+alterparam level={held - LEAK_STEP:.5f}
+reset
+op
+let below_vctrl = i(vhold_vctrl)
+let below_c1 = i(vhold_c1)
+let below_vref = i(vhold_vref)
+print below_vctrl below_c1 below_vref
+.endc
+"""
+    return deck(corner, "leakage of the held nodes in standby", body, above=["cp.spice"])
+
+
+class WakeTimes:
+    """Reference edges of the wake run, which starts in standby."""
+
+    def __init__(self):
+        self.wake = WAKE_EDGE
+        self.release = self.wake + model.CLAMP_WAIT
+        self.last = self.release + AFTER_CYCLES
+        self.stop = edge_time(self.last) + PERIOD / 2
+
+
+def wake_deck(corner, loop_text, vctrl_net, c1_net, start, times):
+    """The loop less its oscillator woken as the sequencer does, from its standby state.
+
+    The operating point is taken in standby with the held nodes at their levels
+    after the droop, so the rest of the pump starts as 100 us of standby leaves
+    it. div is a copy of ref once pfd_en is up.
+    """
+    offset = model.CLOCK_TO_OUTPUT
+    ref_cycles = list(range(times.last + 1))
+    div_cycles = list(range(times.release + 1, times.last + 1))
+    stops = [edge_time(times.wake) + offset, edge_time(times.release) + offset]
+    vectors = f"v(ref) v(up) v(dn) v({vctrl_net}) v({c1_net}) v(vref) v(xcp.vbn)"
+    body = FIXTURE + loop_inputs(corner, ref_cycles, div_cycles, [0, 0, 1], [1, 0, 0], stops) + loop_text + f"""
+.ic v({vctrl_net})={start["vctrl"]:.5f} v({c1_net})={start["c1"]:.5f} v(vref)={start["vref"]:.5f}
+.save {vectors}
+.options method=trap reltol=1e-3
+.control
+set num_threads=1
+option klu
+tran 10p {times.stop:.6e}
+wrdata wake.dat {vectors}
+.endc
+"""
+    return deck(corner, "wake from standby and the clamp wait", body, above=["cp.spice"])
 
 
 # Reading the runs
 
 def band_curves(corner, halves):
-    time, (out, vctrl) = waveforms(corner.workdir / "curves.dat", 2)
+    """Each band's curve, and the preset level vmid as the bias gives it."""
+    time, (out, vctrl, vmid) = waveforms(corner.workdir / "curves.dat", 3)
     curves = []
     for band, (rising, falling) in enumerate(halves):
         try:
@@ -234,7 +308,7 @@ def band_curves(corner, halves):
         except MeasurementError as error:
             raise BenchError(f"band {band}: {error}") from error
         curves.append(curve)
-    return curves
+    return curves, float(np.mean(vmid[time > RAMP_START]))
 
 
 def reaches(curve, frequency):
@@ -272,7 +346,7 @@ def main():
     # Band curves
     text, halves = curves_deck(corner)
     run(corner, "curves", text)
-    curves = band_curves(corner, halves)
+    curves, v_preset = band_curves(corner, halves)
     for band, curve in enumerate(curves):
         figure(f"band{band}_lag_ns", curve.lag * 1e9, 2)
     stage("curves")
@@ -282,19 +356,14 @@ def main():
     centre = [band for band, curve in enumerate(curves) if reaches(curve, target)]
     if not centre:
         raise BenchError(f"no band reaches {target / 1e6:.0f} MHz")
-    band = min(centre, key=lambda b: abs(model.locked_vctrl(gain_of(curves[b]), N_CENTRE) - 0.875))
+    band = min(centre, key=lambda b: abs(model.locked_vctrl(gain_of(curves[b]), N_CENTRE) - v_preset))
     v_centre = model.locked_vctrl(gain_of(curves[band]), N_CENTRE)
 
     # Pump, divider latency and filter
     release = edge_time(0) - 1.5e-9
     run(corner, "pump", pump_deck(corner, loop_text, [v_centre]))
     log = (corner.workdir / "pump.log").read_text()
-    currents = {}
-    for name in ("iup0", "idn0"):
-        found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
-        if not found:
-            raise BenchError(f"the pump deck gave no {name}")
-        currents[name] = float(found[-1])
+    currents = measures(log, ["iup0", "idn0"])
     up, down = currents["iup0"], -currents["idn0"]
     if not (up > 0 and down > 0):
         raise BenchError(f"the pump gives {up:.3g} A up and {down:.3g} A down")
@@ -325,29 +394,59 @@ def main():
                                c2=float(np.mean([f.c2 for f in fits])))
     stage("filter")
 
-    # Held filter through standby and wake
-    times = HeldTimes()
-    run(corner, "held", held_deck(corner, loop_text, vctrl_net, c1_net, v_centre, times))
-    time, columns = waveforms(corner.workdir / "held.dat", 8)
-    ref, up_wave, dn_wave, vctrl, c1, vref, vbn, vmid = columns
-    quiet = [edge_time(cycle) - QUIET for cycle in range(2, times.entry + 1)]
+    # Band search at every N, and the locked level farthest from preset to hold
+    at_preset = [float(np.interp(v_preset, curve.volts, curve.hertz)) for curve in curves]
+    searches, locked = {}, {}
+    try:
+        for divide in DIVIDES:
+            search = model.band_search(at_preset, divide, latency)
+            if not reaches(curves[search.code], divide * F_REF):
+                raise BenchError(f"the search keeps band {search.code} at N = {divide}, which does not reach "
+                                 f"{divide * F_REF / 1e6:.0f} MHz")
+            searches[divide] = search
+            locked[divide] = model.locked_vctrl(gain_of(curves[search.code]), divide)
+    except ValueError as error:
+        raise BenchError(f"model: {error}") from error
+    held = max(locked.values(), key=lambda v: abs(v - v_preset))
+
+    # Held filter: running, standby leakage and the wake
+    run(corner, "running", running_deck(corner, loop_text, vctrl_net, c1_net, held))
+    time, columns = waveforms(corner.workdir / "running.dat", 7)
+    ref, up_wave, dn_wave, vctrl, c1, vbn, vmid = columns
+    quiet = [edge_time(cycle) - QUIET for cycle in range(2, RUN_CYCLES + 1)]
+    try:
+        widths = both_high_widths(time, up_wave, dn_wave, corner.vdd / 2)
+        steady = period_charges(time, vctrl, c1, quiet, loop_filter)
+    except MeasurementError as error:
+        raise BenchError(f"running run: {error}") from error
+    reset = float(np.mean(widths[1:]))
+    vbn_running = float(np.mean(np.interp(quiet, time, vbn)))
+
+    run(corner, "leak", leak_deck(corner, loop_text, vctrl_net, c1_net, held))
+    log = (corner.workdir / "leak.log").read_text()
+    found = measures(log, ["leak_vctrl", "leak_c1", "leak_vref", "below_vctrl", "below_c1", "below_vref",
+                           "vref_susceptance"])
+    vref_capacitance = found["vref_susceptance"] / (2 * np.pi * CAPACITANCE_FREQUENCY)
+    try:
+        droop = held_droop({node: found[f"leak_{node}"] for node in ("vctrl", "c1", "vref")},
+                           {node: found[f"below_{node}"] for node in ("vctrl", "c1", "vref")},
+                           LEAK_STEP, loop_filter, vref_capacitance, STANDBY)
+    except MeasurementError as error:
+        raise BenchError(f"droop: {error}") from error
+
+    times = WakeTimes()
+    start = {"vctrl": held + droop.vctrl, "c1": held + droop.c1, "vref": held + droop.vref}
+    run(corner, "wake", wake_deck(corner, loop_text, vctrl_net, c1_net, start, times))
+    time, columns = waveforms(corner.workdir / "wake.dat", 7)
+    ref, up_wave, dn_wave, vctrl, c1, vref, vbn = columns
     running = [edge_time(cycle) - QUIET for cycle in range(times.release + 1, times.last + 1)]
     try:
-        before, released = edge_time(times.entry) - QUIET, edge_time(times.release)
         wake = edge_time(times.wake) + model.CLOCK_TO_OUTPUT
-        droop = {name: level_change(time, wave, before, released)
-                 for name, wave in (("vctrl", vctrl), ("c1", c1), ("vref", vref))}
-        held = time < edge_time(times.entry)
-        widths = both_high_widths(time[held], up_wave[held], dn_wave[held], corner.vdd / 2)
-        vbn_running = float(np.mean(np.interp(quiet, time, vbn)))
         replica = settling_time(time, vbn, wake, vbn_running, REPLICA_BAND)
-        steady = period_charges(time, vctrl, c1, quiet, loop_filter)
         woken = period_charges(time, vctrl, c1, running, loop_filter)
     except MeasurementError as error:
-        raise BenchError(f"held-filter run: {error}") from error
-    reset = float(np.mean(widths[1:]))
+        raise BenchError(f"wake run: {error}") from error
     kicks = woken - float(np.mean(steady))
-    v_preset = float(np.mean(np.interp(quiet, time, vmid)))
     stage("held")
 
     pump = model.Pump(up=up, down=down, reset=reset)
@@ -365,9 +464,11 @@ def main():
     figure("vctrl_n16_v", v_centre)
     figure("kvco_mhz_per_v", slope_at(curves[band], v_centre) / 1e6, 1)
     figure("preset_level_v", v_preset)
-    figure("droop_mv", droop["vctrl"] * 1e3, 2)
-    figure("droop_c1_mv", droop["c1"] * 1e3, 2)
-    figure("droop_vref_mv", droop["vref"] * 1e3, 2)
+    figure("held_level_v", held)
+    figure("vref_capacitance_ff", vref_capacitance * 1e15, 1)
+    figure("droop_mv", droop.vctrl * 1e3, 2)
+    figure("droop_c1_mv", droop.c1 * 1e3, 2)
+    figure("droop_vref_mv", droop.vref * 1e3, 2)
     figure("replica_settle_ns", replica * 1e9, 1)
     figure("wake_charge_fc", float(np.sum(kicks)) * 1e15, 2)
 
@@ -391,29 +492,25 @@ def main():
     figure("phase_margin_band", worst[2], 0)
 
     # Cold lock and relock at every N
-    at_preset = [float(np.interp(v_preset, curve.volts, curve.hertz)) for curve in curves]
     cold, warm = [], []
     try:
         for divide in DIVIDES:
-            search = model.band_search(at_preset, divide, latency)
+            search = searches[divide]
             gain = gain_of(curves[search.code])
-            started = model.acquire(gain, divide, v_preset, model.sequence_cycles(), latency,
+            started = model.acquire(gain, divide, v_preset, search.cycles, latency,
                                     loop_filter=loop_filter, pump=pump, periods=ACQUIRE_PERIODS)
-            cold.append((started.lock_time, divide, search.code, search.cal_fail))
-            if not reaches(curves[search.code], divide * F_REF):
-                raise BenchError(f"the search keeps band {search.code} at N = {divide}, which does not reach it")
-            vctrl_lock = model.locked_vctrl(gain, divide)
+            cold.append((started.lock_time, divide, search.code, search.cal_fail, search.cycles))
             for phase in WAKE_PHASES:
-                woke = model.acquire(gain, divide, vctrl_lock + droop["vctrl"], model.CLAMP_WAIT, latency,
+                woke = model.acquire(gain, divide, locked[divide] + droop.vctrl, model.CLAMP_WAIT, latency,
                                      phase=phase, loop_filter=loop_filter, pump=pump,
-                                     across=droop["vctrl"] - droop["c1"], kicks=kicks, periods=ACQUIRE_PERIODS)
+                                     across=droop.vctrl - droop.c1, kicks=kicks, periods=ACQUIRE_PERIODS)
                 warm.append((woke.lock_time, divide, phase, woke.initial_error))
     except ValueError as error:
         raise BenchError(f"model: {error}") from error
     slowest = max(cold)
     figure("lock_us", slowest[0] * 1e6)
     figure("lock_n", slowest[1], 0)
-    figure("search_cycles", model.sequence_cycles(), 0)
+    figure("search_cycles", max(entry[4] for entry in cold), 0)
     figure("cal_fail", int(any(entry[3] for entry in cold)), 0)
     slowest = max(warm)
     figure("relock_us", slowest[0] * 1e6)
@@ -425,21 +522,21 @@ def main():
         "run": f"model bench, corner {corner.name}, {corner.vdd} V, {corner.temp} C, schematic",
         "icp_up_a": up, "icp_down_a": down, "reset_s": reset, "icp_code": ICP_CODE,
         "filter": {"r_ohm": loop_filter.r, "c1_f": loop_filter.c1, "c2_f": loop_filter.c2},
-        "latency_s": latency, "preset_level_v": v_preset,
-        "droop_v": droop, "replica_settle_s": replica, "wake_charges_c": [float(q) for q in kicks],
+        "latency_s": latency, "preset_level_v": v_preset, "held_level_v": held,
+        "droop_v": {"vctrl": droop.vctrl, "c1": droop.c1, "vref": droop.vref},
+        "replica_settle_s": replica, "wake_charges_c": [float(q) for q in kicks],
         "band_n16": band, "vctrl_n16_v": v_centre,
+        "search": {str(divide): {"code": search.code, "cycles": search.cycles, "cal_fail": search.cal_fail}
+                   for divide, search in searches.items()},
         "bands": [{"code": code, "volts": curve.volts.tolist(), "hertz": curve.hertz.tolist(), "lag_s": curve.lag}
                   for code, curve in enumerate(curves)],
     }
     (corner.workdir / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
     # Jitter, last, so every other figure is out first
-    try:
-        from impelo.jitter import Loop, estimate
-    except ImportError as error:
-        raise BenchError(f"impelo.jitter is not available ({error}), so no jitter figure") from error
-    estimated = estimate(corner, corner.workdir, Loop(filter=loop_filter, icp=icp, kvco=kvco, divide=N_CENTRE,
-                                                      f_ref=F_REF, band=band, vctrl=v_centre))
+    estimated = estimate(corner, corner.workdir / "jitter",
+                         Loop(filter=loop_filter, icp=icp, kvco=kvco, divide=N_CENTRE, f_ref=F_REF, band=band,
+                              vctrl=v_centre, latency=latency))
     figure("jitter_ps", estimated.total_ps, 2)
     for source, share in estimated.shares.items():
         figure(f"jitter_{re.sub(r'[^a-z0-9]+', '_', source.lower())}_ps", share, 2)

@@ -340,17 +340,13 @@ TRIALS = 3
 TRIAL = 32
 GAP = 2
 FINAL = 64
-FINAL_CODES = 2
-RELEASE = 1  # from preset falling to pfd_en rising and div_rst falling
+# After the last count, one gap edge judges it, one raises done and one enters
+# the release state, whose edge raises pfd_en and lets div_rst fall.
+RELEASE = 3
 CLAMP_WAIT = 10
 BANDS = 8
 # pfd_en rises and div_rst falls this long after the reference edge.
 CLOCK_TO_OUTPUT = 0.3e-9
-
-
-def sequence_cycles():
-    """Reference cycles from rst_n to the edge that raises pfd_en and releases div_rst."""
-    return (BIAS_WAIT + PRESET + TRIALS * (GAP + TRIAL) + FINAL_CODES * (GAP + FINAL) + RELEASE)
 
 
 def divided_count(frequency, divide, cycles, latency, f_ref=F_REF):
@@ -366,32 +362,41 @@ class Search:
     finals: list  # (code, count) over 64 cycles
     cal_fail: bool
 
+    @property
+    def cycles(self):
+        """Reference cycles from rst_n to the edge that raises pfd_en and releases div_rst."""
+        return (BIAS_WAIT + PRESET + len(self.trials) * (GAP + TRIAL) + len(self.finals) * (GAP + FINAL)
+                + RELEASE)
+
 
 def band_search(frequencies, divide, latency, f_ref=F_REF):
     """Band code the sequencer keeps, from each band's frequency at the preset level.
 
-    Three trials set the code's bits from the top, a bit staying set while the
-    count says too fast. The last trial's code and its neighbour on the side
-    its count points to are then counted over 64 cycles, and the count nearer
-    64 wins, the lower code on a tie.
+    Higher codes run slower. Three trials set the code's bits from the top, a
+    bit staying set while the count says too fast. The code found is counted
+    over 64 cycles, then its neighbour on the side that count points to, and
+    the count nearer 64 wins, the lower code on a tie. A found code already
+    fast at 7 or slow at 0 ends the search there with cal_fail.
     """
     if len(frequencies) != BANDS:
         raise ValueError(f"the search needs {BANDS} band frequencies")
-    code, trials = 0, []
+    found, trials = 0, []
     for bit in reversed(range(TRIALS)):
-        code |= 1 << bit
+        code = found | 1 << bit
         count = divided_count(frequencies[code], divide, TRIAL, latency, f_ref)
         trials.append((code, count))
-        fast = count > TRIAL
-        if not fast and bit:
-            code &= ~(1 << bit)
-    last_code, last_count = trials[-1]
-    neighbour = last_code + 1 if last_count > TRIAL else last_code - 1
-    finals = [(candidate, divided_count(frequencies[candidate], divide, FINAL, latency, f_ref))
-              for candidate in sorted({last_code, neighbour}) if 0 <= candidate < BANDS]
-    kept, count = min(finals, key=lambda item: (abs(item[1] - FINAL), item[0]))
-    cal_fail = (kept == BANDS - 1 and count > FINAL) or (kept == 0 and count < FINAL)
-    return Search(code=kept, trials=trials, finals=finals, cal_fail=cal_fail)
+        if count > TRIAL:
+            found = code
+    count = divided_count(frequencies[found], divide, FINAL, latency, f_ref)
+    finals = [(found, count)]
+    if count == FINAL:
+        return Search(code=found, trials=trials, finals=finals, cal_fail=False)
+    neighbour = found + 1 if count > FINAL else found - 1
+    if not 0 <= neighbour < BANDS:
+        return Search(code=found, trials=trials, finals=finals, cal_fail=True)
+    finals.append((neighbour, divided_count(frequencies[neighbour], divide, FINAL, latency, f_ref)))
+    kept, _ = min(finals, key=lambda item: (abs(item[1] - FINAL), item[0]))
+    return Search(code=kept, trials=trials, finals=finals, cal_fail=False)
 
 
 @dataclass

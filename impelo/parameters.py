@@ -99,3 +99,43 @@ def level_change(time, value, before, after):
     if not time[0] <= before < after <= time[-1]:
         raise MeasurementError("the instants must lie in order inside the record")
     return float(np.interp(after, time, value) - np.interp(before, time, value))
+
+
+@dataclass
+class Droop:
+    vctrl: float  # change over the standby, V
+    c1: float
+    vref: float
+
+
+def drift(current, conductance, capacitance, duration):
+    """Change of a floating node fed a current that falls by conductance per volt it moves.
+
+    It heads exponentially for the level where the current stops, and for a
+    small conductance this is the plain ramp current duration / capacitance.
+    """
+    x = conductance * duration / capacitance
+    share = 1.0 if abs(x) < 1e-12 else -np.expm1(-x) / x
+    return current * duration / capacitance * share
+
+
+def held_droop(at_level, below, step, loop_filter, vref_capacitance, duration):
+    """Droop of vctrl, C1 and vref over a standby, from their currents at two levels.
+
+    at_level and below hold the currents into each held node (vctrl, c1, vref)
+    from the rest of the circuit, with all three forced to the held level and
+    then step lower. vctrl and C1 move together through R over a long standby,
+    and the drop across R is what carries C1's share of the ramp.
+    """
+    if not step > 0 or not duration > 0 or not vref_capacitance > 0:
+        raise MeasurementError("the step, duration and vref capacitance must be positive")
+    slope = {node: (below[node] - at_level[node]) / step for node in ("vctrl", "c1", "vref")}
+    total = loop_filter.c1 + loop_filter.c2
+    current = at_level["vctrl"] + at_level["c1"]
+    conductance = slope["vctrl"] + slope["c1"]
+    change = drift(current, conductance, total, duration)
+    rate = current / total * np.exp(-conductance * duration / total)
+    into_c1 = at_level["c1"] - slope["c1"] * change
+    across = loop_filter.r * (loop_filter.c1 * rate - into_c1)
+    vref = drift(at_level["vref"], slope["vref"], vref_capacitance, duration)
+    return Droop(vctrl=float(change), c1=float(change - across), vref=float(vref))

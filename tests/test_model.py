@@ -203,3 +203,42 @@ def test_simulate_refuses_an_offset_beyond_half_a_period():
         model.simulate(10, GAIN, 15, 0.8, offset=0.6 * PERIOD)
     with pytest.raises(ValueError):
         model.locked_vctrl(GAIN, 40)
+
+
+# Band search
+
+# Bands 8% apart at the preset level, code 0 fastest, as the ring's bank runs
+BAND_FREQUENCIES = [1000e6 / 1.08 ** code for code in range(8)]
+
+
+def test_search_keeps_the_band_nearest_the_target():
+    for divide in range(12, 19):
+        search = model.band_search(BAND_FREQUENCIES, divide, latency=1e-9)
+        target = divide * model.F_REF
+        nearest = min(range(8), key=lambda code: abs(BAND_FREQUENCIES[code] - target))
+        assert abs(search.code - nearest) <= 1
+        assert not search.cal_fail
+        assert [code for code, _ in search.trials][0] == 4
+        assert len(search.finals) == 2
+
+
+def test_search_takes_the_trials_from_the_top_bit():
+    # At N = 16 bands 0 to 2 run fast and band 3 is 0.7% slow, so the trials are
+    # 4 (slow), 2 (fast) and 3 (slow), and the 64-cycle counts take 2 and then 3.
+    search = model.band_search(BAND_FREQUENCIES, 16, latency=0.0)
+    assert [code for code, _ in search.trials] == [4, 2, 3]
+    assert [code for code, _ in search.finals] == [2, 3]
+    assert search.code == 3
+    assert search.cycles == 50 + 25 + 3 * 34 + 2 * 66 + 3
+
+
+def test_search_fails_when_no_band_is_slow_enough():
+    search = model.band_search(BAND_FREQUENCIES, 11, latency=0.0)
+    assert search.code == 7
+    assert search.cal_fail
+    assert len(search.finals) == 1
+    fast = [1500e6 / 1.08 ** code for code in range(8)]
+    assert model.band_search(fast, 12, latency=0.0).cal_fail
+    slow = [500e6 / 1.08 ** code for code in range(8)]
+    search = model.band_search(slow, 18, latency=0.0)
+    assert search.code == 0 and search.cal_fail
