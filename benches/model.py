@@ -39,6 +39,10 @@ QUIET = 0.5e-9
 # Leakage is read at the held level and this far below it, for its conductance.
 LEAK_STEP = 10e-3
 CAPACITANCE_FREQUENCY = 100e3
+# The loop runs step at most 100 ps. Capping them at the 10 ps print step costs
+# eight times the CPU, and each step's current tolerance then adds up to 0.8 fC
+# a period at tt, where wake runs at 100 ps and 1 ns agree within 0.05 fC.
+MAX_STEP = 100e-12
 # Op-amp B counts as settled once vbn stays this close to its running level.
 REPLICA_BAND = 2e-3
 
@@ -220,7 +224,7 @@ def running_deck(corner, loop_text, vctrl_net, c1_net, held):
 .control
 set num_threads=1
 option klu
-tran 10p {edge_time(RUN_CYCLES) + PERIOD / 2:.6e}
+tran 10p {edge_time(RUN_CYCLES) + PERIOD / 2:.6e} 0 {MAX_STEP:.3e}
 wrdata running.dat {vectors}
 .endc
 """
@@ -289,7 +293,7 @@ def wake_deck(corner, loop_text, vctrl_net, c1_net, start, times):
 .control
 set num_threads=1
 option klu
-tran 10p {times.stop:.6e}
+tran 10p {times.stop:.6e} 0 {MAX_STEP:.3e}
 wrdata wake.dat {vectors}
 .endc
 """
@@ -439,14 +443,19 @@ def main():
     run(corner, "wake", wake_deck(corner, loop_text, vctrl_net, c1_net, start, times))
     time, columns = waveforms(corner.workdir / "wake.dat", 7)
     ref, up_wave, dn_wave, vctrl, c1, vref, vbn = columns
-    running = [edge_time(cycle) - QUIET for cycle in range(times.release + 1, times.last + 1)]
+    samples = [edge_time(cycle) - QUIET for cycle in range(times.wake, times.last + 1)]
     try:
         wake = edge_time(times.wake) + model.CLOCK_TO_OUTPUT
         replica = settling_time(time, vbn, wake, vbn_running, REPLICA_BAND)
-        woken = period_charges(time, vctrl, c1, running, loop_filter)
+        woken = period_charges(time, vctrl, c1, samples, loop_filter)
     except MeasurementError as error:
         raise BenchError(f"wake run: {error}") from error
-    kicks = woken - float(np.mean(steady))
+    # The model starts on the first edge after release. What the clamp wait put
+    # on the filter lands with that edge's kick, and from there on each period
+    # gives its charge less the running pump's own.
+    waiting = model.CLAMP_WAIT + 1
+    kicks = woken[waiting:] - float(np.mean(steady))
+    kicks[0] += float(np.sum(woken[:waiting]))
     stage("held")
 
     pump = model.Pump(up=up, down=down, reset=reset)
