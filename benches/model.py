@@ -43,6 +43,10 @@ CAPACITANCE_FREQUENCY = 100e3
 # eight times the CPU, and each step's current tolerance then adds up to 0.8 fC
 # a period at tt, where wake runs at 100 ps and 1 ns agree within 0.05 fC.
 MAX_STEP = 100e-12
+# The reset pulse's width is read from a short run at 10 ps, as crossings read
+# at 100 ps come out 35 ps wide at tt.
+WIDTH_CYCLES = 3
+WIDTH_STEP = 10e-12
 # Op-amp B counts as settled once vbn stays this close to its running level.
 REPLICA_BAND = 2e-3
 
@@ -224,6 +228,9 @@ def running_deck(corner, loop_text, vctrl_net, c1_net, held):
 .control
 set num_threads=1
 option klu
+tran 10p {edge_time(WIDTH_CYCLES) + PERIOD / 2:.6e} 0 {WIDTH_STEP:.3e}
+wrdata widths.dat v(up) v(dn)
+destroy all
 tran 10p {edge_time(RUN_CYCLES) + PERIOD / 2:.6e} 0 {MAX_STEP:.3e}
 wrdata running.dat {vectors}
 .endc
@@ -418,8 +425,9 @@ def main():
     time, columns = waveforms(corner.workdir / "running.dat", 7)
     ref, up_wave, dn_wave, vctrl, c1, vbn, vmid = columns
     quiet = [edge_time(cycle) - QUIET for cycle in range(2, RUN_CYCLES + 1)]
+    fine_time, (fine_up, fine_down) = waveforms(corner.workdir / "widths.dat", 2)
     try:
-        widths = both_high_widths(time, up_wave, dn_wave, corner.vdd / 2)
+        widths = both_high_widths(fine_time, fine_up, fine_down, corner.vdd / 2)
         steady = period_charges(time, vctrl, c1, quiet, loop_filter)
     except MeasurementError as error:
         raise BenchError(f"running run: {error}") from error
