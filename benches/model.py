@@ -481,6 +481,11 @@ def main():
     figure("vctrl_n16_v", v_centre)
     figure("kvco_mhz_per_v", slope_at(curves[band], v_centre) / 1e6, 1)
     figure("preset_level_v", v_preset)
+    for code, curve in enumerate(curves):
+        figure(f"band{code}_preset_mhz", at_preset[code] / 1e6, 1)
+        figure(f"band{code}_kvco_mhz_per_v", slope_at(curve, v_preset) / 1e6, 1)
+    for divide, search in searches.items():
+        figure(f"search_n{divide}_band", search.code, 0)
     figure("held_level_v", held)
     figure("vref_capacitance_ff", vref_capacitance * 1e15, 1)
     figure("droop_mv", droop.vctrl * 1e3, 2)
