@@ -1,0 +1,47 @@
+# Model bench
+
+The model bench (benches/model.py) gives the loop model in impelo/model.py its parameters from short transistor runs at one corner, then runs the model for the loop rows the whole transistor loop is too slow to judge: cold lock with the band search, relock after standby, phase margin, bandwidth and jitter. Everything runs on the schematic.
+
+## Block runs
+
+| Run | Circuit | Gives |
+|---|---|---|
+| curves | bias, oscillator, prescaler, clock buffer | each band's curve from a control ramp up and back down, and the preset level vmid |
+| pump | split loop, vctrl forced | Iup and Idn at the N = 16 lock level |
+| latency | oscillator and dividers | the dividers' latency from div_rst |
+| filter | split loop, pump idle, AC | R, C1 and C2 as the loop sees them, loads included, read from the lpf subcircuit's nets |
+| running | split loop, div a copy of ref | the PFD's reset width, the pump's own charge each period, op-amp B's running vbn |
+| leak | split loop in standby, held nodes forced | the current into vctrl, C1 and vref at the held level and 10 mV below, and vref's capacitance |
+| wake | split loop from its standby state | each period's charge on the filter from wake through the clamp wait and 24 running periods, and op-amp B's settling |
+| jitter | ring and pump (impelo/jitter.py) | the random jitter estimate |
+
+The split loop is pll.spice with the oscillator cut to its input stage, so vctrl carries its real load. The held level is the lock level, over N = 12 to 18 in the band the search keeps, farthest from the preset level.
+
+We take the droop over 100 us of standby from the leak run rather than from a 100 us transient. Each held node heads for the level where its current stops, with the conductance read from the two levels, so a plain leak gives a ramp and a switch left closed pulls the node to its source. vctrl and C1 move together through R. The wake run then starts from the standby operating point with the held nodes at their drooped levels, so op-amp B restarts as the standby leaves it (finding 13 of the review).
+
+## Model
+
+The band search follows band_search.sv: three trials of 32 cycles set the code from the top bit, then the code found and its neighbour are counted over 64 cycles and the nearer count wins. Higher codes run slower. Cold lock time counts from rst_n through the bias wait, preset and search, and then the loop model runs from the preset level in the kept band until lock_ok holds for 20 periods. Relock starts 11 periods after the wake, from the lock level plus the droop, with the wake run's charges added period by period. Its first divided edge comes N oscillator cycles, the dividers' latency and a fraction of a cycle after release, and we take the worst of eight fractions.
+
+Phase margin and bandwidth come from the exact sampled loop gain (finding 10 of the review). Each reference period's charge acts as an impulse on the filter, the divided phase is read the dividers' latency late, and the sum over periods is closed. The margin is the worst over every N and every band that reaches it, each at its lock level, and the bandwidth is the crossover at N = 16.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| jitter_ps | integrated rms jitter, 10 kHz to 25 MHz, at N = 16 |
+| lock_us | cold lock from rst_n, worst N |
+| relock_us | relock from the wake after 100 us of standby, worst N and ring phase |
+| phase_margin_deg | worst N and band |
+| bandwidth_mhz | crossover of the sampled loop gain at N = 16 |
+| icp_ua, mismatch_pct | pump current and (Iup - Idn) / Icp at the N = 16 level |
+| reset_ps | both-high width of up and dn in lock |
+| r_kohm, c1_pf, c2_pf | the fitted filter |
+| latency_ns | divider latency |
+| droop_mv, droop_c1_mv, droop_vref_mv | change of vctrl, C1 and vref over the standby |
+| replica_settle_ns | op-amp B's vbn back within 2 mV of its running level after the wake |
+| wake_charge_fc | charge the wake puts on the filter beyond the running pump's own |
+| cal_fail | 1 where the search ends at an end code still on the wrong side, which a lock clears |
+| *_cpu_s | CPU seconds of each stage and of the whole bench |
+
+The bench also writes model_parameters.json in its run folder with every parameter it measured.
