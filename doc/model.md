@@ -45,3 +45,24 @@ Phase margin and bandwidth come from the exact sampled loop gain (finding 10 of 
 | *_cpu_s | CPU seconds of each stage and of the whole bench |
 
 The bench also writes model_parameters.json in its run folder with every parameter it measured.
+
+## Results
+
+From `signoff sim signoff/impelo.toml model` at each corner, on the schematic with the first-cut filter (R 15.7 kOhm, C1 25.9 pF drawn).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| jitter_ps | 28.27 | 11.97 | 39.27 | at most 12 |
+| lock_us | 7.98 (N = 15) | 8.56 (N = 14) | 7.56 | at most 10 |
+| relock_us | 1.22 (N = 17) | 1.44 (N = 16) | 1.00 (N = 16) | at most 2 |
+| phase_margin_deg | 60.2 (N = 12, band 5) | 61.1 (N = 12, band 2) | 57.8 (N = 13, band 7) | at least 55 |
+| bandwidth_mhz | 3.293 | 2.168 | 4.533 | 1.6 to 2.4 at tt |
+| icp_ua | 48.93 | 39.04 | 61.03 | |
+| reset_ps | 229.0 | 322.8 | 173.9 | |
+| latency_ns | 1.541 | 1.781 | 1.357 | |
+| droop_mv | 0.01 | -1.49 | 0.02 | |
+| replica_settle_ns | 306.1 | 240.8 | not kept | |
+| cal_fail | 0 | 1 (N = 18) | 1 | |
+| cpu_s | 162 | 153 | 204 | |
+
+cal_fail at ss_hot and ff_cold marks a search that ended at an end band still on the wrong side at the preset level. That band still reaches the target higher or lower on its curve, and the model locks in it. With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch) the droop is 100 mV at tt and 115 mV at ss_hot, and relock takes 1.90 us at tt and 2.44 us at ss_hot.
