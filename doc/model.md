@@ -48,21 +48,26 @@ The bench also writes model_parameters.json in its run folder with every paramet
 
 ## Results
 
-From `signoff sim signoff/impelo.toml model` at each corner, on the schematic with the first-cut filter (R 15.7 kOhm, C1 25.9 pF drawn).
+From `signoff sim signoff/impelo.toml model` at each corner, on the schematic with the filter of R 10.0 kOhm and C1 40.1 pF drawn. The bench stops at the jitter step, because the pump deck in impelo/jitter.py still instantiates cp without its C1 port, so these runs give no jitter figure and signoff takes none of their rows. The figures below are the ones each run printed before it stopped.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| jitter_ps | 28.27 | 11.97 | 39.27 | at most 12 |
-| lock_us | 7.98 (N = 15) | 8.56 (N = 14) | 7.56 | at most 10 |
-| relock_us | 1.22 (N = 17) | 1.44 (N = 16) | 1.00 (N = 16) | at most 2 |
-| phase_margin_deg | 60.2 (N = 12, band 5) | 61.1 (N = 12, band 2) | 57.8 (N = 13, band 7) | at least 55 |
-| bandwidth_mhz | 3.293 | 2.168 | 4.533 | 1.6 to 2.4 at tt |
-| icp_ua | 48.93 | 39.04 | 61.03 | |
+| lock_us | 8.06 (N = 15) | 8.62 (N = 14) | 7.62 (N = 17) | at most 10 |
+| relock_us | 1.42 (N = 17) | 1.68 (N = 16) | 1.18 (N = 12) | at most 2 |
+| phase_margin_deg | 64.5 (N = 13, band 6) | 65.1 (N = 15, band 2) | 63.2 (N = 13, band 6) | at least 55 |
+| bandwidth_mhz | 2.184 | 1.501 | 2.868 | 1.6 to 2.4 at tt |
+| icp_ua | 49.11 | 41.04 | 58.35 | |
+| r_kohm, c1_pf, c2_pf | 9.989, 40.12, 1.666 | 11.934, 45.10, 1.844 | 8.349, 35.48, 1.490 | |
 | reset_ps | 229.0 | 322.8 | 173.9 | |
-| latency_ns | 1.541 | 1.781 | 1.357 | |
-| droop_mv | 0.01 | -1.49 | 0.02 | |
-| replica_settle_ns | 306.1 | 240.8 | not kept | |
-| cal_fail | 0 | 1 (N = 18) | 1 | |
-| cpu_s | 162 | 153 | 204 | |
+| latency_ns | 1.540 | 1.781 | 1.357 | |
+| droop_mv | 0.01 | -1.09 | 0.01 | |
+| droop_vref_mv | 0.25 | -0.08 | 0.45 | |
+| replica_settle_ns | 306.0 | 222.8 | 307.3 | |
+| wake_charge_fc | -21.55 | 28.50 | -14.62 | |
+| cal_fail | 0 | 1 | 1 | |
 
-cal_fail at ss_hot and ff_cold marks a search that ended at an end band still on the wrong side at the preset level. That band still reaches the target higher or lower on its curve, and the model locks in it. With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch) the droop is 100 mV at tt and 115 mV at ss_hot, and relock takes 1.90 us at tt and 2.44 us at ss_hot.
+cal_fail at ss_hot and ff_cold marks a search that ended at an end band still on the wrong side at the preset level. That band still reaches the target higher or lower on its curve, and the model locks in it.
+
+With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch) the droop is 100 mV at tt and 115 mV at ss_hot, and relock takes 2.00 us at tt and 2.52 us at ss_hot.
+
+Before the filter was re-sized (R 15.7 kOhm, C1 25.9 pF), whole runs gave jitter of 28.27 ps at tt, 11.97 ps at ss_hot and 39.27 ps at ff_cold, most of it from the ring's bias, and took 162, 153 and 204 CPU seconds.
