@@ -89,18 +89,6 @@ def settling_time(time, value, start, final, tolerance):
     return float(time[after][outside[-1] + 1] - start)
 
 
-def level_change(time, value, before, after):
-    """Change of a waveform from one instant to a later one."""
-    time = checked_series(time, "time")
-    value = checked_series(value, "value")
-    if time.size != value.size:
-        raise MeasurementError("time and value differ in length")
-    check_increasing(time, "time")
-    if not time[0] <= before < after <= time[-1]:
-        raise MeasurementError("the instants must lie in order inside the record")
-    return float(np.interp(after, time, value) - np.interp(before, time, value))
-
-
 @dataclass
 class Droop:
     vctrl: float  # change over the standby, V
