@@ -77,6 +77,54 @@ def test_chosen_filter_keeps_its_margin():
     assert model.margin().crossover == pytest.approx(2e6, rel=0.05)
 
 
+@pytest.mark.parametrize("latency", [0.0, 2e-9])
+def test_sampled_margin_without_c2_matches_its_closed_form(latency):
+    # With C2 gone each packet steps the phase by K R Q and then ramps it, so the
+    # sampled gain is a T (T z / (z - 1)^2 + tau / (z - 1)) with tau = R C1 less
+    # the latency. On the unit circle its margin is
+    # atan(tau sin wT / (T + tau (1 - cos wT))), and we set a for a chosen crossover.
+    loop_filter = model.Filter(r=10e3, c1=40e-12, c2=40e-12 * 1e-9)
+    crossover = 2e6
+    theta = 2 * np.pi * crossover * PERIOD
+    tau = loop_filter.r * loop_filter.c1 - latency
+    sine = np.sin(theta / 2)
+    real = PERIOD / (4 * sine**2) + tau / 2
+    imaginary = tau * np.cos(theta / 2) / (2 * sine)
+    a = 1 / (PERIOD * np.hypot(real, imaginary))
+    icp = a * 16 * loop_filter.total / 250e6
+    found = model.sampled_margin(loop_filter, icp, 250e6, 16, latency=latency)
+    assert found.crossover == pytest.approx(crossover, rel=1e-6)
+    expected = np.degrees(np.arctan(tau * np.sin(theta) / (PERIOD + tau * (1 - np.cos(theta)))))
+    assert found.phase_margin == pytest.approx(expected, abs=1e-3)
+
+
+def test_sampled_gain_sums_the_impulse_response():
+    loop_filter = model.Filter(r=10e3, c1=40e-12, c2=1.6e-12)
+    frequency, latency = 1.3e6, 3e-9
+    # Outside the unit circle the sum converges, so we compare there.
+    z = 1.01 * np.exp(2j * np.pi * frequency * PERIOD)
+    k = np.arange(1, 20000)
+    t = k * PERIOD - latency
+    tau_zero = loop_filter.r * loop_filter.c1
+    tau_pole = loop_filter.r * loop_filter.series
+    gain = 50e-6 * 250e6 / (16 * loop_filter.total)
+    response = gain * (t + (tau_zero - tau_pole) * (1 - np.exp(-t / tau_pole)))
+    summed = PERIOD * np.sum(response * z ** -k.astype(float))
+    closed = model.sampled_loop_gain(np.log(z) / (2j * np.pi * PERIOD), loop_filter, 50e-6, 250e6, 16,
+                                     latency=latency)
+    assert closed == pytest.approx(summed, rel=1e-6)
+
+
+def test_sampled_margin_nears_the_continuous_margin_for_a_slow_loop():
+    # The pump acts on the phase error at the edge that measures it, so sampling
+    # costs no half-period delay, only terms of second order in w T.
+    loop_filter = model.size_filter(0.2e6, 50e-6, 250e6, 15, 25)
+    bare = model.margin(loop_filter, 50e-6, 250e6, 15, hold=False)
+    sampled = model.sampled_margin(loop_filter, 50e-6, 250e6, 15)
+    assert sampled.crossover == pytest.approx(bare.crossover, rel=1e-3)
+    assert sampled.phase_margin == pytest.approx(bare.phase_margin, abs=0.05)
+
+
 def test_margin_refuses_a_loop_that_never_crosses():
     with pytest.raises(ValueError):
         model.margin(model.FILTER, 1e-12)
@@ -125,9 +173,12 @@ def test_divide_step_moves_the_frequency():
     run = model.simulate(300, GAIN, lambda cycle: 16 if cycle < 20 else 17, vctrl)
     assert run.frequency[0] == pytest.approx(16 * model.F_REF, rel=1e-9)
     assert run.frequency[-1] == pytest.approx(17 * model.F_REF, rel=1e-6)
-    result = step_response(run.reference_edges[:-1], run.frequency, 20.5 * PERIOD,
+    # The first 17-cycle count starts at reference edge 20, whose period already
+    # holds the first pump pulse, so the step is taken there.
+    result = step_response(run.reference_edges[:-1], run.frequency, 20 * PERIOD,
                            final=17 * model.F_REF)
-    assert 0.1 < result.overshoot < 0.3
+    assert result.initial == pytest.approx(16 * model.F_REF, rel=1e-9)
+    assert 0.1 < result.overshoot < 0.2
     assert run.vctrl[-1] - vctrl == pytest.approx(0.2, abs=1e-5)
     assert lock(run.error_time, run.phase_error).index == 0
     after = run.error_time > 21 * PERIOD
@@ -152,3 +203,42 @@ def test_simulate_refuses_an_offset_beyond_half_a_period():
         model.simulate(10, GAIN, 15, 0.8, offset=0.6 * PERIOD)
     with pytest.raises(ValueError):
         model.locked_vctrl(GAIN, 40)
+
+
+# Band search
+
+# Bands 8% apart at the preset level, code 0 fastest, as the ring's bank runs
+BAND_FREQUENCIES = [1000e6 / 1.08 ** code for code in range(8)]
+
+
+def test_search_keeps_the_band_nearest_the_target():
+    for divide in range(12, 19):
+        search = model.band_search(BAND_FREQUENCIES, divide, latency=1e-9)
+        target = divide * model.F_REF
+        nearest = min(range(8), key=lambda code: abs(BAND_FREQUENCIES[code] - target))
+        assert abs(search.code - nearest) <= 1
+        assert not search.cal_fail
+        assert [code for code, _ in search.trials][0] == 4
+        assert len(search.finals) == 2
+
+
+def test_search_takes_the_trials_from_the_top_bit():
+    # At N = 16 bands 0 to 2 run fast and band 3 is 0.7% slow, so the trials are
+    # 4 (slow), 2 (fast) and 3 (slow), and the 64-cycle counts take 2 and then 3.
+    search = model.band_search(BAND_FREQUENCIES, 16, latency=0.0)
+    assert [code for code, _ in search.trials] == [4, 2, 3]
+    assert [code for code, _ in search.finals] == [2, 3]
+    assert search.code == 3
+    assert search.cycles == 50 + 25 + 3 * 34 + 2 * 66 + 3
+
+
+def test_search_fails_when_no_band_is_slow_enough():
+    search = model.band_search(BAND_FREQUENCIES, 11, latency=0.0)
+    assert search.code == 7
+    assert search.cal_fail
+    assert len(search.finals) == 1
+    fast = [1500e6 / 1.08 ** code for code in range(8)]
+    assert model.band_search(fast, 12, latency=0.0).cal_fail
+    slow = [500e6 / 1.08 ** code for code in range(8)]
+    search = model.band_search(slow, 18, latency=0.0)
+    assert search.code == 0 and search.cal_fail
