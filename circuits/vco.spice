@@ -8,14 +8,26 @@ Xstbyn_p stby_n stby vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * floor current from ivco_ref
 * The floor sets the bottom of each band and grows by half from cold to hot with the
 * bias. We drop part of it in band 7, so the lowest band still reaches below 600 MHz
-* at ff and 125 C while the other bands keep the whole floor.
+* at ff and 125 C while the other bands keep the whole floor. The floor diode and its
+* filter keep running in standby, so the filter is settled at the wake.
 Xpref ivco_ref ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 10 uA diode, long for matching
-Xpfloor pfloor_d ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; 45 uA in every band
+Xpfloor nfloor ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; 45 uA in every band
 Xpfloor_upper pfloor_u ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.78 ps=6.78  ; 32 uA more in bands 0 to 6
-Xpfloor_band pfloor_d therm7 pfloor_u vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; band switch, small drop
-Xpfloor_en nfloor stby pfloor_d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; standby switch, small drop
-Xnfloor_d nfloor nfloor vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; floor diode, long for matching
-Xnfloor_m pbias nfloor vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; floor sink into pbias, 1:1
+Xpfloor_band nfloor therm7 pfloor_u vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; band switch, small drop
+Xnfloor_d nfloor nfloor nfloor_s vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; floor diode, sized as the sink
+Xnfloor_d_on nfloor_s vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; matches the sink's switch
+* floor filter
+* The floor carries no vctrl, so we filter the sink's gate with two RC sections near 0.8 MHz,
+* which take the noise of the beta multiplier, ivco_ref and the floor mirrors off the band
+* above the loop's crossover. By their time constants two short sections come within 0.5%
+* by the first band trial, 1.5 us after the supply, where one pole low enough for the same
+* noise would not.
+Xrfloor1 nfloor nfloor_f1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=15  ; about 110 kOhm
+Xcfloor1 nfloor_f1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF, 0.2 us
+Xrfloor2 nfloor_f1 nfloor_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=60  ; about 440 kOhm, four times the first so it loads it little
+Xcfloor2 nfloor_f vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  ; 0.45 pF, 0.2 us
+Xnfloor_m pbias nfloor_f floor_sink vss sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58  ; floor sink into pbias, large for flicker, 7:8 for the floor the bands were set with
+Xnfloor_sink_en floor_sink stby_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; stops the sink in standby
 
 * control to current
 Xnv pbias vctrl vdeg vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; wide for a low turn-on, long for flicker
@@ -28,7 +40,6 @@ Xpnb nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 p
 Xnbias_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; one sixth of a starve sink
 Xpbias_off pbias stby_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby pull-up
 Xnbias_off nbias stby vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby pull-down
-Xnfloor_off nfloor stby vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby pull-down
 
 * ring stages
 * Starve devices six times the bias rails, lvt p for headroom, and long for flicker.
