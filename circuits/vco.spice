@@ -36,8 +36,8 @@ Xnv_en vtail stby_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 
 * bias rails for the starve devices
 Xpbias_d pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; lvt and wide so Vsg stays near 0.9 V at 150 uA
-Xpnb nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; copies pbias 1:1 into nbias
-Xnbias_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; one sixth of a starve sink
+Xpnb nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48  ; a starve p device, six times pbias into nbias for less noise on it
+Xnbias_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32  ; a starve sink, so the ring's n side copies it 1:1
 Xpbias_off pbias stby_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby pull-up
 Xnbias_off nbias stby vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby pull-down
 
