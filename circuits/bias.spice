@@ -1,22 +1,29 @@
 * Beta-multiplier bias, bandgap pump current matched to the filter resistor, and a buffered mid-rail level
 .subckt bias vdd vss icp_ref iamp_ref ivco_ref vmid
 
-* beta multiplier core, 10 uA a branch
+* beta multiplier core, 40 uA a branch
+* Four times the unit current at the unit's densities, so nb and pb sit where they did
+* and every 10 uA mirror keeps its size, while the core's noise falls by half against
+* its current. The oscillator's floor follows this core, so its noise reaches the ring.
 * p mirror at 1 uA/um, gm/ID 9, Vsg 0.6 for headroom at 1.71 V
-xcore_pd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcore_pm nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcore_n1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit NMOS at 1.25 uA/um for Vdsat under 0.2 V
-xcore_n4 pb nb ns vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four units, K = 4
-xcore_r ns vss vss sky130_fd_pr__res_high_po w=0.35 l=6.8 $ sets the core current
+xcore_pd pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcore_pm nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcore_n1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four units at 1.25 uA/um for Vdsat under 0.2 V
+xcore_n4 pb nb ns vss sky130_fd_pr__nfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ K = 4
+* core resistor, four of the unit that set 10 uA
+xcore_r1 ns vss vss sky130_fd_pr__res_high_po w=0.35 l=6.8
+xcore_r2 ns vss vss sky130_fd_pr__res_high_po w=0.35 l=6.8
+xcore_r3 ns vss vss sky130_fd_pr__res_high_po w=0.35 l=6.8
+xcore_r4 ns vss vss sky130_fd_pr__res_high_po w=0.35 l=6.8
 
 * start-up, off once nb is up
 xstart_pull st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA
 xstart_sense st nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers the pull-up once nb is up
 xstart_kick pb st nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pb down and nb up from the zero state
 
-* amplifier and oscillator references, one unit each, long L for output resistance
-xiamp iamp_ref nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xivco ivco_ref nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* amplifier and oscillator references, long L for output resistance
+xiamp iamp_ref nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+xivco ivco_ref nb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four units, so its own noise falls by half against the floor
 
 * mid-rail divider, 10 uA
 xdiv_top vdd vref_mid vss sky130_fd_pr__res_high_po w=0.35 l=90.5 $ 0.927 V drop

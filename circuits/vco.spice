@@ -10,7 +10,7 @@ Xstbyn_p stby_n stby vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * bias. We drop part of it in band 7, so the lowest band still reaches below 600 MHz
 * at ff and 125 C while the other bands keep the whole floor. The floor diode and its
 * filter keep running in standby, so the filter is settled at the wake.
-Xpref ivco_ref ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 10 uA diode, long for matching
+Xpref ivco_ref ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18  ; 40 uA diode, long for matching, 4.8 for the floor the bands were set with
 Xpfloor nfloor ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; 45 uA in every band
 Xpfloor_upper pfloor_u ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.78 ps=6.78  ; 32 uA more in bands 0 to 6
 Xpfloor_band nfloor therm7 pfloor_u vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; band switch, small drop
