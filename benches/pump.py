@@ -16,6 +16,14 @@ RELTOL = 1e-3
 SHIFT = 3e-9        # switch and vctrl edges sit between reference edges
 EDGE = 80e-12
 SIGNOFF_CODE = 1
+# Switch edges: gates of each switch, points and the pulse
+SWITCHES = {"up": ("up_n", "up_p"), "up_steer": ("ups_n", "ups_p"),
+            "dn": ("dn_n", "dn_p"), "dn_steer": ("dns_n", "dns_p")}
+SWITCH_GATES = [gate for pair in SWITCHES.values() for gate in pair]
+EDGE_POINTS = (STEPS[0], 0.9, STEPS[-1])
+EDGE_START = 1e-9
+EDGE_PULSE = 1e-9
+EDGE_STEP = 5e-12
 # Nodes averaged in each window, for the switch drops and the clamp errors.
 NODES = (("vctrl", "vc"), ("xcp.xcore.dup", "du"), ("xcp.xcore.ddn", "dd"), ("xcp.steer", "st"),
          ("xcp.rep", "rp"), ("vref", "vr"))
@@ -28,6 +36,14 @@ Xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 Xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 Xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 .ends drive
+* the PFD's output inverter, for the switch edges
+.subckt pfd_drive in out vdd vss
+Xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+Xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15
+Cwire out vss 10f
+.ends pfd_drive
 """
 
 BLOCK_BIAS = """
@@ -98,6 +114,40 @@ def sweep_deck(corner, bias, code, reltol):
         lines.append("destroy all")
     lines.append(".endc")
     return "\n".join(lines), names
+
+
+def edge_deck(corner, bias):
+    """Switch gate edges for up and dn pulses, at both ends and the middle of the range."""
+    on, off = EDGE_START, EDGE_START + EDGE_PULSE
+    lines = [DRIVERS, "Vdd vdd 0 dc {vdd}", "Vss vss 0 dc 0", bias,
+             "Vref ref 0 dc 0", "Vstby stby 0 dc 0", "Vpre preset 0 dc 0",
+             "Vicp0 icp0 0 dc {vdd}", "Vicp1 icp1 0 dc 0"]
+    for name, levels in (("up", [0, 1, 0]), ("upb", [1, 0, 1]), ("dn", [0, 1, 0]), ("dnb", [1, 0, 1])):
+        lines += [pwl(f"{name}_src", f"{name}_src", [0.0, on, off], levels),
+                  f"Xd{name} {name}_src {name} vdd vss pfd_drive"]
+    lines += [f".param vpoint={STEPS[0]}", "Vforce vctrl 0 dc {vpoint}",
+              "Xcp vdd vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl vref cp",
+              ".ic v(vref)={vpoint}", ".options method=trap", ".control", "set num_threads=1"]
+    names = []
+    for k, value in enumerate(EDGE_POINTS):
+        lines += [f"alterparam vpoint={value}", "reset", f"tran 2p {off + 2e-9:.4g} 0 {EDGE_STEP:.3g}"]
+        for gate in SWITCH_GATES:
+            for when, start in (("on", on), ("off", off)):
+                name = f"t{gate}{when}{k}"
+                lines.append(f"meas tran {name} when v(xcp.xcore.{gate})={{vdd/2}} cross=1 td={start - 0.1e-9:.4g}")
+                names.append(name)
+        lines.append("destroy all")
+    lines.append(".endc")
+    return "\n".join(lines), names
+
+
+def skews(values):
+    """N gate less P gate 50% crossing (s) of each switch, at each point and edge."""
+    out = {}
+    for switch, (ngate, pgate) in SWITCHES.items():
+        out[switch] = np.array([[values[f"t{ngate}{when}{k}"] - values[f"t{pgate}{when}{k}"]
+                                 for when in ("on", "off")] for k in range(len(EDGE_POINTS))])
+    return out
 
 
 def gain_deck(corner, bias):
@@ -213,6 +263,18 @@ def main():
         if code != SIGNOFF_CODE:
             spice.figure(f"mismatch_code{code}_pct", results[code][0].worst_pct)
             spice.figure(f"power_code{code}_mw", results[code][4] * 1e3)
+    log = spice.run(corner, "pump_edges",
+                    spice.deck(corner, "pump switch edges", *edge_deck(corner, bias)[:1], above=["cp.spice"]))
+    _, names = edge_deck(corner, bias)
+    skew = skews(spice.measures(log, names))
+    if os.environ.get("IMPELO_PUMP_VERBOSE"):
+        for switch, table in skew.items():
+            for value, (on, off) in zip(EDGE_POINTS, table):
+                print(f"{switch} vctrl {value:.2f} skew on {on * 1e12:+.1f} ps off {off * 1e12:+.1f} ps",
+                      file=sys.stderr)
+    for switch, table in skew.items():
+        spice.figure(f"{switch}_skew_ps", np.max(np.abs(table)) * 1e12, 1)
+    spice.figure("switch_skew_ps", max(np.max(np.abs(table)) for table in skew.values()) * 1e12, 1)
     spice.run(corner, "pump_gain",
               spice.deck(corner, "pump op-amp loops", gain_deck(corner, bias), above=["cp.spice"]))
     gains = [loop_figures(corner.workdir / f"gain{k}.txt") for k in range(STEPS.size)]

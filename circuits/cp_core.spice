@@ -10,43 +10,62 @@ XGrunna run stby vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XGrunnb run preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ logic drive, minimum length
 XGrunpa Grun_m stby vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                         $ logic drive, minimum length
 XGrunpb run preset Grun_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                       $ logic drive, minimum length
-XIrunn runb run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                             $ logic drive, minimum length
-XIrunp runb run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ logic drive, minimum length
 
-* switch drive, each gate pair from matched NOR and NAND
-XGupnna up_n upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                            $ logic drive, minimum length
-XGupnnb up_n runb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ logic drive, minimum length
-XGupnpa Gupn_m upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ logic drive, minimum length
-XGupnpb up_n runb Gupn_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                        $ logic drive, minimum length
-XGuppna up_p up Gupp_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ logic drive, minimum length
-XGuppnb Gupp_m run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ logic drive, minimum length
-XGupppa up_p up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ logic drive, minimum length
-XGupppb up_p run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ logic drive, minimum length
-XGusnna ups_n up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                            $ logic drive, minimum length
-XGusnnb ups_n stby vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ logic drive, minimum length
-XGusnpa Gusn_m up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                           $ logic drive, minimum length
-XGusnpb ups_n stby Gusn_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                       $ logic drive, minimum length
-XGuspna ups_p upb Gusp_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ logic drive, minimum length
-XGuspnb Gusp_m amp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                       $ logic drive, minimum length
-XGusppa ups_p upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ logic drive, minimum length
-XGusppb ups_p amp_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ logic drive, minimum length
-XGdnnna dn_n dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                            $ logic drive, minimum length
-XGdnnnb dn_n runb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ logic drive, minimum length
-XGdnnpa Gdnn_m dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                          $ logic drive, minimum length
-XGdnnpb dn_n runb Gdnn_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                        $ logic drive, minimum length
-XGdnpna dn_p dn Gdnp_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ logic drive, minimum length
-XGdnpnb Gdnp_m run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ logic drive, minimum length
-XGdnppa dn_p dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ logic drive, minimum length
-XGdnppb dn_p run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ logic drive, minimum length
-XGdsnna dns_n dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                            $ logic drive, minimum length
-XGdsnnb dns_n stby vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ logic drive, minimum length
-XGdsnpa Gdsn_m dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                           $ logic drive, minimum length
-XGdsnpb dns_n stby Gdsn_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                       $ logic drive, minimum length
-XGdspna dns_p dnb Gdsp_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ logic drive, minimum length
-XGdspnb Gdsp_m amp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                       $ logic drive, minimum length
-XGdsppa dns_p dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ logic drive, minimum length
-XGdsppb dns_p amp_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ logic drive, minimum length
+* up switch gates
+XUpnNandA upn_nand up upn_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ first stage, light load on the pfd
+XUpnNandB upn_stack run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ first stage, light load on the pfd
+XUpnNandP upn_nand up vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                       $ first stage, light load on the pfd
+XUpnNandQ upn_nand run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ holds the switch off without run
+XUpnInvN up_n upn_nand vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                    $ drives the NMOS switch and PMOS dummy, 65 fF
+XUpnInvP up_n upn_nand vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58                   $ drives the NMOS switch and PMOS dummy, 65 fF
+XUppInvN upp_inv upb vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78                    $ sets the P edge onto the N edge
+XUppInvP upp_inv upb vdd vdd sky130_fd_pr__pfet_01v8 w=6.2 l=0.15 ad=1.798 as=1.798 pd=12.98 ps=12.98                  $ sets the P edge onto the N edge
+XUppNandA up_p upp_inv upp_stack vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58             $ drives the PMOS switch and NMOS dummy, 80 fF
+XUppNandB upp_stack run vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58                  $ drives the PMOS switch and NMOS dummy, 80 fF
+XUppNandP up_p upp_inv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58                   $ drives the PMOS switch and NMOS dummy, 80 fF
+XUppNandQ up_p run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ holds the switch off without run
 
+* up steering gates
+XUpsnNandA upsn_nand upb upsn_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ first stage, light load on the pfd
+XUpsnNandB upsn_stack amp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ first stage, light load on the pfd
+XUpsnNandP upsn_nand upb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ first stage, light load on the pfd
+XUpsnNandQ upsn_nand amp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ holds the switch off without amp_en
+XUpsnInvN ups_n upsn_nand vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                 $ drives the NMOS switch and PMOS dummy, 65 fF
+XUpsnInvP ups_n upsn_nand vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58                $ drives the NMOS switch and PMOS dummy, 65 fF
+XUpspInvN upsp_inv up vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78                   $ sets the P edge onto the N edge
+XUpspInvP upsp_inv up vdd vdd sky130_fd_pr__pfet_01v8 w=6.2 l=0.15 ad=1.798 as=1.798 pd=12.98 ps=12.98                 $ sets the P edge onto the N edge
+XUpspNandA ups_p upsp_inv upsp_stack vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ drives the PMOS switch and NMOS dummy, 80 fF
+XUpspNandB upsp_stack amp_en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58             $ drives the PMOS switch and NMOS dummy, 80 fF
+XUpspNandP ups_p upsp_inv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58                $ drives the PMOS switch and NMOS dummy, 80 fF
+XUpspNandQ ups_p amp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                     $ holds the switch off without amp_en
+
+* down switch gates
+XDnnNandA dnn_nand dn dnn_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ first stage, light load on the pfd
+XDnnNandB dnn_stack run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                     $ first stage, light load on the pfd
+XDnnNandP dnn_nand dn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                       $ first stage, light load on the pfd
+XDnnNandQ dnn_nand run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                      $ holds the switch off without run
+XDnnInvN dn_n dnn_nand vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                    $ drives the NMOS switch and PMOS dummy, 65 fF
+XDnnInvP dn_n dnn_nand vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58                   $ drives the NMOS switch and PMOS dummy, 65 fF
+XDnpInvN dnp_inv dnb vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78                    $ sets the P edge onto the N edge
+XDnpInvP dnp_inv dnb vdd vdd sky130_fd_pr__pfet_01v8 w=6.2 l=0.15 ad=1.798 as=1.798 pd=12.98 ps=12.98                  $ sets the P edge onto the N edge
+XDnpNandA dn_p dnp_inv dnp_stack vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58             $ drives the PMOS switch and NMOS dummy, 80 fF
+XDnpNandB dnp_stack run vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58                  $ drives the PMOS switch and NMOS dummy, 80 fF
+XDnpNandP dn_p dnp_inv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58                   $ drives the PMOS switch and NMOS dummy, 80 fF
+XDnpNandQ dn_p run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ holds the switch off without run
+
+* down steering gates
+XDnsnNandA dnsn_nand dnb dnsn_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ first stage, light load on the pfd
+XDnsnNandB dnsn_stack amp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ first stage, light load on the pfd
+XDnsnNandP dnsn_nand dnb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ first stage, light load on the pfd
+XDnsnNandQ dnsn_nand amp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ holds the switch off without amp_en
+XDnsnInvN dns_n dnsn_nand vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                 $ drives the NMOS switch and PMOS dummy, 65 fF
+XDnsnInvP dns_n dnsn_nand vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58                $ drives the NMOS switch and PMOS dummy, 65 fF
+XDnspInvN dnsp_inv dn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78                   $ sets the P edge onto the N edge
+XDnspInvP dnsp_inv dn vdd vdd sky130_fd_pr__pfet_01v8 w=6.2 l=0.15 ad=1.798 as=1.798 pd=12.98 ps=12.98                 $ sets the P edge onto the N edge
+XDnspNandA dns_p dnsp_inv dnsp_stack vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58         $ drives the PMOS switch and NMOS dummy, 80 fF
+XDnspNandB dnsp_stack amp_en vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58             $ drives the PMOS switch and NMOS dummy, 80 fF
+XDnspNandP dns_p dnsp_inv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58                $ drives the PMOS switch and NMOS dummy, 80 fF
+XDnspNandQ dns_p amp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                     $ holds the switch off without amp_en
 * code decode for the reference segments
 XGcana code_a_b icp1 Gca_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                      $ logic drive, minimum length
 XGcanb Gca_m icp0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ logic drive, minimum length
