@@ -13,7 +13,6 @@ XBcp vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 XDcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                               $ low W/L puts vcp a Vdsat below the sources
 XOffp bp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                                 $ disable pulls PMOS bias up
 XOffn ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                             $ disable pulls NMOS bias down
-XOfff first enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                             $ disable parks the first-stage output low
 
 * input pairs, inn raises first and lowers out so both loops feed back into inn
 XTn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                                   $ 10 uA tail
