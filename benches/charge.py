@@ -29,12 +29,12 @@ PERIODS = 4
 MAXIMUM_STEP = 50e-12
 
 
-def deck(corner, vctrl, offsets):
+def deck(corner, vctrl, offsets, circuits=CIRCUITS):
     """bias, pfd, cp and the filter with ref and div at 50 MHz, div moved by each offset in turn."""
     vdd = CORNERS[corner][3]
     start, stop = SETTLE * PERIOD + REF_DELAY - 2e-9, (SETTLE + PERIODS) * PERIOD + REF_DELAY - 2e-9
     lines = [f"* pump charge, {corner}", kit_header(*CORNERS[corner])]
-    lines += [f".include {CIRCUITS / name}" for name in BLOCKS]
+    lines += [f".include {circuits / name}" for name in BLOCKS]
     lines += [FIXTURE, f"vdd vdd 0 {vdd}", "vss vss 0 0", reference(vdd),
               f".param offset={offsets[0]:.4e}",
               f"vdiv_src div_src vss pulse(0 {vdd} {{{REF_DELAY:.4e} + offset}} 100p 100p "
@@ -66,6 +66,7 @@ def main():
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("--vctrl", type=float)
     parser.add_argument("--offsets", type=float, nargs="+", help="ps, div after ref")
+    parser.add_argument("--circuits", type=Path, default=CIRCUITS, help="folder of trial netlists")
     parser.add_argument("--out", default="build/charge")
     args = parser.parse_args()
     vctrl = args.vctrl if args.vctrl is not None else VCTRL[args.corner]
@@ -73,7 +74,7 @@ def main():
     folder = ROOT / args.out / args.corner
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "charge.sp"
-    path.write_text(deck(args.corner, vctrl, offsets))
+    path.write_text(deck(args.corner, vctrl, offsets, args.circuits.resolve()))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     (folder / "charge.log").write_text(result.stdout)
