@@ -56,6 +56,8 @@ def deck(corner, vctrl, offsets, circuits=CIRCUITS):
                   f"tran 10p {stop:.4e} 0 {MAXIMUM_STEP:.3e}",
                   f"meas tran charge{k} integ i(vcharge) from={start:.4e} to={stop:.4e}",
                   f"meas tran drift{k} pp v(vctrl) from={start:.4e} to={stop:.4e}",
+                  f"meas tran steer{k} avg v(xcp.steer) from={start:.4e} to={stop:.4e}",
+                  f"meas tran control{k} avg v(vctrl) from={start:.4e} to={stop:.4e}",
                   "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -78,15 +80,18 @@ def main():
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     (folder / "charge.log").write_text(result.stdout)
-    charges = []
-    for k in range(len(offsets)):
-        found = re.findall(rf"^\s*charge{k}\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)
+    def measured(name):
+        found = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)
         if result.returncode != 0 or not found:
             sys.exit(f"charge run failed, see {folder / 'charge.log'}")
-        # into the filter, a period
-        charges.append(float(found[-1]) / PERIODS)
-    for offset, charge in zip(offsets, charges):
-        print(f"{args.corner} vctrl {vctrl:.3f} offset {offset * 1e12:+.1f} ps charge {charge * 1e15:+.3f} fC")
+        return float(found[-1])
+
+    # into the filter, a period
+    charges = [measured(f"charge{k}") / PERIODS for k in range(len(offsets))]
+    for k, (offset, charge) in enumerate(zip(offsets, charges)):
+        steer = measured(f"steer{k}") - measured(f"control{k}")
+        print(f"{args.corner} vctrl {vctrl:.3f} offset {offset * 1e12:+.1f} ps charge {charge * 1e15:+.3f} fC "
+              f"steer less vctrl {steer * 1e3:+.2f} mV")
     if len(offsets) > 1:
         slope, intercept = np.polyfit(offsets, charges, 1)
         print(f"{args.corner} slope {slope * 1e6:.1f} uA balance {-intercept / slope * 1e12:+.1f} ps")

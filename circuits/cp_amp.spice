@@ -2,41 +2,43 @@
 .subckt cp_amp vdd vss inp inn first out vbo ibias en
 
 * local bias from 10 uA
-XIenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                                $ logic drive, minimum length
-XIenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                                $ logic drive, minimum length
-XBn ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                                $ diode for 10 uA, Vov about 0.15 V
-XBnp bp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ 10 uA into the PMOS diode
-XBp bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58                                    $ diode for 10 uA
-XBcn vcn bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                                    $ 5 uA for the NMOS cascode bias
-XDcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                               $ low W/L puts vcn a Vdsat above the mirror
-XBcp vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                                 $ 5 uA for the PMOS cascode bias
-XDcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                               $ low W/L puts vcp a Vdsat below the sources
-XOffp bp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                                 $ disable pulls PMOS bias up
-XOffn ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                             $ disable pulls NMOS bias down
+XIenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBn ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ diode for 10 uA, Vov about 0.15 V
+XBnp bp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA into the PMOS diode
+XBp bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ diode for 10 uA
+XBcn vcn bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 5 uA for the NMOS cascode bias
+XDcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ low W/L puts vcn a Vdsat above the mirror
+XBcp vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 5 uA for the PMOS cascode bias
+XDcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ low W/L puts vcp a Vdsat below the sources
+XOffp bp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ disable pulls the PMOS bias up
+XOffn ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ disable pulls the NMOS bias down
 
 * input pairs, inn raises first and lowers out so both loops feed back into inn
-XTn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                                   $ 10 uA tail
-XN1 f1 inn tn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                                    $ NMOS pair, 8 um2 for offset
-XN2 f2 inp tn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                                    $ NMOS pair, 8 um2 for offset
-XTp tp bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58                                    $ 10 uA tail
-XP1 g1 inn tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                                $ low-Vt PMOS pair covers the bottom of the range
-XP2 g2 inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                                $ low-Vt PMOS pair covers the bottom of the range
+* 10 uA tails, 8 um2 pairs for offset, a low-Vt PMOS pair to cover the bottom of the range
+XTn tn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1 f1 inn tn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2 f2 inp tn vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTp tp bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP1 g1 inn tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP2 g2 inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* folded cascode
-XS1 f1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58                                   $ 20 uA source
-XS2 f2 bp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58                                   $ 20 uA source
-XC1 d1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58                                  $ PMOS cascode
-XC2 first vcp f2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58                               $ PMOS cascode
-XK1 d1 vcn g1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58                                    $ NMOS cascode
-XK2 first vcn g2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58                                 $ NMOS cascode
-XM1 g1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                                      $ wide-swing mirror, 20 to 25 uA
-XM2 g2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58                                      $ wide-swing mirror, 20 to 25 uA
+* folded cascode, 20 uA sources, each mirror side carrying 15 to 25 uA as the pairs hand over
+XS1 f1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XS2 f2 bp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XC1 d1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC2 first vcp f2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XK1 d1 vcn g1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XK2 first vcn g2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1 g1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 g2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stage
-XOp out vbo vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64                        $ 1.25 Icp from the pump gate, sources the down current
-XOn out first vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16                          $ sinks up to 2.5 Icp
-XCc first out sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                                     $ 0.8 pF Miller capacitor, 45 degrees or more at ff and 125 C
+XOp out vbo vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64   $ 1.25 Icp from the pump gate in op-amp A, off in op-amp B
+XOn out first vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   $ sinks up to 2.5 Icp
+XCc first out sky130_fd_pr__cap_mim_m3_1 w=28 l=28   $ 1.6 pF Miller capacitor, keeps op-amp A near 58 degrees or more with 1 pF on steer
 
-cwire_first first vss 10f $ estimated wire load
-cwire_out out vss 10f $ estimated wire load
+* estimated wire loads
+cwire_first first vss 10f
+cwire_out out vss 10f
 .ends cp_amp
