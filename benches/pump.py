@@ -72,6 +72,11 @@ def prepared(corner):
     return corner, BLOCK_BIAS
 
 
+def mismatch_sample(corner):
+    """Whether the corner's header turns the kit's mismatch models on."""
+    return re.search(r"^\.param\s+mc_mm_switch\s*=\s*1\b", corner.header.read_text(), re.I | re.M) is not None
+
+
 def pwl(name, node, times, levels):
     """A PWL logic source stepping to levels[i] (0 or 1) at times[i]."""
     volts = ["0" if level == 0 else "{vdd}" for level in levels]
@@ -263,6 +268,9 @@ def main():
         if code != SIGNOFF_CODE:
             spice.figure(f"mismatch_code{code}_pct", results[code][0].worst_pct)
             spice.figure(f"power_code{code}_mw", results[code][4] * 1e3)
+    # A mismatch sample is judged on its mismatch alone, so it skips the edge and loop-gain runs.
+    if mismatch_sample(corner):
+        return
     log = spice.run(corner, "pump_edges",
                     spice.deck(corner, "pump switch edges", *edge_deck(corner, bias)[:1], above=["cp.spice"]))
     _, names = edge_deck(corner, bias)
