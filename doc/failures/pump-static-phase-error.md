@@ -43,3 +43,13 @@ Each balance below comes from the open-loop charge bench at two offsets (-50 and
 | ff_cold (0.99 V) | +7.5 ps | +14.7 ps | +14.7 ps |
 
 The capacitor pushes every corner by about +7 ps besides removing the steer error at ss_hot, which leaves ff_cold the largest. We did not try smaller switches from the headroom budget or a shorter overlap, because the predicted error is inside the specification at every corner.
+
+The loop bench (signoff sim, split form, schematic) then reads the static phase error from its settling runs' locked tails. At N = 17 it comes out 12 to 22 ps more negative than the open-loop bench predicts, but inside the specification at every corner, and ss_hot now holds lock.
+
+| Corner | Balance at N = 16 | Balance at N = 17 | phase_error | Locked | Loop bench CPU |
+|---|---|---|---|---|---|
+| tt | -3.03 ps | -9.80 ps | 9.80 ps | yes | 324 s |
+| ss_hot | -7.00 ps | -19.29 ps | 19.29 ps | yes | 331 s |
+| ff_cold | +5.30 ps | +2.32 ps | 5.30 ps | yes | 321 s |
+
+The same runs move the model's overshoot row. At ff_cold the phase step now overshoots 10.08% against the model's 12.19%, which is 21.0% apart (8.4% in the CI run the README reports), and at ss_hot the divide step is 24.9% apart (24.5% there). The pump's charge in short pulses has changed while the model still takes its DC current (model-pump-gain.md).
