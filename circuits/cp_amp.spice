@@ -33,10 +33,11 @@ XK2 first vcn g2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 XM1 g1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 g2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output stage
+* output stage, with a zero in the compensation so that op-amp A keeps 60 degrees or more with 1 pF on steer
 XOp out vbo vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64   $ 1.25 Icp from the pump gate in op-amp A, off in op-amp B
 XOn out first vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   $ sinks up to 2.5 Icp
-XCc first out sky130_fd_pr__cap_mim_m3_1 w=28 l=28   $ 1.6 pF Miller capacitor, keeps op-amp A near 58 degrees or more with 1 pF on steer
+XCc first cz sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF Miller capacitor
+XRz cz out vss sky130_fd_pr__res_high_po w=1.41 l=14.10   $ about 3.3 kOhm, 10 squares at the filter's width, puts the zero near the output pole
 
 * estimated wire loads
 cwire_first first vss 10f
