@@ -28,28 +28,30 @@ We then tried a 2 pF MIM capacitor (31 by 31 um) from steer to vss, so that the 
 
 The capacitor loads op-amp A's output and takes its phase margin below 45 degrees at ss_hot, so we took it out again.
 
-## Attempt 3, matched switch drives, 1 pF on steer and more compensation in op-amp A
+## Attempt 3, matched switch drives, 1 pF on steer and a zero in op-amp A's compensation
 
 The N and P gates of each switch switched 20 to 80 ps apart at ss_hot, which adds to the overlap (design review, finding 11). We now drive each gate in two stages, a NAND with the enable and an inverter, in opposite order on the N and P sides and sized for their loads. The pump bench's edge run puts the N and P edges of every switch within 8.7 ps of each other at ss_hot (8.0 ps at 125 C, 8.7 ps at -40 C), 7.1 ps at ff_cold and 10.2 ps at tt and -40 C.
 
-The drives alone bring the open-loop balance to -2.1 ps at tt and +7.5 ps at ff_cold, but ss_hot stays at -37.4 ps. A 1 pF capacitor on steer (22 by 22 um) then moves ss_hot to +2.7 ps, and 2 pF gives +7.1 ps, so we kept 1 pF. It costs op-amp A its margin at 125 C (40.4 degrees at ff, 43.4 at tt and 46.5 at ss, where ss had 56.4 without it). We raised op-amp A's Miller capacitor from 0.8 to 1.6 pF (28 by 28 um), which gives 57.8, 61.9 and 65.7 degrees on the pump bench's loop-gain run with the same netlists. Op-amp B shares the cell, so the larger capacitor also loads the down-source gate. Its margin moves from 61.5 to 58.9 degrees at ff and 125 C, and the wake bench at ss_hot brings the replica within 5 mV of vref 0.168 us after a 2 us standby.
+The drives alone bring the open-loop balance to -2.1 ps at tt and +7.5 ps at ff_cold, but ss_hot stays at -37.4 ps. A 1 pF capacitor on steer (22 by 22 um) then moves ss_hot to +2.7 ps, and 2 pF gives +7.1 ps, so we kept 1 pF. It costs op-amp A its margin at 125 C (40.4 degrees at ff, 43.4 at tt and 46.5 at ss, where ss had 56.4 without it).
+
+We first raised op-amp A's Miller capacitor from 0.8 to 1.6 pF, which gave 57.8, 61.9 and 65.7 degrees, but it slowed op-amp A and the pump bench's worst mismatch rose from 0.48 to 0.79% at ss_hot and 125 C, and from 0.30 to 0.71% at tt and 125 C. Op-amp B is not the cause, because with B's capacitor back at 0.8 pF and 0.8 pF more beside op-amp A alone the figures stayed at 0.78 and 0.65%. So we kept 0.8 pF and put about 3.3 kOhm in series with it (res_high_po, 10 squares at 1.41 um), whose zero sits near the output pole. Op-amp A then keeps 61.4, 65.5 and 69.2 degrees at ff, tt and ss at 125 C, and the mismatch is back at 0.40% at ss_hot and 0.28% at tt, both at 125 C. Op-amp B shares the cell and keeps 61.8 degrees or more at 125 C.
 
 Each balance below comes from the open-loop charge bench at two offsets (-50 and 0 ps) at the corner's locked vctrl, with each corner's own slope.
 
-| Corner (vctrl) | Drives only | Drives and 1 pF | Drives, 1 pF and 1.6 pF compensation |
-|---|---|---|---|
-| tt (0.97 V) | -2.1 ps | +4.3 ps | +4.9 ps |
-| ss_hot (1.14 V) | -37.4 ps | +2.7 ps | +2.4 ps |
-| ff_cold (0.99 V) | +7.5 ps | +14.7 ps | +14.7 ps |
+| Corner (vctrl) | Drives only | Drives and 1 pF | Drives, 1 pF and 1.6 pF Miller | Drives, 1 pF and the zero resistor |
+|---|---|---|---|---|
+| tt (0.97 V) | -2.1 ps | +4.3 ps | +4.9 ps | +5.2 ps |
+| ss_hot (1.14 V) | -37.4 ps | +2.7 ps | +2.4 ps | +4.1 ps |
+| ff_cold (0.99 V) | +7.5 ps | +14.7 ps | +14.7 ps | +14.5 ps |
 
 The capacitor pushes every corner by about +7 ps besides removing the steer error at ss_hot, which leaves ff_cold the largest. We did not try smaller switches from the headroom budget or a shorter overlap, because the predicted error is inside the specification at every corner.
 
-The loop bench (signoff sim, split form, schematic) then reads the static phase error from its settling runs' locked tails. At N = 17 it comes out 12 to 22 ps more negative than the open-loop bench predicts, but inside the specification at every corner, and ss_hot now holds lock.
+The loop bench (signoff sim, split form, schematic) then reads the static phase error from its settling runs' locked tails, with the zero resistor in place. At N = 17 it comes out 12 to 24 ps more negative than the open-loop bench predicts, but inside the specification at every corner, and ss_hot now holds lock.
 
 | Corner | Balance at N = 16 | Balance at N = 17 | phase_error | Locked | Loop bench CPU |
 |---|---|---|---|---|---|
-| tt | -3.03 ps | -9.80 ps | 9.80 ps | yes | 324 s |
-| ss_hot | -7.00 ps | -19.29 ps | 19.29 ps | yes | 331 s |
-| ff_cold | +5.30 ps | +2.32 ps | 5.30 ps | yes | 321 s |
+| tt | -3.41 ps | -9.99 ps | 9.99 ps | yes | 327 s |
+| ss_hot | -7.83 ps | -19.10 ps | 19.10 ps | yes | 297 s |
+| ff_cold | +5.13 ps | +2.39 ps | 5.13 ps | yes | 364 s |
 
-The same runs move the model's overshoot row. At ff_cold the phase step now overshoots 10.08% against the model's 12.19%, which is 21.0% apart (8.4% in the CI run the README reports), and at ss_hot the divide step is 24.9% apart (24.5% there). The pump's charge in short pulses has changed while the model still takes its DC current (model-pump-gain.md).
+The same runs move the model's overshoot row, which compares the sampled model with the settling runs. At ss_hot the divide step overshoots 14.52% against the model's 10.96%, 24.5% apart as in the CI run the README reports. At ff_cold the phase step now overshoots 10.19% against the model's 12.20%, 19.7% apart against 8.4% in that run, just inside the limit. The pump's charge in short pulses has changed while the model still takes its DC current (model-pump-gain.md).
