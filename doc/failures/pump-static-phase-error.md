@@ -46,7 +46,7 @@ Each balance below comes from the open-loop charge bench at two offsets (-50 and
 
 The capacitor pushes every corner by about +7 ps besides removing the steer error at ss_hot, which leaves ff_cold the largest. We did not try smaller switches from the headroom budget or a shorter overlap, because the predicted error is inside the specification at every corner.
 
-The loop bench (signoff sim, split form, schematic) then reads the static phase error from its settling runs' locked tails, with the zero resistor in place. At N = 17 it comes out 12 to 24 ps more negative than the open-loop bench predicts, but inside the specification at every corner, and ss_hot now holds lock.
+The loop bench (signoff sim, split form, schematic) then reads the static phase error from its settling runs' locked tails, with the zero resistor in place. At N = 17 it comes out 12 to 23 ps more negative than the open-loop bench predicts, but inside the specification at every corner, and ss_hot now holds lock.
 
 | Corner | Balance at N = 16 | Balance at N = 17 | phase_error | Locked | Loop bench CPU |
 |---|---|---|---|---|---|
