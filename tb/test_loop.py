@@ -8,7 +8,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from impelo.model import F_REF
+from impelo.model import F_REF, TabulatedGain
 from impelo.plant import Controls, Plant, load_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -368,14 +368,17 @@ async def standby_during_search(dut):
 
 @cocotb.test()
 async def small_frequency_error(dut):
-    """The locked band moves so that its slow end sits 1% above the target."""
+    """The locked band's curve goes flat 1% above the target, so no control level mends it."""
     parameters = parameter_set("plant_tt_hot.json")
     loop = await start_loop(dut, parameters, 16)
     assert await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT), "no cold lock"
     await loop.cycles(MICROSECOND)
     band = loop.trace[-1].band
     target = 16 * F_REF
-    loop.plant.scale[band] = 1.01 * target / parameters.bands_hz[band][0]
+    # A scaled band would first slew several percent fast, which the 64-cycle
+    # count catches before the lasting 1% error can show.
+    loop.plant.curves[band] = TabulatedGain(parameters.volts, (1.01 * target, 1.01 * target))
+    loop.plant.scale[band] = 1.0
     moved = len(loop.trace)
     record = await loop.until(lambda r: not r.locked, 10 * MICROSECOND)
     assert record is not None, "lock is never lost"
@@ -468,23 +471,23 @@ async def unreachable(dut, divide, scale, end_band):
 
 @cocotb.test()
 async def unreachable_too_slow(dut):
-    """Every band scaled to 0.6, so band 0 tops out near 870 MHz against 900."""
+    """Every band scaled to 0.6, so band 0 tops out near 881 MHz against 900."""
     await unreachable(dut, 18, 0.6, 0)
 
 
 @cocotb.test()
 async def unreachable_too_fast(dut):
-    """Every band scaled to 1.6, so band 7 starts near 658 MHz against 600."""
-    await unreachable(dut, 12, 1.6, 7)
+    """Every band scaled to 1.8, so band 7 starts near 654 MHz against 600."""
+    await unreachable(dut, 12, 1.8, 7)
 
 
 @cocotb.test()
 async def end_band_fast_at_preset(dut):
-    """Every band scaled by 1.28, so band 7 runs near 630 MHz at the preset level against 600
-    but reaches down to 526 MHz. The search ends fast at code 7 and sets cal_fail, and the lock
+    """Every band scaled by 1.45, so band 7 runs near 683 MHz at the preset level against 600
+    but reaches down to 527 MHz. The search ends fast at code 7 and sets cal_fail, and the lock
     that follows clears it."""
     loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 12)
-    loop.plant.scale = [1.28] * 8
+    loop.plant.scale = [1.45] * 8
     record = await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT)
     await loop.cycles(5)
     loop.stop()
