@@ -121,7 +121,9 @@ Cases on the control logic
        follows the same rule.
      - The PFD part: the loop bench prints lock_ok while pfd_en is low
        (row lock_ok_in_reset). lock_detect: the logic bench, case
-       lock_ok_high_in_reset. The model: pending with the model bench.
+       lock_ok_high_in_reset. The model counts lock_ok only from the
+       release edge (acquire in impelo/model.py), which the model bench's
+       lock and relock figures use.
 
 The first loop as built
 -----------------------
