@@ -152,13 +152,18 @@ The first loop as built
        3.1 MHz, not 2 MHz.
      - misses the bandwidth
      - Re-size the filter from the measured gain and keep Icp.
-     - Pending (row bandwidth, which waits for the model bench).
+     - R is 10.0 kOhm, C1 40.1 pF and C2 1.43 pF drawn. The model bench
+       prints the crossover at N = 16 from the corner's measured Icp, filter
+       and band gain (row bandwidth, 2.285 MHz at tt in its development run).
    * - 10
      - The model's margin assumes a half-period hold and reads about 9
        degrees low.
      - erodes margin on paper
      - The margin from the exact sampled loop gain.
-     - Pending with the model bench (a pytest case against a closed form).
+     - impelo/model.py sampled_loop_gain and sampled_margin, with pytest cases
+       against the closed form without C2 (tests/test_model.py). The model
+       bench takes the worst margin over every N and every band that reaches
+       it (row phase_margin).
    * - 11
      - The PMOS switch gates fall slower than the reset pulse at ss_hot, so
        the N and P halves switch 20 to 80 ps apart.
@@ -180,7 +185,9 @@ The first loop as built
      - Op-amp B restarts from vbn = 0 after standby, 0.35 us at ss_hot.
      - erodes relock
      - Hold vbn near its running level in standby.
-     - Pending (the held-filter bench through wake).
+     - Op-amp B keeps the down source's gate in standby. The model bench's
+       wake run starts from the standby state and prints replica_settle_ns,
+       and its relock figure includes the wake charge (row relock_time).
    * - 14
      - Icp follows the supply through a 0.8 V tap, and the V-to-I resistors
        are drawn at a width the kit does not draw.
@@ -196,12 +203,18 @@ The first loop as built
        leaves out the counters.
      - erodes the model comparison
      - Instance the prescaler running, with the counters loading it.
-     - Pending (the loop bench's preset vctrl against its locked vctrl).
+     - The preset-point deck in impelo/closedloop.py runs the prescaler with
+       the counters loading it (tests/test_closedloop.py). The ten
+       transistor cycles of the loop bench start from that preset and keep
+       16 oscillator cycles a divided period.
    * - 16
      - The ring and bank nodes carry no estimated wire load.
      - erodes range
      - Estimated wire loads on every ring and bank node.
-     - Pending (the ring bench at every corner and temperature).
+     - 5 fF on each ring node and 1 fF on each bank node in circuits/vco.spice,
+       with the base capacitor cut to keep the bank ratio. The ring bench at
+       both temperatures at every corner, and at the four crossings
+       (doc/crossings.rst).
    * - 17
      - Ten transistor cycles started in lock cannot show a static phase
        error of a few picoseconds.
@@ -238,7 +251,9 @@ The first loop as built
      - erodes relock
      - Sweep margin and relock over the measured spread, with each corner's
        divider latency and the ring's phase at wake.
-     - Pending with the model bench (row relock_time).
+     - The model bench at every corner takes each corner's measured Icp,
+       filter, band gains and divider latency, and the worst of eight ring
+       phases at wake (rows relock_time and phase_margin).
    * - 22
      - At ff, 1.89 V and 125 °C the lowest band starts at 659 MHz, because
        the floor current grows by half when hot.
@@ -246,5 +261,7 @@ The first loop as built
      - The range and pump rows run at -40 and 125 °C at every corner, and
        the ring bench measures only each band's ends. The floor current
        must not grow hot, or band 7 must reach lower.
-     - The ring bench at both temperatures at every corner. Row range_low
-       is pending with 659.4 MHz (doc/failures/vco-range-fast-hot.md).
+     - Band 7 drops 32 of its 77 uA of floor current behind a switch
+       (attempt 2 in doc/failures/vco-range-fast-hot.md). The ring bench at
+       both temperatures at every corner (rows range_low, range_high and
+       band_overlap).
