@@ -26,7 +26,9 @@ marked pending has no test yet and stands in ``signoff/pending``.
        cycles and the one nearer the target is kept. The bank is graded so
        every step is the same ratio.
      - The bank: the ring bench (every band at every corner). The search:
-       pending, with the model cold-lock run and a cocotb case.
+       the logic bench (cases cold_lock at N = 12 to 18 and
+       target_below_fast_band). The model's cold-lock run is pending with
+       the model bench.
    * - 2
      - The PFD and pump run during preset, search and standby, pulling vctrl
        off mid-rail and dumping charge on the filter at wake.
@@ -46,7 +48,8 @@ marked pending has no test yet and stands in ``signoff/pending``.
        stays under about 100 ps (lock_ok). Locked after 20 clean periods. The
        64-cycle count is kept for loss only.
      - lock_ok exists in the PFD and the loop bench prints its level. The
-       cocotb cases are pending.
+       logic bench runs relock_after_standby, small_frequency_error,
+       steady_phase_error and divide_written_in_standby.
    * - 4
      - Lone NMOS or PMOS pump switches turn off at the ends of the control
        range, and neither input pair alone covers 0.5 to 0.8 V.
@@ -99,7 +102,7 @@ Cases on the control logic
      - blocks relock
      - The logic keeps a band-valid flag, cleared when a search starts and set
        when it ends. A wake with the flag clear goes to preset and search.
-     - Pending with the logic (a cocotb case with standby mid-search).
+     - The logic bench, case standby_during_search.
    * - L2
      - A lasting frequency error under 1/64 (1.56%) never moves the 64-cycle
        count by two, so loss of lock is never declared while the output is
@@ -107,7 +110,7 @@ Cases on the control logic
      - wrong clock with locked high
      - Loss of lock is also declared when lock_ok has been low for 32
        consecutive reference periods.
-     - Pending with the logic (a cocotb case with a 1% frequency error).
+     - The logic bench, case small_frequency_error.
    * - L3
      - With the PFD held in reset, up and dn are both low, so their difference
        is zero and lock_ok would read high. locked could then rise during a
@@ -117,8 +120,10 @@ Cases on the control logic
        its counters cleared while pfd_en is low, and the model's lock_ok
        follows the same rule.
      - The PFD part: the loop bench prints lock_ok while pfd_en is low
-       (row lock_ok_in_reset). lock_detect and the model: pending with the
-       logic.
+       (row lock_ok_in_reset). lock_detect: the logic bench, case
+       lock_ok_high_in_reset. The model counts lock_ok only from the
+       release edge (acquire in impelo/model.py), which the model bench's
+       lock and relock figures use.
 
 The first loop as built
 -----------------------
@@ -147,13 +152,18 @@ The first loop as built
        3.1 MHz, not 2 MHz.
      - misses the bandwidth
      - Re-size the filter from the measured gain and keep Icp.
-     - Pending (row bandwidth, which waits for the model bench).
+     - R is 10.0 kOhm, C1 40.1 pF and C2 1.43 pF drawn. The model bench
+       prints the crossover at N = 16 from the corner's measured Icp, filter
+       and band gain (row bandwidth, 2.285 MHz at tt in its development run).
    * - 10
      - The model's margin assumes a half-period hold and reads about 9
        degrees low.
      - erodes margin on paper
      - The margin from the exact sampled loop gain.
-     - Pending with the model bench (a pytest case against a closed form).
+     - impelo/model.py sampled_loop_gain and sampled_margin, with pytest cases
+       against the closed form without C2 (tests/test_model.py). The model
+       bench takes the worst margin over every N and every band that reaches
+       it (row phase_margin).
    * - 11
      - The PMOS switch gates fall slower than the reset pulse at ss_hot, so
        the N and P halves switch 20 to 80 ps apart.
@@ -166,30 +176,45 @@ The first loop as built
      - Preset reaches C1 only through R, 45 mV off after 0.5 us.
      - erodes cold lock
      - Preset C1 directly.
-     - Pending (a preset bench at every corner).
+     - C1 has its own preset switch in cp_scf. The preset bench at every
+       corner (row preset_settled) reads vctrl, C1 and vref at the first
+       band trial. In its development runs the worst error was 0.73, 4.61
+       and 0.22 mV at tt, ss_hot and ff_cold, against 280 mV at tt with the
+       switch's gates tied off.
    * - 13
      - Op-amp B restarts from vbn = 0 after standby, 0.35 us at ss_hot.
      - erodes relock
      - Hold vbn near its running level in standby.
-     - Pending (the held-filter bench through wake).
+     - Op-amp B keeps the down source's gate in standby. The model bench's
+       wake run starts from the standby state and prints replica_settle_ns,
+       and its relock figure includes the wake charge (row relock_time).
    * - 14
      - Icp follows the supply through a 0.8 V tap, and the V-to-I resistors
        are drawn at a width the kit does not draw.
      - erodes margin
      - A supply-independent reference for Icp R, resistors at the filter's
        width.
-     - Pending (the model margin sweep at every corner).
+     - A current-mode bandgap sets Icp R, and the V-to-I resistors are units
+       of the filter resistor. The bias bench (benches/bias_bench.py) reads
+       icp_ref at 1.71, 1.8 and 1.89 V at tt, 0.64% either way in its
+       development run. The model bench sweeps the margin at every corner.
    * - 15
      - The preset-point oscillator deck holds the prescaler in reset and
        leaves out the counters.
      - erodes the model comparison
      - Instance the prescaler running, with the counters loading it.
-     - Pending (the loop bench's preset vctrl against its locked vctrl).
+     - The preset-point deck in impelo/closedloop.py runs the prescaler with
+       the counters loading it (tests/test_closedloop.py). The ten
+       transistor cycles of the loop bench start from that preset and keep
+       16 oscillator cycles a divided period.
    * - 16
      - The ring and bank nodes carry no estimated wire load.
      - erodes range
      - Estimated wire loads on every ring and bank node.
-     - Pending (the ring bench at every corner and temperature).
+     - 5 fF on each ring node and 1 fF on each bank node in circuits/vco.spice,
+       with the base capacitor cut to keep the bank ratio. The ring bench at
+       both temperatures at every corner, and at the four crossings
+       (doc/crossings.rst).
    * - 17
      - Ten transistor cycles started in lock cannot show a static phase
        error of a few picoseconds.
@@ -226,7 +251,9 @@ The first loop as built
      - erodes relock
      - Sweep margin and relock over the measured spread, with each corner's
        divider latency and the ring's phase at wake.
-     - Pending with the model bench (row relock_time).
+     - The model bench at every corner takes each corner's measured Icp,
+       filter, band gains and divider latency, and the worst of eight ring
+       phases at wake (rows relock_time and phase_margin).
    * - 22
      - At ff, 1.89 V and 125 °C the lowest band starts at 659 MHz, because
        the floor current grows by half when hot.
@@ -234,5 +261,7 @@ The first loop as built
      - The range and pump rows run at -40 and 125 °C at every corner, and
        the ring bench measures only each band's ends. The floor current
        must not grow hot, or band 7 must reach lower.
-     - The ring bench at both temperatures at every corner. Row range_low
-       is pending with 659.4 MHz (doc/failures/vco-range-fast-hot.md).
+     - Band 7 drops 32 of its 77 uA of floor current behind a switch
+       (attempt 2 in doc/failures/vco-range-fast-hot.md). The ring bench at
+       both temperatures at every corner (rows range_low, range_high and
+       band_overlap).
