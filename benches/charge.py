@@ -45,10 +45,10 @@ def deck(corner, vctrl, offsets, circuits=CIRCUITS):
               "xbias vdd vss icp_ref iamp_ref ivco_ref vmid bias",
               "xivco_load ivco_ref ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1",
               "xpfd vdd vss ref div pfd_en up upb dn dnb lock_ok pfd",
-              "xcp vdd vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 pump vref cp",
+              "xcp vdd vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 pump c1_top vref cp",
               "vcharge pump vctrl 0",
-              "xlpf vctrl vss lpf",
-              f".ic v(vctrl)={vctrl} v(xlpf.c1_top)={vctrl} v(vref)={vctrl} v(pump)={vctrl}",
+              "xlpf vctrl c1_top vss lpf",
+              f".ic v(vctrl)={vctrl} v(c1_top)={vctrl} v(vref)={vctrl} v(pump)={vctrl}",
               ".options method=trap reltol=1e-4",
               ".control", "set num_threads=1", "option klu"]
     for k, offset in enumerate(offsets):

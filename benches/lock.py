@@ -48,9 +48,7 @@ def main():
     time, ref, div, vctrl = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     ref_edges = edges.crossings(time, ref, corner.vdd / 2)
     div_edges = edges.crossings(time, div, corner.vdd / 2)
-    # The run stops after lock at any point of a period, so its last divided edge may come
-    # before the reference edge it belongs to. We drop edges past the reference record.
-    div_edges = div_edges[(div_edges > div_release) & (div_edges < ref_edges[-1] + PERIOD / 2)]
+    div_edges = div_edges[div_edges > div_release]
     if div_edges.size < edges.LOCK_COUNT + 1:
         raise BenchError(f"only {div_edges.size} divided edges after the release")
     # The run stops anywhere in a period, so its last divided edge may come

@@ -131,7 +131,7 @@ def edge_deck(corner, bias):
         lines += [pwl(f"{name}_src", f"{name}_src", [0.0, on, off], levels),
                   f"Xd{name} {name}_src {name} vdd vss pfd_drive"]
     lines += [f".param vpoint={STEPS[0]}", "Vforce vctrl 0 dc {vpoint}",
-              "Xcp vdd vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl vref cp",
+              "Xcp vdd vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl vctrl vref cp",
               ".ic v(vref)={vpoint}", ".options method=trap", ".control", "set num_threads=1"]
     names = []
     for k, value in enumerate(EDGE_POINTS):
