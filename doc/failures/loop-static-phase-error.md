@@ -10,4 +10,4 @@ The split loop bench reads the static phase error from the settling runs, where 
 
 In every case the divided edge leads, and the error grows with vctrl. At ss_hot the balance at N = 17 lies beyond the 100 ps lock window, so the loop cannot hold 20 edges inside it after the divide step, and the N = 16 run ends near -110 ps while still closing on -93 ps. This is the charge the pump's steering switches inject (pump-static-phase-error.md), which the open-loop bench put at -39 ps at tt and about -75 ps at ss_hot at 0.96 V. The phase error and lock rows stay open until the pump's injection is fixed.
 
-The pump's third attempt (pump-static-phase-error.md) fixes it. The loop bench then reads 9.99 ps at tt, 19.10 ps at ss_hot and 5.13 ps at ff_cold, the larger of the N = 16 and N = 17 balances, and every corner holds lock.
+The pump's third attempt (pump-static-phase-error.md) fixes it. The loop bench then reads 9.99 ps at tt, 19.10 ps at ss_hot and 5.13 ps at ff_cold, the larger of the N = 16 and N = 17 balances, and every corner holds lock. With the re-sized filter the same bench reads 8.28 ps at tt and 19.33 ps at ss_hot.

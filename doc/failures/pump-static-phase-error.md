@@ -55,3 +55,10 @@ The loop bench (signoff sim, split form, schematic) then reads the static phase 
 | ff_cold | +5.13 ps | +2.39 ps | 5.13 ps | yes | 364 s |
 
 The same runs move the model's overshoot row, which compares the sampled model with the settling runs. At ss_hot the divide step overshoots 14.52% against the model's 10.96%, 24.5% apart as in the CI run the README reports. At ff_cold the phase step now overshoots 10.19% against the model's 12.20%, 19.7% apart against 8.4% in that run, just inside the limit. The pump's charge in short pulses has changed while the model still takes its DC current (model-pump-gain.md).
+
+After the filter was re-sized for 2 MHz and Icp came from the bandgap, we ran the loop bench again at tt and ss_hot with this pump. The figures still sit inside the specification.
+
+| Corner | Balance at N = 16 | Balance at N = 17 | phase_error | Locked | Loop bench CPU |
+|---|---|---|---|---|---|
+| tt | +0.11 ps | -8.28 ps | 8.28 ps | yes | 523 s |
+| ss_hot | -1.91 ps | -19.33 ps | 19.33 ps | yes | 415 s |
