@@ -170,8 +170,10 @@ The first loop as built
      - blocks phase error
      - Size each switch drive so both gate edges match within 10 ps at
        ss_hot.
-     - Pending (row phase_error, and the pump bench printing the gate edge
-       times).
+     - Two-stage drives in cp_core. The pump bench prints each switch's gate
+       skew, 8.7 ps at ss_hot in its development run. Row phase_error in the
+       loop bench at every corner (doc/failures/pump-static-phase-error.md,
+       attempt 3).
    * - 12
      - Preset reaches C1 only through R, 45 mV off after 0.5 us.
      - erodes cold lock
@@ -188,6 +190,8 @@ The first loop as built
      - Op-amp B keeps the down source's gate in standby. The model bench's
        wake run starts from the standby state and prints replica_settle_ns,
        and its relock figure includes the wake charge (row relock_time).
+       benches/wake.py times the replica's return within 5 mV of vref after
+       2 us of standby (doc/failures/pump-replica-wake.md).
    * - 14
      - Icp follows the supply through a 0.8 V tap, and the V-to-I resistors
        are drawn at a width the kit does not draw.
@@ -236,7 +240,9 @@ The first loop as built
      - Lowering Icp to reach 2 MHz doubles the static phase error.
      - blocks phase error
      - Reach 2 MHz with the filter and keep Icp.
-     - Pending (rows bandwidth and phase_error).
+     - Icp stays at 48.9 uA and 1 pF on steer brings the injected charge
+       into balance. Rows bandwidth (model bench) and phase_error (loop
+       bench).
    * - 20
      - The CI budget of the split form and the faults was never measured.
      - erodes the CI budget
