@@ -10,12 +10,11 @@ Xstbyn_p stby_n stby vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * bias. We drop part of it in band 7, so the lowest band still reaches below 600 MHz
 * at ff and 125 C while the other bands keep the whole floor. The floor diode and its
 * filter keep running in standby, so the filter is settled at the wake.
-Xpref ivco_ref ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18  ; 40 uA diode, long for matching, 4.8 for the floor the bands were set with
+Xpref ivco_ref ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=1 ad=1.421 as=1.421 pd=10.38 ps=10.38  ; 40 uA diode, long for matching, 4.9 for the floor the bands were set with
 Xpfloor nfloor ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; 45 uA in every band
 Xpfloor_upper pfloor_u ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.78 ps=6.78  ; 32 uA more in bands 0 to 6
 Xpfloor_band nfloor therm7 pfloor_u vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; band switch, small drop
-Xnfloor_d nfloor nfloor nfloor_s vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; floor diode, sized as the sink
-Xnfloor_d_on nfloor_s vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; matches the sink's switch
+Xnfloor_d nfloor nfloor vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; floor diode, large as the sink
 * floor filter
 * The floor carries no vctrl, so we filter the sink's gate with two RC sections near 0.8 MHz,
 * which take the noise of the beta multiplier, ivco_ref and the floor mirrors off the band
@@ -26,8 +25,11 @@ Xrfloor1 nfloor nfloor_f1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=15  ; about 11
 Xcfloor1 nfloor_f1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF, 0.2 us
 Xrfloor2 nfloor_f1 nfloor_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=60  ; about 440 kOhm, four times the first so it loads it little
 Xcfloor2 nfloor_f vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  ; 0.45 pF, 0.2 us
-Xnfloor_m pbias nfloor_f floor_sink vss sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58  ; floor sink into pbias, large for flicker, 7:8 for the floor the bands were set with
-Xnfloor_sink_en floor_sink stby_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; stops the sink in standby
+Xnfloor_m floor_sink nfloor_f vss vss sky130_fd_pr__nfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58  ; floor sink, large for flicker, 7:8 for the floor the bands were set with
+* The sink keeps its current in standby and we steer it to vdd, because stopping it moved
+* its gate through its own capacitance and the floor took the filter's time to return.
+Xnfloor_run pbias stby_n floor_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; into pbias when awake
+Xnfloor_park vdd stby floor_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; to vdd in standby, the drain near its running level
 
 * control to current
 Xnv pbias vctrl vdeg vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; wide for a low turn-on, long for flicker
@@ -36,8 +38,8 @@ Xnv_en vtail stby_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 
 * bias rails for the starve devices
 Xpbias_d pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; lvt and wide so Vsg stays near 0.9 V at 150 uA
-Xpnb nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48  ; a starve p device, six times pbias into nbias for less noise on it
-Xnbias_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32  ; a starve sink, so the ring's n side copies it 1:1
+Xpnb nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=27.84 as=27.84 pd=198.96 ps=198.96  ; two starve p devices, twelve times pbias into nbias for less noise on it
+Xnbias_d nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64  ; two starve sinks, so each sink carries half of it
 Xpbias_off pbias stby_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby pull-up
 Xnbias_off nbias stby vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; standby pull-down
 
