@@ -38,6 +38,8 @@ Every figure below comes from `benches/jitter_estimate.py CORNER` on the schemat
 | attempt 3, core alone | 3, 0.8486 | 512.6 | 10.5 | 5, 0.7551 | 655.1 | 12.9 |
 | attempt 3 | 3, 0.8518 | 512.2 | 9.4 | 6, 0.9063 | 646.5 | 9.4 |
 
+The runner at ss_hot on the design of attempt 3 gives 8.7 ps, at band 1 and 0.8544 V with 361.3 MHz/V.
+
 Each estimate took 62 to 118 CPU seconds. In attempt 3 the ring's bias share is 8.0 ps at tt and 8.1 ps at ff_cold, and the ring's own devices, the pump, the filter resistor and the assumed reference and divider give the rest. Before the attempts, the operating point of the tt bias deck puts 50.9 uA of the 64.8 uA in pbias through the floor sink and only 14.0 uA through the V-to-I device, so the floor is almost four fifths of the starve current at the locked point.
 
 To choose each step we reran a finished estimate's bias deck with the changed cells and recombined its spectra, a few seconds a try. We then weighed each device's noise by the loop's high-pass and 1/f², from 100 kHz to 30 MHz. These screening figures only pointed the way, and the table holds the full runs.
@@ -58,7 +60,7 @@ None of the attempts touches the device that turns vctrl into current or its deg
 
 ## Cost
 
-From the tt operating points, the nbias branch now carries twelve times the current in pbias where it carried the same, about 0.75 mA more, and the bias cell draws 0.10 mW more (bias bench below). That is near 1.5 mW against a power row that read about 2.7 mW of its 14 mW, from operating points and not from a power run. The bias bench (`benches/bias_bench.py`) at tt and ss_cold, against the same bench on the previous bias cell, gives the same pump reference current and mid-rail level. The start-up time at ss_cold goes from 1.62 to 1.74 us and stays 1.09 us at tt, and iamp_ref falls 2% at tt and 4% at ss_cold (10.18 against 10.40 uA, 6.81 against 7.12 uA).
+From the tt operating points, the nbias branch now carries twelve times the current in pbias where it carried the same, about 0.75 mA more, and the bias cell draws 0.10 mW more (bias bench below). That is near 1.5 mW against a power row that read 2.710 mW of its 14 mW. The power bench at tt (`signoff sim signoff/impelo.toml power --corner tt`, schematic, 235 CPU s) now reads 4.403 mW, with the oscillator at 2.480 mW and the bias at 0.366 mW, against 1.050 and 0.209 mW in the power run the datasheet quotes. The pump's share also moved, from 0.665 to 0.762 mW, with a pump change made in the meantime. The bias bench (`benches/bias_bench.py`) at tt and ss_cold, against the same bench on the previous bias cell, gives the same pump reference current and mid-rail level. The start-up time at ss_cold goes from 1.62 to 1.74 us and stays 1.09 us at tt, and iamp_ref falls 2% at tt and 4% at ss_cold (10.18 against 10.40 uA, 6.81 against 7.12 uA).
 
 ## Ring rows
 
@@ -79,5 +81,6 @@ The model bench on the same design (`signoff sim signoff/impelo.toml model --cor
 |---|---|---|---|---|---|---|
 | tt | 9.83 | 7.92 | 1.40 | 59.0 | 2.327 | 247 |
 | ff_cold | 9.19 | 7.62 | 1.16 | 45.9 | 3.000 | 301 |
+| ss_hot | 9.35 | 8.60 | 1.68 | 62.8 | 1.611 | 210 |
 
-The jitter row is met at both corners, where the model bench read 31.33 ps at tt before the attempts. We did not run the model bench at ss_hot. SSHOT
+The jitter row is met at all three corners, where the model bench read 31.33 ps at tt before the attempts.
