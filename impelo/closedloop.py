@@ -103,7 +103,8 @@ def windowed_frequency(time, wave, vdd, starts, dwell):
     result = []
     for start in starts:
         inside = rising[(rising > start + dwell / 2) & (rising < start + dwell)]
-        if inside.size < 4:
+        # Band 7 at mid-rail, slow and cold, gives three edges in a band dwell.
+        if inside.size < 3:
             raise BenchError(f"oscillator gave {inside.size} edges in the window at {start:.3e} s")
         result.append((inside.size - 1) / (inside[-1] - inside[0]))
     return np.array(result)
