@@ -471,20 +471,20 @@ async def unreachable(dut, divide, scale, end_band):
 
 @cocotb.test()
 async def unreachable_too_slow(dut):
-    """Every band scaled to 0.6, so band 0 tops out near 881 MHz against 900."""
+    """Every band scaled to 0.6, so band 0 tops out near 884 MHz against 900."""
     await unreachable(dut, 18, 0.6, 0)
 
 
 @cocotb.test()
 async def unreachable_too_fast(dut):
-    """Every band scaled to 1.8, so band 7 starts near 654 MHz against 600."""
+    """Every band scaled to 1.8, so band 7 starts near 614 MHz against 600."""
     await unreachable(dut, 12, 1.8, 7)
 
 
 @cocotb.test()
 async def end_band_fast_at_preset(dut):
-    """Every band scaled by 1.45, so band 7 runs near 683 MHz at the preset level against 600
-    but reaches down to 527 MHz. The search ends fast at code 7 and sets cal_fail, and the lock
+    """Every band scaled by 1.45, so band 7 runs near 660 MHz at the preset level against 600
+    but reaches down to 495 MHz. The search ends fast at code 7 and sets cal_fail, and the lock
     that follows clears it."""
     loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 12)
     loop.plant.scale = [1.45] * 8

@@ -87,7 +87,7 @@ The plant steps one reference period at a time with the controls the RTL set on 
 | count_loss_with_lock_ok_stuck | 125 °C | after lock, lock_ok stuck high and the band moved so its slow end is 4% above the target, so only the 64-cycle count can see the loss |
 | steady_phase_error | 125 °C | a leak answered by 150 ps of up current each period from the release on, which must never show lock |
 | unreachable_too_slow, unreachable_too_fast | 125 °C | every band scaled by 0.6 at N = 18, or by 1.8 at N = 12, so cal_fail is set and held, acquire goes on, and locked stays low |
-| end_band_fast_at_preset | 125 °C | every band scaled by 1.45 at N = 12, so band 7 runs near 683 MHz at mid-rail but reaches down to 527 MHz. cal_fail is set from the end of the search and cleared by the lock in band 7 |
+| end_band_fast_at_preset | 125 °C | every band scaled by 1.45 at N = 12, so band 7 runs near 660 MHz at mid-rail but reaches down to 495 MHz. cal_fail is set from the end of the search and cleared by the lock in band 7 |
 | band_override | 125 °C | band 3 by override at N = 17 locks with no search count |
 | lock_ok_high_in_reset | 125 °C | lock_ok forced high from reset on, and locked must not rise sooner than 20 cycles after pfd_en |
 
