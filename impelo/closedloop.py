@@ -250,7 +250,10 @@ xpll vdd vss ref clk_adc div lock_ok s0 s1 s2 band0 band1 band2 icp0 icp1 stby p
 xadc clk_adc vss bench_adc_load
 .ic v(xpll.vctrl)={vctrl_start:.4f} v(xpll.c1_top)={vctrl_start:.4f} v(xpll.vref)={vctrl_start:.4f}{ring_start(vdd, "xpll.xvco.") if awake else ""}
 .save {vectors}
-.options method=trap{f" reltol={reltol:g}" if reltol else ""}
+* Without a 1 TOhm shunt on every node the operating point falls back to a
+* transient op, which drops the .ic, because the ring's floor filter nodes hang
+* on a diode through 550 kOhm. The shunt leaks 1 pA a volt.
+.options rshunt=1e12 method=trap{f" reltol={reltol:g}" if reltol else ""}
 .control
 set num_threads=1
 option klu

@@ -64,20 +64,10 @@ FATAL = re.compile(r"^(error|.*\berror:|.*fatal|.*singular matrix|.*timestep too
                    r"|.*failed to converge|.*could not find a valid modelname)", re.I | re.M)
 
 
-# The operating point's last resort. A singular matrix in the stepping tried
-# before it only says that stepping failed, as it does where a node's one DC
-# path is a diode that the stepped sources leave off.
-OPERATING_POINT_FOUND = "Transient op finished successfully"
-STEPPING_SINGULAR = re.compile(r"^Warning: singular matrix:.*$", re.M)
-
-
 def check(returncode, path, log, text):
     """Refuse a run that exited badly or whose log holds a fatal line."""
     if returncode != 0:
         raise BenchError(f"ngspice exited with {returncode} on {path}, see {log}")
-    found = text.find(OPERATING_POINT_FOUND)
-    if found >= 0:
-        text = STEPPING_SINGULAR.sub("", text[:found]) + text[found:]
     bad = FATAL.search(text)
     if bad:
         raise BenchError(f"ngspice reported '{bad.group(0).strip()}' in {log}")

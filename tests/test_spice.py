@@ -2,6 +2,7 @@ import pytest
 
 from impelo.spice import BenchError, check
 
+# A transient op found this way drops every .ic, so the run must not stand.
 STEPPING = """Note: Starting true gmin stepping
 Warning: True gmin stepping failed
 Note: Starting source stepping
@@ -9,24 +10,19 @@ Warning: singular matrix:  check node xpll.xvco.nfloor_f1
 
 Warning: source stepping failed
 Note: Transient op started
+Note: Transient op finished successfully
 """
 
 
-def test_singular_stepping_before_a_found_operating_point_passes():
-    check(0, "deck.sp", "deck.log", STEPPING + "Note: Transient op finished successfully\n")
-
-
-def test_singular_stepping_without_an_operating_point_fails():
+def test_singular_stepping_before_a_transient_op_fails():
     with pytest.raises(BenchError, match="singular matrix"):
         check(0, "deck.sp", "deck.log", STEPPING)
 
 
-def test_singular_matrix_in_the_transient_fails():
-    text = STEPPING + "Note: Transient op finished successfully\nWarning: singular matrix:  check node x\n"
-    with pytest.raises(BenchError, match="singular matrix"):
-        check(0, "deck.sp", "deck.log", text)
-
-
 def test_timestep_too_small_fails():
     with pytest.raises(BenchError, match="(?i)timestep too small"):
-        check(0, "deck.sp", "deck.log", "Note: Transient op finished successfully\ndoAnalyses: TRAN:  Timestep too small\n")
+        check(0, "deck.sp", "deck.log", "doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_clean_log_passes():
+    check(0, "deck.sp", "deck.log", "Note: Dynamic gmin stepping completed\n")
