@@ -18,7 +18,10 @@ def main(run_folder, output):
     threshold = ref.max() / 2
     ref_edges = edges.crossings(time, ref, threshold)
     div_edges = edges.crossings(time, div, threshold)
-    errors = edges.phase_errors(ref_edges, div_edges[div_edges > ref_edges[1]])
+    # The run stops anywhere in a period, so a last divided edge may have no reference edge.
+    period = ref_edges[1] - ref_edges[0]
+    div_edges = div_edges[(div_edges > ref_edges[1]) & (div_edges < ref_edges[-1] + period / 2)]
+    errors = edges.phase_errors(ref_edges, div_edges)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     top.plot(time * 1e6, vctrl, linewidth=0.5)
