@@ -11,7 +11,8 @@ A switched-capacitor filter makes that voltage (vref) by averaging vctrl at
 the reference rate.
 
 Every figure below is from ngspice on the schematic (no block is drawn yet),
-and names the bench and corner that made it. Corners are tt (1.8 V, 27 C),
+or from the loop model fed by schematic runs, and names the bench and corner
+that made it. Corners are tt (1.8 V, 27 C),
 ss_hot (1.71 V, 125 C, high R and C) and ff_cold (1.89 V, -40 C, low R and C).
 
 Ports
@@ -57,7 +58,7 @@ Ports
      - low holds the PFD in reset with every pump switch open
    * - preset
      - in
-     - ties vctrl and vref to the buffered mid-rail level
+     - ties vctrl, C1 and vref to the buffered mid-rail level
    * - div_rst
      - in
      - holds the counters and the prescaler in reset
@@ -74,37 +75,41 @@ Blocks
      - Notes
    * - Bias
      - bias.spice
-     - 25 MOSFETs
-     - beta multiplier with start-up; icp_ref is 0.8 V (a supply ratio) over
-       res_high_po, so Icp R holds within 5.5% over the corners
+     - 38 MOSFETs, 14 resistors, 9 pnp
+     - beta multiplier with start-up at four times the mirror current for low
+       noise. A current-mode bandgap sets 0.756 V over three units of the
+       filter resistor, so Icp R holds within 0.7% over the supply at tt
        (benches/bias_bench.py)
    * - PFD
      - pfd.spice
      - 120 MOSFETs
      - static flip-flops, reset through two inverters, matched true and
-       complement drives, lock window cell (a development run, not kept in
-       the project, gave reset pulses of 230 ps at tt and 330 ps at ss_hot)
+       complement drives, lock window cell
    * - Pump core
      - cp_core.spice
-     - 85 MOSFETs
-     - sources of 120 um2, transmission-gate switches, steering and replica
+     - 107 MOSFETs, 2 MIM
+     - sources of 120 um2, transmission-gate switches with two-stage drives
+       matched within 10 ps, 1 pF on the steering node, replica
    * - Pump op-amp
      - cp_amp.spice
-     - 28 MOSFETs, used twice
-     - nfet_01v8 and pfet_01v8_lvt input pairs into a folded cascode
+     - 27 MOSFETs, used twice
+     - nfet_01v8 and pfet_01v8_lvt input pairs into a folded cascode, 0.8 pF
+       Miller capacitor with a 3.3 kOhm zero resistor
    * - Switched-capacitor filter
      - cp_scf.spice
-     - 58 MOSFETs
-     - 100 fF sampling and 400 fF holding MIM, non-overlapping phases
+     - 60 MOSFETs, 2 MIM
+     - 100 fF sampling and 400 fF holding MIM, non-overlapping phases, preset
+       switches for vref and C1
    * - Loop filter
      - lpf.spice
-     - 1 resistor, 16 MIM
-     - R = 15.7 kOhm, C1 = 25.9 pF, C2 = 0.87 pF (1.04 pF with the node's
-       parasitics)
+     - 1 resistor, 21 MIM
+     - R = 10.0 kOhm, C1 = 40.1 pF, C2 = 1.43 pF drawn (1.666 pF with every
+       load, loop bench at tt)
    * - Oscillator
      - vco.spice
-     - 101 MOSFETs, 105 MIM
-     - three-stage current-starved ring, graded 3-bit bank of about 14% a step
+     - 103 MOSFETs, 3 resistors, 107 MIM
+     - three-stage current-starved ring, graded 3-bit bank of about 14% a
+       step, floor current filtered by two RC sections
    * - Prescaler
      - presc.spice
      - 40 MOSFETs
@@ -122,14 +127,14 @@ Results
 -------
 
 The figures of the rows come from the clean-clone CI run (``signoff run
-signoff/impelo.toml``) of the committed design, on the schematic. The range
-and pump rows run at -40 and 125 C at each corner's process and supply.
+signoff/impelo.toml``) of commit 3912098, on the schematic. The range and pump
+rows run at -40 and 125 C at each corner's process and supply.
 
 Oscillator (ring bench)
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The ring bench measures only the two ends of each band, which is what the
-rows need.
+rows need. The model bench measures the whole curves.
 
 .. list-table::
    :header-rows: 1
@@ -139,35 +144,35 @@ rows need.
      - Highest band at 1.3 V (MHz, at least 900)
      - Smallest overlap (% of a span, at least 10)
    * - tt process and supply, -40 C
-     - 326.6
-     - 1377.3
-     - 64.5
+     - 212.9
+     - 1367.6
+     - 46.8
    * - tt process and supply, 125 C
-     - 411.0
-     - 1450.3
-     - 44.8
+     - 341.1
+     - 1473.6
+     - 31.3
    * - ss_hot process and supply, -40 C
-     - 196.6
-     - 947.5
-     - 62.6
+     - 124.6
+     - 957.3
+     - 50.2
    * - ss_hot process and supply, 125 C
-     - 256.7
-     - 1020.3
-     - 44.3
+     - 215.5
+     - 1062.0
+     - 33.1
    * - ff_cold process and supply, -40 C
-     - 554.6
-     - 2020.3
-     - 65.6
+     - 370.5
+     - 1971.3
+     - 42.5
    * - ff_cold process and supply, 125 C
-     - 659.4
-     - 2048.3
-     - 44.5
+     - 551.3
+     - 2029.8
+     - 30.4
 
-At ff and 125 C the lowest band starts over 600 MHz, because the floor
-current follows the beta multiplier and grows by half when hot
-(doc/failures/vco-range-fast-hot.md). The band step is about 14%, because
-seven equal steps of 17% would span more than the whole range
-(doc/failures/vco-band-step.md).
+Band 7 drops 32 of its 77 uA of floor current, because the floor follows the
+beta multiplier and grows by half when hot, which would put the lowest band
+over 600 MHz at ff and 125 C (doc/failures/vco-range-fast-hot.md). The band
+step is about 14%, because seven equal steps of 17% would span more than the
+whole range (doc/failures/vco-band-step.md).
 
 Pump (pump bench, icp code 1)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -178,29 +183,66 @@ Pump (pump bench, icp code 1)
    * - Corner and temperature
      - Worst mismatch over 0.45 to 1.3 V (%, at most 1)
      - Icp (uA)
+     - Switch gate skew (ps)
    * - tt process and supply, -40 C
-     - 0.167
-     - 49.7
+     - 0.165
+     - 49.9
+     - 10.2
    * - tt process and supply, 125 C
-     - 0.280
-     - 46.7
+     - 0.285
+     - 46.9
+     - 7.3
    * - ss_hot process and supply, -40 C
-     - 0.238
-     - 41.4
+     - 0.201
+     - 43.8
+     - 8.7
    * - ss_hot process and supply, 125 C
-     - 0.454
-     - 39.1
+     - 0.376
+     - 41.1
+     - 8.0
    * - ff_cold process and supply, -40 C
-     - 0.116
-     - 61.1
+     - 0.125
+     - 58.4
+     - 7.0
    * - ff_cold process and supply, 125 C
-     - 0.314
-     - 57.0
+     - 0.325
+     - 55.0
+     - 6.4
 
-The stretch row on a fixed-seed mismatch run is unmet: the worst of 20
-samples at tt is 3.22% against 3%. It gates nothing. The pump bench also
-prints each op-amp's gain and margin and each switch's drop beside the
-mismatch.
+The stretch row on a fixed-seed mismatch run is met: the worst of 20 samples
+at tt is 2.245% against 3%. The pump bench also prints each op-amp's gain and
+margin and each switch's drop beside the mismatch.
+
+Preset (preset bench)
+~~~~~~~~~~~~~~~~~~~~~
+
+The split loop starts from 0 V with the supply, waits 50 reference cycles for
+the bias and holds preset for 25. The row reads vctrl, C1 and vref against
+vmid when the first band trial starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Worst error at the first trial (mV)
+     - at most 10
+     - 0.78
+     - 5.12
+     - 0.22
+   * - Settled within 10 mV after preset rises (us)
+     -
+     - 0.324
+     - 0.410
+     - 0.234
+   * - CPU (s)
+     -
+     - 20
+     - 20
+     - 23
 
 Whole transistor loop (lock bench, tt)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -210,7 +252,9 @@ vctrl as the sequencer will. pfd_en rises 0.3 ns after a reference edge, and
 div_rst falls 0.75 ns before it, so the first divided edge lags the next
 reference edge by about 1 ns. The ring's phase when div_rst falls moves that
 edge by up to one oscillator period, so the bench prints the error it starts
-from. doc/lock_transient.png shows the run.
+from. The run stops 23 periods after lock_ok has held for 20, and the phase
+error is the mean of the 20 edges after the flag. doc/lock_transient.png shows
+the run.
 
 .. list-table::
    :header-rows: 1
@@ -218,17 +262,19 @@ from. doc/lock_transient.png shows the run.
    * - Figure
      - tt
    * - Band and preset vctrl (V)
-     - 3, 0.862
+     - 3, 0.855
    * - Phase error at the first divided edge (ps)
-     - 1161.5
+     - 1043.3
    * - Locked (row lock_typical)
      - 1
    * - Lock flagged after the release (us)
-     - 0.96
-   * - Mean phase error of the last 20 edges (ps)
-     - -44.3
+     - 0.92
+   * - Mean phase error of the 20 edges after the flag (ps)
+     - -39.5
+   * - Run stopped after the release (us)
+     - 1.39
    * - CPU (s)
-     - 1694
+     - 707
 
 Split loop (loop bench)
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -256,48 +302,48 @@ R, C1, C2 and curve, against the settling runs.
    * - Locked (row lock)
      - 1
      - 1
-     - 0
+     - 1
      - 1
    * - Static phase error (ps)
      - at most 30
-     - 50.71
-     - none
-     - 37.25
+     - 8.94
+     - 18.80
+     - 7.61
    * - Balance at N = 16 (ps)
-     - 
-     - -18.8
-     - -92.8
-     - -18.1
+     -
+     - -0.76
+     - 0.09
+     - 7.61
    * - Balance at N = 17 (ps)
-     - 
-     - -50.7
-     - -146.1
-     - -37.2
+     -
+     - -8.94
+     - -18.80
+     - 3.61
    * - Reference spur (dBc)
      - at most -35
-     - -52.9
-     - none
-     - -50.6
+     - -54.7
+     - -56.2
+     - -54.0
    * - Phase step settling, runs and model (us)
-     - 
-     - 0.42, 0.36
-     - 0.54, 0.46
-     - 0.32, 0.30
+     -
+     - 0.50, 0.52
+     - 0.64, 0.62
+     - 0.40, 0.44
    * - Divide step settling, runs and model (us)
-     - 
-     - 0.58, 0.48
-     - 0.92, 0.76
-     - 0.44, 0.36
+     -
+     - 0.72, 0.66
+     - 1.02, 0.94
+     - 0.56, 0.52
    * - Model against runs, settling (%)
      - at most 20
-     - 17.2
-     - 17.4
-     - 18.1
+     - 8.3
+     - 7.8
+     - 10.0
    * - Model against runs, overshoot (%)
      - at most 20
-     - 16.3
-     - 24.5
-     - 8.4
+     - 14.4
+     - 15.1
+     - 10.9
    * - lock_ok while pfd_en is low (V)
      - at most 0.18
      - 0.000
@@ -309,26 +355,90 @@ R, C1, C2 and curve, against the settling runs.
      - 16 to 16, 1
      - 16 to 16, 1
    * - Divider latency (ns)
-     - 
-     - 1.54
-     - 1.79
-     - 1.36
+     -
+     - 1.56
+     - 1.80
+     - 1.38
    * - Icp up (uA), R (kOhm), C1 (pF)
-     - 
-     - 48.8, 15.67, 25.88
-     - 38.8, 18.71, 29.13
-     - 60.9, 13.09, 22.87
+     -
+     - 49.0, 9.99, 40.12
+     - 41.0, 11.95, 45.05
+     - 58.3, 8.35, 35.48
    * - CPU (s)
-     - 
-     - 1051
-     - 983
-     - 1145
+     -
+     - 548
+     - 564
+     - 611
 
-At ss_hot the static phase error balances beyond the 100 ps window after the
-divide step, so that corner neither holds lock nor gives a spur figure
-(doc/failures/loop-static-phase-error.md). The model settles sooner and
-overshoots less than the runs, because it takes the pump's DC current and has
-no loop latency (doc/failures/model-pump-gain.md).
+Loop model (model bench)
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench gives the sampled loop model its parameters from short
+transistor runs at the corner, then runs the band search as the logic does,
+cold lock at every N, relock after 100 us of standby from the standby state
+with the worst of eight ring phases at wake, the exact sampled loop gain and
+the jitter estimate. doc/model.md describes it. The jitter estimate takes the
+ring's impulse sensitivity from charge kicks in one transient and its device
+noise from .noise at frozen points of the cycle, and shapes the pump, filter
+resistor and assumed reference and divider noise by the loop.
+doc/phase_noise_tt.png shows the estimate at tt by source. It was drawn by
+benches/phase_noise_plot.py from a run of ``benches/jitter_estimate.py tt``
+at commit 3912098, which takes the drawn filter and the nominal Icp and gives
+9.41 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Jitter, 10 kHz to 25 MHz (ps rms)
+     - at most 12
+     - 9.83
+     - 9.35
+     - 9.19
+   * - of it the ring's bias rails (ps)
+     -
+     - 8.39
+     - 7.30
+     - 7.89
+   * - Cold lock from reset, worst N (us)
+     - at most 10
+     - 7.92 (N = 15)
+     - 8.60 (N = 17)
+     - 7.62 (N = 17)
+   * - Relock after 100 us of standby, worst N (us)
+     - at most 2
+     - 1.40
+     - 1.68
+     - 1.16
+   * - Bandwidth at N = 16 (MHz)
+     - 1.6 to 2.4 at tt
+     - 2.327
+     - 1.611
+     - 3.000
+   * - Phase margin, worst N and band (degrees, stretch)
+     - at least 55
+     - 59.0
+     - 62.8
+     - 45.9
+   * - Oscillator gain at N = 16 (MHz/V)
+     -
+     - 498.7
+     - 343.5
+     - 641.1
+   * - CPU (s)
+     -
+     - 279
+     - 254
+     - 315
+
+The stretch phase margin misses at ff_cold, where the band gains are highest
+and the loop crosses at 3 MHz. It gates nothing and stands in signoff/pending.
+At ff_cold the search ends at band 7 for N = 12 to 14 with cal_fail raised
+at mid-rail, and the loop then locks in that band, which clears it.
 
 Power (power bench, tt, N = 18, started in lock)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -342,28 +452,35 @@ cycles before ten are averaged.
    * - Block
      - Power (mW)
    * - Bias
-     - 0.209
+     - 0.366
    * - PFD
-     - 0.039
+     - 0.044
    * - Pump with op-amps and switched-capacitor filter
-     - 0.665
+     - 0.762
    * - Oscillator
-     - 1.050
+     - 2.480
    * - Prescaler
      - 0.074
    * - Counters
-     - 0.086
+     - 0.087
    * - Buffer into the sampling switch
-     - 0.586
+     - 0.589
    * - Total (limit 14)
-     - 2.710
+     - 4.403
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs the ring, pump, preset and power benches once, outside
+CI, at slow and cold, fast and hot at 1.71 V, and with the passives against
+the transistors. Every row held there (doc/crossings.rst, from the runs at
+commit dc438ab).
 
 Not measured yet
 ~~~~~~~~~~~~~~~~
 
-Jitter, cold lock and relock times, the bandwidth and the phase margin over
-corners need the model bench, which is not built. Nothing is drawn, so no
-figure is from an extracted layout.
+Nothing is drawn, so no figure is from an extracted layout, and the logic has
+not been through the stock flow.
 
 Control logic
 -------------

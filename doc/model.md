@@ -48,26 +48,27 @@ The bench also writes model_parameters.json in its run folder with every paramet
 
 ## Results
 
-From `signoff sim signoff/impelo.toml model` at each corner, on the schematic with the filter of R 10.0 kOhm and C1 40.1 pF drawn. The bench stops at the jitter step, because the pump deck in impelo/jitter.py still instantiates cp without its C1 port, so these runs give no jitter figure and signoff takes none of their rows. The figures below are the ones each run printed before it stopped.
+From the model bench in the clean-clone CI run of commit 3912098 (`signoff run signoff/impelo.toml`), on the schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| lock_us | 8.06 (N = 15) | 8.62 (N = 14) | 7.62 (N = 17) | at most 10 |
-| relock_us | 1.42 (N = 17) | 1.68 (N = 16) | 1.18 (N = 12) | at most 2 |
-| phase_margin_deg | 64.5 (N = 13, band 6) | 65.1 (N = 15, band 2) | 63.2 (N = 13, band 6) | at least 55 |
-| bandwidth_mhz | 2.184 | 1.501 | 2.868 | 1.6 to 2.4 at tt |
-| icp_ua | 49.11 | 41.04 | 58.35 | |
-| r_kohm, c1_pf, c2_pf | 9.989, 40.12, 1.666 | 11.934, 45.10, 1.844 | 8.349, 35.48, 1.490 | |
-| reset_ps | 229.0 | 322.8 | 173.9 | |
-| latency_ns | 1.540 | 1.781 | 1.357 | |
-| droop_mv | 0.01 | -1.09 | 0.01 | |
-| droop_vref_mv | 0.25 | -0.08 | 0.45 | |
-| replica_settle_ns | 306.0 | 222.8 | 307.3 | |
-| wake_charge_fc | -21.55 | 28.50 | -14.62 | |
-| cal_fail | 0 | 1 | 1 | |
+| jitter_ps | 9.83 | 9.35 | 9.19 | at most 12 |
+| lock_us | 7.92 (N = 15) | 8.60 (N = 17) | 7.62 (N = 17) | at most 10 |
+| relock_us | 1.40 (N = 15) | 1.68 (N = 14) | 1.16 (N = 15) | at most 2 |
+| phase_margin_deg | 59.0 (N = 18, band 1) | 62.8 (N = 16, band 0) | 45.9 (N = 16, band 4) | at least 55, stretch |
+| bandwidth_mhz | 2.327 | 1.611 | 3.000 | 1.6 to 2.4 at tt |
+| icp_ua | 49.11 | 41.19 | 58.36 | |
+| r_kohm, c1_pf, c2_pf | 9.990, 40.12, 1.666 | 11.947, 45.05, 1.852 | 8.349, 35.48, 1.490 | |
+| reset_ps | 217.6 | 313.4 | 161.7 | |
+| latency_ns | 1.560 | 1.799 | 1.377 | |
+| droop_mv | -0.00 | -1.09 | 0.01 | |
+| droop_vref_mv | -0.13 | -0.08 | 0.42 | |
+| replica_settle_ns | 280.6 | 220.9 | 174.8 | |
+| wake_charge_fc | -40.26 | 28.80 | 9.46 | |
+| cal_fail | 0 | 0 | 1 | |
 
-cal_fail at ss_hot and ff_cold marks a search that ended at an end band still on the wrong side at the preset level. That band still reaches the target higher or lower on its curve, and the model locks in it.
+cal_fail at ff_cold marks a search that ended at band 7 still fast at the preset level for N = 12 to 14. That band still reaches the target lower on its curve, and the model locks in it.
 
-With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch) the droop is 100 mV at tt and 115 mV at ss_hot, and relock takes 2.00 us at tt and 2.52 us at ss_hot.
+The phase margin is taken over every band that reaches each N, each at its lock level, so it includes bands the search would not keep. At ff_cold the worst is band 4 at N = 16.
 
-Before the filter was re-sized (R 15.7 kOhm, C1 25.9 pF), whole runs gave jitter of 28.27 ps at tt, 11.97 ps at ss_hot and 39.27 ps at ff_cold, most of it from the ring's bias, and took 162, 153 and 204 CPU seconds.
+With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch) a development run of the model bench on a patched copy read relock 2.52 us at ss_hot.
