@@ -11,7 +11,7 @@ from benches.loop import latency_deck, pump_deck, split_loop, subcircuit, wavefo
 from impelo import edges, model
 from impelo.closedloop import F_REF, FIXTURE, PERIOD, REF_DELAY, bits, level, steps
 from impelo.jitter import Loop, estimate
-from impelo.parameters import held_droop, ramp_curve, settling_time
+from impelo.parameters import NotSettledError, held_droop, ramp_curve, settling_time
 from impelo.spice import CIRCUITS, bench, BenchError, Corner, deck, figure, measures, run, table
 from impelo.splitloop import both_high_widths, divider_latency, fit_filter, period_charges
 from impelo.edges import MeasurementError
@@ -452,9 +452,16 @@ def main():
     time, columns = waveforms(corner.workdir / "wake.dat", 7)
     ref, up_wave, dn_wave, vctrl, c1, vref, vbn = columns
     samples = [edge_time(cycle) - QUIET for cycle in range(times.wake, times.last + 1)]
+    wake = edge_time(times.wake) + model.CLOCK_TO_OUTPUT
+    # A vbn that stays off its running level through the record is a result,
+    # printed as replica_settled = 0, and the wake charges below still carry it.
     try:
-        wake = edge_time(times.wake) + model.CLOCK_TO_OUTPUT
         replica = settling_time(time, vbn, wake, vbn_running, REPLICA_BAND)
+    except NotSettledError:
+        replica = None
+    except MeasurementError as error:
+        raise BenchError(f"wake run: {error}") from error
+    try:
         woken = period_charges(time, vctrl, c1, samples, loop_filter)
     except MeasurementError as error:
         raise BenchError(f"wake run: {error}") from error
@@ -491,7 +498,9 @@ def main():
     figure("droop_mv", droop.vctrl * 1e3, 2)
     figure("droop_c1_mv", droop.c1 * 1e3, 2)
     figure("droop_vref_mv", droop.vref * 1e3, 2)
-    figure("replica_settle_ns", replica * 1e9, 1)
+    figure("replica_settled", int(replica is not None), 0)
+    if replica is not None:
+        figure("replica_settle_ns", replica * 1e9, 1)
     figure("wake_charge_fc", float(np.sum(kicks)) * 1e15, 2)
 
     # Loop gain at N = 16, and the margin over every N and every band that reaches it
@@ -523,10 +532,15 @@ def main():
                                     loop_filter=loop_filter, pump=pump, periods=ACQUIRE_PERIODS)
             cold.append((started.lock_time, divide, search.code, search.cal_fail, search.cycles))
             for phase in WAKE_PHASES:
-                woke = model.acquire(gain, divide, locked[divide] + droop.vctrl, model.CLAMP_WAIT, latency,
-                                     phase=phase, loop_filter=loop_filter, pump=pump,
-                                     across=droop.vctrl - droop.c1, kicks=kicks, periods=ACQUIRE_PERIODS)
-                warm.append((woke.lock_time, divide, phase, woke.initial_error))
+                # A relock still unlocked at the end of the record gives the
+                # record's end, a lower bound, and relock_in_record = 0.
+                try:
+                    woke = model.acquire(gain, divide, locked[divide] + droop.vctrl, model.CLAMP_WAIT,
+                                         latency, phase=phase, loop_filter=loop_filter, pump=pump,
+                                         across=droop.vctrl - droop.c1, kicks=kicks, periods=ACQUIRE_PERIODS)
+                    warm.append((woke.lock_time, divide, phase, woke.initial_error, True))
+                except model.NoLockError as error:
+                    warm.append((error.bound, divide, phase, float("nan"), False))
     except ValueError as error:
         raise BenchError(f"model: {error}") from error
     slowest = max(cold)
@@ -534,11 +548,13 @@ def main():
     figure("lock_n", slowest[1], 0)
     figure("search_cycles", max(entry[4] for entry in cold), 0)
     figure("cal_fail", int(any(entry[3] for entry in cold)), 0)
-    slowest = max(warm)
+    slowest = max(warm, key=lambda entry: entry[:3])
+    figure("relock_in_record", int(all(entry[4] for entry in warm)), 0)
     figure("relock_us", slowest[0] * 1e6)
     figure("relock_n", slowest[1], 0)
     figure("relock_phase", slowest[2], 3)
-    figure("relock_initial_error_ps", slowest[3] * 1e12, 1)
+    if slowest[4]:
+        figure("relock_initial_error_ps", slowest[3] * 1e12, 1)
 
     parameters = {
         "run": f"model bench, corner {corner.name}, {corner.vdd} V, {corner.temp} C, schematic",

@@ -399,6 +399,14 @@ def band_search(frequencies, divide, latency, f_ref=F_REF):
     return Search(code=kept, trials=trials, finals=finals, cal_fail=False)
 
 
+class NoLockError(ValueError):
+    """The loop has not held lock by the end of the record, which bounds its lock time from below."""
+
+    def __init__(self, message, bound):
+        super().__init__(message)
+        self.bound = bound
+
+
 @dataclass
 class Acquire:
     lock_time: float  # from the start of the sequence, or the wake, to the lock flag
@@ -422,7 +430,8 @@ def acquire(gain, divide, vctrl, start_cycles, latency, phase=0.0, loop_filter=F
                    f_ref=f_ref, across=across, kicks=kicks)
     found = lock(run.error_time, run.phase_error)
     if found is None or not found.holds:
-        raise ValueError(f"the loop does not hold lock within {periods} periods at N = {divide}")
+        raise NoLockError(f"the loop does not hold lock within {periods} periods at N = {divide}",
+                          bound=(start_cycles + 1) * period + float(run.error_time[-1]))
     return Acquire(lock_time=(start_cycles + 1) * period + found.flag_time, initial_error=offset, run=run)
 
 

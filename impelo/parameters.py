@@ -69,6 +69,10 @@ def ramp_curve(time, wave, vctrl, threshold, rising, falling, grid, lags=LAGS):
     return RampCurve(volts=grid.copy(), hertz=hertz, lag=float(lag))
 
 
+class NotSettledError(MeasurementError):
+    """The value is still outside its band at the end of the record."""
+
+
 def settling_time(time, value, start, final, tolerance):
     """Time from start until the value stays within tolerance of final to the end of the record."""
     time = checked_series(time, "time")
@@ -85,7 +89,7 @@ def settling_time(time, value, start, final, tolerance):
     if outside.size == 0:
         return 0.0
     if outside[-1] == np.count_nonzero(after) - 1:
-        raise MeasurementError("the value does not settle within the record")
+        raise NotSettledError("the value does not settle within the record")
     return float(time[after][outside[-1] + 1] - start)
 
 

@@ -3,7 +3,7 @@ import pytest
 
 from impelo import model
 from impelo.edges import MeasurementError
-from impelo.parameters import drift, held_droop, ramp_curve, settling_time
+from impelo.parameters import NotSettledError, drift, held_droop, ramp_curve, settling_time
 
 FILTER = model.Filter(r=10e3, c1=40e-12, c2=1.6e-12)
 NODES = ("vctrl", "c1", "vref")
@@ -45,6 +45,15 @@ def test_settling_time_counts_from_the_start_to_the_last_exit():
     assert settling_time(time, value, 0.0, 0.0, np.exp(-3)) == pytest.approx(300e-9, abs=1.5e-9)
     with pytest.raises(MeasurementError):
         settling_time(time, np.sin(time * 1e8), 0.0, 0.0, 0.5)
+
+
+def test_only_a_value_still_off_at_the_end_is_not_settled():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(NotSettledError):
+        settling_time(time, np.sin(time * 1e8), 0.0, 0.0, 0.5)
+    with pytest.raises(MeasurementError) as error:
+        settling_time(time, np.zeros_like(time), 2e-6, 0.0, 0.5)
+    assert not isinstance(error.value, NotSettledError)
 
 
 # Droop

@@ -31,7 +31,7 @@ Phase margin and bandwidth come from the exact sampled loop gain (finding 10 of 
 |---|---|
 | jitter_ps | integrated rms jitter, 10 kHz to 25 MHz, at N = 16 |
 | lock_us | cold lock from rst_n, worst N |
-| relock_us | relock from the wake after 100 us of standby, worst N and ring phase |
+| relock_us, relock_in_record | relock from the wake after 100 us of standby, worst N and ring phase. A relock still unlocked after the model's 400 periods prints the record's end, a lower bound, with relock_in_record = 0 |
 | phase_margin_deg | worst N and band |
 | bandwidth_mhz | crossover of the sampled loop gain at N = 16 |
 | icp_ua, mismatch_pct | pump current and (Iup - Idn) / Icp at the N = 16 level |
@@ -39,7 +39,7 @@ Phase margin and bandwidth come from the exact sampled loop gain (finding 10 of 
 | r_kohm, c1_pf, c2_pf | the fitted filter |
 | latency_ns | divider latency |
 | droop_mv, droop_c1_mv, droop_vref_mv | change of vctrl, C1 and vref over the standby |
-| replica_settle_ns | op-amp B's vbn back within 2 mV of its running level after the wake |
+| replica_settled, replica_settle_ns | 1 when op-amp B's vbn comes back within 2 mV of its running level after the wake, and the time it takes. A vbn still off at the end of the wake run prints 0 and no time |
 | wake_charge_fc | charge the wake puts on the filter beyond the running pump's own |
 | cal_fail | 1 where the search ends at an end code still on the wrong side, which a lock clears |
 | *_cpu_s | CPU seconds of each stage and of the whole bench |
@@ -71,4 +71,4 @@ cal_fail at ff_cold marks a search that ended at band 7 still fast at the preset
 
 The phase margin is taken over every band that reaches each N, each at its lock level, so it includes bands the search would not keep. At ff_cold the worst is band 4 at N = 16.
 
-With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch) a development run of the model bench on a patched copy read relock 2.52 us at ss_hot.
+With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch), development runs of the model bench on a patched copy read relock 2.52 us at ss_hot. At tt, vbn did not settle in the wake run, and the loop had not relocked by the end of the record (relock_us = 8.22, a lower bound).
