@@ -310,7 +310,7 @@ set num_threads=1
     return deck(corner, "pump currents at the preset levels", body, above=["cp.spice"])
 
 
-def filter_deck(corner, loop_text, vctrl_start):
+def filter_deck(corner, loop_text, vctrl_start, vctrl_net="vctrl", c1_net="c1_top"):
     """Current injected into vctrl with the pump idle, at each static level of ref."""
     vdd = corner.vdd
     body = FIXTURE + f"""
@@ -329,17 +329,17 @@ vdnb dnb 0 dc {vdd}
     # The holding resistors set the operating point and are fitted out as a conductance.
     body += without(loop_text, ("xpfd",)) + f"""
 vhold hold 0 dc {vctrl_start:.4f}
-rhold hold vctrl {FILTER_BIAS:.4e}
+rhold hold {vctrl_net} {FILTER_BIAS:.4e}
 rhold_vref hold vref {FILTER_BIAS:.4e}
-iinject 0 vctrl dc 0 ac 1
+iinject 0 {vctrl_net} dc 0 ac 1
 .control
 set num_threads=1
 ac dec {FILTER_POINTS} {FILTER_BAND[0]:.4e} {FILTER_BAND[1]:.4e}
-wrdata filter_low.dat v(vctrl) v(c1_top)
+wrdata filter_low.dat v({vctrl_net}) v({c1_net})
 destroy all
 alter vreference dc = {vdd}
 ac dec {FILTER_POINTS} {FILTER_BAND[0]:.4e} {FILTER_BAND[1]:.4e}
-wrdata filter_high.dat v(vctrl) v(c1_top)
+wrdata filter_high.dat v({vctrl_net}) v({c1_net})
 .endc
 """
     return deck(corner, "loop filter and its loads on vctrl", body, above=["cp.spice"])

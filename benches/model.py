@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from benches.loop import latency_deck, pump_deck, split_loop, subcircuit, waveforms, without
+from benches.loop import (FILTER_RESIDUAL, filter_deck, latency_deck, pump_deck, split_loop, subcircuit,
+                          waveforms, without)
 from impelo import edges, model
 from impelo.closedloop import F_REF, FIXTURE, PERIOD, REF_DELAY, bits, level, steps
 from impelo.jitter import Loop, estimate
@@ -49,11 +50,6 @@ WIDTH_CYCLES = 3
 WIDTH_STEP = 10e-12
 # Op-amp B counts as settled once vbn stays this close to its running level.
 REPLICA_BAND = 2e-3
-
-FILTER_BAND = (0.1e6, 20e6)
-FILTER_POINTS = 3
-FILTER_BIAS = 10e6
-FILTER_RESIDUAL = 0.05
 
 # The worst start phase of the ring at wake is searched over these fractions of a cycle.
 WAKE_PHASES = np.linspace(0, 1, 8, endpoint=False)
@@ -157,41 +153,6 @@ wrdata curves.dat v(vco_out) v(vctrl) v(vmid)
 .endc
 """
     return deck(corner, "band curves from control ramps", body), halves
-
-
-def filter_deck(corner, loop_text, vctrl_net, c1_net, vctrl_start):
-    """Current injected into vctrl with the pump idle, at each static level of ref."""
-    vdd = corner.vdd
-    body = FIXTURE + f"""
-vdd vdd 0 {vdd}
-vss vss 0 0
-vreference ref 0 dc 0
-vstby stby 0 dc 0
-vpreset preset 0 dc 0
-vup up 0 dc 0
-vupb upb 0 dc {vdd}
-vdn dn 0 dc 0
-vdnb dnb 0 dc {vdd}
-"""
-    for bit, value in enumerate(bits(ICP_CODE, 2)):
-        body += f"vicp{bit} icp{bit} 0 dc {vdd if value else 0}\n"
-    # The holding resistors set the operating point and are fitted out as a conductance.
-    body += without(loop_text, ("xpfd",)) + f"""
-vhold hold 0 dc {vctrl_start:.4f}
-rhold hold {vctrl_net} {FILTER_BIAS:.4e}
-rhold_vref hold vref {FILTER_BIAS:.4e}
-iinject 0 {vctrl_net} dc 0 ac 1
-.control
-set num_threads=1
-ac dec {FILTER_POINTS} {FILTER_BAND[0]:.4e} {FILTER_BAND[1]:.4e}
-wrdata filter_low.dat v({vctrl_net}) v({c1_net})
-destroy all
-alter vreference dc = {vdd}
-ac dec {FILTER_POINTS} {FILTER_BAND[0]:.4e} {FILTER_BAND[1]:.4e}
-wrdata filter_high.dat v({vctrl_net}) v({c1_net})
-.endc
-"""
-    return deck(corner, "loop filter and its loads on vctrl", body, above=["cp.spice"])
 
 
 def loop_inputs(corner, ref_cycles, div_cycles, pfd_en, stby, stops):
@@ -389,7 +350,7 @@ def main():
         raise BenchError(f"divider latency: {error}") from error
     stage("latency")
 
-    run(corner, "filter", filter_deck(corner, loop_text, vctrl_net, c1_net, v_centre))
+    run(corner, "filter", filter_deck(corner, loop_text, v_centre, vctrl_net, c1_net))
     fits = []
     for state in ("low", "high"):
         data = table(corner.workdir / f"filter_{state}.dat", 6)

@@ -10,7 +10,7 @@ import numpy as np
 from impelo.closedloop import FIXTURE, bits, level
 from impelo.edges import MeasurementError, checked_series, check_increasing, crossings
 from impelo.model import Filter, Pump, loop_gain
-from impelo.spice import BenchError, deck, run
+from impelo.spice import BenchError, deck, run, table
 
 BOLTZMANN = 1.380649e-23
 BAND = (10e3, 25e6)
@@ -296,17 +296,11 @@ def rail_gain(kicks, conductance):
 
 def noise_table(path, minimum=10):
     """Frequency and one-sided density from a wrdata noise file; any flaw fails."""
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise BenchError(f"{path} is missing or empty")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} does not parse: {error}") from error
-    if data.shape[1] != 2 or data.shape[0] < minimum:
-        raise BenchError(f"{path} has shape {data.shape}, expected at least {minimum} rows of 2")
-    if not np.all(np.isfinite(data)) or np.any(data[:, 0] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path} holds a frequency or value that is not usable")
+    data = table(path, 2)
+    if data.shape[0] < minimum:
+        raise BenchError(f"{path} has {data.shape[0]} rows, expected at least {minimum}")
+    if np.any(data[:, 0] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path} holds a frequency that is not usable")
     if np.any(data[:, 1] < 0):
         raise BenchError(f"{path} holds a negative noise density")
     return data[:, 0], data[:, 1] ** 2
@@ -518,7 +512,7 @@ wrdata free.dat v(ring1)
 def ring_frequency(corner, loop, vctrl, cycles):
     """The ring's frequency from a free run in the corner's folder, after START_CYCLES."""
     run(corner, "free", free_deck(corner, loop, vctrl, cycles))
-    data = _table(corner.workdir / "free.dat", 2)
+    data = table(corner.workdir / "free.dat", 2)
     edges = crossings(data[:, 0], data[:, 1], corner.vdd / 2)
     settled = edges[edges > START_CYCLES / (loop.divide * loop.f_ref)]
     if settled.size < (cycles - START_CYCLES) / 2:
@@ -567,7 +561,7 @@ def estimate(corner, directory, loop):
 
     # Kicks
     run(corner, "kicks", kick_deck(corner, loop, 1 / frequency))
-    data = _table(directory / "kicks.dat", 10)
+    data = table(directory / "kicks.dat", 10)
     time = data[:, 0]
     waves = [data[:, 2 * k + 1] for k in range(5)]
     times, nodes, width, _, _ = kick_plan(1 / frequency)
@@ -588,7 +582,7 @@ def estimate(corner, directory, loop):
     for rail in RAILS:
         conductance = np.zeros((len(NODES), POINTS))
         for point in range(POINTS):
-            data = _table(directory / f"rail_{rail}_{point}.dat", 2 * len(NODES))
+            data = table(directory / f"rail_{rail}_{point}.dat", 2 * len(NODES))
             conductance[:, point] = data[0, 1::2]
         gains[rail] = rail_gain(kicks, conductance)
     run(corner, "bias", bias_deck(corner, loop, levels, gains))
@@ -627,16 +621,3 @@ def estimate(corner, directory, loop):
                     frequency=OFFSETS, spectra={name: to_dbc(values) for name, values in spectra.items()},
                     carrier=carrier, isf=isf, rail_gains=gains, ring_kvco=ring_kvco,
                     free_running_1mhz_dbc=float(np.interp(6.0, np.log10(OFFSETS), to_dbc(free))))
-
-
-def _table(path, columns):
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise BenchError(f"{path} is missing or empty")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path} does not parse: {error}") from error
-    if data.shape[1] != columns or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path} has {data.shape[1]} columns or a value that is not finite")
-    return data

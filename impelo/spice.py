@@ -120,7 +120,10 @@ def table(path, columns):
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise BenchError(f"{path} is missing or empty")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} does not parse: {error}") from error
     if data.shape[1] != columns:
         raise BenchError(f"{path} has {data.shape[1]} columns, expected {columns}")
     if not np.all(np.isfinite(data)):
