@@ -14,7 +14,7 @@ Every analog block is hand-written SPICE on the kit's devices, one subcircuit a 
 
 ## Results
 
-All figures come from ngspice on the schematic (nothing is drawn or extracted yet) or from the model fed by schematic runs, in the clean-clone CI run of commit 3912098, from the bench named in each row. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range and pump rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two.
+All figures come from ngspice on the schematic (nothing is drawn or extracted yet) or from the model fed by schematic runs, in the clean-clone CI run of commit 020d5b0, from the bench named in each row. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range and pump rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Three rows took three recorded attempts each. The static phase error came inside
 
 ### CI time
 
-The CI run of commit 3912098 took 25.0 minutes of wall time on 8 cores for `.ci/run` as a whole, and its benches took 108.1 CPU minutes in all (the sum of every cpu_s line, mismatch samples and the three faults included), inside the 150 CPU minutes that keep CI under 120 minutes on a 2-core machine. The largest are the loop bench (28.7 minutes over three corners), the pump bench (22.2, 15.9 of them the 20 mismatch samples), the model bench (14.1) and the lock bench (11.8). That run ends in SIGNOFF FAIL, because the model fault's patched copy crashes the model bench's wake run at tt instead of moving relock_time there, so signoff does not count it as caught (it reads 2.52 us at ss_hot). The fault stands in signoff/pending.
+The CI run of commit 020d5b0 took 25.6 minutes of wall time on 8 cores for `.ci/run` as a whole, and its benches took 113.6 CPU minutes in all (the sum of every cpu_s line, mismatch samples and the three faults included), inside the 150 CPU minutes that keep CI under 120 minutes on a 2-core machine. The largest are the loop bench (29.1 minutes over three corners), the pump bench (24.8, 18.4 of them the 20 mismatch samples), the model bench (15.1), the lock bench (12.3) and the model fault's three corners (11.2). That run ends in SIGNOFF OPEN with all three faults caught.
 
 ## Use
 
