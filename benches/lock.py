@@ -24,6 +24,27 @@ CYCLES = 90
 # the two runs end 2 ps apart in static phase error (-37 and -39 ps).
 RELTOL = 1e-3
 
+# pfd_en rises just after a reference edge, so the PFD first sees the next
+# one; div_rst falls early enough that the divided edge lags it by 1 ns.
+REF_EDGE = REF_DELAY + 50e-12 + RELEASE_CYCLE * PERIOD
+PFD_RELEASE = REF_EDGE + CLOCK_TO_OUTPUT
+DIV_RELEASE = REF_EDGE + PHASE_ERROR - DIVIDER_LATENCY
+
+
+def release_errors(time, ref, div, threshold):
+    """Phase error of every divided edge after the release against its nearest reference edge."""
+    ref_edges = edges.crossings(time, ref, threshold)
+    div_edges = edges.crossings(time, div, threshold)
+    div_edges = div_edges[div_edges > DIV_RELEASE]
+    if div_edges.size < edges.LOCK_COUNT + 1:
+        raise BenchError(f"only {div_edges.size} divided edges after the release")
+    # A run that ends before lock stops anywhere in a period, so its last
+    # divided edge may come before a reference edge that was never recorded.
+    # Drop such an edge.
+    ref_edges = ref_edges[ref_edges > REF_EDGE + PERIOD / 2]
+    div_edges = div_edges[div_edges < ref_edges[-1] + PERIOD / 2]
+    return edges.phase_errors(ref_edges, div_edges)
+
 
 def main():
     corner = Corner.from_env()
@@ -32,38 +53,24 @@ def main():
     figure("band", curve.band, 0)
     figure("vctrl_preset_v", vctrl_start)
 
-    # pfd_en rises just after a reference edge, so the PFD first sees the next
-    # one; div_rst falls early enough that the divided edge lags it by 1 ns.
-    ref_edge = REF_DELAY + 50e-12 + RELEASE_CYCLE * PERIOD
-    pfd_release = ref_edge + CLOCK_TO_OUTPUT
-    div_release = ref_edge + PHASE_ERROR - DIVIDER_LATENCY
-    stop = ref_edge + (CYCLES + 0.5) * PERIOD
+    stop = REF_EDGE + (CYCLES + 0.5) * PERIOD
     # The checks, and so the stop, fall half a period from the reference edges.
     # A stop on a reference edge cut it off from a divided edge leading it.
-    first_check = ref_edge + (edges.LOCK_COUNT + 0.5) * PERIOD
-    run(corner, "lock", pll_deck(corner, "lock", curve.band, vctrl_start, pfd_release, div_release, stop,
+    first_check = REF_EDGE + (edges.LOCK_COUNT + 0.5) * PERIOD
+    run(corner, "lock", pll_deck(corner, "lock", curve.band, vctrl_start, PFD_RELEASE, DIV_RELEASE, stop,
                                  divide=DIVIDE, reltol=RELTOL, until_locked=(first_check, edges.LOCK_COUNT, edges.LOCK_COUNT + 3)))
 
     data = table(corner.workdir / "lock.dat", 10)
     time, ref, div, vctrl = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-    ref_edges = edges.crossings(time, ref, corner.vdd / 2)
-    div_edges = edges.crossings(time, div, corner.vdd / 2)
-    div_edges = div_edges[div_edges > div_release]
-    if div_edges.size < edges.LOCK_COUNT + 1:
-        raise BenchError(f"only {div_edges.size} divided edges after the release")
-    # The run stops anywhere in a period, so its last divided edge may come
-    # before a reference edge that was never recorded. Drop such an edge.
-    ref_edges = ref_edges[ref_edges > ref_edge + PERIOD / 2]
-    div_edges = div_edges[div_edges < ref_edges[-1] + PERIOD / 2]
-    errors = edges.phase_errors(ref_edges, div_edges)
+    errors = release_errors(time, ref, div, corner.vdd / 2)
     figure("initial_error_ps", errors.error[0] * 1e12, 1)
-    figure("stopped_us", (time[-1] - pfd_release) * 1e6)
+    figure("stopped_us", (time[-1] - PFD_RELEASE) * 1e6)
 
     found = edges.lock(errors.time, errors.error)
     locked = found is not None and found.holds
     figure("locked", int(locked), 0)
     if found is not None:
-        figure("lock_us", (found.flag_time - pfd_release) * 1e6)
+        figure("lock_us", (found.flag_time - PFD_RELEASE) * 1e6)
     if locked:
         after = errors.error[errors.time > found.flag_time]
         if after.size < edges.LOCK_COUNT:

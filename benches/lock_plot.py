@@ -8,20 +8,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from impelo import edges  # noqa: E402
+from benches.lock import release_errors  # noqa: E402
 from impelo.spice import table  # noqa: E402
 
 
 def main(run_folder, output):
     data = table(Path(run_folder) / "lock.dat", 10)
     time, ref, div, vctrl = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-    threshold = ref.max() / 2
-    ref_edges = edges.crossings(time, ref, threshold)
-    div_edges = edges.crossings(time, div, threshold)
-    # The run stops anywhere in a period, so a last divided edge may have no reference edge.
-    period = ref_edges[1] - ref_edges[0]
-    div_edges = div_edges[(div_edges > ref_edges[1]) & (div_edges < ref_edges[-1] + period / 2)]
-    errors = edges.phase_errors(ref_edges, div_edges)
+    errors = release_errors(time, ref, div, ref.max() / 2)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     top.plot(time * 1e6, vctrl, linewidth=0.5)
