@@ -40,7 +40,7 @@ All figures come from ngspice on the schematic (nothing is drawn or extracted ye
 | Output bits unknown after reset | 0 | 0 | | | logic |
 | Power at N = 18, buffer and load included (mW) | at most 14 | 4.403 | | | power |
 
-The lock bench is the main job. It runs the whole transistor loop at tt from its preset band and vctrl, released as the sequencer will: pfd_en rises 0.3 ns after a reference edge and div_rst falls early enough that the first divided edge lags the next reference edge by about 1 ns. The run stops 23 periods after lock_ok has held for 20. In the CI run it started from 1043 ps, flagged lock (20 consecutive edges within 100 ps) 0.92 us after the release, and the 20 edges after the flag averaged -39.5 ps. It took 11.8 CPU minutes. doc/lock_transient.png (written by benches/lock_plot.py from that run's waveforms) shows it.
+The lock bench is the main job. It runs the whole transistor loop at tt from its preset band and vctrl, released as the sequencer will: pfd_en rises 0.3 ns after a reference edge and div_rst falls early enough that the first divided edge lags the next reference edge by about 1 ns. The run stops 23 periods after lock_ok has held for 20. In the CI run it started from 1043 ps, flagged lock (20 consecutive edges within 100 ps) 0.92 us after the release, and the 20 edges after the flag averaged -39.5 ps. It took 12.3 CPU minutes. doc/lock_transient.png (written by benches/lock_plot.py from that run's waveforms) shows it.
 
 The loop bench runs at every corner in the split form. Its settling runs keep the PFD, the pump with its switched-capacitor filter, the loop filter and the bias as transistors, and replace the oscillator and dividers by a behavioural integrator fitted at the corner to the preset band's measured curve and to the dividers' measured latency. One run takes the 1 ns phase step and one takes N from 16 to 17, and the static phase error and the spur come from their locked tails. Beside them, ten reference cycles on the whole transistor loop, started in lock, show 16 oscillator cycles a divided period and a correction of the right sign at every corner. The sampled model in impelo/model.py runs both steps with the corner's measured Icp, R, C1, C2 and curve for the two model rows.
 
