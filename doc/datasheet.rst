@@ -127,7 +127,7 @@ Results
 -------
 
 The figures of the rows come from the clean-clone CI run (``signoff run
-signoff/impelo.toml``) of commit 020d5b0, on the schematic. The range and pump
+signoff/impelo.toml``) of commit 9f6f338, on the schematic. The range and pump
 rows run at -40 and 125 C at each corner's process and supply.
 
 Oscillator (ring bench)
@@ -240,9 +240,9 @@ vmid when the first band trial starts.
      - 0.234
    * - CPU (s)
      -
-     - 25
-     - 25
      - 24
+     - 29
+     - 30
 
 Whole transistor loop (lock bench, tt)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -274,7 +274,7 @@ the run.
    * - Run stopped after the release (us)
      - 1.39
    * - CPU (s)
-     - 737
+     - 801
 
 Split loop (loop bench)
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -366,9 +366,9 @@ R, C1, C2 and curve, against the settling runs.
      - 58.3, 8.35, 35.48
    * - CPU (s)
      -
-     - 584
-     - 548
-     - 611
+     - 637
+     - 633
+     - 680
 
 Loop model (model bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -431,9 +431,9 @@ at commit 3912098, which takes the drawn filter and the nominal Icp and gives
      - 641.1
    * - CPU (s)
      -
-     - 296
-     - 274
-     - 334
+     - 298
+     - 262
+     - 343
 
 The stretch phase margin misses at ff_cold, where the band gains are highest
 and the loop crosses at 3 MHz. It gates nothing and stands in signoff/pending.

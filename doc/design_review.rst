@@ -145,9 +145,9 @@ The first loop as built
      - Bench ``lock`` runs the whole transistor loop at tt alone (row
        lock_typical). Bench ``loop`` runs the split form at every corner.
      - Every bench prints cpu_s, and the README records the CI run's wall
-       time and summed CPU (113.6 CPU minutes in the CI run of commit
-       020d5b0). The lock bench stops once lock_ok has held, and the split loop
-       bench took 9 to 10 CPU minutes a corner in that run.
+       time and summed CPU (128.1 CPU minutes in the CI run of commit
+       9f6f338). The lock bench stops once lock_ok has held, and the split loop
+       bench took 10.5 to 11.5 CPU minutes a corner in that run.
    * - 9
      - With the measured 443 MHz/V and 48.9 uA the loop crosses near
        3.1 MHz, not 2 MHz.
@@ -251,7 +251,7 @@ The first loop as built
        and record the CI run's total.
      - One settling run took 168 s for 60 cycles at tt and 173 s at ss_hot
        before its length was fixed. Every bench prints cpu_s, and the README
-       records the CI run of commit 020d5b0, whose benches took 113.6 CPU
+       records the CI run of commit 9f6f338, whose benches took 128.1 CPU
        minutes with the samples and the three faults.
    * - 21
      - The loop gain at ss_hot is 0.58 of typical, so relock has little

@@ -14,7 +14,7 @@ Every analog block is hand-written SPICE on the kit's devices, one subcircuit a 
 
 ## Results
 
-All figures come from ngspice on the schematic (nothing is drawn or extracted yet) or from the model fed by schematic runs, in the clean-clone CI run of commit 020d5b0, from the bench named in each row. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range and pump rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two.
+All figures come from ngspice on the schematic (nothing is drawn or extracted yet) or from the model fed by schematic runs, in the clean-clone CI run of commit 9f6f338, from the bench named in each row. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range and pump rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ All figures come from ngspice on the schematic (nothing is drawn or extracted ye
 | Output bits unknown after reset | 0 | 0 | | | logic |
 | Power at N = 18, buffer and load included (mW) | at most 14 | 4.403 | | | power |
 
-The lock bench is the main job. It runs the whole transistor loop at tt from its preset band and vctrl, released as the sequencer will: pfd_en rises 0.3 ns after a reference edge and div_rst falls early enough that the first divided edge lags the next reference edge by about 1 ns. The run stops 23 periods after lock_ok has held for 20. In the CI run it started from 1043 ps, flagged lock (20 consecutive edges within 100 ps) 0.92 us after the release, and the 20 edges after the flag averaged -39.5 ps. It took 12.3 CPU minutes. doc/lock_transient.png (written by benches/lock_plot.py from that run's waveforms) shows it.
+The lock bench is the main job. It runs the whole transistor loop at tt from its preset band and vctrl, released as the sequencer will: pfd_en rises 0.3 ns after a reference edge and div_rst falls early enough that the first divided edge lags the next reference edge by about 1 ns. The run stops 23 periods after lock_ok has held for 20. In the CI run it started from 1043 ps, flagged lock (20 consecutive edges within 100 ps) 0.92 us after the release, and the 20 edges after the flag averaged -39.5 ps. It took 13.3 CPU minutes. doc/lock_transient.png (written by benches/lock_plot.py from that run's waveforms) shows it.
 
 The loop bench runs at every corner in the split form. Its settling runs keep the PFD, the pump with its switched-capacitor filter, the loop filter and the bias as transistors, and replace the oscillator and dividers by a behavioural integrator fitted at the corner to the preset band's measured curve and to the dividers' measured latency. One run takes the 1 ns phase step and one takes N from 16 to 17, and the static phase error and the spur come from their locked tails. Beside them, ten reference cycles on the whole transistor loop, started in lock, show 16 oscillator cycles a divided period and a correction of the right sign at every corner. The sampled model in impelo/model.py runs both steps with the corner's measured Icp, R, C1, C2 and curve for the two model rows.
 
@@ -50,7 +50,7 @@ Three rows took three recorded attempts each. The static phase error came inside
 
 ### CI time
 
-The CI run of commit 020d5b0 took 25.6 minutes of wall time on 8 cores for `.ci/run` as a whole, and its benches took 113.6 CPU minutes in all (the sum of every cpu_s line, mismatch samples and the three faults included), inside the 150 CPU minutes that keep CI under 120 minutes on a 2-core machine. The largest are the loop bench (29.1 minutes over three corners), the pump bench (24.8, 18.4 of them the 20 mismatch samples), the model bench (15.1), the lock bench (12.3) and the model fault's three corners (11.2). That run ends in SIGNOFF OPEN with all three faults caught.
+The CI run of commit 9f6f338 took 29.4 minutes of wall time on 8 cores for `.ci/run` as a whole, and its benches took 128.1 CPU minutes in all (the sum of every bench's final cpu_s line, mismatch samples and the three faults included), inside the 150 CPU minutes that keep CI under 120 minutes on a 2-core machine. The largest are the loop bench (32.5 minutes over three corners), the pump bench (28.6, 21.1 of them the 20 mismatch samples), the model bench (15.1), the model fault's three corners (13.5) and the lock bench (13.3). That run ends in SIGNOFF OPEN with all three faults caught. The run of commit 020d5b0 before it printed the same figures in 25.6 minutes and 113.6 CPU minutes, so the times move by about a tenth from run to run, and the wall time has little room under the 30 minutes we allow on 8 cores.
 
 ## Use
 

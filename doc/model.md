@@ -48,7 +48,7 @@ The bench also writes model_parameters.json in its run folder with every paramet
 
 ## Results
 
-From the model bench in the clean-clone CI run of commit 020d5b0 (`signoff run signoff/impelo.toml`), on the schematic.
+From the model bench in the clean-clone CI run of commit 9f6f338 (`signoff run signoff/impelo.toml`), on the schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -71,4 +71,4 @@ cal_fail at ff_cold marks a search that ended at band 7 still fast at the preset
 
 The phase margin is taken over every band that reaches each N, each at its lock level, so it includes bands the search would not keep. At ff_cold the worst is band 4 at N = 16.
 
-With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch), the model bench on the patched copy in the CI run of commit 020d5b0 read relock 8.22 us at tt, 2.52 us at ss_hot and 1.74 us at ff_cold. At tt the loop had not relocked by the end of the record, so 8.22 us is a lower bound (relock_in_record = 0). Signoff counts the fault as caught.
+With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch), the model bench on the patched copy in the CI run of commit 9f6f338 read relock 8.22 us at tt, 2.52 us at ss_hot and 1.74 us at ff_cold. At tt the loop had not relocked by the end of the record, so 8.22 us is a lower bound (relock_in_record = 0). Signoff counts the fault as caught.
