@@ -1,34 +1,45 @@
-"""Whole transistor loop at typical, released as the sequencer will, until it locks."""
+"""Whole transistor loop at each corner, released as the sequencer will, until it locks."""
 
 import numpy as np
 
 from impelo import edges
 from impelo.closedloop import F_REF, PERIOD, REF_DELAY, pll_deck, preset_point
 from impelo.spice import bench, BenchError, Corner, figure, run, table
+from impelo.splitloop import divider_latency
 
 DIVIDE = 16
 PHASE_ERROR = 1e-9
-# The first divided edge comes one reference period and this long after
-# div_rst falls. The ring's phase at the release moves it by up to one
-# oscillator period, so the bench prints the error it really starts from.
+# The run is the specified one only if its first error is this close to PHASE_ERROR.
+START_TOLERANCE = 0.2e-9
+# div_rst falls where the dividers' latency at tt would put the first divided
+# edge 1 ns behind the reference edge. The corner's latency and the ring's
+# phase when div_rst falls move that edge by up to an oscillator period, so a
+# pre-run of the same deck finds it, and the main run moves the reference and
+# pfd_en by the difference. The reference is free in phase.
 DIVIDER_LATENCY = 1.75e-9
 # The sequencer's flip-flop raises pfd_en this long after the reference edge.
 CLOCK_TO_OUTPUT = 0.3e-9
 RELEASE_CYCLE = 5
 # Once lock_ok has held for the lock count the run goes on for three periods
-# more than that, so the static phase error is read over the lock count of
-# edges after the flag. It stops at this many cycles if it never locks. At tt
-# it locked 48 cycles after the release.
+# more than that, so the tracking error is read over the lock count of edges
+# after the flag. It stops at this many cycles if it never locks. At tt it
+# locked 48 cycles after the release.
 CYCLES = 90
 # At tt, reltol 1e-3 takes 28 CPU minutes for 1.73 us where 1e-4 takes 63, and
-# the two runs end 2 ps apart in static phase error (-37 and -39 ps).
+# the two runs end 2 ps apart in tracking error (-37 and -39 ps).
 RELTOL = 1e-3
 
 # pfd_en rises just after a reference edge, so the PFD first sees the next
-# one; div_rst falls early enough that the divided edge lags it by 1 ns.
+# one; div_rst falls early enough that the divided edge lags it by about 1 ns
+# before the reference is shifted.
 REF_EDGE = REF_DELAY + 50e-12 + RELEASE_CYCLE * PERIOD
 PFD_RELEASE = REF_EDGE + CLOCK_TO_OUTPUT
 DIV_RELEASE = REF_EDGE + PHASE_ERROR - DIVIDER_LATENCY
+# The pre-run stops a quarter period after the reference edge the PFD first sees.
+PRE_RUN_STOP = REF_EDGE + 1.25 * PERIOD
+# release_errors finds the first reference edge the PFD sees for any shift
+# within a quarter period.
+LARGEST_SHIFT = PERIOD / 4
 
 
 def release_errors(time, ref, div, threshold):
@@ -46,6 +57,30 @@ def release_errors(time, ref, div, threshold):
     return edges.phase_errors(ref_edges, div_edges)
 
 
+def release_shift(corner, band, vctrl_start):
+    """Pre-run of the lock deck up to its first divided edge, and the reference shift it asks for."""
+    vectors = ("v(ref)", "v(div)", "v(xpll.vco_out)")
+    run(corner, "release", pll_deck(corner, "release", band, vctrl_start, PFD_RELEASE, DIV_RELEASE, PRE_RUN_STOP,
+                                    divide=DIVIDE, save=vectors, reltol=RELTOL))
+    data = table(corner.workdir / "release.dat", 2 * len(vectors))
+    time, ref, div, oscillator = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    threshold = corner.vdd / 2
+    try:
+        div_edges = edges.crossings(time, div, threshold)
+        timing = edges.release_timing(edges.crossings(time, ref, threshold), div_edges, DIV_RELEASE, PHASE_ERROR)
+        latency, period = divider_latency(DIV_RELEASE, edges.crossings(time, oscillator, threshold), div_edges,
+                                          DIVIDE)
+    except edges.MeasurementError as error:
+        raise BenchError(f"release pre-run: {error}") from error
+    figure("divider_latency_ns", latency * 1e9)
+    figure("oscillator_preset_mhz", 1e-6 / period, 2)
+    figure("release_error_ps", timing.error * 1e12, 1)
+    figure("reference_shift_ps", timing.shift * 1e12, 1)
+    if abs(timing.shift) > LARGEST_SHIFT:
+        raise BenchError(f"the reference would move by {timing.shift * 1e9:.2f} ns, more than a quarter period")
+    return timing.shift
+
+
 def main():
     corner = Corner.from_env()
     curve = preset_point(corner, DIVIDE * F_REF)
@@ -53,30 +88,40 @@ def main():
     figure("band", curve.band, 0)
     figure("vctrl_preset_v", vctrl_start)
 
-    stop = REF_EDGE + (CYCLES + 0.5) * PERIOD
+    shift = release_shift(corner, curve.band, vctrl_start)
+    pfd_release = PFD_RELEASE + shift
+    stop = REF_EDGE + shift + (CYCLES + 0.5) * PERIOD
     # The checks, and so the stop, fall half a period from the reference edges.
     # A stop on a reference edge cut it off from a divided edge leading it.
-    first_check = REF_EDGE + (edges.LOCK_COUNT + 0.5) * PERIOD
-    run(corner, "lock", pll_deck(corner, "lock", curve.band, vctrl_start, PFD_RELEASE, DIV_RELEASE, stop,
-                                 divide=DIVIDE, reltol=RELTOL, until_locked=(first_check, edges.LOCK_COUNT, edges.LOCK_COUNT + 3)))
+    first_check = REF_EDGE + shift + (edges.LOCK_COUNT + 0.5) * PERIOD
+    run(corner, "lock", pll_deck(corner, "lock", curve.band, vctrl_start, pfd_release, DIV_RELEASE, stop,
+                                 divide=DIVIDE, reltol=RELTOL, reference_shift=shift,
+                                 until_locked=(first_check, edges.LOCK_COUNT, edges.LOCK_COUNT + 3)))
 
     data = table(corner.workdir / "lock.dat", 10)
     time, ref, div, vctrl = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     errors = release_errors(time, ref, div, corner.vdd / 2)
-    figure("initial_error_ps", errors.error[0] * 1e12, 1)
-    figure("stopped_us", (time[-1] - PFD_RELEASE) * 1e6)
+    initial = errors.error[0]
+    figure("initial_error_ps", initial * 1e12, 1)
+    if abs(initial - PHASE_ERROR) > START_TOLERANCE:
+        raise BenchError(f"the first phase error is {initial * 1e12:.0f} ps, outside "
+                         f"{PHASE_ERROR * 1e12:.0f} +- {START_TOLERANCE * 1e12:.0f} ps")
+    figure("stopped_us", (time[-1] - pfd_release) * 1e6)
 
     found = edges.lock(errors.time, errors.error)
     locked = found is not None and found.holds
     figure("locked", int(locked), 0)
     if found is not None:
-        figure("lock_us", (found.flag_time - PFD_RELEASE) * 1e6)
+        figure("lock_us", (found.flag_time - pfd_release) * 1e6)
     if locked:
         after = errors.error[errors.time > found.flag_time]
         if after.size < edges.LOCK_COUNT:
             raise BenchError(f"only {after.size} edges after the lock flag")
-        static = edges.static_phase_error(after, edges.LOCK_COUNT)
-        figure("phase_error_ps", static * 1e12, 1)
+        # The filter zero's slow tail still moves the error over these edges,
+        # so their mean is a tracking figure, not the static phase error, which
+        # the loop bench takes from the charge balance over a longer tail.
+        tracking = edges.static_phase_error(after, edges.LOCK_COUNT)
+        figure("tracking_error_ps", tracking * 1e12, 1)
         figure("vctrl_locked_v", float(np.mean(vctrl[time >= errors.time[-edges.LOCK_COUNT]])))
 
 

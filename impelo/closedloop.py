@@ -53,9 +53,12 @@ def bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
-def reference(vdd):
-    """The 50 MHz reference with 100 ps edges, through the bench driver."""
-    return (f"vref_src ref_src vss pulse(0 {vdd} {REF_DELAY:.4e} 100p 100p "
+def reference(vdd, shift=0.0):
+    """The 50 MHz reference with 100 ps edges, through the bench driver, later by the shift."""
+    delay = REF_DELAY + shift
+    if not 0 <= delay < PERIOD:
+        raise BenchError(f"a reference shift of {shift * 1e12:.0f} ps leaves its delay outside one period")
+    return (f"vref_src ref_src vss pulse(0 {vdd} {delay:.6e} 100p 100p "
             f"{PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})\n"
             "xref_driver ref_src ref vdd vss bench_driver\n")
 
@@ -215,21 +218,22 @@ end"""
 
 def pll_deck(corner, name, band, vctrl_start, pfd_release, div_release, stop, divide=16,
              divide_after=None, step=None, save=("v(ref)", "v(div)", "v(xpll.vctrl)", "v(lock_ok)", "i(vdd)"),
-             icp_code=1, awake=False, reltol=None, until_locked=None):
+             icp_code=1, awake=False, reltol=None, until_locked=None, reference_shift=0.0):
     """The whole transistor loop from a preset point, with the PFD and the dividers released apart.
 
     With awake, standby is low from the operating point and the ring starts from
     an initial condition, so the pump's clamps have settled before pfd_en rises.
     Otherwise the whole loop wakes at 2 ns. With until_locked, a triple (first
     check, periods, after), the run ends after more periods once lock_ok has
-    stayed high for periods reference periods, or at stop.
+    stayed high for periods reference periods, or at stop. The reference
+    starts later by reference_shift, and pfd_release is not moved with it.
     """
     vdd = corner.vdd
     wake = level("stby", 0, vdd) if awake else steps("stby", [2e-9], [1, 0], vdd)
     body = FIXTURE + f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
-{reference(vdd)}{wake}
+{reference(vdd, reference_shift)}{wake}
 {steps("pfd_en", [pfd_release], [0, 1], vdd)}
 {steps("div_rst", [div_release], [1, 0], vdd)}
 {level("preset", 0, vdd)}

@@ -83,6 +83,27 @@ def phase_errors(reference_edges, divided_edges):
 
 
 @dataclass
+class Release:
+    edge: float  # first divided edge after the release
+    error: float  # that edge minus its nearest reference edge
+    shift: float  # delay to add to the reference so that the error becomes the target
+
+
+def release_timing(reference_edges, divided_edges, release, target):
+    """The first divided edge after the release, its phase error, and the reference shift giving the target."""
+    divided = checked_series(divided_edges, "divided edges", minimum=1)
+    check_increasing(divided, "divided edges")
+    if not np.isfinite(release) or not np.isfinite(target):
+        raise MeasurementError("the release time and the target must be finite")
+    divided = divided[divided > release]
+    if divided.size == 0:
+        raise MeasurementError("no divided edge after the release")
+    first = phase_errors(reference_edges, divided[:1])
+    error = float(first.error[0])
+    return Release(edge=float(divided[0]), error=error, shift=error - target)
+
+
+@dataclass
 class Lock:
     index: int  # first edge of the first clean run
     time: float

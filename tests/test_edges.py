@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from impelo.edges import (MeasurementError, crossings, lock, phase_errors, static_phase_error,
+from impelo.edges import (MeasurementError, crossings, lock, phase_errors, release_timing, static_phase_error,
                           step_response)
 
 PERIOD = 20e-9
@@ -90,6 +90,47 @@ def test_phase_error_from_waveforms_through_crossings():
 def test_phase_error_rejects_bad_input(reference, divided):
     with pytest.raises(MeasurementError):
         phase_errors(reference, divided)
+
+
+# Release timing
+
+RELEASE_REFERENCE = 5.05e-9 + np.arange(7) * PERIOD
+
+
+@pytest.mark.parametrize("error, shift", [(712e-12, -288e-12), (-47e-12, -1047e-12), (1.6e-9, 0.6e-9)])
+def test_release_timing_gives_the_shift_to_the_target(error, shift):
+    # Divided edges before the release are the reset state's, and are skipped.
+    divided = [RELEASE_REFERENCE[2] + 0.4e-9, RELEASE_REFERENCE[6] + error, RELEASE_REFERENCE[6] + PERIOD + error]
+    found = release_timing(RELEASE_REFERENCE, divided, RELEASE_REFERENCE[5] + 1e-9, 1e-9)
+    assert found.edge == pytest.approx(RELEASE_REFERENCE[6] + error, abs=1e-18)
+    assert found.error == pytest.approx(error, abs=1e-16)
+    assert found.shift == pytest.approx(shift, abs=1e-16)
+    # The reference moved by the shift gives the target.
+    moved = release_timing(RELEASE_REFERENCE + found.shift, divided, RELEASE_REFERENCE[5] + 1e-9, 1e-9)
+    assert moved.error == pytest.approx(1e-9, abs=1e-16)
+
+
+def test_release_timing_from_waveforms_through_crossings():
+    time, ref = square([25.05e-9, 35.05e-9, 45.05e-9, 55.05e-9, 65.05e-9, 75.05e-9])
+    _, div = square([45.762e-9, 55.762e-9])
+    found = release_timing(crossings(time, ref, 0.9), crossings(time, div, 0.9), 30e-9, 1e-9)
+    assert found.error == pytest.approx(712e-12, abs=1e-15)
+    assert found.shift == pytest.approx(-288e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("reference, divided, release", [
+    (RELEASE_REFERENCE, [RELEASE_REFERENCE[2] + 1e-9], RELEASE_REFERENCE[5]),
+    (RELEASE_REFERENCE, [], RELEASE_REFERENCE[5]),
+    (RELEASE_REFERENCE, [RELEASE_REFERENCE[6] + 2e-9, RELEASE_REFERENCE[6] + 1e-9], RELEASE_REFERENCE[5]),
+    (RELEASE_REFERENCE, [RELEASE_REFERENCE[6] + np.nan], RELEASE_REFERENCE[5]),
+    (RELEASE_REFERENCE, [RELEASE_REFERENCE[6] + 1e-9], np.nan),
+    (RELEASE_REFERENCE[:5], [RELEASE_REFERENCE[6] + 1e-9], RELEASE_REFERENCE[5]),
+    (RELEASE_REFERENCE[::-1], [RELEASE_REFERENCE[6] + 1e-9], RELEASE_REFERENCE[5]),
+    ("garbled", [RELEASE_REFERENCE[6] + 1e-9], RELEASE_REFERENCE[5]),
+])
+def test_release_timing_rejects_bad_input(reference, divided, release):
+    with pytest.raises(MeasurementError):
+        release_timing(reference, divided, release, 1e-9)
 
 
 # Lock
