@@ -1,4 +1,4 @@
-"""Lock-transient plot from the lock bench's run at typical."""
+"""Lock-transient plot from a lock bench run, titled with its corner (tt unless named)."""
 
 import sys
 from pathlib import Path
@@ -12,7 +12,7 @@ from benches.lock import release_errors  # noqa: E402
 from impelo.spice import table  # noqa: E402
 
 
-def main(run_folder, output):
+def main(run_folder, output, corner="tt"):
     data = table(Path(run_folder) / "lock.dat", 10)
     time, ref, div, vctrl = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     errors = release_errors(time, ref, div, ref.max() / 2)
@@ -25,7 +25,7 @@ def main(run_folder, output):
         bottom.axhline(level, color="grey", linewidth=0.5)
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle("Whole transistor loop at tt, N = 16, 1 ns phase error, schematic (lock bench)",
+    figure.suptitle(f"Whole transistor loop at {corner}, N = 16, 1 ns phase error, schematic (lock bench)",
                     fontsize=10)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
@@ -33,4 +33,4 @@ def main(run_folder, output):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:4])

@@ -244,37 +244,74 @@ vmid when the first band trial starts.
      - 29
      - 30
 
-Whole transistor loop (lock bench, tt)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Whole transistor loop (lock bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The lock bench releases the whole transistor loop from its preset band and
-vctrl as the sequencer will. pfd_en rises 0.3 ns after a reference edge, and
-div_rst falls 0.75 ns before it, so the first divided edge lags the next
-reference edge by about 1 ns. The ring's phase when div_rst falls moves that
-edge by up to one oscillator period, so the bench prints the error it starts
-from. The run stops 23 periods after lock_ok has held for 20, and the phase
-error is the mean of the 20 edges after the flag. doc/lock_transient.png shows
-the run.
+vctrl as the sequencer will, at every corner. pfd_en rises 0.3 ns after a
+reference edge, and the first divided edge lags the next reference edge by
+1 ns. div_rst falls at one fixed time, and the corner's divider latency and
+the ring's phase then place the first divided edge in whole oscillator
+periods. A pre-run of the same deck to 130 ns finds that edge, and the main
+run moves the reference and pfd_en by the difference. The bench fails when
+the first error is not 1 ns within 0.2 ns. The run stops 23 periods after
+lock_ok has held for 20, and the tracking error is the mean of the 20 edges
+after the flag, which still move with the filter zero's slow tail.
+doc/lock_transient.png shows the CI run of 9f6f338 at tt, made before the
+pre-run went in, which started from 1043.3 ps, locked 0.92 us after the
+release and took 801 CPU seconds.
+
+The figures below come from ``signoff sim`` runs of commit 91dbe0c, not from
+a CI run. Row lock reads locked at every corner, and row lock_typical reads it
+at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
+     - ff_cold
    * - Band and preset vctrl (V)
      - 3, 0.855
-   * - Phase error at the first divided edge (ps)
+     - 1, 0.865
+     - 6, 0.907
+   * - Divider latency beyond 16 ring cycles (ns)
+     - 1.840
+     - 1.533
+     - 0.738
+   * - Phase error at the first divided edge, pre-run (ps)
      - 1043.3
-   * - Locked (row lock_typical)
+     - 711.8
+     - -47.4
+   * - Reference shift (ps)
+     - 43.3
+     - -288.2
+     - -1047.4
+   * - Phase error at the first divided edge (ps)
+     - 999.8
+     - 994.9
+     - 1000.0
+   * - Locked (rows lock and lock_typical)
+     - 1
+     - 0
      - 1
    * - Lock flagged after the release (us)
-     - 0.92
-   * - Mean phase error of the 20 edges after the flag (ps)
-     - -39.5
+     - 0.90
+     -
+     - 0.50
+   * - Tracking error, 20 edges after the flag (ps)
+     - -41.2
+     -
+     - -10.0
    * - Run stopped after the release (us)
-     - 1.39
+     - 1.35
+     - 1.81
+     - 0.99
    * - CPU (s)
-     - 801
+     - 638
+     - 775
+     - 626
 
 Split loop (loop bench)
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -299,8 +336,8 @@ R, C1, C2 and curve, against the settling runs.
      - tt
      - ss_hot
      - ff_cold
-   * - Locked (row lock)
-     - 1
+   * - Locked, settling runs and ten cycles
+     -
      - 1
      - 1
      - 1

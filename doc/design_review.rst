@@ -142,8 +142,10 @@ The first loop as built
        microsecond, and the loop bench took 95 to 122 CPU minutes a corner,
        so CI would take over three hours on two cores.
      - blocks landing on a small machine
-     - Bench ``lock`` runs the whole transistor loop at tt alone (row
+     - Bench ``lock`` ran the whole transistor loop at tt alone (row
        lock_typical). Bench ``loop`` runs the split form at every corner.
+       Row lock now reads bench ``lock`` at every corner, which adds about
+       23 CPU minutes (doc/failures/lock-release-corners.md).
      - Every bench prints cpu_s, and the README records the CI run's wall
        time and summed CPU (128.1 CPU minutes in the CI run of commit
        9f6f338). The lock bench stops once lock_ok has held, and the split loop
@@ -228,8 +230,8 @@ The first loop as built
        the PFD, pump, filter and bias are transistors. The ten cycles show
        the count and the sign of the correction.
      - The loop bench at every corner, which reads the error at which each
-       of the last 20 periods would balance. The lock bench prints its own
-       phase error at tt beside it.
+       of the last 20 periods would balance. The lock bench prints a
+       tracking error over the 20 edges after its lock flag beside it.
    * - 18
      - The extracted pump is flat, so the pump bench's probes, its loop-gain
        deck and its fault no longer reach the simulation.

@@ -108,13 +108,16 @@ def test_preset_oscillator_runs_the_dividers():
     assert "vs2_src s2_src vss 1.8\n" in text and "vs0_src s0_src vss 0\n" in text
 
 
-@pytest.mark.parametrize("shift, delay", [(0.0, "5.000000e-09"), (-1.047e-9, "3.953000e-09"), (0.288e-9, "5.288000e-09")])
+@pytest.mark.parametrize("shift, delay", [
+    (0.0, "5.000000e-09"),
+    (-1.047e-9, "3.953000e-09"),
+    (0.288e-9, "5.288000e-09"),
+])
 def test_reference_shift_moves_only_the_reference(shift, delay):
-    from impelo.closedloop import reference
-    assert reference(1.8, shift).startswith(f"vref_src ref_src vss pulse(0 1.8 {delay} 100p 100p ")
     from pathlib import Path
-    from impelo.closedloop import pll_deck
+    from impelo.closedloop import pll_deck, reference
     from impelo.spice import Corner
+    assert reference(1.8, shift).startswith(f"vref_src ref_src vss pulse(0 1.8 {delay} 100p 100p ")
     corner = Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), Path("."), "")
     text = pll_deck(corner, "lock", 3, 0.85, 105.35e-9, 104.3e-9, 200e-9, reference_shift=shift)
     assert f"pulse(0 1.8 {delay} " in text

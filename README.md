@@ -40,7 +40,20 @@ All figures come from ngspice on the schematic (nothing is drawn or extracted ye
 | Output bits unknown after reset | 0 | 0 | | | logic |
 | Power at N = 18, buffer and load included (mW) | at most 14 | 4.403 | | | power |
 
-The lock bench is the main job. It runs the whole transistor loop at tt from its preset band and vctrl, released as the sequencer will: pfd_en rises 0.3 ns after a reference edge and div_rst falls early enough that the first divided edge lags the next reference edge by about 1 ns. The run stops 23 periods after lock_ok has held for 20. In the CI run it started from 1043 ps, flagged lock (20 consecutive edges within 100 ps) 0.92 us after the release, and the 20 edges after the flag averaged -39.5 ps. It took 13.3 CPU minutes. doc/lock_transient.png (written by benches/lock_plot.py from that run's waveforms) shows it.
+The lock bench is the main job. It runs the whole transistor loop at every corner from its preset band and vctrl, released as the sequencer will: pfd_en rises 0.3 ns after a reference edge and the first divided edge lags the next reference edge by 1 ns. div_rst falls at one fixed time, so the corner's divider latency and the ring's phase when it falls place that first edge, in steps of a whole oscillator period. A 130 ns pre-run of the same deck finds the edge, and the main run moves the reference and pfd_en by the difference (the reference is free in phase). The bench fails when the first error is not 1 ns within 0.2 ns. The run stops 23 periods after lock_ok has held for 20, and the 20 edges after the flag give tracking_error_ps, which is not yet the static phase error. Row lock reads this bench at every corner. The table above is still the CI run of 9f6f338, where row lock read the split loop and this bench ran at tt alone. doc/lock_transient.png (written by benches/lock_plot.py) shows that CI run at tt, which started from 1043 ps, flagged lock 0.92 us after the release and took 13.3 CPU minutes.
+
+`signoff sim` runs of the bench at commit 91dbe0c, on an 8-core machine shared with other runs, gave these figures. The tt pre-run deck, run again on its own, took 46 CPU seconds, and ss_hot ran to its 90 cycles without 20 clean edges in a row, ending at -80 ps (doc/failures/lock-release-corners.md).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Divider latency from div_rst, beyond 16 ring cycles (ns) | 1.840 | 1.533 | 0.738 |
+| First error with div_rst alone, pre-run (ps) | 1043.3 | 711.8 | -47.4 |
+| Reference shift (ps) | 43.3 | -288.2 | -1047.4 |
+| First error of the main run (ps) | 999.8 | 994.9 | 1000.0 |
+| Locked | 1 | 0 | 1 |
+| Lock flagged after the release (us) | 0.90 | | 0.50 |
+| Tracking error, 20 edges after the flag (ps) | -41.2 | | -10.0 |
+| CPU (s) | 638 | 775 | 626 |
 
 The loop bench runs at every corner in the split form. Its settling runs keep the PFD, the pump with its switched-capacitor filter, the loop filter and the bias as transistors, and replace the oscillator and dividers by a behavioural integrator fitted at the corner to the preset band's measured curve and to the dividers' measured latency. One run takes the 1 ns phase step and one takes N from 16 to 17, and the static phase error and the spur come from their locked tails. Beside them, ten reference cycles on the whole transistor loop, started in lock, show 16 oscillator cycles a divided period and a correction of the right sign at every corner. The sampled model in impelo/model.py runs both steps with the corner's measured Icp, R, C1, C2 and curve for the two model rows.
 
@@ -50,7 +63,7 @@ Three rows took three recorded attempts each. The static phase error came inside
 
 ### CI time
 
-The CI run of commit 9f6f338 took 29.4 minutes of wall time on 8 cores for `.ci/run` as a whole, and its benches took 128.1 CPU minutes in all (the sum of every bench's final cpu_s line, mismatch samples and the three faults included), inside the 150 CPU minutes that keep CI under 120 minutes on a 2-core machine. The largest are the loop bench (32.5 minutes over three corners), the pump bench (28.6, 21.1 of them the 20 mismatch samples), the model bench (15.1), the model fault's three corners (13.5) and the lock bench (13.3). That run ends in SIGNOFF OPEN with all three faults caught. The run of commit 020d5b0 before it printed the same figures in 25.6 minutes and 113.6 CPU minutes, so the times move by about a tenth from run to run, and the wall time has little room under the 30 minutes we allow on 8 cores.
+The CI run of commit 9f6f338 took 29.4 minutes of wall time on 8 cores for `.ci/run` as a whole, and its benches took 128.1 CPU minutes in all (the sum of every bench's final cpu_s line, mismatch samples and the three faults included), inside the 150 CPU minutes that keep CI under 120 minutes on a 2-core machine. The largest are the loop bench (32.5 minutes over three corners), the pump bench (28.6, 21.1 of them the 20 mismatch samples), the model bench (15.1), the model fault's three corners (13.5) and the lock bench (13.3). That run ends in SIGNOFF OPEN with all three faults caught. The lock bench now runs at all three corners, which took 34 CPU minutes in the sim runs above where tt took 10.6, so it adds about 23 CPU minutes, which on the 128.1 of that CI run passes the 150-minute budget. No CI run with it has been made yet. The run of commit 020d5b0 before it printed the same figures in 25.6 minutes and 113.6 CPU minutes, so the times move by about a tenth from run to run, and the wall time has little room under the 30 minutes we allow on 8 cores.
 
 ## Use
 
