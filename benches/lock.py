@@ -57,6 +57,13 @@ def release_errors(time, ref, div, threshold):
     return edges.phase_errors(ref_edges, div_edges)
 
 
+def check_start(error):
+    """Refuse a run whose first phase error is not the specified one."""
+    if not abs(error - PHASE_ERROR) <= START_TOLERANCE:
+        raise BenchError(f"the first phase error is {error * 1e12:.0f} ps, outside "
+                         f"{PHASE_ERROR * 1e12:.0f} +- {START_TOLERANCE * 1e12:.0f} ps")
+
+
 def release_shift(corner, band, vctrl_start):
     """Pre-run of the lock deck up to its first divided edge, and the reference shift it asks for."""
     vectors = ("v(ref)", "v(div)", "v(xpll.vco_out)")
@@ -101,11 +108,8 @@ def main():
     data = table(corner.workdir / "lock.dat", 10)
     time, ref, div, vctrl = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     errors = release_errors(time, ref, div, corner.vdd / 2)
-    initial = errors.error[0]
-    figure("initial_error_ps", initial * 1e12, 1)
-    if abs(initial - PHASE_ERROR) > START_TOLERANCE:
-        raise BenchError(f"the first phase error is {initial * 1e12:.0f} ps, outside "
-                         f"{PHASE_ERROR * 1e12:.0f} +- {START_TOLERANCE * 1e12:.0f} ps")
+    figure("initial_error_ps", errors.error[0] * 1e12, 1)
+    check_start(errors.error[0])
     figure("stopped_us", (time[-1] - pfd_release) * 1e6)
 
     found = edges.lock(errors.time, errors.error)
