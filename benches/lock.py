@@ -15,7 +15,9 @@ START_TOLERANCE = 0.2e-9
 # edge 1 ns behind the reference edge. The corner's latency and the ring's
 # phase when div_rst falls move that edge by up to an oscillator period, so a
 # pre-run of the same deck finds it, and the main run moves the reference and
-# pfd_en by the difference. The reference is free in phase.
+# pfd_en by the difference. The reference is free in phase, and before
+# pfd_en rises it only clocks the pump's switched-capacitor filter, so the
+# main runs started within 6 ps of the pre-run's aim at every corner.
 DIVIDER_LATENCY = 1.75e-9
 # The sequencer's flip-flop raises pfd_en this long after the reference edge.
 CLOCK_TO_OUTPUT = 0.3e-9
