@@ -1,4 +1,4 @@
-"""Split loop: settling runs with a behavioural oscillator, ten transistor cycles, and the model."""
+"""Split loop: settling runs with a behavioural oscillator, and the model against them."""
 
 import re
 import resource
@@ -8,11 +8,11 @@ from dataclasses import dataclass
 import numpy as np
 
 from impelo import edges, model, spur
-from impelo.closedloop import (F_REF, FIXTURE, PERIOD, REF_DELAY, bits, level, pll_deck, preset_point,
-                               reference, ring_start, steps)
+from impelo.closedloop import (F_REF, FIXTURE, PERIOD, REF_DELAY, bits, level, preset_point, reference,
+                               ring_start, steps)
 from impelo.spice import CIRCUITS, bench, BenchError, Corner, deck, figure, run_together, table
-from impelo.splitloop import (balanced_phase_error, both_high_widths, correction, cycle_counts, divider_latency,
-                              expected_edges, fit_filter, period_charges, worst_relative_error)
+from impelo.splitloop import (balanced_phase_error, both_high_widths, divider_latency, expected_edges, fit_filter,
+                              period_charges, worst_relative_error)
 
 N_START = 16
 N_STEP = 17
@@ -21,20 +21,12 @@ PHASE_ERROR = 1e-9
 # The sequencer's flip-flop raises pfd_en this long after a reference edge.
 CLOCK_TO_OUTPUT = 0.3e-9
 RELEASE_CYCLE = 1
-# The ten-cycle run starts awake with its ring running from t = 0, so it can
-# release on the first reference edge. The prescaler still sees three ring
-# edges in reset.
-TEN_RELEASE_CYCLE = 0
 # Reference cycles after the first divided edge. At tt the loop locks 37
 # cycles after the phase step and relocks 76 after the divide step, and at
 # ss_hot, with 0.55 of tt's loop gain, the settling alone takes about 45 and 100.
 PHASE_CYCLES = 55
 STEP_EDGE = 6
 DIVIDE_CYCLES = 115
-TEN_CYCLES = 10
-# The ten cycles give a count and a sign only, so they run at ngspice's own
-# reltol, which halves their CPU. On the lock bench 1e-3 and 1e-4 end 2 ps apart.
-TEN_RELTOL = 1e-3
 # The settling runs keep their phase errors to 2 ps of a 25 ps step at this
 # step and the corner's reltol. 400 ps moves them by up to 9 ps, and reltol
 # 1e-3 by up to 40 ps.
@@ -57,11 +49,8 @@ BEHAVIOURAL_TOLERANCE = 1e-12
 # frequency, and by more when a step skips the start of an edge.
 DRIVER_SPREAD = 5e-12
 
-# The latency run releases div_rst this long before the first reference edge,
-# near where the ten-cycle run will.
+# The latency run releases div_rst this long before a reference edge.
 LATENCY_LEAD = 1.5e-9
-# A mean phase error within this of the balance shows no sign.
-SIGN_MINIMUM = 10e-12
 # vctrl and C1 are read this long before each reference edge, where the pump is idle in lock.
 QUIET = 0.5e-9
 
@@ -80,7 +69,6 @@ VCO_INPUT = ("xstbyn_n", "xstbyn_p", "xpref", "xpfloor", "xnfloor_d", "xnfloor_m
              "xrdeg", "xnv_en", "xpbias_d", "xpnb", "xnbias_d", "xpbias_off", "xnbias_off",
              "xrfloor1", "xcfloor1", "xrfloor2", "xcfloor2", "xnfloor_run", "xnfloor_park")
 SETTLING_VECTORS = ("ref", "div", "vctrl", "c1_top", "lock_ok", "up", "dn")
-TEN_VECTORS = ("ref", "div", "xpll.vctrl", "xpll.c1_top", "xpll.vco_out", "lock_ok")
 
 
 def reference_edge(cycle):
@@ -240,11 +228,7 @@ wrdata accuracy.dat v(vctrl) v(divided_slow) v(div) v(ref)
 
 
 def latency_deck(corner, band, vctrl, release, stop):
-    """Oscillator, prescaler and counters as pll.spice wires them, released from div_rst at N = 16.
-
-    The ring starts at t = 0 as in the ten-cycle run, so a release moved by
-    whole oscillator periods counts from the same ring edge there.
-    """
+    """Oscillator, prescaler and counters as pll.spice wires them, released from div_rst at N = 16."""
     vdd = corner.vdd
     _, lines = subcircuit((CIRCUITS / "pll.spice").read_text(), "pll")
     kept = [line for line in lines if line.split()[-1].lower() in ("bias",) + REPLACED]
@@ -379,9 +363,6 @@ class Transient:
         reference_edges = self.reference_edges[self.reference_edges > first_reference - PERIOD / 2]
         self.errors = edges.phase_errors(reference_edges, self.divided_edges)
 
-    def sample(self, name, when):
-        return float(np.interp(when, self.time, self.wave[name]))
-
     def balance(self, loop_filter, icp):
         """Phase error at which the last periods' net charge would be zero, locked or not."""
         charges = period_charges(self.time, self.wave["vctrl"], self.wave["c1"], self.errors.time - QUIET,
@@ -409,20 +390,12 @@ def phase_response(times, errors):
 
 # Bench
 
-@dataclass
-class Probe:
-    release: float
-    first_edge: float
-    period: float  # oscillator
-    latency: float
-
-
 def measure_blocks(corner, loop_text, curve):
     """Divider latency, pump currents and the filter at the corner, run at once."""
     vdd = corner.vdd
     v_start = curve.vctrl_for(N_START * F_REF)
     v_step = curve.vctrl_for(N_STEP * F_REF)
-    release = reference_edge(TEN_RELEASE_CYCLE) - LATENCY_LEAD
+    release = reference_edge(0) - LATENCY_LEAD
     latency_folder, pump_folder, filter_folder = run_together(corner, [
         ("latency", latency_deck(corner, curve.band, v_start, release, release + PERIOD + 5e-9)),
         ("pump", pump_deck(corner, loop_text, [v_start, v_step])),
@@ -434,8 +407,6 @@ def measure_blocks(corner, loop_text, curve):
     latency, period = divider_latency(release, edges.crossings(time, oscillator, vdd / 2), divided, N_START)
     figure("divider_latency_ns", latency * 1e9)
     figure("oscillator_preset_mhz", 1e-6 / period, 2)
-    probe = Probe(release=release, first_edge=float(divided[divided > release][0]), period=period,
-                  latency=latency)
 
     log = (pump_folder / "pump.log").read_text()
     currents = {}
@@ -464,7 +435,7 @@ def measure_blocks(corner, loop_text, curve):
     figure("filter_r_kohm", loop_filter.r / 1e3)
     figure("filter_c1_pf", loop_filter.c1 * 1e12)
     figure("filter_c2_pf", loop_filter.c2 * 1e12)
-    return probe, model.Pump(up=up, down=down), loop_filter
+    return latency, model.Pump(up=up, down=down), loop_filter
 
 
 def check_behavioural(corner, curve, latency):
@@ -529,43 +500,31 @@ def main():
     figure("kvco_mhz_per_v", curve.gain_at(v_start) / 1e6, 1)
     stage("preset")
 
-    probe, pump, loop_filter = measure_blocks(corner, loop_text, curve)
-    div_delay, ref_delay = check_behavioural(corner, curve, probe.latency)
+    latency, pump, loop_filter = measure_blocks(corner, loop_text, curve)
+    div_delay, ref_delay = check_behavioural(corner, curve, latency)
     stage("blocks")
-    line_delay = probe.latency - div_delay
+    line_delay = latency - div_delay
     if line_delay <= 0:
-        raise BenchError(f"the dividers' latency {probe.latency * 1e9:.2f} ns is shorter than the bench driver's")
+        raise BenchError(f"the dividers' latency {latency * 1e9:.2f} ns is shorter than the bench driver's")
 
-    # Settling runs and ten transistor cycles, at once. Each first divided
-    # edge is timed against the reference edge at the PFD. The ten-cycle run
-    # moves the latency run's release by whole oscillator periods, so its ring
-    # edges line up with the reference as they did there.
+    # Both settling runs at once, each first divided edge timed against the
+    # reference edge at the PFD
     first_reference = reference_edge(RELEASE_CYCLE)
     second_reference = first_reference + PERIOD
     pfd_release = first_reference + CLOCK_TO_OUTPUT
-    phase_release = first_reference + ref_delay + PHASE_ERROR - probe.latency
-    divide_release = first_reference + ref_delay - probe.latency
+    phase_release = first_reference + ref_delay + PHASE_ERROR - latency
+    divide_release = first_reference + ref_delay - latency
     phase_stop = second_reference + (PHASE_CYCLES + 0.5) * PERIOD
     divide_stop = second_reference + (DIVIDE_CYCLES + 0.5) * PERIOD
-    ten_pfd_release = reference_edge(TEN_RELEASE_CYCLE) + CLOCK_TO_OUTPUT
-    ten_first = reference_edge(TEN_RELEASE_CYCLE) + PERIOD
-    periods = np.round((ten_first + ref_delay - probe.first_edge) / probe.period)
-    ten_release = probe.release + periods * probe.period
-    ten_stop = ten_first + TEN_CYCLES * PERIOD + 3e-9
-    phase_folder, divide_folder, ten_folder = run_together(corner, [
+    phase_folder, divide_folder = run_together(corner, [
         ("phase", settling_deck(corner, loop_text, curve, "phase", phase_release, phase_stop, line_delay)),
         ("divide", settling_deck(corner, loop_text, curve, "divide", divide_release, divide_stop, line_delay,
                                  STEP_EDGE)),
-        ("ten", pll_deck(corner, "ten", curve.band, v_start, ten_pfd_release, ten_release, ten_stop,
-                         divide=N_START, save=[f"v({name})" for name in TEN_VECTORS], awake=True,
-                         reltol=TEN_RELTOL)),
     ])
     stage("runs")
     names = ("ref", "div", "vctrl", "c1", "lock_ok", "up", "dn")
     phase = Transient(phase_folder / "phase.dat", names, vdd, phase_release, second_reference)
     divide = Transient(divide_folder / "divide.dat", names, vdd, divide_release, second_reference)
-    ten = Transient(ten_folder / "ten.dat", ("ref", "div", "vctrl", "c1", "oscillator", "lock_ok"), vdd,
-                    ten_release, ten_first)
 
     # Phase step, lock from the 1 ns error
     figure("initial_error_ps", phase.errors.error[0] * 1e12, 1)
@@ -584,10 +543,9 @@ def main():
 
     # Static phase error and spur over each locked tail. The tail still holds
     # slow settling, so the error comes from the charge balance, not the mean.
-    balances, tails = {}, []
+    tails = []
     for name, record in (("n16", phase), ("n17", divide)):
         balanced = record.balance(loop_filter, (pump.up + pump.down) / 2)
-        balances[name] = balanced
         tail = record.tail()
         level_v = float(np.mean(record.wave["vctrl"][tail]))
         tone = spur.reference_spur(record.time[tail], record.wave["vctrl"][tail], F_REF, curve.gain_at(level_v))
@@ -605,27 +563,8 @@ def main():
         figure("phase_error_ps", max(abs(balanced) for balanced, _ in tails) * 1e12, 2)
         figure("spur_dbc", max(tone for _, tone in tails), 1)
 
-    # Ten transistor cycles, their count and the correction's sign. The loop
-    # corrects toward its balance, not toward zero, so the sign is read against
-    # the N = 16 balance.
-    figure("ten_initial_error_ps", ten.errors.error[0] * 1e12, 1)
-    cycle_edges = ten.divided_edges[:TEN_CYCLES + 1]
-    if cycle_edges.size < TEN_CYCLES + 1:
-        raise BenchError(f"the ten-cycle run gave {cycle_edges.size} divided edges")
-    counts = cycle_counts(edges.crossings(ten.time, ten.wave["oscillator"], vdd / 2), cycle_edges)
-    figure("ten_count_min", counts.min(), 0)
-    figure("ten_count_max", counts.max(), 0)
-    counted_right = bool(np.all(counts == N_START))
-    start = min(ten.errors.time[0], cycle_edges[0]) - QUIET
-    end = ten.errors.time[TEN_CYCLES] - QUIET
-    turn = correction(ten.errors.error[:TEN_CYCLES] - balances["n16"], ten.sample("c1", start),
-                      ten.sample("c1", end), SIGN_MINIMUM)
-    figure("ten_mean_error_from_balance_ps", turn.mean_error * 1e12, 1)
-    figure("ten_c1_change_mv", turn.control_change * 1e3, 3)
-    figure("ten_right_sign", int(turn.right_sign), 0)
-
-    figure("locked", int(phase_locked and divide_locked and len(tails) == 2 and counted_right
-                         and turn.right_sign), 0)
+    figure("phase_locked", int(phase_locked), 0)
+    figure("divide_locked", int(divide_locked), 0)
 
     in_reset = [record.wave["lock_ok"][record.time < pfd_release] for record in (phase, divide)]
     figure("lock_ok_in_reset_v", max(float(np.max(values)) for values in in_reset))

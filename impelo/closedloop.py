@@ -218,18 +218,16 @@ end"""
 
 def pll_deck(corner, name, band, vctrl_start, pfd_release, div_release, stop, divide=16,
              divide_after=None, step=None, save=("v(ref)", "v(div)", "v(xpll.vctrl)", "v(lock_ok)", "i(vdd)"),
-             icp_code=1, awake=False, reltol=None, until_locked=None, reference_shift=0.0):
+             icp_code=1, reltol=None, until_locked=None, reference_shift=0.0):
     """The whole transistor loop from a preset point, with the PFD and the dividers released apart.
 
-    With awake, standby is low from the operating point and the ring starts from
-    an initial condition, so the pump's clamps have settled before pfd_en rises.
-    Otherwise the whole loop wakes at 2 ns. With until_locked, a triple (first
+    The whole loop wakes at 2 ns. With until_locked, a triple (first
     check, periods, after), the run ends after more periods once lock_ok has
     stayed high for periods reference periods, or at stop. The reference
     starts later by reference_shift, and pfd_release is not moved with it.
     """
     vdd = corner.vdd
-    wake = level("stby", 0, vdd) if awake else steps("stby", [2e-9], [1, 0], vdd)
+    wake = steps("stby", [2e-9], [1, 0], vdd)
     body = FIXTURE + f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -252,7 +250,7 @@ vss vss 0 0
     body += f"""
 xpll vdd vss ref clk_adc div lock_ok s0 s1 s2 band0 band1 band2 icp0 icp1 stby pfd_en preset div_rst pll
 xadc clk_adc vss bench_adc_load
-.ic v(xpll.vctrl)={vctrl_start:.4f} v(xpll.c1_top)={vctrl_start:.4f} v(xpll.vref)={vctrl_start:.4f}{ring_start(vdd, "xpll.xvco.") if awake else ""}
+.ic v(xpll.vctrl)={vctrl_start:.4f} v(xpll.c1_top)={vctrl_start:.4f} v(xpll.vref)={vctrl_start:.4f}
 .save {vectors}
 * Without a 1 TOhm shunt on every node the operating point falls back to a
 * transient op, which drops the .ic, because the ring's floor filter nodes hang

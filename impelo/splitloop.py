@@ -85,43 +85,6 @@ def divider_latency(release, oscillator_edges, divided_edges, divide):
     return float(first - release - divide * period), float(period)
 
 
-def cycle_counts(oscillator_edges, divided_edges):
-    """Oscillator edges in each interval between consecutive divided edges."""
-    oscillator = checked_series(oscillator_edges, "oscillator edges")
-    divided = checked_series(divided_edges, "divided edges")
-    check_increasing(oscillator, "oscillator edges")
-    check_increasing(divided, "divided edges")
-    if oscillator[0] > divided[0] or oscillator[-1] < divided[-1]:
-        raise MeasurementError("the oscillator record does not cover the divided edges")
-    index = np.searchsorted(oscillator, divided)
-    return np.diff(index)
-
-
-@dataclass
-class Correction:
-    mean_error: float  # s, positive when div lags
-    control_change: float  # V over the cycles
-    right_sign: bool
-
-
-def correction(errors, control_start, control_end, minimum):
-    """Whether the control voltage moved the way that shrinks the mean phase error.
-
-    A lagging divided edge (positive error) must raise the control voltage. A
-    mean error under minimum cannot show a sign, so it counts as wrong.
-    """
-    errors = checked_series(errors, "phase errors")
-    for name, value in (("control start", control_start), ("control end", control_end)):
-        if not np.isfinite(value):
-            raise MeasurementError(f"{name} is not finite")
-    if not minimum > 0:
-        raise MeasurementError("the minimum error must be positive")
-    mean = float(np.mean(errors))
-    change = float(control_end - control_start)
-    right = abs(mean) >= minimum and change != 0 and np.sign(change) == np.sign(mean)
-    return Correction(mean_error=mean, control_change=change, right_sign=bool(right))
-
-
 # Pump and filter
 
 def both_high_widths(time, first, second, threshold):

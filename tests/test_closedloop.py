@@ -76,22 +76,12 @@ def test_split_supplies_refuses_a_supply_it_cannot_meter():
         split_supplies(PLL.replace("xlpf vctrl vss lpf", "xlpf vctrl vss vdd lpf"))
 
 
-def whole_loop(awake):
+def test_loop_wakes_at_two_nanoseconds():
     from pathlib import Path
     from impelo.closedloop import pll_deck
     from impelo.spice import Corner
     corner = Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), Path("."), "")
-    return pll_deck(corner, "ten", 3, 0.85, 25.35e-9, 23.7e-9, 255e-9, awake=awake)
-
-
-def test_awake_loop_holds_standby_low_and_kicks_the_ring():
-    text = whole_loop(awake=True)
-    assert "vstby_src stby_src vss 0\n" in text
-    assert "v(xpll.xvco.ring1)=0 v(xpll.xvco.ring2)=1.8 v(xpll.xvco.ring3)=0" in text
-
-
-def test_loop_wakes_at_two_nanoseconds_by_default():
-    text = whole_loop(awake=False)
+    text = pll_deck(corner, "lock", 3, 0.85, 25.35e-9, 23.7e-9, 255e-9)
     assert "vstby_src stby_src vss pwl(0.0000e+00 1.8 2.0000e-09 1.8 2.1000e-09 0)" in text
     assert "xvco.ring" not in text
 

@@ -3,7 +3,7 @@ import pytest
 
 from impelo.edges import MeasurementError
 from impelo.model import Filter
-from impelo.splitloop import (balanced_phase_error, both_high_widths, correction, cycle_counts, divider_latency,
+from impelo.splitloop import (balanced_phase_error, both_high_widths, divider_latency,
                               expected_edges, extrapolated, fit_filter, period_charges, relative_error,
                               worst_relative_error)
 
@@ -85,46 +85,6 @@ def test_divider_latency_refuses_a_divided_edge_too_soon():
 def test_divider_latency_refuses_no_divided_edge():
     with pytest.raises(MeasurementError):
         divider_latency(2e-9, oscillator(0.3e-9, 1.25e-9, 60), [1e-9], 16)
-
-
-def test_cycle_counts_follow_the_ratio():
-    edges = oscillator(0.1e-9, 1e-9, 100)
-    divided = edges[[2, 18, 34, 51]] + 0.4e-9
-    assert list(cycle_counts(edges, divided)) == [16, 16, 17]
-
-
-def test_cycle_counts_refuse_a_short_oscillator_record():
-    edges = oscillator(0.1e-9, 1e-9, 20)
-    with pytest.raises(MeasurementError):
-        cycle_counts(edges, [2.5e-9, 30e-9])
-
-
-# Correction sign
-
-def test_lagging_divider_and_rising_control_is_right():
-    found = correction([200e-12, 150e-12, 100e-12], 0.85, 0.851, 10e-12)
-    assert found.right_sign
-    assert found.mean_error == pytest.approx(150e-12)
-    assert found.control_change == pytest.approx(1e-3)
-
-
-def test_leading_divider_and_falling_control_is_right():
-    assert correction([-200e-12, -150e-12], 0.85, 0.849, 10e-12).right_sign
-
-
-@pytest.mark.parametrize("errors, start, end", [([200e-12, 150e-12], 0.85, 0.849),
-                                                ([-200e-12, -150e-12], 0.85, 0.851)])
-def test_control_moving_the_wrong_way_is_wrong(errors, start, end):
-    assert not correction(errors, start, end, 10e-12).right_sign
-
-
-def test_an_error_too_small_to_show_a_sign_is_wrong():
-    assert not correction([3e-12, -1e-12], 0.85, 0.851, 10e-12).right_sign
-
-
-def test_correction_refuses_a_garbled_control_voltage():
-    with pytest.raises(MeasurementError):
-        correction([200e-12], 0.85, np.nan, 10e-12)
 
 
 # Reset overlap
