@@ -22,11 +22,14 @@ DIVIDER_LATENCY = 1.75e-9
 # The sequencer's flip-flop raises pfd_en this long after the reference edge.
 CLOCK_TO_OUTPUT = 0.3e-9
 RELEASE_CYCLE = 5
-# Once lock_ok has held for the lock count the run goes on for three periods
-# more than that, so the tracking error is read over the lock count of edges
-# after the flag. It stops at this many cycles if it never locks. At tt it
-# locked 48 cycles after the release.
+# Once lock_ok has held for the lock count the run goes on for the lock count,
+# three periods and FLAG_LAG more, so the tracking error is read over the lock
+# count of edges after the flag. It stops at this many cycles if it never
+# locks. At tt it locked 48 cycles after the release.
 CYCLES = 90
+# lock_ok's window comes from gate delays and is wider than the bench's 100 ps
+# at ss_hot, where the bench's flag came 13 periods after lock_ok had held.
+FLAG_LAG = 16
 # At tt, reltol 1e-3 takes 28 CPU minutes for 1.73 us where 1e-4 takes 63, and
 # the two runs end 2 ps apart in tracking error (-37 and -39 ps).
 RELTOL = 1e-3
@@ -105,7 +108,8 @@ def main():
     first_check = REF_EDGE + shift + (edges.LOCK_COUNT + 0.5) * PERIOD
     run(corner, "lock", pll_deck(corner, "lock", curve.band, vctrl_start, pfd_release, DIV_RELEASE, stop,
                                  divide=DIVIDE, reltol=RELTOL, reference_shift=shift,
-                                 until_locked=(first_check, edges.LOCK_COUNT, edges.LOCK_COUNT + 3)))
+                                 until_locked=(first_check, edges.LOCK_COUNT,
+                                               edges.LOCK_COUNT + 3 + FLAG_LAG)))
 
     data = table(corner.workdir / "lock.dat", 10)
     time, ref, div, vctrl = data[:, 0], data[:, 1], data[:, 3], data[:, 5]

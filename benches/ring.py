@@ -64,14 +64,19 @@ Xload2 out 0 0 vdd vdd load2 sky130_fd_sc_hd__inv_1
 """
 
 
-def point_deck(corner, netlist, band, vctrl, guess):
-    """One band at one control level, with the ring started from initial levels."""
+def band_drive(corner, band):
+    """The band code through kit inverter pairs, as from the register block."""
     bits = [(band >> bit) & 1 for bit in range(3)]
-    drive = "\n".join(
+    return "\n".join(
         f"Vbit{bit} bit{bit} 0 {value * corner.vdd:g}\n"
         f"Xbit{bit}a bit{bit} 0 0 vdd vdd bitn{bit} sky130_fd_sc_hd__inv_1\n"
         f"Xbit{bit}b bitn{bit} 0 0 vdd vdd band{bit} sky130_fd_sc_hd__inv_1"
         for bit, value in enumerate(bits))
+
+
+def point_deck(corner, netlist, band, vctrl, guess):
+    """One band at one control level, with the ring started from initial levels."""
+    drive = band_drive(corner, band)
     step = 1 / (STEPS_PER_CYCLE * guess)
     stop = (SKIP_CYCLES + COUNT_CYCLES + 1) / (SLOWEST * guess)
     name = f"ring_band{band}_{vctrl:g}v"

@@ -26,10 +26,15 @@ Xcfloor1 nfloor_f1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF, 0.2 us
 Xrfloor2 nfloor_f1 nfloor_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=60  ; about 440 kOhm, four times the first so it loads it little
 Xcfloor2 nfloor_f vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  ; 0.45 pF, 0.2 us
 Xnfloor_m floor_sink nfloor_f vss vss sky130_fd_pr__nfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58  ; floor sink, large for flicker, 7:8 for the floor the bands were set with
-* The sink keeps its current in standby and we steer it to vdd, because stopping it moved
-* its gate through its own capacitance and the floor took the filter's time to return.
+* The sink keeps its current in standby and we steer it away from pbias, because stopping
+* it moved its gate through its own capacitance and the floor took the filter's time to
+* return. It is parked in a diode like pbias's, so its drain stays within a few mV of its
+* running level at mid-rail. Parked at vdd, the drain stepped 40 to 80 mV at every wake,
+* which kicked the filtered gate through the sink's overlap capacitance, and the ring
+* drifted by 70 to 90 ppm over the following microsecond.
 Xnfloor_run pbias stby_n floor_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; into pbias when awake
-Xnfloor_park vdd stby floor_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; to vdd in standby, the drain near its running level
+Xnfloor_park floor_park stby floor_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; into the replica in standby, the same drop as the run switch
+Xpfloor_park floor_park floor_park vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; pbias's diode scaled to the floor alone, 6 centres it at mid-rail at every corner
 
 * control to current
 Xnv pbias vctrl vdeg vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; wide for a low turn-on, long for flicker
@@ -64,35 +69,51 @@ Xsn3 sn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=6.96 as=6.96 p
 Xcbase3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 Xring_off ring3 stby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; holds the ring in standby
 
+* plate keeper bias
+* An off group's bottom plate has no DC path. Left floating it rode the ring swing, clamped
+* below vss through the switch's junction and crept for microseconds after every wake. A
+* minimum PMOS from vdd on every plate holds the top of the plate's swing at vdd, so the
+* plate swings from about 0.5 V to just above vdd and the junction stays reverse-biased.
+* The keepers run in subthreshold from their own diode, because a longer device's channel
+* couples the plate to its gate and a resistor's body loads the plate, both moving the band.
+Xkeep_sink vkeep nfloor vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 2 uA from the floor diode, as long as the ss model allows (20 um fails its parameter check at 125 C)
+Xkeep_d vkeep vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38  ; twenty keepers wide, each keeper then near 0.2 uA
+
 * band bank, group g switched in when the code is at least g
 * Groups grow with the code so every step lowers the frequency by the same ratio.
-* Units of 1 by 1 um MIM, each group's switch 0.5 um wide for each unit.
+* Units of 1 by 1 um MIM, each group's switch 0.5 um wide for each unit, and a keeper
+* on each plate that only adds its current to an on switch.
 Xcb1_1_0 ring1 bk1_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_1_1 ring1 bk1_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_1_2 ring1 bk1_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw1_1 bk1_1 therm1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xkeep1_1 bk1_1 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb1_2_0 ring1 bk1_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_2_1 ring1 bk1_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_2_2 ring1 bk1_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_2_3 ring1 bk1_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw1_2 bk1_2 therm2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xkeep1_2 bk1_2 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb1_3_0 ring1 bk1_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_3_1 ring1 bk1_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_3_2 ring1 bk1_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_3_3 ring1 bk1_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw1_3 bk1_3 therm3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xkeep1_3 bk1_3 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb1_4_0 ring1 bk1_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_4_1 ring1 bk1_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_4_2 ring1 bk1_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_4_3 ring1 bk1_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_4_4 ring1 bk1_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw1_4 bk1_4 therm4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xkeep1_4 bk1_4 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb1_5_0 ring1 bk1_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_5_1 ring1 bk1_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_5_2 ring1 bk1_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_5_3 ring1 bk1_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_5_4 ring1 bk1_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw1_5 bk1_5 therm5 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xkeep1_5 bk1_5 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb1_6_0 ring1 bk1_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_6_1 ring1 bk1_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_6_2 ring1 bk1_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -100,6 +121,7 @@ Xcb1_6_3 ring1 bk1_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_6_4 ring1 bk1_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_6_5 ring1 bk1_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw1_6 bk1_6 therm6 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xkeep1_6 bk1_6 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb1_7_0 ring1 bk1_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_7_1 ring1 bk1_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_7_2 ring1 bk1_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -108,32 +130,38 @@ Xcb1_7_4 ring1 bk1_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_7_5 ring1 bk1_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb1_7_6 ring1 bk1_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw1_7 bk1_7 therm7 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xkeep1_7 bk1_7 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb2_1_0 ring2 bk2_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_1_1 ring2 bk2_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_1_2 ring2 bk2_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw2_1 bk2_1 therm1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xkeep2_1 bk2_1 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb2_2_0 ring2 bk2_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_2_1 ring2 bk2_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_2_2 ring2 bk2_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_2_3 ring2 bk2_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw2_2 bk2_2 therm2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xkeep2_2 bk2_2 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb2_3_0 ring2 bk2_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_3_1 ring2 bk2_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_3_2 ring2 bk2_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_3_3 ring2 bk2_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw2_3 bk2_3 therm3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xkeep2_3 bk2_3 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb2_4_0 ring2 bk2_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_4_1 ring2 bk2_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_4_2 ring2 bk2_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_4_3 ring2 bk2_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_4_4 ring2 bk2_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw2_4 bk2_4 therm4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xkeep2_4 bk2_4 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb2_5_0 ring2 bk2_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_5_1 ring2 bk2_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_5_2 ring2 bk2_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_5_3 ring2 bk2_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_5_4 ring2 bk2_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw2_5 bk2_5 therm5 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xkeep2_5 bk2_5 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb2_6_0 ring2 bk2_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_6_1 ring2 bk2_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_6_2 ring2 bk2_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -141,6 +169,7 @@ Xcb2_6_3 ring2 bk2_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_6_4 ring2 bk2_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_6_5 ring2 bk2_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw2_6 bk2_6 therm6 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xkeep2_6 bk2_6 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb2_7_0 ring2 bk2_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_7_1 ring2 bk2_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_7_2 ring2 bk2_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -149,32 +178,38 @@ Xcb2_7_4 ring2 bk2_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_7_5 ring2 bk2_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb2_7_6 ring2 bk2_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw2_7 bk2_7 therm7 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xkeep2_7 bk2_7 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb3_1_0 ring3 bk3_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_1_1 ring3 bk3_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_1_2 ring3 bk3_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw3_1 bk3_1 therm1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xkeep3_1 bk3_1 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb3_2_0 ring3 bk3_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_2_1 ring3 bk3_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_2_2 ring3 bk3_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_2_3 ring3 bk3_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw3_2 bk3_2 therm2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xkeep3_2 bk3_2 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb3_3_0 ring3 bk3_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_3_1 ring3 bk3_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_3_2 ring3 bk3_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_3_3 ring3 bk3_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw3_3 bk3_3 therm3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xkeep3_3 bk3_3 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb3_4_0 ring3 bk3_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_4_1 ring3 bk3_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_4_2 ring3 bk3_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_4_3 ring3 bk3_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_4_4 ring3 bk3_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw3_4 bk3_4 therm4 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xkeep3_4 bk3_4 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb3_5_0 ring3 bk3_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_5_1 ring3 bk3_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_5_2 ring3 bk3_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_5_3 ring3 bk3_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_5_4 ring3 bk3_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw3_5 bk3_5 therm5 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xkeep3_5 bk3_5 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb3_6_0 ring3 bk3_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_6_1 ring3 bk3_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_6_2 ring3 bk3_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -182,6 +217,7 @@ Xcb3_6_3 ring3 bk3_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_6_4 ring3 bk3_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_6_5 ring3 bk3_6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw3_6 bk3_6 therm6 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xkeep3_6 bk3_6 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcb3_7_0 ring3 bk3_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_7_1 ring3 bk3_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_7_2 ring3 bk3_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -190,6 +226,7 @@ Xcb3_7_4 ring3 bk3_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_7_5 ring3 bk3_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xcb3_7_6 ring3 bk3_7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 Xsw3_7 bk3_7 therm7 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xkeep3_7 bk3_7 vkeep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * thermometer decoder, minimum static gates with each series stack widened by its depth
 Xbi2n bandn2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -278,5 +315,7 @@ cwire_bk3_4 bk3_4 vss 1f
 cwire_bk3_5 bk3_5 vss 1f
 cwire_bk3_6 bk3_6 vss 1f
 cwire_bk3_7 bk3_7 vss 1f
+* The keeper bias runs about 100 um along the bank to its keepers.
+cwire_vkeep vkeep vss 10f
 cwire_out out vss 10f
 .ends vco

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work began, by reading it against the
 specification and working cases by hand. A second reading of the plan added
 three cases on the control logic, and a review of the first transistor loop
-as built added fifteen more (8 to 22). The tables keep each failing case, how
+as built added fifteen more (8 to 22). A review of the loop at every corner
+found 23 to 42, with its own corrections in 38 to 42. Its table below holds
+the findings repaired so far. The tables keep each failing case, how
 bad it was, what we changed, and the test or run that covers it now. A cover
 marked pending has no test yet and stands in ``signoff/pending``.
 
@@ -143,9 +145,11 @@ The first loop as built
        so CI would take over three hours on two cores.
      - blocks landing on a small machine
      - Bench ``lock`` ran the whole transistor loop at tt alone (row
-       lock_typical). Bench ``loop`` runs the split form at every corner.
-       Row lock now reads bench ``lock`` at every corner, which adds about
-       23 CPU minutes (doc/failures/lock-release-corners.md).
+       lock_typical) and bench ``loop`` ran the split form at every corner.
+       A whole transistor lock from preset at reltol 1e-3 costs about 5 to
+       6 CPU minutes a simulated microsecond, so row lock now reads bench
+       ``lock`` at every corner, and the split form serves only the phase
+       error, the spur and the model rows.
      - Every bench prints cpu_s, and the README records the CI run's wall
        time and summed CPU (128.1 CPU minutes in the CI run of commit
        9f6f338). The lock bench stops once lock_ok has held, and the split loop
@@ -227,8 +231,7 @@ The first loop as built
        error of a few picoseconds.
      - blocks phase error and spur
      - phase_error and spur come from the settling run's locked tail, where
-       the PFD, pump, filter and bias are transistors. The ten cycles show
-       the count and the sign of the correction.
+       the PFD, pump, filter and bias are transistors.
      - The loop bench at every corner, which reads the error at which each
        of the last 20 periods would balance. The lock bench prints a
        tracking error over the 20 edges after its lock flag beside it.
@@ -275,3 +278,52 @@ The first loop as built
        (attempt 2 in doc/failures/vco-range-fast-hot.md). The ring bench at
        both temperatures at every corner (rows range_low, range_high and
        band_overlap).
+
+The loop at every corner
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - An off bank group's bottom plate has no DC path. It clamps below vss
+       through its switch's junction and creeps for microseconds after every
+       wake, so the ring sped up by 3000 ppm at tt and 4100 ppm at ss_hot
+       from 0.5 to 3 us in band 0. The loop tracked the drift, and a whole
+       transistor lock at ss_hot took about 2 us.
+     - blocks relock at ss_hot
+     - A keeper on every plate, and the floor sink parked in a replica of
+       pbias's diode in standby, because its wake step kicked the floor
+       filter by enough for 70 to 90 ppm (doc/failures/vco-wake-drift.md).
+     - Bench ``drift`` at every corner, in band 0 at mid-rail and in the
+       loop's band at N = 16 (row ring_drift, at most 100 ppm). Bench
+       ``lock`` at every corner (row lock).
+   * - 38
+     - A code-driven long-channel keeper reaches the needed resistance only
+       near L = 180 um, whose own capacitance loads the plate, and a keeper
+       to vss leaves the junction forward-biased.
+     - blocks the fix of 23
+     - Each keeper is a minimum PMOS from vdd, run in subthreshold from its
+       own diode, so it holds the top of the plate's swing at vdd and the
+       junction reverse-biased. Keepers of 4 and 8 um length on ivco_ref
+       were tried first and moved band 0 by a fifth or more.
+     - Bench ``drift`` (row ring_drift), and bench ``ring`` at both
+       temperature ends of every corner (rows range_low, range_high and
+       band_overlap).
+   * - 30
+     - The lock bench's constant divider latency gave a 1 ns start only at
+       tt (712 ps at ss_hot, -47 ps at ff_cold).
+     - erodes lock
+     - A pre-run of the same deck finds the first divided edge, and the
+       main run moves the reference and pfd_en so that it lags by 1 ns
+       (doc/failures/lock-release-corners.md). The mean over the 20 edges
+       after the flag is printed as a tracking error.
+     - Bench ``lock`` fails when its first error is not 1 ns within
+       0.2 ns, at every corner (row lock). The settled phase errors of the
+       rest of finding 30 are not repaired yet.

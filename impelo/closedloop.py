@@ -11,6 +11,7 @@ F_REF = 50e6
 PERIOD = 1 / F_REF
 REF_DELAY = 5e-9
 
+MID_RAIL = 0.875
 BAND_DWELL = 30e-9
 CURVE_POINTS = np.round(np.linspace(0.45, 1.3, 10), 3)
 CURVE_DWELL = 30e-9
@@ -116,12 +117,14 @@ def windowed_frequency(time, wave, vdd, starts, dwell):
 class Curve:
     """One band's tuning curve at the bench's corner."""
 
-    def __init__(self, band, vctrl, frequency):
+    def __init__(self, band, vctrl, frequency, mid_rail=None):
         if np.any(np.diff(frequency) <= 0):
             raise BenchError(f"band {band} curve is not monotonic")
         self.band = band
         self.vctrl = vctrl
         self.frequency = frequency
+        # every band's frequency at mid-rail, from the run that chose this one
+        self.mid_rail = mid_rail
 
     def vctrl_for(self, frequency):
         if not self.frequency[0] <= frequency <= self.frequency[-1]:
@@ -138,8 +141,7 @@ def preset_point(corner, target):
     """The band whose mid-rail frequency is nearest the target, and its curve."""
     codes = list(range(8))
     starts = [10e-9 + i * BAND_DWELL for i in codes]
-    vctrl_mid = 0.875
-    run(corner, "bands", oscillator_deck(corner, starts[1:], codes, f"0 {vctrl_mid} 1 {vctrl_mid}",
+    run(corner, "bands", oscillator_deck(corner, starts[1:], codes, f"0 {MID_RAIL} 1 {MID_RAIL}",
                                          starts[-1] + BAND_DWELL))
     data = table(corner.workdir / "oscillator.dat", 2)
     mid = windowed_frequency(data[:, 0], data[:, 1], corner.vdd, starts, BAND_DWELL)
@@ -153,7 +155,7 @@ def preset_point(corner, target):
     run(corner, "curve", oscillator_deck(corner, [], [band], text, starts[-1] + CURVE_DWELL))
     data = table(corner.workdir / "oscillator.dat", 2)
     frequency = windowed_frequency(data[:, 0], data[:, 1], corner.vdd, starts, CURVE_DWELL)
-    return Curve(band, CURVE_POINTS, frequency)
+    return Curve(band, CURVE_POINTS, frequency, mid)
 
 
 def split_supplies(text):

@@ -123,3 +123,14 @@ def range_ends(bands):
     """Lowest low end and highest high end over all bands."""
     bands = sort_bands(bands)
     return min(band.low for band in bands), max(band.high for band in bands)
+
+
+def drift_ppm(time, wave, level, wake, early, late, window):
+    """Change of the mean frequency from the window centred early after the wake to the one centred late, in ppm."""
+    if not 0 < window < late - early or early < window / 2:
+        raise TuningError("the drift windows must be positive, apart and after the wake")
+    windows = [(wake + centre - window / 2, wake + centre + window / 2) for centre in (early, late)]
+    if np.asarray(time, dtype=float)[-1] < windows[1][1]:
+        raise TuningError(f"the record ends before the late window closes at {windows[1][1]:g} s")
+    first, second = frequencies(time, wave, windows, level)
+    return 1e6 * (second / first - 1), first, second

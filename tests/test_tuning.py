@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from impelo.tuning import (TuningError, fit_band, frequencies, overlap_share, range_ends,
+from impelo.tuning import (TuningError, drift_ppm, fit_band, frequencies, overlap_share, range_ends,
                            rising_crossings, settled_frequency, smallest_overlap)
 
 VCTRL = np.linspace(0.45, 1.3, 5)
@@ -43,6 +43,54 @@ def test_stopped_ring_raises():
     with pytest.raises(TuningError, match="rising edges"):
         frequencies(time, np.full_like(time, 1.8), [(10e-9, 50e-9)], 0.9)
 
+
+
+# drift after a wake
+
+def test_drift_of_a_linear_chirp():
+    # 40 ppm a microsecond over the 2.5 us between the windows is 100 ppm
+    wake = 20e-9
+    time = np.arange(0, 3.1e-6 + wake, 4e-12)
+    since = np.clip(time - wake, 0, None)
+    rate = 40e-6 / 1e-6
+    phase = 1e9 * (since + 0.5 * rate * since ** 2)
+    wave = 0.9 + 0.9 * np.sin(2 * np.pi * phase + 0.1)
+    ppm, first, second = drift_ppm(time, wave, 0.9, wake, 0.5e-6, 3e-6, 0.1e-6)
+    assert ppm == pytest.approx(100, abs=2)
+    assert first == pytest.approx(1e9 * (1 + 20e-6), rel=2e-6)
+
+
+def test_slowing_ring_drifts_negative():
+    wake = 20e-9
+    time = np.arange(0, 3.1e-6 + wake, 4e-12)
+    since = np.clip(time - wake, 0, None)
+    phase = 0.8e9 * (since - 0.5 * 80e-6 / 1e-6 * since ** 2)
+    wave = 0.9 + 0.9 * np.sin(2 * np.pi * phase + 0.1)
+    ppm, _, _ = drift_ppm(time, wave, 0.9, wake, 0.5e-6, 3e-6, 0.1e-6)
+    assert ppm == pytest.approx(-200, abs=3)
+
+
+def test_drift_needs_the_late_window_in_the_record():
+    time = np.arange(0, 2e-6, 10e-12)
+    wave = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 1e9 * time))
+    with pytest.raises(TuningError, match="record ends"):
+        drift_ppm(time, wave, 0.9, 20e-9, 0.5e-6, 3e-6, 0.1e-6)
+
+
+def test_drift_of_a_ring_that_stops_raises():
+    time = np.arange(0, 3.2e-6, 10e-12)
+    wave = np.where(time < 1e-6, 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 1e9 * time)), 0.0)
+    with pytest.raises(TuningError):
+        drift_ppm(time, wave, 0.9, 20e-9, 0.5e-6, 3e-6, 0.1e-6)
+
+
+@pytest.mark.parametrize("early, late, window", [(0.5e-6, 0.5e-6, 0.1e-6), (0.02e-6, 3e-6, 0.1e-6),
+                                                 (0.5e-6, 3e-6, 0)])
+def test_drift_windows_must_make_sense(early, late, window):
+    time = np.arange(0, 3.2e-6, 10e-12)
+    wave = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 1e9 * time))
+    with pytest.raises(TuningError, match="windows"):
+        drift_ppm(time, wave, 0.9, 20e-9, early, late, window)
 
 
 def test_settled_frequency_reads_the_last_cycles():

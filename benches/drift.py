@@ -1,0 +1,84 @@
+"""Ring drift bench: the ring's frequency from 0.5 to 3 us after a wake, in band 0 and the loop's band at N = 16."""
+
+import numpy as np
+
+from benches.ring import KIT_CELLS, band_drive, landed, output_load, reference_source
+from impelo.closedloop import F_REF, MID_RAIL, preset_point
+from impelo.spice import bench, BenchError, Corner, deck, figure, run_together, table
+from impelo.tuning import TuningError, drift_ppm
+
+DIVIDE = 16
+WAKE = 20e-9
+EARLY = 0.5e-6
+LATE = 3e-6
+WINDOW = 0.1e-6
+STEPS_PER_CYCLE = 50
+# The time step is set from the band's measured frequency with this margin,
+# because the ring runs a little faster just after the wake.
+STEP_MARGIN = 1.05
+# Windows of 100 ns at 50 steps a cycle read the frequency to about 1 ppm.
+# At 20 steps a cycle the same run moved by up to 30 ppm from window to window.
+RELTOL = 1e-3
+
+
+def wake_deck(corner, netlist, band, vctrl, frequency):
+    """One band held at one control level, woken from standby at WAKE."""
+    vdd = corner.vdd
+    step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * frequency)
+    stop = WAKE + LATE + WINDOW
+    body = f"""
+.include {KIT_CELLS}
+Vdd vdd 0 {{vdd}}
+* standby from a logic-like source, falling at the wake
+Vstby stby_source 0 pwl(0 {vdd} {WAKE:.4e} {vdd} {WAKE + 100e-12:.4e} 0)
+Rstby stby_source stby 300
+* control through a resistor, as from the loop filter
+Vctrl ctrl_source 0 {vctrl:.4f}
+Rctrl ctrl_source vctrl 2k
+Cctrl vctrl 0 500f
+{band_drive(corner, band)}
+{reference_source(netlist)}
+Xvco vdd 0 vctrl band0 band1 band2 stby ivco_ref out vco
+{output_load(netlist)}
+.save v(out)
+.options method=trap reltol={RELTOL:g}
+.control
+set num_threads=1
+option klu
+tran {step:.3g} {stop:.4e} 0 {step:.3g}
+wrdata drift.dat v(out)
+.endc
+"""
+    return deck(corner, f"ring band {band} at {vctrl:.3f} V woken from standby", body)
+
+
+def main():
+    corner = Corner.from_env()
+    netlist = corner.netlist.read_text()
+    if not landed(netlist, "vco"):
+        raise BenchError("the vco cell in the netlist holds no devices")
+
+    # Band 0 at mid-rail, where the band search starts, and the loop's preset point
+    curve = preset_point(corner, DIVIDE * F_REF)
+    points = {0: (MID_RAIL, float(curve.mid_rail[0]))}
+    points.setdefault(curve.band, (curve.vctrl_for(DIVIDE * F_REF), DIVIDE * F_REF))
+    figure("loop_band", curve.band, 0)
+
+    folders = run_together(corner, [(f"band{band}", wake_deck(corner, netlist, band, vctrl, frequency))
+                                    for band, (vctrl, frequency) in points.items()])
+    worst = 0.0
+    for folder, (band, (vctrl, _)) in zip(folders, points.items()):
+        data = table(folder / "drift.dat", 2)
+        try:
+            ppm, early, _ = drift_ppm(data[:, 0], data[:, 1], corner.vdd / 2, WAKE, EARLY, LATE, WINDOW)
+        except TuningError as error:
+            raise BenchError(f"band {band} at {vctrl:.3f} V, {corner.name}: {error}") from error
+        figure(f"band{band}_vctrl_v", vctrl)
+        figure(f"band{band}_mhz", early / 1e6, 2)
+        figure(f"band{band}_drift_ppm", ppm, 1)
+        worst = max(worst, abs(ppm))
+    figure("drift_ppm", worst, 1)
+
+
+if __name__ == "__main__":
+    bench(main, "drift")
