@@ -67,7 +67,7 @@ REPLACED = ("vco", "presc", "divctl", "clkbuf")
 # The oscillator's control input, its bias rails and its standby inverse
 VCO_INPUT = ("xstbyn_n", "xstbyn_p", "xpref", "xpfloor", "xnfloor_d", "xnfloor_m", "xnv",
              "xrdeg", "xnv_en", "xpbias_d", "xpnb", "xnbias_d", "xpbias_off", "xnbias_off",
-             "xrfloor1", "xcfloor1", "xrfloor2", "xcfloor2", "xnfloor_run", "xnfloor_park")
+             "xrfloor1", "xcfloor1", "xrfloor2", "xcfloor2", "xnfloor_run", "xnfloor_park", "xpfloor_park")
 SETTLING_VECTORS = ("ref", "div", "vctrl", "c1_top", "lock_ok", "up", "dn")
 
 

@@ -28,7 +28,10 @@ KICK_STEPS = 4  # triangle base, in time steps
 KICK_SPACING = (14 + (np.sqrt(5) - 1) / 2) / 3
 MAX_GAP = 0.15  # cycles between neighbouring kick phases of a node
 SETTLE_CYCLES = 2  # after a kick, before its edges count
-START_CYCLES = 12  # free running before the first kick
+# The off bank plates settle within about 40 ns of the ring's start from its
+# operating point, and until they have the period creeps faster than the fit
+# around each kick follows, so the ring runs this long before the first kick.
+START_CYCLES = 80
 LEAD_CYCLES = 6  # before the first kick, in the fit
 POINTS = 32  # frozen points over one cycle
 RAILS = ("pbias", "nbias")
