@@ -127,7 +127,7 @@ Results
 -------
 
 The figures of the rows come from the clean-clone CI run (``signoff run
-signoff/impelo.toml``) of commit 9f6f338, on the schematic. The range and pump
+signoff/impelo.toml``) of commit 8359990, on the schematic. The range and pump
 rows run at -40 and 125 C at each corner's process and supply.
 
 Oscillator (ring bench)
@@ -144,35 +144,90 @@ rows need. The model bench measures the whole curves.
      - Highest band at 1.3 V (MHz, at least 900)
      - Smallest overlap (% of a span, at least 10)
    * - tt process and supply, -40 C
-     - 212.9
-     - 1367.6
-     - 46.8
+     - 213.0
+     - 1380.2
+     - 46.6
    * - tt process and supply, 125 C
      - 341.1
-     - 1473.6
-     - 31.3
+     - 1489.0
+     - 30.8
    * - ss_hot process and supply, -40 C
      - 124.6
-     - 957.3
-     - 50.2
+     - 965.3
+     - 50.1
    * - ss_hot process and supply, 125 C
      - 215.5
-     - 1062.0
-     - 33.1
+     - 1072.3
+     - 32.8
    * - ff_cold process and supply, -40 C
      - 370.5
-     - 1971.3
-     - 42.5
+     - 1994.7
+     - 42.1
    * - ff_cold process and supply, 125 C
      - 551.3
-     - 2029.8
-     - 30.4
+     - 2053.3
+     - 29.8
 
 Band 7 drops 32 of its 77 uA of floor current, because the floor follows the
 beta multiplier and grows by half when hot, which would put the lowest band
 over 600 MHz at ff and 125 C (doc/failures/vco-range-fast-hot.md). The band
 step is about 14%, because seven equal steps of 17% would span more than the
 whole range (doc/failures/vco-band-step.md).
+
+Every off bank plate has a minimum PMOS keeper from vdd, biased in
+subthreshold from its own diode, which holds the top of the plate's swing at
+vdd so the switch's junction stays reverse-biased. In standby the floor sink
+is parked in a replica of pbias's diode, so its drain does not step at the
+wake. Without them the ring drifted by 3000 ppm at tt and 4100 ppm at ss_hot
+from 0.5 to 3 us after a wake (doc/failures/vco-wake-drift.md).
+
+Drift after a wake (drift bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench wakes the ring from standby with vctrl held, with its bias,
+prescaler and buffer, and compares its mean frequency over 100 ns windows at
+0.5 and 3 us after the wake, at 50 steps a cycle. It runs band 0 at mid-rail,
+where every group is off, and the band the loop uses at N = 16 at its preset
+level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band 0 at 0.875 V, at 0.5 us (MHz)
+     -
+     - 1214.11
+     - 938.71
+     - 1574.40
+   * - Band 0 drift (ppm)
+     -
+     - -0.1
+     - -0.1
+     - -5.3
+   * - Loop's band and its level (V)
+     -
+     - 3, 0.840
+     - 1, 0.837
+     - 6, 0.903
+   * - Loop's band drift (ppm)
+     -
+     - -1.2
+     - -5.5
+     - 1.1
+   * - Worst drift (ppm, row ring_drift)
+     - at most 100
+     - 1.2
+     - 5.5
+     - 5.3
+   * - CPU (s)
+     -
+     - 1011
+     - 873
+     - 1170
 
 Pump (pump bench, icp code 1)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -240,9 +295,9 @@ vmid when the first band trial starts.
      - 0.234
    * - CPU (s)
      -
-     - 24
      - 29
-     - 30
+     - 27
+     - 31
 
 Whole transistor loop (lock bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -254,16 +309,12 @@ reference edge, and the first divided edge lags the next reference edge by
 the ring's phase then place the first divided edge in whole oscillator
 periods. A pre-run of the same deck to 130 ns finds that edge, and the main
 run moves the reference and pfd_en by the difference. The bench fails when
-the first error is not 1 ns within 0.2 ns. The run stops 23 periods after
-lock_ok has held for 20, and the tracking error is the mean of the 20 edges
-after the flag, which still move with the filter zero's slow tail.
-doc/lock_transient.png shows the CI run of 9f6f338 at tt, made before the
-pre-run went in, which started from 1043.3 ps, locked 0.92 us after the
-release and took 801 CPU seconds.
-
-The figures below come from ``signoff sim`` runs of commit 91dbe0c, not from
-a CI run. Row lock reads locked at every corner, and row lock_typical reads it
-at tt.
+the first error is not 1 ns within 0.2 ns. The run stops 39 periods after
+lock_ok has held for 20, because the bench's own flag (20 edges within
+100 ps) can come 13 periods after lock_ok holds at ss_hot. The tracking error
+is the mean of the 20 edges after the flag, which still move with the filter
+zero's slow tail. doc/lock_transient.png shows the tt run below. Row lock
+reads locked at every corner, and row lock_typical reads it at tt.
 
 .. list-table::
    :header-rows: 1
@@ -273,45 +324,50 @@ at tt.
      - ss_hot
      - ff_cold
    * - Band and preset vctrl (V)
-     - 3, 0.855
-     - 1, 0.865
-     - 6, 0.907
+     - 3, 0.840
+     - 1, 0.837
+     - 6, 0.903
    * - Divider latency beyond 16 ring cycles (ns)
-     - 1.840
-     - 1.533
-     - 0.738
+     - 1.634
+     - 1.242
+     - 0.683
    * - Phase error at the first divided edge, pre-run (ps)
-     - 1043.3
-     - 711.8
-     - -47.4
+     - 826.5
+     - 413.8
+     - -101.3
    * - Reference shift (ps)
-     - 43.3
-     - -288.2
-     - -1047.4
+     - -173.5
+     - -586.2
+     - -1101.3
    * - Phase error at the first divided edge (ps)
-     - 999.8
-     - 994.9
-     - 1000.0
+     - 997.8
+     - 991.2
+     - 988.8
    * - Locked (rows lock and lock_typical)
      - 1
-     - 0
+     - 1
      - 1
    * - Lock flagged after the release (us)
-     - 0.90
-     -
+     - 0.52
+     - 0.86
      - 0.50
    * - Tracking error, 20 edges after the flag (ps)
-     - -41.2
-     -
-     - -10.0
+     - -13.5
+     - -21.1
+     - -1.8
    * - Run stopped after the release (us)
      - 1.35
-     - 1.81
-     - 0.99
+     - 1.39
+     - 1.31
    * - CPU (s)
-     - 638
-     - 775
-     - 626
+     - 1064
+     - 1038
+     - 1078
+
+Before the ring's bank keepers, ``signoff sim`` runs of commit 91dbe0c
+flagged lock at 0.90 us at tt with a tracking error of -41.2 ps, and ss_hot
+did not lock within 90 cycles, because the loop tracked the ring's drift
+after the wake.
 
 Split loop (loop bench)
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -323,9 +379,7 @@ delay line for the dividers' measured latency and the kit inverters driving
 the PFD. The oscillator's own V-to-I stage stays on vctrl as its load. The
 static phase error is the error at which each of the last 20 periods would
 balance (its error less its net charge over Icp), because the tails still
-settle with the filter zero. Ten reference cycles on the whole transistor
-loop, started in lock, check the count and the sign of the correction. The
-model figures compare the sampled model, run with the corner's measured Icp,
+settle with the filter zero. The model figures compare the sampled model, run with the corner's measured Icp,
 R, C1, C2 and curve, against the settling runs.
 
 .. list-table::
@@ -336,76 +390,71 @@ R, C1, C2 and curve, against the settling runs.
      - tt
      - ss_hot
      - ff_cold
-   * - Locked, settling runs and ten cycles
+   * - Locked, both settling runs
      -
      - 1
      - 1
      - 1
    * - Static phase error (ps)
      - at most 30
-     - 8.94
-     - 18.80
-     - 7.61
+     - 8.69
+     - 19.21
+     - 7.70
    * - Balance at N = 16 (ps)
      -
-     - -0.76
-     - 0.09
-     - 7.61
+     - -0.52
+     - 1.13
+     - 7.70
    * - Balance at N = 17 (ps)
      -
-     - -8.94
-     - -18.80
-     - 3.61
+     - -8.69
+     - -19.21
+     - 3.54
    * - Reference spur (dBc)
      - at most -35
-     - -54.7
-     - -56.2
-     - -54.0
+     - -54.5
+     - -55.9
+     - -53.9
    * - Phase step settling, runs and model (us)
      -
      - 0.50, 0.52
-     - 0.64, 0.62
+     - 0.62, 0.62
      - 0.40, 0.44
    * - Divide step settling, runs and model (us)
      -
      - 0.72, 0.66
-     - 1.02, 0.94
-     - 0.56, 0.52
+     - 1.00, 0.92
+     - 0.56, 0.50
    * - Model against runs, settling (%)
      - at most 20
      - 8.3
-     - 7.8
-     - 10.0
+     - 8.0
+     - 10.7
    * - Model against runs, overshoot (%)
      - at most 20
-     - 14.4
-     - 15.1
-     - 10.9
+     - 14.7
+     - 15.2
+     - 10.8
    * - lock_ok while pfd_en is low (V)
      - at most 0.18
      - 0.000
      - 0.000
      - 0.000
-   * - Ten cycles: count and right sign
-     - 16, 1
-     - 16 to 16, 1
-     - 16 to 16, 1
-     - 16 to 16, 1
    * - Divider latency (ns)
      -
-     - 1.56
-     - 1.80
-     - 1.38
+     - 1.47
+     - 1.70
+     - 1.36
    * - Icp up (uA), R (kOhm), C1 (pF)
      -
      - 49.0, 9.99, 40.12
-     - 41.0, 11.95, 45.05
+     - 41.0, 11.95, 45.03
      - 58.3, 8.35, 35.48
    * - CPU (s)
      -
-     - 637
-     - 633
-     - 680
+     - 480
+     - 477
+     - 498
 
 Loop model (model bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -433,47 +482,47 @@ at commit 3912098, which takes the drawn filter and the nominal Icp and gives
      - ff_cold
    * - Jitter, 10 kHz to 25 MHz (ps rms)
      - at most 12
-     - 9.83
-     - 9.35
-     - 9.19
+     - 9.77
+     - 9.49
+     - 9.24
    * - of it the ring's bias rails (ps)
      -
-     - 8.39
-     - 7.30
-     - 7.89
+     - 8.35
+     - 7.46
+     - 7.95
    * - Cold lock from reset, worst N (us)
      - at most 10
-     - 7.92 (N = 15)
-     - 8.60 (N = 17)
-     - 7.62 (N = 17)
+     - 7.90 (N = 12)
+     - 8.58 (N = 15)
+     - 7.48 (N = 15)
    * - Relock after 100 us of standby, worst N (us)
      - at most 2
-     - 1.40
-     - 1.68
+     - 1.38
+     - 1.70
      - 1.16
    * - Bandwidth at N = 16 (MHz)
      - 1.6 to 2.4 at tt
-     - 2.327
-     - 1.611
-     - 3.000
+     - 2.329
+     - 1.631
+     - 3.005
    * - Phase margin, worst N and band (degrees, stretch)
      - at least 55
-     - 59.0
-     - 62.8
-     - 45.9
+     - 64.5
+     - 60.3
+     - 63.4
    * - Oscillator gain at N = 16 (MHz/V)
      -
      - 498.7
-     - 343.5
-     - 641.1
+     - 347.6
+     - 642.0
    * - CPU (s)
      -
-     - 298
-     - 262
-     - 343
+     - 337
+     - 314
+     - 393
 
-The stretch phase margin misses at ff_cold, where the band gains are highest
-and the loop crosses at 3 MHz. It gates nothing and stands in signoff/pending.
+The stretch phase margin now holds at every corner. In the CI run of commit
+9f6f338, before the ring's bank keepers, it read 45.9 degrees at ff_cold.
 At ff_cold the search ends at band 7 for N = 12 to 14 with cal_fail raised
 at mid-rail, and the loop then locks in that band, which clears it.
 
@@ -495,15 +544,15 @@ cycles before ten are averaged.
    * - Pump with op-amps and switched-capacitor filter
      - 0.762
    * - Oscillator
-     - 2.480
+     - 2.461
    * - Prescaler
-     - 0.074
+     - 0.075
    * - Counters
-     - 0.087
+     - 0.088
    * - Buffer into the sampling switch
-     - 0.589
+     - 0.592
    * - Total (limit 14)
-     - 4.403
+     - 4.388
 
 Crossings
 ~~~~~~~~~
@@ -511,7 +560,8 @@ Crossings
 ``make crossings`` runs the ring, pump, preset and power benches once, outside
 CI, at slow and cold, fast and hot at 1.71 V, and with the passives against
 the transistors. Every row held there (doc/crossings.rst, from the runs at
-commit dc438ab).
+commit dc438ab). They have not been run again since the ring's bank keepers
+went in, and the drift bench has not been run at the crossings.
 
 Not measured yet
 ~~~~~~~~~~~~~~~~

@@ -151,9 +151,10 @@ The first loop as built
        ``lock`` at every corner, and the split form serves only the phase
        error, the spur and the model rows.
      - Every bench prints cpu_s, and the README records the CI run's wall
-       time and summed CPU (128.1 CPU minutes in the CI run of commit
-       9f6f338). The lock bench stops once lock_ok has held, and the split loop
-       bench took 10.5 to 11.5 CPU minutes a corner in that run.
+       time and summed CPU. In the CI run of commit 8359990 the lock bench
+       took 17 to 18 CPU minutes a corner and the split loop bench 8, and
+       the whole run 209.3 CPU minutes, over the budget, which stands in
+       pending (ci_budget).
    * - 9
      - With the measured 443 MHz/V and 48.9 uA the loop crosses near
        3.1 MHz, not 2 MHz.
@@ -256,8 +257,9 @@ The first loop as built
        and record the CI run's total.
      - One settling run took 168 s for 60 cycles at tt and 173 s at ss_hot
        before its length was fixed. Every bench prints cpu_s, and the README
-       records the CI run of commit 9f6f338, whose benches took 128.1 CPU
-       minutes with the samples and the three faults.
+       records the CI run of commit 8359990, whose benches took 209.3 CPU
+       minutes with the samples and the three faults. That is over the
+       150 minutes, and ci_budget stands in pending.
    * - 21
      - The loop gain at ss_hot is 0.58 of typical, so relock has little
        margin.

@@ -48,27 +48,27 @@ The bench also writes model_parameters.json in its run folder with every paramet
 
 ## Results
 
-From the model bench in the clean-clone CI run of commit 9f6f338 (`signoff run signoff/impelo.toml`), on the schematic.
+From the model bench in the clean-clone CI run of commit 8359990 (`signoff run signoff/impelo.toml`), on the schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| jitter_ps | 9.83 | 9.35 | 9.19 | at most 12 |
-| lock_us | 7.92 (N = 15) | 8.60 (N = 17) | 7.62 (N = 17) | at most 10 |
-| relock_us | 1.40 (N = 15) | 1.68 (N = 14) | 1.16 (N = 15) | at most 2 |
-| phase_margin_deg | 59.0 (N = 18, band 1) | 62.8 (N = 16, band 0) | 45.9 (N = 16, band 4) | at least 55, stretch |
-| bandwidth_mhz | 2.327 | 1.611 | 3.000 | 1.6 to 2.4 at tt |
-| icp_ua | 49.11 | 41.19 | 58.36 | |
-| r_kohm, c1_pf, c2_pf | 9.990, 40.12, 1.666 | 11.947, 45.05, 1.852 | 8.349, 35.48, 1.490 | |
+| jitter_ps | 9.77 | 9.49 | 9.24 | at most 12 |
+| lock_us | 7.90 (N = 12) | 8.58 (N = 15) | 7.48 (N = 15) | at most 10 |
+| relock_us | 1.38 (N = 15) | 1.70 (N = 17) | 1.16 (N = 17) | at most 2 |
+| phase_margin_deg | 64.5 (N = 12, band 4) | 60.3 (N = 14, band 1) | 63.4 (N = 13, band 7) | at least 55, stretch |
+| bandwidth_mhz | 2.329 | 1.631 | 3.005 | 1.6 to 2.4 at tt |
+| icp_ua | 49.14 | 41.23 | 58.37 | |
+| r_kohm, c1_pf, c2_pf | 9.990, 40.12, 1.666 | 11.952, 45.03, 1.854 | 8.350, 35.48, 1.490 | |
 | reset_ps | 217.6 | 313.4 | 161.7 | |
-| latency_ns | 1.560 | 1.799 | 1.377 | |
-| droop_mv | -0.00 | -1.09 | 0.01 | |
-| droop_vref_mv | -0.13 | -0.08 | 0.42 | |
-| replica_settle_ns | 280.6 | 220.9 | 174.8 | |
-| wake_charge_fc | -40.26 | 28.80 | 9.46 | |
+| latency_ns | 1.475 | 1.704 | 1.359 | |
+| droop_mv | -0.00 | -1.18 | 0.01 | |
+| droop_vref_mv | -0.12 | -0.52 | 0.42 | |
+| replica_settle_ns | 280.6 | 240.9 | 174.9 | |
+| wake_charge_fc | -38.43 | 40.62 | 15.67 | |
 | cal_fail | 0 | 0 | 1 | |
 
-cal_fail at ff_cold marks a search that ended at band 7 still fast at the preset level for N = 12 to 14. That band still reaches the target lower on its curve, and the model locks in it.
+cal_fail at ff_cold marks a search that ended at band 7 still fast at the preset level. That band still reaches the target lower on its curve, and the model locks in it.
 
-The phase margin is taken over every band that reaches each N, each at its lock level, so it includes bands the search would not keep. At ff_cold the worst is band 4 at N = 16.
+The phase margin is taken over every band that reaches each N, each at its lock level, so it includes bands the search would not keep. In the CI run of commit 9f6f338, before the ring's bank keepers, the worst was 45.9 degrees in band 4 at N = 16 at ff_cold. We have not traced how the keepers moved it.
 
-With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch), the model bench on the patched copy in the CI run of commit 9f6f338 read relock 8.22 us at tt, 2.52 us at ss_hot and 1.74 us at ff_cold. At tt the loop had not relocked by the end of the record, so 8.22 us is a lower bound (relock_in_record = 0). Signoff counts the fault as caught.
+With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch), the model bench on the patched copy in the CI run of commit 8359990 read relock 8.22 us at tt and at ss_hot and 1.74 us at ff_cold. At tt and ss_hot the loop had not relocked by the end of the record, so 8.22 us is a lower bound (relock_in_record = 0). Signoff counts the fault as caught.
