@@ -25,10 +25,10 @@ RELEASE_CYCLE = 5
 # Once lock_ok has held for the lock count the run goes on for the lock count,
 # three periods and FLAG_LAG more, so the tracking error is read over the lock
 # count of edges after the flag. It stops at this many cycles if it never
-# locks. At tt it locked 48 cycles after the release.
+# locks. At tt it locked 26 cycles after the release.
 CYCLES = 90
-# lock_ok's window comes from gate delays and is wider than the bench's 100 ps
-# at ss_hot, where the bench's flag came 13 periods after lock_ok had held.
+# lock_ok's window comes from gate delays, and at ss_hot the bench's own
+# 100 ps flag came 13 periods after lock_ok had held.
 FLAG_LAG = 16
 # At tt, reltol 1e-3 takes 28 CPU minutes for 1.73 us where 1e-4 takes 63, and
 # the two runs end 2 ps apart in tracking error (-37 and -39 ps).
