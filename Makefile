@@ -44,8 +44,12 @@ crossings: venv
 test: venv
 	$(PY) -m pytest -q tests
 
+# At most four benches at once. With every core busy a bench's CPU seconds
+# grew by up to twice on the 8-core machines here, which overstates what a
+# 2-core machine spends.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 signoff: venv
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run -j $(SIGNOFF_JOBS) $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 check: test signoff
 
