@@ -127,7 +127,9 @@ Results
 -------
 
 The figures of the rows come from the clean-clone CI run (``signoff run
-signoff/impelo.toml``) of commit 8359990, on the schematic. The range and pump
+signoff/impelo.toml``) of commit 8359990, on the schematic. The CI run of
+commit 7bcf3cb, which runs four benches at once in place of eight, printed
+the same figures, with fewer CPU seconds than the tables give. The range and pump
 rows run at -40 and 125 C at each corner's process and supply.
 
 Oscillator (ring bench)

@@ -151,9 +151,9 @@ The first loop as built
        ``lock`` at every corner, and the split form serves only the phase
        error, the spur and the model rows.
      - Every bench prints cpu_s, and the README records the CI run's wall
-       time and summed CPU. In the CI run of commit 8359990 the lock bench
-       took 17 to 18 CPU minutes a corner and the split loop bench 8, and
-       the whole run 209.3 CPU minutes, over the budget, which stands in
+       time and summed CPU. In the CI run of commit 7bcf3cb the lock bench
+       took 13 to 14 CPU minutes a corner and the split loop bench 6 to 7, and
+       the whole run 169.2 CPU minutes, over the budget, which stands in
        pending (ci_budget).
    * - 9
      - With the measured 443 MHz/V and 48.9 uA the loop crosses near
@@ -257,7 +257,7 @@ The first loop as built
        and record the CI run's total.
      - One settling run took 168 s for 60 cycles at tt and 173 s at ss_hot
        before its length was fixed. Every bench prints cpu_s, and the README
-       records the CI run of commit 8359990, whose benches took 209.3 CPU
+       records the CI run of commit 7bcf3cb, whose benches took 169.2 CPU
        minutes with the samples and the three faults. That is over the
        150 minutes, and ci_budget stands in pending.
    * - 21

@@ -14,7 +14,7 @@ Every analog block is hand-written SPICE on the kit's devices, one subcircuit a 
 
 ## Results
 
-All figures come from ngspice on the schematic (nothing is drawn or extracted yet) or from the model fed by schematic runs, in the clean-clone CI run of commit 8359990, from the bench named in each row. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range and pump rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two.
+All figures come from ngspice on the schematic (nothing is drawn or extracted yet) or from the model fed by schematic runs, in the clean-clone CI run of commit 8359990, from the bench named in each row. The run of commit 7bcf3cb, which changed only how many benches run at once, printed the same figures. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range and pump rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Four rows took three or more recorded attempts each. The static phase error came
 
 ### CI time
 
-The CI run of commit 8359990 took 36.9 minutes of wall time on 8 cores for `.ci/run` as a whole, and its benches took 209.3 CPU minutes in all (the sum of every bench's final cpu_s line, mismatch samples and the three faults included). Both are over the 30 minutes we allow on 8 cores and the 150 CPU minutes that keep CI under 120 minutes on a 2-core machine, so the budget stands in signoff/pending. The largest are the lock bench (53.0 minutes over three corners), the drift bench (50.9), the loop bench (24.2), the pump bench (24.1, with the 20 mismatch samples), the model bench (17.4) and the model fault's three corners (15.1). CPU seconds on this machine grow by up to twice when every core is busy: the loop bench at ss_hot took 208 CPU s beside four other runs and 477 s in the CI run. That run ends in SIGNOFF OPEN with all three faults caught. The run of commit 9f6f338 before the lock bench went to every corner took 29.4 minutes and 128.1 CPU minutes.
+`make signoff` runs at most four benches at once. The CI run of commit 7bcf3cb, which is the first with that setting, took 50.6 minutes of wall time on 8 cores for `.ci/run` as a whole, and its benches took 169.2 CPU minutes in all (the sum of every bench's final cpu_s line, mismatch samples and the three faults included). Every figure in it is the same as in the run of 8359990 above, which ran eight benches at once and took 36.9 minutes and 209.3 CPU minutes. CPU seconds on this machine grow by up to twice when every core is busy (the loop bench took 477 CPU s at ss_hot in that run and 368 s in this one). Both runs are over the 150 CPU minutes that keep CI under 120 minutes on a 2-core machine and the 30 minutes we allow on 8 cores, so the budget stands in signoff/pending. In the run of 7bcf3cb the largest are the lock bench (40.0 minutes over three corners), the drift bench (38.5), the pump bench (23.1, with the 20 mismatch samples), the loop bench (19.3), the model bench (13.5) and the model fault's three corners (13.3). Both runs end in SIGNOFF OPEN with all three faults caught. The run of commit 9f6f338, before the lock bench went to every corner and the drift bench was added, took 29.4 minutes and 128.1 CPU minutes.
 
 ## Use
 
