@@ -1,8 +1,6 @@
 """Ring drift bench: the ring's frequency from 0.5 to 3 us after a wake, in band 0 and the loop's band at N = 16."""
 
-import numpy as np
-
-from benches.ring import KIT_CELLS, band_drive, landed, output_load, reference_source
+from benches.ring import fixture, landed
 from impelo.closedloop import F_REF, MID_RAIL, preset_point
 from impelo.spice import bench, BenchError, Corner, deck, figure, run_together, table
 from impelo.tuning import TuningError, drift_ppm
@@ -26,20 +24,9 @@ def wake_deck(corner, netlist, band, vctrl, frequency):
     vdd = corner.vdd
     step = 1 / (STEPS_PER_CYCLE * STEP_MARGIN * frequency)
     stop = WAKE + LATE + WINDOW
-    body = f"""
-.include {KIT_CELLS}
-Vdd vdd 0 {{vdd}}
-* standby from a logic-like source, falling at the wake
-Vstby stby_source 0 pwl(0 {vdd} {WAKE:.4e} {vdd} {WAKE + 100e-12:.4e} 0)
-Rstby stby_source stby 300
-* control through a resistor, as from the loop filter
-Vctrl ctrl_source 0 {vctrl:.4f}
-Rctrl ctrl_source vctrl 2k
-Cctrl vctrl 0 500f
-{band_drive(corner, band)}
-{reference_source(netlist)}
-Xvco vdd 0 vctrl band0 band1 band2 stby ivco_ref out vco
-{output_load(netlist)}
+    standby = (f"* standby from a logic-like source, falling at the wake\n"
+               f"Vstby stby_source 0 pwl(0 {vdd} {WAKE:.4e} {vdd} {WAKE + 100e-12:.4e} 0)")
+    body = fixture(corner, netlist, band, f"{vctrl:.4f}", standby) + f"""
 .save v(out)
 .options method=trap reltol={RELTOL:g}
 .control

@@ -16,8 +16,8 @@ START_TOLERANCE = 0.2e-9
 # phase when div_rst falls move that edge by up to an oscillator period, so a
 # pre-run of the same deck finds it, and the main run moves the reference and
 # pfd_en by the difference. The reference is free in phase, and before
-# pfd_en rises it only clocks the pump's switched-capacitor filter, so the
-# main runs started within 6 ps of the pre-run's aim at every corner.
+# pfd_en rises it only clocks the pump's switched-capacitor filter. In the CI
+# run of 8359990 the main runs started within 12 ps of the 1 ns aim.
 DIVIDER_LATENCY = 1.75e-9
 # The sequencer's flip-flop raises pfd_en this long after the reference edge.
 CLOCK_TO_OUTPUT = 0.3e-9

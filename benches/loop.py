@@ -3,7 +3,6 @@
 import re
 import resource
 import sys
-from dataclasses import dataclass
 
 import numpy as np
 

@@ -74,27 +74,31 @@ def band_drive(corner, band):
         for bit, value in enumerate(bits))
 
 
+def fixture(corner, netlist, band, vctrl, standby):
+    """The oscillator with its bias, band drive, control source and loads, standby from the given source line."""
+    return f"""
+.include {KIT_CELLS}
+Vdd vdd 0 {{vdd}}
+{standby}
+Rstby stby_source stby 300
+* control through a resistor, as from the loop filter
+Vctrl ctrl_source 0 {vctrl}
+Rctrl ctrl_source vctrl 2k
+Cctrl vctrl 0 500f
+{band_drive(corner, band)}
+{reference_source(netlist)}
+Xvco vdd 0 vctrl band0 band1 band2 stby ivco_ref out vco
+{output_load(netlist)}"""
+
+
 def point_deck(corner, netlist, band, vctrl, guess):
     """One band at one control level, with the ring started from initial levels."""
-    drive = band_drive(corner, band)
     step = 1 / (STEPS_PER_CYCLE * guess)
     stop = (SKIP_CYCLES + COUNT_CYCLES + 1) / (SLOWEST * guess)
     name = f"ring_band{band}_{vctrl:g}v"
     wave = corner.workdir / f"{name}.txt"
-    body = f"""
-.include {KIT_CELLS}
-Vdd vdd 0 {{vdd}}
-* standby held low through a logic-like source
-Vstby stby_source 0 0
-Rstby stby_source stby 300
-* control through a resistor, as from the loop filter
-Vctrl ctrl_source 0 {vctrl:g}
-Rctrl ctrl_source vctrl 2k
-Cctrl vctrl 0 500f
-{drive}
-{reference_source(netlist)}
-Xvco vdd 0 vctrl band0 band1 band2 stby ivco_ref out vco
-{output_load(netlist)}
+    standby = "* standby held low through a logic-like source\nVstby stby_source 0 0"
+    body = fixture(corner, netlist, band, f"{vctrl:g}", standby) + f"""
 * Bias and control start at their operating point, so only the ring has to start.
 .ic v(xvco.ring1)=0 v(xvco.ring2)={{vdd}} v(xvco.ring3)=0
 .save v(out)

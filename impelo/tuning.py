@@ -130,7 +130,10 @@ def drift_ppm(time, wave, level, wake, early, late, window):
     if not 0 < window < late - early or early < window / 2:
         raise TuningError("the drift windows must be positive, apart and after the wake")
     windows = [(wake + centre - window / 2, wake + centre + window / 2) for centre in (early, late)]
-    if np.asarray(time, dtype=float)[-1] < windows[1][1]:
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise TuningError("the record is not a waveform of at least two samples")
+    if time[-1] < windows[1][1]:
         raise TuningError(f"the record ends before the late window closes at {windows[1][1]:g} s")
     first, second = frequencies(time, wave, windows, level)
     return 1e6 * (second / first - 1), first, second

@@ -84,6 +84,13 @@ def test_drift_of_a_ring_that_stops_raises():
         drift_ppm(time, wave, 0.9, 20e-9, 0.5e-6, 3e-6, 0.1e-6)
 
 
+@pytest.mark.parametrize("time, wave", [([], []), ([[0.0, 1.0]], [[0.0, 1.8]]),
+                                        ([0.0, np.nan, 4e-6], [0.0, 1.8, 0.0])])
+def test_drift_of_a_garbled_record_raises(time, wave):
+    with pytest.raises(TuningError):
+        drift_ppm(time, wave, 0.9, 20e-9, 0.5e-6, 3e-6, 0.1e-6)
+
+
 @pytest.mark.parametrize("early, late, window", [(0.5e-6, 0.5e-6, 0.1e-6), (0.02e-6, 3e-6, 0.1e-6),
                                                  (0.5e-6, 3e-6, 0)])
 def test_drift_windows_must_make_sense(early, late, window):
