@@ -44,10 +44,10 @@ crossings: venv
 test: venv
 	$(PY) -m pytest -q tests
 
-# At most four benches at once. With every core busy a bench's CPU seconds
-# grew by up to twice on the 8-core machines here, which overstates what a
-# 2-core machine spends.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# At most six benches at once. With every core busy a bench's CPU seconds
+# grew by up to a third on the 8-core machines here, which overstates what a
+# 2-core machine spends, and four at once left the run over 30 minutes.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 signoff: venv
 	@for config in $(CONFIGS); do echo "signoff run -j $(SIGNOFF_JOBS) $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 

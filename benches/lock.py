@@ -22,14 +22,13 @@ DIVIDER_LATENCY = 1.75e-9
 # The sequencer's flip-flop raises pfd_en this long after the reference edge.
 CLOCK_TO_OUTPUT = 0.3e-9
 RELEASE_CYCLE = 5
-# Once lock_ok has held for the lock count the run goes on for the lock count,
-# three periods and FLAG_LAG more, so the tracking error is read over the lock
-# count of edges after the flag. It stops at this many cycles if it never
-# locks. At tt it locked 26 cycles after the release.
+# The run checks the bench's own lock criterion at every edge pair. Once it
+# holds it goes on for the lock count and AFTER_MARGIN more periods, so the
+# tracking error is read over the lock count of edges after the flag. It stops
+# at this many cycles if it never locks. At tt it locked 26 cycles after the
+# release.
 CYCLES = 90
-# lock_ok's window comes from gate delays, and at ss_hot the bench's own
-# 100 ps flag came 13 periods after lock_ok had held.
-FLAG_LAG = 16
+AFTER_MARGIN = 2
 # At tt, reltol 1e-3 takes 28 CPU minutes for 1.73 us where 1e-4 takes 63, and
 # the two runs end 2 ps apart in tracking error (-37 and -39 ps).
 RELTOL = 1e-3
@@ -95,7 +94,7 @@ def release_shift(corner, band, vctrl_start):
 
 def main():
     corner = Corner.from_env()
-    curve = preset_point(corner, DIVIDE * F_REF)
+    curve = preset_point(corner, DIVIDE * F_REF, level_only=True)
     vctrl_start = curve.vctrl_for(DIVIDE * F_REF)
     figure("band", curve.band, 0)
     figure("vctrl_preset_v", vctrl_start)
@@ -105,11 +104,10 @@ def main():
     stop = REF_EDGE + shift + (CYCLES + 0.5) * PERIOD
     # The checks, and so the stop, fall half a period from the reference edges.
     # A stop on a reference edge cut it off from a divided edge leading it.
-    first_check = REF_EDGE + shift + (edges.LOCK_COUNT + 0.5) * PERIOD
+    first_check = REF_EDGE + shift + 1.5 * PERIOD
     run(corner, "lock", pll_deck(corner, "lock", curve.band, vctrl_start, pfd_release, DIV_RELEASE, stop,
                                  divide=DIVIDE, reltol=RELTOL, reference_shift=shift,
-                                 until_locked=(first_check, edges.LOCK_COUNT,
-                                               edges.LOCK_COUNT + 3 + FLAG_LAG)))
+                                 until_locked=(first_check, edges.LOCK_COUNT, edges.LOCK_COUNT + AFTER_MARGIN)))
 
     data = table(corner.workdir / "lock.dat", 10)
     time, ref, div, vctrl = data[:, 0], data[:, 1], data[:, 3], data[:, 5]

@@ -148,6 +148,7 @@ xadc clk_adc vss bench_adc_load
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
+option klu
 tran 10p {time:.4e} 0 20p
 wrdata curves.dat v(vco_out) v(vctrl) v(vmid)
 .endc

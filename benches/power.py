@@ -18,7 +18,7 @@ def main():
     corner = Corner.from_env()
     vdd = corner.vdd
 
-    curve = preset_point(corner, DIVIDE * F_REF)
+    curve = preset_point(corner, DIVIDE * F_REF, level_only=True)
     vctrl_start = curve.vctrl_for(DIVIDE * F_REF)
     figure("band", curve.band, 0)
     figure("vctrl_preset_v", vctrl_start)

@@ -14,6 +14,10 @@ REF_DELAY = 5e-9
 MID_RAIL = 0.875
 BAND_DWELL = 30e-9
 CURVE_POINTS = np.round(np.linspace(0.45, 1.3, 10), 3)
+# A bench that needs only the preset level runs three points of the chosen
+# band around mid-rail, where the nearest band's level lies, and the whole
+# curve only if the target falls outside them.
+LEVEL_POINTS = np.round(MID_RAIL + np.array([-0.1, 0.0, 0.1]), 3)
 CURVE_DWELL = 30e-9
 PRESET_DIVIDE = 16
 # The prescaler resets only while it is clocked, so the dividers are released
@@ -94,6 +98,7 @@ xadc clk_adc vss bench_adc_load
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
+option klu
 tran 10p {stop:.4e} 0 20p
 wrdata oscillator.dat v(vco_out)
 .endc
@@ -137,8 +142,24 @@ class Curve:
         return float(np.interp(vctrl, self.vctrl, slope))
 
 
-def preset_point(corner, target):
-    """The band whose mid-rail frequency is nearest the target, and its curve."""
+def band_curve(corner, band, points):
+    """The band's frequency at each control level, a dwell each."""
+    starts = [10e-9 + i * CURVE_DWELL for i in range(len(points))]
+    pwl = [(0.0, points[0])]
+    for when, value in zip(starts[1:], points[1:]):
+        pwl += [(when, pwl[-1][1]), (when + 1e-9, value)]
+    text = " ".join(f"{t:.4e} {v:.4g}" for t, v in pwl)
+    run(corner, "curve", oscillator_deck(corner, [], [band], text, starts[-1] + CURVE_DWELL))
+    data = table(corner.workdir / "oscillator.dat", 2)
+    return windowed_frequency(data[:, 0], data[:, 1], corner.vdd, starts, CURVE_DWELL)
+
+
+def preset_point(corner, target, level_only=False):
+    """The band whose mid-rail frequency is nearest the target, and its curve.
+
+    With level_only the curve may hold only LEVEL_POINTS, enough for
+    vctrl_for(target) but not for a model of the band.
+    """
     codes = list(range(8))
     starts = [10e-9 + i * BAND_DWELL for i in codes]
     run(corner, "bands", oscillator_deck(corner, starts[1:], codes, f"0 {MID_RAIL} 1 {MID_RAIL}",
@@ -147,15 +168,11 @@ def preset_point(corner, target):
     mid = windowed_frequency(data[:, 0], data[:, 1], corner.vdd, starts, BAND_DWELL)
     band = int(np.argmin(np.abs(mid - target)))
 
-    starts = [10e-9 + i * CURVE_DWELL for i in range(len(CURVE_POINTS))]
-    pwl = [(0.0, CURVE_POINTS[0])]
-    for when, value in zip(starts[1:], CURVE_POINTS[1:]):
-        pwl += [(when, pwl[-1][1]), (when + 1e-9, value)]
-    text = " ".join(f"{t:.4e} {v:.4g}" for t, v in pwl)
-    run(corner, "curve", oscillator_deck(corner, [], [band], text, starts[-1] + CURVE_DWELL))
-    data = table(corner.workdir / "oscillator.dat", 2)
-    frequency = windowed_frequency(data[:, 0], data[:, 1], corner.vdd, starts, CURVE_DWELL)
-    return Curve(band, CURVE_POINTS, frequency, mid)
+    if level_only:
+        frequency = band_curve(corner, band, LEVEL_POINTS)
+        if frequency[0] <= target <= frequency[-1]:
+            return Curve(band, LEVEL_POINTS, frequency, mid)
+    return Curve(band, CURVE_POINTS, band_curve(corner, band, CURVE_POINTS), mid)
 
 
 def split_supplies(text):
@@ -184,34 +201,46 @@ def ring_start(vdd, path):
     return f" v({path}ring1)=0 v({path}ring2)={vdd} v({path}ring3)=0"
 
 
-# Lock is checked every few periods once the run could have locked.
-CHECK_INTERVAL = 2
-
-
 def transient(stop, until_locked, vdd):
-    """The transient command, or a run that pauses to check lock_ok and stops once it holds."""
+    """The transient command, or a run that checks each edge pair and stops once lock has held.
+
+    until_locked is (first check, count, after): from the first check on, the
+    run pauses half a period after each reference edge and takes the last
+    divided edge against the last reference edge, which is the nearest pair
+    while the error is within half a period. After count edges in a row within
+    edges.LOCK_WINDOW it runs after more periods and stops, or stops at stop.
+    """
     if until_locked is None:
         return f"tran 10p {stop:.4e} 0 25p"
-    first, periods, after = until_locked
-    # A failed measure keeps its old value inside a loop, so it is cleared first.
+    first, count, after = until_locked
+    threshold = f"{vdd / 2:.4f}"
+    # A failed measure keeps its old value inside a loop, so each is cleared
+    # first; both edges exist from the first check on, so neither can fail.
     return f"""let check = {first:.4e}
 stop when time > $&check
 tran 10p {stop:.4e} 0 25p
-let held = 0
-dowhile held < 1
+let clean = 0
+let flagged = 0
+while flagged < 1
   let now = time[length(time) - 1]
   if now > {stop - PERIOD:.4e}
     break
   end
-  let from = now - {periods * PERIOD:.4e}
-  let lowest = 0
-  meas tran lowest min v(lock_ok) from=$&from to=$&now
+  let tref = 0
+  let tdiv = 0
+  meas tran tref when v(ref)={threshold} rise=last
+  meas tran tdiv when v(div)={threshold} rise=last
   delete all
-  if lowest > {vdd / 2:.4f}
-    let held = 1
+  if abs(tdiv - tref) <= {edges.LOCK_WINDOW:.4e}
+    let clean = clean + 1
+  else
+    let clean = 0
+  end
+  if clean >= {count}
+    let flagged = 1
     let check = now + {after * PERIOD:.4e}
   else
-    let check = now + {CHECK_INTERVAL * PERIOD:.4e}
+    let check = now + {PERIOD:.4e}
   end
   stop when time > $&check
   resume
@@ -224,8 +253,8 @@ def pll_deck(corner, name, band, vctrl_start, pfd_release, div_release, stop, di
     """The whole transistor loop from a preset point, with the PFD and the dividers released apart.
 
     The whole loop wakes at 2 ns. With until_locked, a triple (first
-    check, periods, after), the run ends after more periods once lock_ok has
-    stayed high for periods reference periods, or at stop. The reference
+    check, count, after), the run ends after more periods once count edges in
+    a row have been within the lock window, or at stop. The reference
     starts later by reference_shift, and pfd_release is not moved with it.
     """
     vdd = corner.vdd

@@ -399,6 +399,7 @@ def kick_deck(corner, loop, period):
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
+option klu
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
 wrdata kicks.dat v(ring1) v(ring2) v(ring3) v(pbias) v(nbias)
 .endc
@@ -505,6 +506,7 @@ def free_deck(corner, loop, vctrl, cycles):
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
+option klu
 tran {step:.4e} {cycles * period:.4e} 0 {step:.4e}
 wrdata free.dat v(ring1)
 .endc

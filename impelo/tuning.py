@@ -26,8 +26,13 @@ def rising_crossings(time, wave, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def frequencies(time, wave, windows, level, min_cycles=4):
-    """Mean frequency in Hz over each (start, stop) window, from whole cycles between rising edges."""
+def frequencies(time, wave, windows, level, min_cycles=4, fitted=False):
+    """Mean frequency in Hz over each (start, stop) window, from whole cycles between rising edges.
+
+    With fitted, the frequency is the inverse slope of a least-squares line
+    through every rising edge time against its count, which averages each
+    edge's timing error instead of taking the first and last edge alone.
+    """
     edges = rising_crossings(time, wave, level)
     result = []
     for start, stop in windows:
@@ -37,7 +42,10 @@ def frequencies(time, wave, windows, level, min_cycles=4):
         if inside.size < min_cycles + 1:
             raise TuningError(f"only {inside.size} rising edges from {start:g} to {stop:g} s;"
                               " the ring stopped or runs too slowly")
-        result.append((inside.size - 1) / (inside[-1] - inside[0]))
+        if fitted:
+            result.append(1 / np.polyfit(np.arange(inside.size), inside, 1)[0])
+        else:
+            result.append((inside.size - 1) / (inside[-1] - inside[0]))
     return np.array(result)
 
 
@@ -135,5 +143,5 @@ def drift_ppm(time, wave, level, wake, early, late, window):
         raise TuningError("the record is not a waveform of at least two samples")
     if time[-1] < windows[1][1]:
         raise TuningError(f"the record ends before the late window closes at {windows[1][1]:g} s")
-    first, second = frequencies(time, wave, windows, level)
+    first, second = frequencies(time, wave, windows, level, fitted=True)
     return 1e6 * (second / first - 1), first, second

@@ -38,6 +38,22 @@ def test_frequency_step_between_windows():
     assert high == pytest.approx(1000e6, rel=2e-3)
 
 
+def test_fitted_frequency_averages_edge_errors():
+    # Every edge moved by its own error of up to 2 ps, the first and last by the
+    # most, as a time step's placement moves them
+    period = 1.25e-9
+    edges = np.arange(81) * period
+    errors = 2e-12 * np.cos(np.arange(81) * 2.1)
+    errors[0], errors[-1] = -2e-12, 2e-12
+    time = np.sort(np.concatenate([edges + errors - 1e-12, edges + errors + 1e-12]))
+    wave = np.tile([0.0, 1.8], edges.size)
+    window = [(-0.5 * period, 80.5 * period)]
+    ends = frequencies(time, wave, window, 0.9)[0]
+    fitted = frequencies(time, wave, window, 0.9, fitted=True)[0]
+    assert abs(fitted * period - 1) < 0.25 * abs(ends * period - 1)
+    assert fitted == pytest.approx(1 / period, rel=1e-5)
+
+
 def test_stopped_ring_raises():
     time = np.linspace(0, 50e-9, 5001)
     with pytest.raises(TuningError, match="rising edges"):
