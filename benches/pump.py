@@ -104,7 +104,7 @@ def sweep_deck(corner, bias, code, reltol):
               "Xcp vdd_cp vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl vctrl vref cp",
               ".ic v(vref)={vpoint}",
               f".options method=trap reltol={reltol}",
-              ".control", "set num_threads=1"]
+              ".control", "set num_threads=1", "option klu"]
     a = f"from={HALF - WINDOW:.4g} to={HALF:.4g}"
     b = f"from={2 * HALF - WINDOW:.4g} to={2 * HALF:.4g}"
     names = []
@@ -132,7 +132,7 @@ def edge_deck(corner, bias):
                   f"Xd{name} {name}_src {name} vdd vss pfd_drive"]
     lines += [f".param vpoint={STEPS[0]}", "Vforce vctrl 0 dc {vpoint}",
               "Xcp vdd vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl vctrl vref cp",
-              ".ic v(vref)={vpoint}", ".options method=trap", ".control", "set num_threads=1"]
+              ".ic v(vref)={vpoint}", ".options method=trap", ".control", "set num_threads=1", "option klu"]
     names = []
     for k, value in enumerate(EDGE_POINTS):
         lines += [f"alterparam vpoint={value}", "reset", f"tran 2p {off + 2e-9:.4g} 0 {EDGE_STEP:.3g}"]
