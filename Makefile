@@ -8,7 +8,7 @@ export PYTHONPATH := $(abspath .)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables lock logic crossings check test signoff clean
+.PHONY: all venv tables lock relock logic crossings check test signoff clean
 
 all: venv
 
@@ -29,6 +29,12 @@ lock: venv
 	signoff sim signoff/impelo.toml lock --corner tt
 	$(PY) benches/lock_plot.py $(LOCK_RUN) build/lock/lock.png
 	@echo "plot: build/lock/lock.png"
+
+# Whole transistor relock after a long standby beside the model, once and outside CI
+RELOCK_CORNERS ?= tt ss_hot
+relock: venv
+	signoff sim signoff/impelo.toml model --corner $(shell echo $(RELOCK_CORNERS) | tr ' ' ',')
+	echo $(RELOCK_CORNERS) | xargs -P 2 -n 1 $(PY) benches/relock.py
 
 # Control logic: synthesis, reset test and the cocotb cases around the loop plant
 logic: venv

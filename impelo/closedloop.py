@@ -249,16 +249,19 @@ end"""
 
 def pll_deck(corner, name, band, vctrl_start, pfd_release, div_release, stop, divide=16,
              divide_after=None, step=None, save=("v(ref)", "v(div)", "v(xpll.vctrl)", "v(lock_ok)", "i(vdd)"),
-             icp_code=1, reltol=None, until_locked=None, reference_shift=0.0):
+             icp_code=1, reltol=None, until_locked=None, reference_shift=0.0, wake=2e-9, held=None):
     """The whole transistor loop from a preset point, with the PFD and the dividers released apart.
 
-    The whole loop wakes at 2 ns. With until_locked, a triple (first
+    The whole loop wakes from standby at wake, with vctrl, C1's top and vref
+    held at vctrl_start or at held's levels (vctrl, c1, vref) until then.
+    With until_locked, a triple (first
     check, count, after), the run ends after more periods once count edges in
     a row have been within the lock window, or at stop. The reference
     starts later by reference_shift, and pfd_release is not moved with it.
     """
     vdd = corner.vdd
-    wake = steps("stby", [2e-9], [1, 0], vdd)
+    levels = held or {"vctrl": vctrl_start, "c1": vctrl_start, "vref": vctrl_start}
+    wake = steps("stby", [wake], [1, 0], vdd)
     body = FIXTURE + f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -281,7 +284,7 @@ vss vss 0 0
     body += f"""
 xpll vdd vss ref clk_adc div lock_ok s0 s1 s2 band0 band1 band2 icp0 icp1 stby pfd_en preset div_rst pll
 xadc clk_adc vss bench_adc_load
-.ic v(xpll.vctrl)={vctrl_start:.4f} v(xpll.c1_top)={vctrl_start:.4f} v(xpll.vref)={vctrl_start:.4f}
+.ic v(xpll.vctrl)={levels["vctrl"]:.4f} v(xpll.c1_top)={levels["c1"]:.4f} v(xpll.vref)={levels["vref"]:.4f}
 .save {vectors}
 * Without a 1 TOhm shunt on every node the operating point falls back to a
 * transient op, which drops the .ic, because the ring's floor filter nodes hang
