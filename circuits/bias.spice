@@ -63,12 +63,25 @@ xbg_q8_8 vss vss qe sky130_fd_pr__pnp_05v5_W0p68L0p68
 xbg_r2b vb vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ R2
 xbg_r3 vref_vi vss vss sky130_fd_pr__res_high_po w=0.35 l=122.5 $ R3, 0.756 V at tt
 * bandgap start-up
-* With va and vb both below the pnp turn-on, the two branches look alike and the op-amp
-* raises the current only slowly (2.5 us after the supply at tt without this). We charge
-* bo2 until a copy of the branch current outweighs a 0.5 uA sink, because a kick on bpg
-* itself let go before bo2 had followed and the loop relaxed on and off.
-xbg_start_copy bsn bpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of a branch, 1.5 uA
-xbg_start_sink bsn nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.05 of a unit, 0.5 uA
+* With va and vb below the pnp turn-on, R2 carries nearly all of each branch and the op-amp
+* sees under 1 mV until the branch reaches 60% of its current at -40 C (30% at 125 C). Its
+* own offset then sets how fast the current rises, and 1 mV the wrong way held it at half.
+* So we charge bo2 until va passes a replica pnp run at about 1/200 of q1's density, a level
+* that follows the pnp's turn-on over temperature, where a fraction of the beta multiplier
+* did not. At the operating point va sits 110 mV above the replica cold and 190 mV hot.
+xbg_start_copy bsn bpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a tenth of a branch, 0.6 uA, lets go of the kick
+xbg_start_sink bsn start_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the va side, above the copy until va passes the replica
+xbg_start_diode start_mirror start_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbg_start_tail start_tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA from the core
+* comparator pair, weak inversion, so 110 mV leaves the va side under a tenth of the tail
+xbg_start_on start_mirror va start_tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbg_start_off vss replica start_tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbg_start_replica replica pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 40 nA, well under the tail
+* four replica pnp at 10 nA each, against 2.2 uA in q1
+xbg_start_pnp1 vss vss replica sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_start_pnp2 vss vss replica sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_start_pnp3 vss vss replica sky130_fd_pr__pnp_05v5_W0p68L0p68
+xbg_start_pnp4 vss vss replica sky130_fd_pr__pnp_05v5_W0p68L0p68
 xbg_start_kick bo2 bsn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once bsn is near vdd
 
 * pump current, the 0.756 V reference over three units of the filter resistor
