@@ -23,6 +23,17 @@ def preset_level(time, vmid, start):
     return float(np.mean(vmid[window])), float(np.ptp(vmid[window]))
 
 
+def mean_between(time, wave, start, stop, name="wave"):
+    """Time average of the wave from start to stop, by the trapezoid rule over the samples and both ends."""
+    time, wave = _series(time, wave, name)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"{name} does not span {start:.3e} to {stop:.3e} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, wave)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
 def error_at(time, wave, level, when, name="wave"):
     """Distance of the wave from the level at one time, read by interpolation."""
     time, wave = _series(time, wave, name)

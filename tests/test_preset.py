@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from impelo.edges import MeasurementError
-from impelo.preset import error_at, preset_level, settling_time, worst
+from impelo.preset import error_at, mean_between, preset_level, settling_time, worst
 
 TIME = np.linspace(0, 2e-6, 2001)
 LEVEL = 0.88
@@ -16,6 +16,16 @@ def test_preset_level_is_the_mean_of_the_window():
     level, spread = preset_level(TIME, vmid, 1.5e-6)
     assert level == pytest.approx(LEVEL, abs=1e-4)
     assert spread == pytest.approx(2e-3, rel=0.01)
+
+
+def test_mean_between_averages_a_whole_sine_to_its_offset():
+    wave = 25e-6 + 1e-6 * np.sin(2 * np.pi * TIME / 20e-9)
+    assert mean_between(TIME, wave, 1.2e-6, 1.22e-6) == pytest.approx(25e-6, rel=1e-3)
+
+
+def test_mean_between_takes_the_ramp_between_samples():
+    # 0.5 and 0.75 us fall between samples, where a mean of the samples alone would miss
+    assert mean_between(TIME, TIME, 0.5005e-6, 0.7505e-6) == pytest.approx(0.6255e-6, rel=1e-9)
 
 
 def test_error_at_reads_the_exponential():
@@ -51,6 +61,9 @@ def test_worst_picks_the_largest_in_either_order():
     lambda: preset_level(TIME, WAVE[:-1], 1.5e-6),
     lambda: preset_level(TIME, WAVE, 3e-6),
     lambda: error_at(TIME, np.where(TIME > 1e-6, np.nan, WAVE), LEVEL, 1.5e-6),
+    lambda: mean_between(TIME, WAVE, 1.5e-6, 2.5e-6),
+    lambda: mean_between(TIME, WAVE, 1.5e-6, 1.5e-6),
+    lambda: mean_between(TIME, WAVE[:-1], 0.5e-6, 1e-6),
     lambda: error_at(TIME, WAVE, LEVEL, 2.5e-6),
     lambda: error_at(TIME[::-1], WAVE, LEVEL, 1e-6),
     lambda: settling_time(TIME, WAVE, LEVEL, 10e-3, 3e-6),
