@@ -1,5 +1,6 @@
 """Bias block start-up, output currents, mid-rail level and its recovery, at every corner."""
 
+import math
 import re
 import subprocess
 import sys
@@ -70,6 +71,9 @@ meas tran settle_up when error_up=10m fall=last from=4.05u to=7u
 meas tran settle_down when error_down=10m fall=last from=7.05u to=10u
 meas tran vst find v(xbias.st) at=3.9u
 meas tran vnb find v(xbias.nb) at=3.9u
+meas tran vva find v(xbias.va) at=3.9u
+meas tran vreplica find v(xbias.replica) at=3.9u
+meas tran vbsn find v(xbias.bsn) at=3.9u
 meas tran rfilter find i(vfilter) at=3.9u
 meas tran v0 find v(vmid) at=10.45u
 meas tran v1 find v(vmid) at=11.45u
@@ -103,17 +107,51 @@ meas dc ivco_high find i(vivco) at=1.2
 """
 
 
+# A 10 us ramp with the bandgap op-amp's input offset set either way. The pump
+# reference must reach its value by 1.5 us after the ramp for any offset the
+# pair's mismatch can give.
+OFFSETS = (-2e-3, 2e-3)
+START = """
+vsupply vdd 0 pwl(0 0 10u {{vdd}})
+xbias vdd 0 icp iamp ivco vmid bias
+vicp icp icp_d 0
+xicp_load icp_d icp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xiamp_load iamp iamp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xivco_load ivco ivco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.control
+set num_threads=1
+option klu
+tran 5n 20u 0 5n
+meas tran icp_release find i(vicp) at=11.5u
+meas tran icp_end avg i(vicp) from=19u to=20u
+.endc
+"""
+
+
+def with_offset(rundir, offset):
+    """bias.spice with a source in series with the bandgap op-amp's vb input."""
+    text = (ROOT / "circuits" / "bias.spice").read_text()
+    instance = "xbg_inn bo2 vb bt "
+    if text.count(instance) != 1 or text.count("\n.ends") != 1:
+        sys.exit("bias.spice no longer has one bandgap input xbg_inn on vb")
+    text = text.replace(instance, "xbg_inn bo2 vb_offset bt ")
+    text = text.replace("\n.ends", f"\nvbg_offset vb_offset vb {offset}\n.ends")
+    path = rundir / f"bias_offset_{offset * 1e3:+.0f}mv.spice"
+    path.write_text(text)
+    return path
+
+
 def header_for(corner, rundir):
     path = rundir / f"header_{corner}.spice"
     path.write_text(kit_header(*CORNERS[corner]))
     return path
 
 
-def simulate(corner, rundir, header, body, suffix, names):
+def simulate(corner, rundir, header, body, suffix, names, circuit=ROOT / "circuits" / "bias.spice"):
     deck = "\n".join([
         f"* bias bench at {corner}",
         f".include {header}",
-        f".include {ROOT / 'circuits' / 'bias.spice'}",
+        f".include {circuit}",
         body, ".end", "",
     ])
     path = rundir / f"bias_{suffix}_{corner}.sp"
@@ -138,10 +176,17 @@ def run(corner, rundir):
                        for end in ("low", "high")])
     names = ["icp_ua", "iamp_ua", "ivco_ua", "vmid_v", "vicp_d", "viamp_d", "supply_ua",
              "start_us", "peak_up", "peak_down", "final_up", "final_down", "settle_up",
-             "settle_down", "vst", "vnb", "rfilter", "rout_sink_ohm", "rout_source_ohm"]
+             "settle_down", "vst", "vnb", "vva", "vreplica", "vbsn", "rfilter", "rout_sink_ohm", "rout_source_ohm"]
     body = (BODY.replace("{{vdd}}", "{vdd}").replace("{step}", str(STEP))
             .replace("{filter}", FILTER_RESISTOR))
     values.update(simulate(corner, rundir, header, body, "transient", names))
+    for offset in OFFSETS:
+        found = simulate(corner, rundir, header, START.replace("{{vdd}}", "{vdd}"),
+                         f"offset_{offset * 1e3:+.0f}mv", ["icp_release", "icp_end"],
+                         with_offset(rundir, offset))
+        if not all(math.isfinite(value) for value in found.values()):
+            sys.exit(f"the start-up run at {corner} with {offset * 1e3:+.0f} mV has no icp_ref reading")
+        values[f"start_error_{offset * 1e3:+.0f}mv"] = found["icp_release"] / found["icp_end"] - 1
     return values
 
 
@@ -165,8 +210,12 @@ def main():
               f"step down min {v['peak_down']:.3f} settle {(v['settle_down'] - 7.0e-6) * 1e9:.0f} ns, "
               f"rout sink {v['rout_sink_ohm']:.1f} source {v['rout_source_ohm']:.1f} ohm, "
               f"kick Vgs {v['vst'] - v['vnb']:.2f} V, "
+              f"bandgap kick Vsg {vdd - v['vbsn']:.3f} V with va {(v['vva'] - v['vreplica']) * 1e3:.0f} mV over the replica, "
               f"current at 0.3 V over 1.2 V: icp {v['icp_low'] / v['icp_high']:.3f} "
-              f"iamp {v['iamp_low'] / v['iamp_high']:.3f} ivco {v['ivco_low'] / v['ivco_high']:.3f}", flush=True)
+              f"iamp {v['iamp_low'] / v['iamp_high']:.3f} ivco {v['ivco_low'] / v['ivco_high']:.3f}, "
+              "icp 1.5 us after a 10 us ramp against 9 us later, op-amp offset "
+              + " ".join(f"{offset * 1e3:+.0f} mV {v[f'start_error_{offset * 1e3:+.0f}mv'] * 100:+.2f}%"
+                         for offset in OFFSETS), flush=True)
 
 
 if __name__ == "__main__":
