@@ -50,6 +50,8 @@ WIDTH_CYCLES = 3
 WIDTH_STEP = 10e-12
 # Op-amp B counts as settled once vbn stays this close to its running level.
 REPLICA_BAND = 2e-3
+# The pump's nodes that stay out of the held filter, printed at wake against their running levels
+PUMP_NODES = {"rep": "xcp.rep", "steer": "xcp.steer", "sample": "xcp.xscf.cs"}
 
 # The worst start phase of the ring at wake is searched over these fractions of a cycle.
 WAKE_PHASES = np.linspace(0, 1, 8, endpoint=False)
@@ -200,12 +202,25 @@ wrdata running.dat {vectors}
     return deck(corner, "loop running at the held level", body, above=["cp.spice"])
 
 
+def metered_pump(loop_text):
+    """The loop with the pump on a supply of its own, vdd_pump."""
+    lines = loop_text.splitlines()
+    found = [k for k, line in enumerate(lines) if line.split() and line.split()[-1].lower() == "cp"]
+    if len(found) != 1 or lines[found[0]].split()[1] != "vdd":
+        raise BenchError("the loop does not hold one cp instance with vdd at its first port")
+    fields = lines[found[0]].split()
+    fields[1] = "vdd_pump"
+    lines[found[0]] = " ".join(fields)
+    return "\n".join(lines) + "\nvmeter_pump vdd vdd_pump 0\n"
+
+
 def leak_deck(corner, loop_text, vctrl_net, c1_net, held):
     """Currents into vctrl, C1 and vref held in standby, at the held level and just below it.
 
     Then the small-signal current into vref at that level gives its capacitance.
+    The pump's own supply current in standby is read at the held level.
     """
-    body = FIXTURE + loop_inputs(corner, [], [], [0, 0], [1, 1], [PERIOD]) + loop_text + f"""
+    body = FIXTURE + loop_inputs(corner, [], [], [0, 0], [1, 1], [PERIOD]) + metered_pump(loop_text) + f"""
 .param level={held:.5f}
 vhold_vctrl {vctrl_net} 0 dc {{level}}
 vhold_c1 {c1_net} 0 dc {{level}}
@@ -216,7 +231,8 @@ op
 let leak_vctrl = i(vhold_vctrl)
 let leak_c1 = i(vhold_c1)
 let leak_vref = i(vhold_vref)
-print leak_vctrl leak_c1 leak_vref
+let pump_standby = i(vmeter_pump)
+print leak_vctrl leak_c1 leak_vref pump_standby
 ac lin 1 {CAPACITANCE_FREQUENCY:.4e} {CAPACITANCE_FREQUENCY:.4e}
 let vref_susceptance = -imag(i(vhold_vref))
 print vref_susceptance
@@ -254,7 +270,8 @@ def wake_deck(corner, loop_text, vctrl_net, c1_net, start, times):
     ref_cycles = list(range(times.last + 1))
     div_cycles = list(range(times.release + 1, times.last + 1))
     stops = [edge_time(times.wake) + offset, edge_time(times.release) + offset]
-    vectors = f"v(ref) v(up) v(dn) v({vctrl_net}) v({c1_net}) v(vref) v(xcp.vbn)"
+    pump_nodes = " ".join(f"v({node})" for node in PUMP_NODES.values())
+    vectors = f"v(ref) v(up) v(dn) v({vctrl_net}) v({c1_net}) v(vref) v(xcp.vbn) {pump_nodes}"
     body = FIXTURE + loop_inputs(corner, ref_cycles, div_cycles, [0, 0, 1], [1, 0, 0], stops) + loop_text + f"""
 .ic v({vctrl_net})={start["vctrl"]:.5f} v({c1_net})={start["c1"]:.5f} v(vref)={start["vref"]:.5f}
 .save {vectors}
@@ -399,8 +416,9 @@ def main():
     run(corner, "leak", leak_deck(corner, loop_text, vctrl_net, c1_net, held))
     log = (corner.workdir / "leak.log").read_text()
     found = measures(log, ["leak_vctrl", "leak_c1", "leak_vref", "below_vctrl", "below_c1", "below_vref",
-                           "vref_susceptance"])
+                           "vref_susceptance", "pump_standby"])
     vref_capacitance = found["vref_susceptance"] / (2 * np.pi * CAPACITANCE_FREQUENCY)
+    standby_current = found["pump_standby"]
     try:
         droop = held_droop({node: found[f"leak_{node}"] for node in ("vctrl", "c1", "vref")},
                            {node: found[f"below_{node}"] for node in ("vctrl", "c1", "vref")},
@@ -411,18 +429,31 @@ def main():
     times = WakeTimes()
     start = {"vctrl": held + droop.vctrl, "c1": held + droop.c1, "vref": held + droop.vref}
     run(corner, "wake", wake_deck(corner, loop_text, vctrl_net, c1_net, start, times))
-    time, columns = waveforms(corner.workdir / "wake.dat", 7)
-    ref, up_wave, dn_wave, vctrl, c1, vref, vbn = columns
+    time, columns = waveforms(corner.workdir / "wake.dat", 7 + len(PUMP_NODES))
+    ref, up_wave, dn_wave, vctrl, c1, vref, vbn = columns[:7]
+    pump_waves = dict(zip(PUMP_NODES, columns[7:]))
     samples = [edge_time(cycle) - QUIET for cycle in range(times.wake, times.last + 1)]
     wake = edge_time(times.wake) + model.CLOCK_TO_OUTPUT
+    release = edge_time(times.release) + model.CLOCK_TO_OUTPUT
     # A vbn that stays off its running level through the record is a result,
-    # printed as replica_settled = 0, and the wake charges below still carry it.
+    # printed as replica_settled = 0 with the record's length after the wake as
+    # replica_settle_ns, a lower bound, and the wake charges below still carry it.
     try:
         replica = settling_time(time, vbn, wake, vbn_running, REPLICA_BAND)
     except NotSettledError:
         replica = None
     except MeasurementError as error:
         raise BenchError(f"wake run: {error}") from error
+    # Every pump node at the wake, against vref or vbn's running level, and
+    # vctrl's largest excursion from its held level through the clamp wait
+    at_wake = np.searchsorted(time, wake)
+    if not 0 < at_wake < time.size or release > time[-1]:
+        raise BenchError("wake run: the record does not cover the wake and the clamp wait")
+    offsets = {name: float(wave[at_wake] - vref[at_wake]) for name, wave in pump_waves.items()}
+    offsets["vbn"] = float(vbn[at_wake] - vbn_running)
+    waiting_span = (time >= wake) & (time <= release)
+    excursion = vctrl[waiting_span] - start["vctrl"]
+    kick = float(excursion[np.argmax(np.abs(excursion))])
     try:
         woken = period_charges(time, vctrl, c1, samples, loop_filter)
     except MeasurementError as error:
@@ -460,9 +491,12 @@ def main():
     figure("droop_mv", droop.vctrl * 1e3, 2)
     figure("droop_c1_mv", droop.c1 * 1e3, 2)
     figure("droop_vref_mv", droop.vref * 1e3, 2)
+    figure("pump_standby_ua", standby_current * 1e6, 1)
+    for name, offset in offsets.items():
+        figure(f"wake_{name}_offset_mv", offset * 1e3, 1)
     figure("replica_settled", int(replica is not None), 0)
-    if replica is not None:
-        figure("replica_settle_ns", replica * 1e9, 1)
+    figure("replica_settle_ns", (time[-1] - wake if replica is None else replica) * 1e9, 1)
+    figure("wake_kick_mv", kick * 1e3, 2)
     figure("wake_charge_fc", float(np.sum(kicks)) * 1e15, 2)
 
     # Loop gain at N = 16, and the margin over every N and every band that reaches it
@@ -525,6 +559,7 @@ def main():
         "latency_s": latency, "preset_level_v": v_preset, "held_level_v": held,
         "droop_v": {"vctrl": droop.vctrl, "c1": droop.c1, "vref": droop.vref},
         "replica_settle_s": replica, "wake_charges_c": [float(q) for q in kicks],
+        "pump_standby_a": standby_current, "wake_offsets_v": offsets, "wake_kick_v": kick,
         "band_n16": band, "vctrl_n16_v": v_centre,
         "search": {str(divide): {"code": search.code, "cycles": search.cycles, "cal_fail": search.cal_fail}
                    for divide, search in searches.items()},

@@ -96,17 +96,36 @@ XRs2 rs2 icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=
 XRw2 rs2 icp1 icp_ref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRs3 rs3 icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   $ 6 fingers, on at code 0 only
 XRw3 rs3 code_c icp_ref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRoff icp_ref amp_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ stby turns every up source off
 
 * op-amp bias, 10 uA to each op-amp, long for matching
 XAd iamp_ref iamp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XAa ibias_a iamp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XAa ibias_a_on iamp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XAb ibias_b iamp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XAoff iamp_ref amp_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ stby turns the op-amp bias off
+XAoff ibias_a stby ibias_a_on vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ stby turns op-amp A's bias off, under 10 mV at 10 uA
 
 * main sources, Vdsat under 0.2 V at 100 uA and 120 um2 each for matching
-XUp dup icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-XDn ddn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XUp dup up_gate vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XDn ddn down_gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+
+* The replica and op-amp B run through standby, so vbn and icp_ref stay at their running levels.
+* The main sources' gates leave them in standby and park at the rails, because a running main
+* source would pull its drain to a rail and put vctrl across its off switch.
+* gate switches, about 1 kOhm at ss_hot, so each gate's 1 pF follows within a few ns
+XGupn icp_ref amp_en up_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGupp icp_ref stby up_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGdnn vbn amp_en down_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGdnp vbn stby down_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPup up_gate amp_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ parks the main up source off in standby
+XPdn down_gate stby vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ parks the main down source off in standby
+
+* The main drains rest on rep in standby, which the replica loop holds at vref, so no off switch
+* has a voltage across it to vctrl. Op-amp A's output stage, biased from icp_ref, lifts steer to
+* vdd in standby, and when hot the off steering switches otherwise pass it on to the drains.
+* drain switches, minimum size, as they carry only leakage
+XKupn dup stby rep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKupp dup amp_en rep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKdnn ddn stby rep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKdnp ddn amp_en rep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switches and steering switches, each NMOS at minimum length beside a low-Vt PMOS
 * that closes the mid-rail gap (1.3 kOhm at worst, ss and -40 C)
 XSupn dup up_n vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -133,13 +152,13 @@ XDtdnp steer dns_n steer vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2
 * capacitor it reaches vctrl through the switch overlap.
 XCs steer vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* replica branch, copies of the sources and switches, the switches held on while running
+* replica branch, copies of the sources and switches, the switches always on
 XUpr dupr icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 XDnr ddnr vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-XRupn dupr amp_en rep vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRupp dupr stby rep vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRdnn rep amp_en ddnr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRdnp rep stby ddnr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRupn dupr vdd rep vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRupp dupr vss rep vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRdnn rep vdd ddnr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRdnp rep vss ddnr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCm vbn rep sky130_fd_pr__cap_mim_m3_1 w=39 l=39   $ 3 pF splits the poles of the replica loop
 
 * preset switch, 3 kOhm at most so vctrl settles in well under 0.5 us
@@ -151,6 +170,8 @@ cwire_vctrl vctrl vss 10f
 cwire_steer steer vss 10f
 cwire_rep rep vss 10f
 cwire_vbn vbn vss 10f
+cwire_up_gate up_gate vss 10f
+cwire_down_gate down_gate vss 10f
 cwire_amp_en amp_en vss 10f
 cwire_ibias_a ibias_a vss 10f
 cwire_ibias_b ibias_b vss 10f
