@@ -4,6 +4,7 @@ import json
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -384,6 +385,13 @@ def main():
                                c2=float(np.mean([f.c2 for f in fits])))
     stage("filter")
 
+    # The jitter estimate needs only these parameters, so it runs beside the
+    # held-filter runs, and its figures still come out last.
+    background = ThreadPoolExecutor(max_workers=1)
+    jitter = background.submit(estimate, corner, corner.workdir / "jitter",
+                               Loop(filter=loop_filter, icp=(up + down) / 2, kvco=slope_at(curves[band], v_centre),
+                                    divide=N_CENTRE, f_ref=F_REF, band=band, vctrl=v_centre, latency=latency))
+
     # Band search at every N, and the locked level farthest from preset to hold
     at_preset = [float(np.interp(v_preset, curve.volts, curve.hertz)) for curve in curves]
     searches, locked = {}, {}
@@ -464,7 +472,6 @@ def main():
     waiting = model.CLAMP_WAIT + 1
     kicks = woken[waiting:] - float(np.mean(steady))
     kicks[0] += float(np.sum(woken[:waiting]))
-    stage("held")
 
     pump = model.Pump(up=up, down=down, reset=reset)
     icp = (up + down) / 2
@@ -569,14 +576,14 @@ def main():
     (corner.workdir / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
     # Jitter, last, so every other figure is out first
-    estimated = estimate(corner, corner.workdir / "jitter",
-                         Loop(filter=loop_filter, icp=icp, kvco=kvco, divide=N_CENTRE, f_ref=F_REF, band=band,
-                              vctrl=v_centre, latency=latency))
+    estimated = jitter.result()
+    background.shutdown()
     figure("jitter_ps", estimated.total_ps, 2)
     for source, share in estimated.shares.items():
         figure(f"jitter_{re.sub(r'[^a-z0-9]+', '_', source.lower())}_ps", share, 2)
     print(f"jitter reference assumption: {estimated.reference}", file=sys.stderr)
-    stage("jitter")
+    # Both ran at once, so their CPU is counted together.
+    stage("held_and_jitter")
 
 
 if __name__ == "__main__":
