@@ -119,8 +119,8 @@ XPup up_gate amp_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 XPdn down_gate stby vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ parks the main down source off in standby
 
 * The main drains rest on rep in standby, which the replica loop holds at vref, so no off switch
-* has a voltage across it to vctrl. Op-amp A's output stage, biased from icp_ref, lifts steer to
-* vdd in standby, and when hot the off steering switches otherwise pass it on to the drains.
+* has a voltage across it to vctrl. Without them, steer's standby level reached the drains through
+* the off steering switches when hot (doc/failures/pump-standby-drain-leak.md).
 * drain switches, minimum size, as they carry only leakage
 XKupn dup stby rep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKupp dup amp_en rep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
