@@ -329,3 +329,58 @@ The loop at every corner
      - Bench ``lock`` fails when its first error is not 1 ns within
        0.2 ns, at every corner (row lock). The settled phase errors of the
        rest of finding 30 are not repaired yet.
+   * - 25
+     - Through a long standby op-amp B's nodes float. The standby operating
+       point put vbn at 0.05 V, rep at 0.39 V and the filter's sampling node
+       at 0.43 V, so the wake pulled vctrl down 27 mV and op-amp B took
+       281 ns at tt to settle against the 200 ns clamp wait.
+     - erodes relock
+     - The replica and op-amp B run through standby, the main sources'
+       gates leave icp_ref and vbn and park at the rails, and the main
+       drains rest on rep. Phase 2 of the switched-capacitor filter stays on
+       in standby, so the sampling capacitor rests on vref
+       (doc/failures/pump-replica-long-standby.md,
+       doc/failures/cp_scf-sampling-node-standby.md).
+     - Bench ``model``'s wake run from the standby operating point at every
+       corner (row replica_settled, at most 200 ns, with wake_kick_mv and
+       the pump's standby current printed) and its leak run (row
+       relock_time through the droop).
+   * - 39
+     - A trickle bias cannot hold op-amp B, whose replica loop is open in
+       standby, so vbn would walk to a rail and put vctrl across the off
+       down switch.
+     - blocks the fix of 25
+     - The replica loop stays closed through standby instead. A first cut
+       left op-amp A's output stage alive on icp_ref, which lifted steer to
+       vdd at ss_hot, and the off switches leaked it into vctrl for 158 mV
+       of droop. The drain switches to rep mended it
+       (doc/failures/pump-standby-drain-leak.md). A longer clamp wait was
+       measured too and needed 17 periods or more.
+     - Bench ``model``'s leak and wake runs at every corner (rows
+       replica_settled and relock_time).
+   * - 27
+     - At ss, 1.71 V and -40 C with a 10 us supply ramp, icp_ref was still
+       41% low 1.5 us after the ramp, because the bandgap's level crawled
+       for about 4 us.
+     - erodes cold lock
+     - The bandgap's start-up kick now holds until va passes the emitter of
+       four replica pnp fed about 40 nA, a level that follows the pnp's
+       turn-on over temperature (doc/failures/bias-bandgap-cold-start.md,
+       doc/bias_start.rst).
+     - Bench ``preset`` from a 10 us ramp at both temperature ends of every
+       corner (row bias_start, at most 1% at the earliest release). A 3 us
+       ramp at ss, 1.71 V and -40 C ran once outside CI (doc/bias_start.rst).
+   * - 41
+     - A kick compared with a fraction of the beta multiplier cannot let go
+       at the right level at both ends, because that current rises about
+       2.2 times from -40 to 125 C while the bandgap branch stays flat.
+     - blocks the fix of 27
+     - We measured the cause first. Below the pnp turn-on R2 carries nearly
+       all of each branch, the op-amp sees under 1 mV, and its offset then
+       sets the rise, so a wider tail alone could not mend it. The replica
+       pnp level tracks the turn-on instead. The tail still carries 2.28 of
+       its 5 uA at ss, 1.71 V and -40 C, which keeps icp_ref 0.85% below an
+       ideal tail's there.
+     - Bench ``preset`` (row bias_start) at -40 and 125 C, and
+       benches/bias_bench.py's kick margin and its start with 2 mV of
+       op-amp offset either way, outside CI.

@@ -170,7 +170,9 @@ def preset_point(corner, target, level_only=False):
 
     if level_only:
         frequency = band_curve(corner, band, LEVEL_POINTS)
-        if frequency[0] <= target <= frequency[-1]:
+        # Near the bottom of its range a band can run flat around mid-rail, so
+        # three points that do not rise fall back to the whole curve too.
+        if np.all(np.diff(frequency) > 0) and frequency[0] <= target <= frequency[-1]:
             return Curve(band, LEVEL_POINTS, frequency, mid)
     return Curve(band, CURVE_POINTS, band_curve(corner, band, CURVE_POINTS), mid)
 

@@ -40,7 +40,7 @@ All figures come from ngspice on the schematic (nothing is drawn or extracted ye
 | Output bits unknown after reset | 0 | 0 | | | logic |
 | Power at N = 18, buffer and load included (mW) | at most 14 | 4.388 | | | power |
 
-The lock bench is the main job. It runs the whole transistor loop at every corner from its preset band and vctrl, released as the sequencer will: pfd_en rises 0.3 ns after a reference edge and the first divided edge lags the next reference edge by 1 ns. div_rst falls at one fixed time, so the corner's divider latency and the ring's phase when it falls place that first edge, in steps of a whole oscillator period. A 130 ns pre-run of the same deck finds the edge, and the main run moves the reference and pfd_en by the difference (the reference is free in phase). The bench fails when the first error is not 1 ns within 0.2 ns. The run stops 39 periods after lock_ok has held for 20, because at ss_hot the bench's own flag (20 edges within 100 ps) comes up to 13 periods after lock_ok holds, and the 20 edges after the flag give a tracking error, which is not yet the static phase error. doc/lock_transient.png (written by benches/lock_plot.py from the CI run's waveforms at tt) shows the tt run.
+The lock bench is the main job. It runs the whole transistor loop at every corner from its preset band and vctrl, released as the sequencer will: pfd_en rises 0.3 ns after a reference edge and the first divided edge lags the next reference edge by 1 ns. div_rst falls at one fixed time, so the corner's divider latency and the ring's phase when it falls place that first edge, in steps of a whole oscillator period. A 130 ns pre-run of the same deck finds the edge, and the main run moves the reference and pfd_en by the difference (the reference is free in phase). The bench fails when the first error is not 1 ns within 0.2 ns. The run pauses half a period after every reference edge and checks the bench's own lock criterion on the last edge pair (20 edges in a row within 100 ps), and once it holds it runs 22 periods more and stops. The 20 edges after the flag give a tracking error, which is not yet the static phase error. doc/lock_transient.png (written by benches/lock_plot.py from the CI run's waveforms at tt) shows the tt run.
 
 | Lock bench, CI run of 8359990 | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -53,7 +53,7 @@ The lock bench is the main job. It runs the whole transistor loop at every corne
 | Tracking error, 20 edges after the flag (ps) | -13.5 | -21.1 | -1.8 |
 | CPU (s) | 1064 | 1038 | 1078 |
 
-Before the ring's bank keepers went in, the same bench at tt flagged lock at 0.90 us with a tracking error of -41.2 ps, and ss_hot did not lock within its 90 cycles (`signoff sim` runs at commit 91dbe0c, doc/failures/lock-release-corners.md). The ring used to drift by 3000 to 4100 ppm over the microseconds after every wake, because its off bank plates floated and its floor sink kicked the floor filter at the wake, and the loop tracked that drift. Every plate now has a minimum PMOS keeper from vdd, run in subthreshold from its own diode, and the floor sink is parked in a replica of pbias's diode in standby (doc/failures/vco-wake-drift.md). The drift bench wakes the ring with its bias, prescaler and buffer, holds vctrl, and compares the frequency over 100 ns windows at 0.5 and 3 us, in band 0 at mid-rail and in the loop's band at N = 16.
+Before the ring's bank keepers went in, the same bench at tt flagged lock at 0.90 us with a tracking error of -41.2 ps, and ss_hot did not lock within its 90 cycles (`signoff sim` runs at commit 91dbe0c, doc/failures/lock-release-corners.md). The ring used to drift by 3000 to 4100 ppm over the microseconds after every wake, because its off bank plates floated and its floor sink kicked the floor filter at the wake, and the loop tracked that drift. Every plate now has a minimum PMOS keeper from vdd, run in subthreshold from its own diode, and the floor sink is parked in a replica of pbias's diode in standby (doc/failures/vco-wake-drift.md). The drift bench wakes the ring with its bias, prescaler and buffer, holds vctrl, and compares the frequency over 100 ns windows at 0.5 and 3 us, in band 0 at mid-rail and in the loop's band at N = 16. It holds its time step at 30 steps a cycle and fits a line through each window's edges, which read the same drift as 50 adaptive steps a cycle in development runs of band 3 at tt, where 30 adaptive steps wandered by 100 ppm and 25 held steps read 5 ppm off.
 
 The loop bench runs at every corner in the split form, for the phase error, the spur and the model rows. Its settling runs keep the PFD, the pump with its switched-capacitor filter, the loop filter and the bias as transistors, and replace the oscillator and dividers by a behavioural integrator fitted at the corner to the preset band's measured curve and to the dividers' measured latency. One run takes the 1 ns phase step and one takes N from 16 to 17, and the static phase error and the spur come from their locked tails. The sampled model in impelo/model.py runs both steps with the corner's measured Icp, R, C1, C2 and curve for the two model rows.
 
@@ -70,7 +70,8 @@ Four rows took three or more recorded attempts each. The static phase error came
 On a fresh machine with the tools below:
 
 ```
-make lock     # the whole transistor loop at typical (about 18 CPU minutes): lock figures and build/lock/lock.png
+make lock     # the whole transistor loop at typical (about 10 CPU minutes): lock figures and build/lock/lock.png
+make relock   # the whole transistor relock after a long standby at tt and ss_hot beside the model (about 25 CPU minutes)
 make check    # the test command: pytest, then signoff run on every configuration in signoff/
 ```
 
