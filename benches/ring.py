@@ -105,7 +105,6 @@ def point_deck(corner, netlist, band, vctrl, guess):
 .options method=trap
 .control
 set num_threads=1
-option klu
 tran {step:.3g} {stop:.4g} 0 {step:.3g}
 wrdata {wave} v(out)
 .endc

@@ -188,7 +188,9 @@ Drift after a wake (drift bench)
 
 The drift bench wakes the ring from standby with vctrl held, with its bias,
 prescaler and buffer, and compares its mean frequency over 100 ns windows at
-0.5 and 3 us after the wake, at 50 steps a cycle. It runs band 0 at mid-rail,
+0.5 and 3 us after the wake. The time step is held at 30 steps a cycle and a
+line is fitted through each window's edges, so the step reads the frequency
+about 0.3% low in both windows alike and the drift stands. It runs band 0 at mid-rail,
 where every group is off, and the band the loop uses at N = 16 at its preset
 level.
 
@@ -311,9 +313,9 @@ reference edge, and the first divided edge lags the next reference edge by
 the ring's phase then place the first divided edge in whole oscillator
 periods. A pre-run of the same deck to 130 ns finds that edge, and the main
 run moves the reference and pfd_en by the difference. The bench fails when
-the first error is not 1 ns within 0.2 ns. The run stops 39 periods after
-lock_ok has held for 20, because the bench's own flag (20 edges within
-100 ps) can come 13 periods after lock_ok holds at ss_hot. The tracking error
+the first error is not 1 ns within 0.2 ns. The run pauses half a period
+after every reference edge, checks the bench's own flag (20 edges in a row
+within 100 ps) on the last edge pair, and stops 22 periods after it holds. The tracking error
 is the mean of the 20 edges after the flag, which still move with the filter
 zero's slow tail. doc/lock_transient.png shows the tt run below. Row lock
 reads locked at every corner, and row lock_typical reads it at tt.

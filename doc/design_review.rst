@@ -384,3 +384,35 @@ The loop at every corner
      - Bench ``preset`` (row bias_start) at -40 and 125 C, and
        benches/bias_bench.py's kick margin and its start with 2 mV of
        op-amp offset either way, outside CI.
+   * - 26
+     - Op-amp A's output stage took its gate from the pump gate, so at code 0
+       mismatch read 0.685% at tt and 125 C and 0.732% at ss_hot, and op-amp
+       A's margin fell to 43.0 degrees at ff, 1.89 V and 125 C.
+     - blocks pump mismatch at code 0
+     - The output stage copies iamp_ref into a local diode and sources 20
+       times the reference, and it is off in standby
+       (doc/failures/pump-amp-output-bias.md).
+     - Bench ``pump`` at code 1 at both temperature ends of every corner
+       (row pump_mismatch). The sweep over codes 0 to 3 and the margins
+       opened one loop at a time are not built yet (pending, pump_codes).
+   * - 29
+     - M1 and M2 of cp_amp's folded-cascode mirror sat in triode at every
+       corner checked.
+     - erodes the clamp
+     - M1 and M2 are wider, vcn is higher and the PMOS bias line runs at half
+       density with low-Vt cascodes (doc/failures/cp_amp-mirror-triode.md).
+     - Bench ``pump`` prints both op-amps' gain and margin at every corner.
+       Each device's saturation margin is not printed yet (pending,
+       pump_codes).
+   * - 42
+     - The drafted additions overran the CI budget, and every pump sweep
+       point restarts from its own operating point.
+     - erodes the CI budget
+     - KLU in the oscillator, curve, ring, pump and jitter decks, a lock
+       stop on the bench's own edge criterion, a three-point preset level
+       where only the level is needed, 30 held steps a cycle in the drift
+       bench, the jitter estimate beside the held-filter runs, and six
+       benches at once. Cheaper pump sweep points wait for the four-code
+       sweep.
+     - The CI run's wall time and bench CPU in the README (pending,
+       ci_budget, while over).
