@@ -46,17 +46,20 @@ PRE_RUN_STOP = REF_EDGE + 1.25 * PERIOD
 LARGEST_SHIFT = PERIOD / 4
 
 
-def release_errors(time, ref, div, threshold):
-    """Phase error of every divided edge after the release against its nearest reference edge."""
+def release_errors(time, ref, div, threshold, div_release=DIV_RELEASE, ref_edge=REF_EDGE):
+    """Phase error of every divided edge after the release against its nearest reference edge.
+
+    Divided edges count from div_release and reference edges from the one after ref_edge.
+    """
     ref_edges = edges.crossings(time, ref, threshold)
     div_edges = edges.crossings(time, div, threshold)
-    div_edges = div_edges[div_edges > DIV_RELEASE]
+    div_edges = div_edges[div_edges > div_release]
     if div_edges.size < edges.LOCK_COUNT + 1:
         raise BenchError(f"only {div_edges.size} divided edges after the release")
     # A run that ends before lock stops anywhere in a period, so its last
     # divided edge may come before a reference edge that was never recorded.
     # Drop such an edge.
-    ref_edges = ref_edges[ref_edges > REF_EDGE + PERIOD / 2]
+    ref_edges = ref_edges[ref_edges > ref_edge + PERIOD / 2]
     div_edges = div_edges[div_edges < ref_edges[-1] + PERIOD / 2]
     return edges.phase_errors(ref_edges, div_edges)
 

@@ -387,10 +387,12 @@ def main():
 
     # The jitter estimate needs only these parameters, so it runs beside the
     # held-filter runs, and its figures still come out last.
+    icp = (up + down) / 2
+    kvco = slope_at(curves[band], v_centre)
     background = ThreadPoolExecutor(max_workers=1)
     jitter = background.submit(estimate, corner, corner.workdir / "jitter",
-                               Loop(filter=loop_filter, icp=(up + down) / 2, kvco=slope_at(curves[band], v_centre),
-                                    divide=N_CENTRE, f_ref=F_REF, band=band, vctrl=v_centre, latency=latency))
+                               Loop(filter=loop_filter, icp=icp, kvco=kvco, divide=N_CENTRE, f_ref=F_REF, band=band,
+                                    vctrl=v_centre, latency=latency))
 
     # Band search at every N, and the locked level farthest from preset to hold
     at_preset = [float(np.interp(v_preset, curve.volts, curve.hertz)) for curve in curves]
@@ -474,7 +476,6 @@ def main():
     kicks[0] += float(np.sum(woken[:waiting]))
 
     pump = model.Pump(up=up, down=down, reset=reset)
-    icp = (up + down) / 2
     figure("icp_ua", icp * 1e6, 2)
     figure("icp_up_ua", up * 1e6, 2)
     figure("icp_down_ua", down * 1e6, 2)
@@ -507,7 +508,6 @@ def main():
     figure("wake_charge_fc", float(np.sum(kicks)) * 1e15, 2)
 
     # Loop gain at N = 16, and the margin over every N and every band that reaches it
-    kvco = slope_at(curves[band], v_centre)
     centre_margin = model.sampled_margin(loop_filter, icp, kvco, N_CENTRE, latency=latency)
     figure("bandwidth_mhz", centre_margin.crossover / 1e6)
     margins = []

@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from benches.jitter_estimate import CORNERS
+from benches.lock import release_errors
+from benches.model import edge_time
 from impelo import edges, model
-from impelo.closedloop import PERIOD, REF_DELAY, band_curve, pll_deck
+from impelo.closedloop import PERIOD, band_curve, pll_deck
 from impelo.spice import ROOT, BenchError, Corner, run, table
 
 WAKE_CYCLE = 2
@@ -23,11 +25,6 @@ RELTOL = 1e-3
 # The model bench's relock run, for its records
 ACQUIRE_PERIODS = 400
 LEVEL_SPAN = (-0.02, 0.0, 0.02)
-
-
-def edge_time(cycle):
-    """Mid-point of reference edge number cycle at the source."""
-    return REF_DELAY + 50e-12 + cycle * PERIOD
 
 
 def printed(log, name):
@@ -93,13 +90,7 @@ def measure(corner, parameters, log):
                                                  edges.LOCK_COUNT + AFTER_MARGIN)))
     data = table(corner.workdir / "relock.dat", 10)
     time, ref, div = data[:, 0], data[:, 1], data[:, 3]
-    threshold = corner.vdd / 2
-    reference = edges.crossings(time, ref, threshold)
-    divided = edges.crossings(time, div, threshold)
-    divided = divided[divided > release]
-    reference = reference[reference > release + PERIOD / 2]
-    divided = divided[divided < reference[-1] + PERIOD / 2]
-    errors = edges.phase_errors(reference, divided)
+    errors = release_errors(time, ref, div, corner.vdd / 2, div_release=release, ref_edge=release)
     found = edges.lock(errors.time, errors.error)
     if found is None or not found.holds:
         raise BenchError(f"the transistor loop does not hold lock by {(time[-1] - wake) * 1e6:.2f} us "
