@@ -132,6 +132,12 @@ commit 7bcf3cb, which runs four benches at once in place of eight, printed
 the same figures, with fewer CPU seconds than the tables give. The range and pump
 rows run at -40 and 125 C at each corner's process and supply.
 
+The tables below have not been brought up to the clean-clone CI run of commit
+c7bf2e1 yet. That run changed the pump (op-amp A's output bias, the mirror and
+op-amp B through standby), the bias start-up, the lock and drift benches' time
+steps and the preset level, and the README's results table gives its figures
+for every row, also from the schematic.
+
 Oscillator (ring bench)
 ~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -14,44 +14,46 @@ Every analog block is hand-written SPICE on the kit's devices, one subcircuit a 
 
 ## Results
 
-All figures come from ngspice on the schematic (nothing is drawn or extracted yet) or from the model fed by schematic runs, in the clean-clone CI run of commit 8359990, from the bench named in each row. The run of commit 7bcf3cb, which changed only how many benches run at once, printed the same figures. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range and pump rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two.
+All figures come from ngspice on the schematic (nothing is drawn or extracted yet) or from the model fed by schematic runs, in the clean-clone CI run of commit c7bf2e1, from the bench named in each row. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range, pump and bias start-up rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Lowest band at 0.45 V (MHz) | at most 600 | 341.1 | 215.5 | 551.3 | ring |
-| Highest band at 1.3 V (MHz) | at least 900 | 1380.2 | 965.3 | 1994.7 | ring |
+| Highest band at 1.3 V (MHz) | at least 900 | 1380.1 | 965.3 | 1994.7 | ring |
 | Smallest band overlap (%) | at least 10 | 30.8 | 32.8 | 29.8 | ring |
-| Ring drift from 0.5 to 3 us after a wake (ppm) | at most 100 | 1.2 | 5.5 | 5.3 | drift |
-| Pump mismatch over 0.45 to 1.3 V (%) | at most 1 | 0.285 | 0.376 | 0.325 | pump |
-| Pump mismatch, worst of 20 samples (stretch, %) | at most 3 | 2.245 | | | pump |
+| Ring drift from 0.5 to 3 us after a wake (ppm) | at most 100 | 1.2 | 2.2 | 0.6 | drift |
+| Pump mismatch over 0.45 to 1.3 V, code 1 (%) | at most 1 | 0.120 | 0.098 | 0.132 | pump |
+| Pump mismatch, worst of 20 samples (stretch, %) | at most 3 | 2.828 | | | pump |
 | Whole transistor loop locks (lock_typical, lock) | 1 | 1 | 1 | 1 | lock |
-| Static phase error (ps) | at most 30 | 8.69 | 19.21 | 7.70 | loop |
-| Reference spur (dBc) | at most -35 | -54.5 | -55.9 | -53.9 | loop |
-| Model against runs, settling (%) | at most 20 | 8.3 | 8.0 | 10.7 | loop |
-| Model against runs, overshoot (%) | at most 20 | 14.7 | 15.2 | 10.8 | loop |
+| Static phase error (ps) | at most 30 | 9.86 | 23.23 | 7.23 | loop |
+| Reference spur (dBc) | at most -35 | -54.6 | -55.9 | -53.9 | loop |
+| Model against runs, settling (%) | at most 20 | 5.7 | 8.0 | 10.7 | loop |
+| Model against runs, overshoot (%) | at most 20 | 14.6 | 15.7 | 10.7 | loop |
 | lock_ok while the PFD is in reset (V) | at most 0.18 | 0.000 | 0.000 | 0.000 | loop |
 | vctrl, C1 and vref at the first band trial (mV) | at most 10 | 0.78 | 5.12 | 0.22 | preset |
-| Jitter, 10 kHz to 25 MHz (ps rms) | at most 12 | 9.77 | 9.49 | 9.24 | model |
+| icp_ref at the earliest release from a 10 us ramp (%, bias_start) | at most 1 | 0.000 | 0.000 | 0.000 | preset |
+| Op-amp B settled after a wake from standby (ns, replica_settled) | at most 200 | 91.0 | 105.5 | 117.1 | model |
+| Jitter, 10 kHz to 25 MHz (ps rms) | at most 12 | 9.79 | 9.52 | 9.25 | model |
 | Cold lock, worst N (us) | at most 10 | 7.90 | 8.58 | 7.48 | model |
-| Relock after 100 us of standby (us) | at most 2 | 1.38 | 1.70 | 1.16 | model |
-| Loop bandwidth at N = 16 (MHz) | 1.6 to 2.4 at tt | 2.329 | | | model |
-| Phase margin, worst N and band (stretch, degrees) | at least 55 | 64.5 | 60.3 | 63.4 | model |
-| Failing cases of the logic bench | 0 | 0 of 26 | | | logic |
+| Relock after 100 us of standby (us) | at most 2 | 1.38 | 1.72 | 1.18 | model |
+| Loop bandwidth at N = 16 (MHz) | 1.6 to 2.4 at tt | 2.326 | | | model |
+| Phase margin, worst N and band (stretch, degrees) | at least 55 | 64.4 | 60.3 | 63.4 | model |
+| Failing cases of the logic bench | 0 | 0 | | | logic |
 | Output bits unknown after reset | 0 | 0 | | | logic |
-| Power at N = 18, buffer and load included (mW) | at most 14 | 4.388 | | | power |
+| Power at N = 18, buffer and load included (mW) | at most 14 | 4.693 | | | power |
 
 The lock bench is the main job. It runs the whole transistor loop at every corner from its preset band and vctrl, released as the sequencer will: pfd_en rises 0.3 ns after a reference edge and the first divided edge lags the next reference edge by 1 ns. div_rst falls at one fixed time, so the corner's divider latency and the ring's phase when it falls place that first edge, in steps of a whole oscillator period. A 130 ns pre-run of the same deck finds the edge, and the main run moves the reference and pfd_en by the difference (the reference is free in phase). The bench fails when the first error is not 1 ns within 0.2 ns. The run pauses half a period after every reference edge and checks the bench's own lock criterion on the last edge pair (20 edges in a row within 100 ps), and once it holds it runs 22 periods more and stops. The 20 edges after the flag give a tracking error, which is not yet the static phase error. doc/lock_transient.png (written by benches/lock_plot.py from the CI run's waveforms at tt) shows the tt run.
 
-| Lock bench, CI run of 8359990 | tt | ss_hot | ff_cold |
+| Lock bench, CI run of c7bf2e1 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band and preset vctrl (V) | 3, 0.840 | 1, 0.837 | 6, 0.903 |
-| Divider latency beyond 16 ring cycles (ns) | 1.634 | 1.242 | 0.683 |
-| First error with div_rst alone, pre-run (ps) | 826.5 | 413.8 | -101.3 |
-| Reference shift (ps) | -173.5 | -586.2 | -1101.3 |
-| First error of the main run (ps) | 997.8 | 991.2 | 988.8 |
-| Lock flagged after the release (us) | 0.52 | 0.86 | 0.50 |
-| Tracking error, 20 edges after the flag (ps) | -13.5 | -21.1 | -1.8 |
-| CPU (s) | 1064 | 1038 | 1078 |
+| Band and preset vctrl (V) | 3, 0.840 | 1, 0.839 | 6, 0.903 |
+| Divider latency beyond 16 ring cycles (ns) | 1.309 | 2.011 | 1.551 |
+| First error with div_rst alone, pre-run (ps) | 500.6 | 1158.1 | 749.5 |
+| Reference shift (ps) | -499.4 | 158.1 | -250.5 |
+| First error of the main run (ps) | 997.7 | 999.5 | 1001.5 |
+| Lock flagged after the release (us) | 0.74 | 1.10 | 0.72 |
+| Tracking error, 20 edges after the flag (ps) | -20.5 | -29.0 | -5.8 |
+| CPU (s) | 489 | 544 | 527 |
 
 Before the ring's bank keepers went in, the same bench at tt flagged lock at 0.90 us with a tracking error of -41.2 ps, and ss_hot did not lock within its 90 cycles (`signoff sim` runs at commit 91dbe0c, doc/failures/lock-release-corners.md). The ring used to drift by 3000 to 4100 ppm over the microseconds after every wake, because its off bank plates floated and its floor sink kicked the floor filter at the wake, and the loop tracked that drift. Every plate now has a minimum PMOS keeper from vdd, run in subthreshold from its own diode, and the floor sink is parked in a replica of pbias's diode in standby (doc/failures/vco-wake-drift.md). The drift bench wakes the ring with its bias, prescaler and buffer, holds vctrl, and compares the frequency over 100 ns windows at 0.5 and 3 us, in band 0 at mid-rail and in the loop's band at N = 16. It holds its time step at 30 steps a cycle and fits a line through each window's edges, which read the same drift as 50 adaptive steps a cycle in development runs of band 3 at tt, where 30 adaptive steps wandered by 100 ppm and 25 held steps read 5 ppm off.
 
@@ -59,11 +61,13 @@ The loop bench runs at every corner in the split form, for the phase error, the 
 
 The model bench measures every band's curve, the pump, the filter, the dividers' latency and the held nodes' leakage at the corner, then runs the band search as the logic does, the loop from its release, relock from the standby state, the exact sampled loop gain and the jitter estimate (the ring's impulse sensitivity from charge kicks and .noise at frozen points of the cycle, with the pump, filter and reference noise shaped by the loop). doc/phase_noise_tt.png shows the estimate at tt by source. benches/phase_noise_plot.py drew it from a run of `benches/jitter_estimate.py tt` at commit 3912098, before the bank keepers, which takes the drawn filter and the nominal Icp and gives 9.41 ps.
 
-Four rows took three or more recorded attempts each. The static phase error came inside 30 ps at every corner with matched switch drives and 1 pF on the steering node (doc/failures/pump-static-phase-error.md). The lowest band reaches below 600 MHz at ff and 125 °C because band 7 drops part of its floor current (doc/failures/vco-range-fast-hot.md). The jitter came from 47 ps to under 10 ps by filtering the ring's floor current and quietening its bias rails (doc/failures/ring-rail-noise.md). The ring's drift after a wake took three keepers and three changes to the floor sink's parking (doc/failures/vco-wake-drift.md). The stretch phase margin now holds at every corner (60.3 degrees worst, at ss_hot), where it read 45.9 degrees at ff_cold before the keepers. Rows not met, and parts not built, stand in signoff/pending with their reasons. `make crossings` ran each block's shortest bench at the range crossings once, outside CI, at commit dc438ab, and every row held there (doc/crossings.rst). It has not been run again since the bank keepers went in.
+Four rows took three or more recorded attempts each. The static phase error came inside 30 ps at every corner with matched switch drives and 1 pF on the steering node (doc/failures/pump-static-phase-error.md). The lowest band reaches below 600 MHz at ff and 125 °C because band 7 drops part of its floor current (doc/failures/vco-range-fast-hot.md). The jitter came from 47 ps to under 10 ps by filtering the ring's floor current and quietening its bias rails (doc/failures/ring-rail-noise.md). The ring's drift after a wake took three keepers and three changes to the floor sink's parking (doc/failures/vco-wake-drift.md). The stretch phase margin now holds at every corner (60.3 degrees worst, at ss_hot), where it read 45.9 degrees at ff_cold before the keepers. Rows not met, and parts not built, stand in signoff/pending with their reasons. `make crossings` ran each block's shortest bench at the range crossings once more, outside CI, at commit b3dacc0 (doc/crossings.rst, schematic). Every row held at three crossings. At ss, 1.71 V and -40 C the ring bench stopped on a solver warning since mended (doc/failures/ring-bench-klu.md) and the power bench found band 0 flat around mid-rail, both listed in signoff/pending. `make relock` ran the whole transistor relock after a long standby at commit b3dacc0 (doc/relock.rst, schematic against the model): 1.28 us at tt and 1.62 us at ss_hot, within 3.2% and 6.6% of the model from the same start.
+
+Op-amp B and the replica now run through standby, so op-amp B settles inside the clamp wait (row replica_settled), and the pump draws 158 to 183 uA in standby (model bench, CI run of c7bf2e1). The bandgap's start-up kick holds until va passes a replica pnp, so icp_ref is within 1% at the earliest release from a 10 us ramp (row bias_start, doc/bias_start.rst). Op-amp A's output stage takes its bias from the op-amp reference and its mirror is out of triode, which took the pump's code 1 mismatch from 0.376% to 0.132% at worst. The pump bench still judges code 1 alone (pending, pump_codes).
 
 ### CI time
 
-`make signoff` runs at most four benches at once. The CI run of commit 7bcf3cb, which is the first with that setting, took 50.6 minutes of wall time on 8 cores for `.ci/run` as a whole, and its benches took 169.2 CPU minutes in all (the sum of every bench's final cpu_s line, mismatch samples and the three faults included). Every figure in it is the same as in the run of 8359990 above, which ran eight benches at once and took 36.9 minutes and 209.3 CPU minutes. CPU seconds on this machine grow by up to twice when every core is busy (the loop bench took 477 CPU s at ss_hot in that run and 368 s in this one). Both runs are over the 150 CPU minutes that keep CI under 120 minutes on a 2-core machine and the 30 minutes we allow on 8 cores, so the budget stands in signoff/pending. In the run of 7bcf3cb the largest are the lock bench (40.0 minutes over three corners), the drift bench (38.5), the pump bench (23.1, with the 20 mismatch samples), the loop bench (19.3), the model bench (13.5) and the model fault's three corners (13.3). Both runs end in SIGNOFF OPEN with all three faults caught. The run of commit 9f6f338, before the lock bench went to every corner and the drift bench was added, took 29.4 minutes and 128.1 CPU minutes.
+`make signoff` runs at most six benches at once. The clean-clone CI run of commit c7bf2e1 took 26.8 minutes of wall time on 8 cores for `.ci/run` as a whole, and its benches took 138.9 CPU minutes in all (8334 s, the sum of every bench's final cpu_s line, the 20 mismatch samples and the three faults included), within the 30 minutes and the 150 CPU minutes that keep CI under 120 minutes on a 2-core machine. The largest are the lock bench (26.0 minutes over three corners), the drift bench (25.2), the pump bench (21.4, with the samples), the loop bench (16.2), the model fault's three corners (13.0) and the model bench (13.0). It ended in SIGNOFF OPEN, with only the three flow rows open and all three faults caught. The runs of commits 7bcf3cb (four benches at once) and 82aba21 (six) took 169.2 and 148.2 CPU minutes and 50.6 and 31.3 minutes of wall time, before the lock bench stopped on its own lock criterion, the level-only preset, the 30 held steps of the drift bench and the jitter estimate beside the held-filter runs. The run of bfceb08 took 28.7 minutes and 145.3 CPU minutes but failed at the ring bench (doc/failures/ring-bench-klu.md).
 
 ## Use
 
