@@ -45,11 +45,9 @@ NODES = (("vctrl", "vc"), ("xcp.xcore.dup", "du"), ("xcp.xcore.ddn", "dd"), ("xc
          ("xcp.rep", "rp"), ("vref", "vr"))
 # Op-amp B's output stage is parked, so its devices have no saturation margin to show.
 OUTPUT_STAGE = ("xor", "xod", "xok", "xog", "xopark", "xop", "xon")
-# Nets shared by every deck, whose operating points seed the others, the codes seeded and the
-# largest spread between them that a seeded net may have (V)
-SHARED_NETS = ("icp_ref", "iamp_ref", "ivco_ref", "vmid", "vctrl", "vref")
-SEED_CODES = (0, 3)
-SEED_SPREAD = 0.02
+# Nets shared by every deck, whose operating points seed the others, and nets a source fixes
+SHARED_NETS = ("icp_ref", "iamp_ref", "ivco_ref", "vmid", "vref")
+SOURCE_NETS = ("vdd", "vss", "vdd_cp", "hold", "release", "vctrl")
 # Files the decks print their measures to
 SWEEP_FILE = "sweep_measures.txt"
 EDGE_FILE = "edge_measures.txt"
@@ -168,65 +166,63 @@ def sweep_circuit(bias):
     return lines + hold(HOLD_END, held=1)
 
 
-def seed_deck(corner, bias):
-    """Operating points of the sweep circuit at mid-range and the two end codes, each printed to a file."""
-    lines = sweep_circuit(bias) + [".control", "set num_threads=1", "alter vforce dc = 0.9"]
-    for code in SEED_CODES:
-        lines += [*code_lines(code, corner.vdd), "op", f"print all > seed_code{code}.txt"]
+def seed_deck(corner, circuit, name, codes, extra=()):
+    """Operating points of a circuit at mid-range and each code, each printed to a file."""
+    lines = circuit + [".control", "set num_threads=1", "alter vforce dc = 0.9", *extra]
+    for code in codes:
+        lines += [*code_lines(code, corner.vdd), "op", f"print all > {name}_code{code}.txt"]
     return "\n".join(lines + [".endc"])
 
 
-def nodesets(tables, skip=()):
-    """.nodeset lines for the pump's and bias's nets that the code leaves where they are.
+def nodesets(table, keep):
+    """.nodeset lines for the nets keep accepts, from a printed operating point.
 
-    The code moves the pump gate, the down-source gate and the segment nodes, and a nodeset
-    that is wrong for the running code sends ngspice to gmin stepping, so those nets start free.
+    Each deck runs one code and takes its nodesets from a seed of its own circuit, code and
+    logic state, since at -40 C ngspice fell back to gmin stepping with a seed of another code
+    or of the switch gates in the other state.
     """
-    levels = []
-    for table in tables:
-        levels.append({name.lower(): float(value)
-                       for name, value in re.findall(r"^(\S+) = ([-+0-9.eE]+)$", table, re.M)})
-    lines = []
-    for name in sorted(levels[0]):
-        if "#" in name or any(name.startswith(prefix) for prefix in skip):
-            continue
-        if not (name.startswith(("xcp.", "xbias.")) or name in SHARED_NETS):
-            continue
-        values = [level.get(name) for level in levels]
-        if None in values or max(values) - min(values) > SEED_SPREAD:
-            continue
-        lines.append(f".nodeset v({name})={np.mean(values):.6g}")
-    if not any(line.startswith(".nodeset v(xcp.steer)") for line in lines):
-        raise spice.BenchError("the seed operating points have no steer")
-    return "\n".join(lines)
+    levels = {name.lower(): float(value) for name, value in re.findall(r"^(\S+) = ([-+0-9.eE]+)$", table, re.M)}
+    if "xcp.steer" not in levels:
+        raise spice.BenchError("a seed operating point has no steer")
+    return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in sorted(levels.items())
+                     if "#" not in name and keep(name))
 
 
-def sweep_deck(corner, bias, codes, seeds, probes, reltol, filter_run=True):
-    """One short transient a point from its own operating point, every code in one session, and the
-    filter's run at the signoff code with vref let go."""
+def pump_net(name):
+    """A net of the pump or the bias block, or one they share with the bench."""
+    return name.startswith(("xcp.", "xbias.")) or name in SHARED_NETS
+
+
+def sweep_net(name):
+    """A net of the sweep circuit that no source fixes, since KLU cannot take a nodeset there."""
+    return not name.endswith("_src") and name not in SOURCE_NETS
+
+
+def sweep_deck(corner, bias, code, seeds, probes, reltol, filter_run=False):
+    """One short transient a point from its own operating point at one code, and with filter_run the
+    filter's run with vref let go."""
     stop = SETTLE_WINDOWS[-1][1]
     lines = sweep_circuit(bias) + [seeds, f".options method=trap reltol={reltol}", ".control",
                                    "set num_threads=1", "option klu", "save all " + " ".join(probes)]
     names = []
-    for code in codes:
-        lines += code_lines(code, corner.vdd)
-        for k, value in enumerate(STEPS):
-            lines += [f"alter vforce dc = {value}", f"tran 1n {stop:.4g}",
-                      f"let iupdev = {probes[0]}", f"let idndev = {probes[1]}"]
-            tag = f"c{code}k{k}"
-            point = []
-            for window, (start, end) in enumerate(SETTLE_WINDOWS):
-                span = f"from={start:.4g} to={end:.4g}"
-                quantities = [("vforce", "i(vforce)"), ("vcp", "i(vcp)"), ("up", "iupdev"), ("dn", "idndev")]
-                quantities += [(label, f"v({node})") for node, label in NODES]
-                for label, vector in quantities:
-                    lines.append(f"meas tran {label}w{window}{tag} avg {vector} {span}")
-                    point.append(f"{label}w{window}{tag}")
-            # Measures go to a file, since ngspice's notes on stderr can land inside a stdout line.
-            lines += ["print " + " ".join(point) + f" >> {SWEEP_FILE}", "destroy all"]
-            names += point
+    lines += code_lines(code, corner.vdd)
+    for k, value in enumerate(STEPS):
+        lines += [f"alter vforce dc = {value}", f"tran 1n {stop:.4g}",
+                  f"let iupdev = {probes[0]}", f"let idndev = {probes[1]}"]
+        tag = f"c{code}k{k}"
+        point = []
+        for window, (start, end) in enumerate(SETTLE_WINDOWS):
+            span = f"from={start:.4g} to={end:.4g}"
+            quantities = [("vforce", "i(vforce)"), ("vcp", "i(vcp)"), ("up", "iupdev"), ("dn", "idndev")]
+            quantities += [(label, f"v({node})") for node, label in NODES]
+            for label, vector in quantities:
+                lines.append(f"meas tran {label}w{window}{tag} avg {vector} {span}")
+                point.append(f"{label}w{window}{tag}")
+        # Measures go to a file, since ngspice's notes on stderr can land inside a stdout line.
+        lines += ["print " + " ".join(point) + f" >> {SWEEP_FILE}", "destroy all"]
+        names += point
     if filter_run:
-        lines += [*code_lines(SIGNOFF_CODE, corner.vdd), "alter vhold dc = 0", f"alter vforce dc = {FILTER_POINT}",
+        lines += ["alter vhold dc = 0", f"alter vforce dc = {FILTER_POINT}",
                   f"tran 1n {FILTER_PERIODS * PERIOD:.4g}", "let vreferror = v(vref)-v(vctrl)"]
         point = [f"filter{window}" for window in range(len(FILTER_WINDOWS))]
         for name, (start, end) in zip(point, FILTER_WINDOWS):
@@ -323,12 +319,8 @@ def amp_devices(text):
     return {"a": amplifier, "b": {name: model for name, model in amplifier.items() if name not in OUTPUT_STAGE}}
 
 
-def gain_deck(corner, bias, seeds, amps):
-    """cp idle with both op-amp inputs opened by a voltage injection, each loop measured with the other closed.
-
-    Each point also prints its operating point, with both sources steered, for the steering
-    switch drops, the clamp errors and the op-amps' saturation margins.
-    """
+def gain_circuit(bias):
+    """cp idle, both sources steered, with both op-amp inputs opened by a voltage injection."""
     text = (spice.CIRCUITS / "cp.spice").read_text()
     body = []
     for line in text.splitlines():
@@ -351,28 +343,35 @@ def gain_deck(corner, bias, seeds, amps):
         body.append(line)
     if not any(line.startswith("Vinja") for line in body) or not any(line.startswith("Vinjb") for line in body):
         raise spice.BenchError("cp.spice has no Xamp_a or Xamp_b to open")
+    return body + [DRIVERS, "Vdd vdd 0 dc {vdd}", "Vss vss 0 dc 0", bias,
+                   "Vup up 0 dc 0", "Vupb upb 0 dc {vdd}", "Vdn dn 0 dc 0", "Vdnb dnb 0 dc {vdd}",
+                   "Vref ref 0 dc 0", "Vstby stby 0 dc 0", "Vpre preset 0 dc 0",
+                   "Vicp0 icp0 0 dc 0", "Vicp1 icp1 0 dc 0",
+                   f"Vforce vctrl 0 dc {STEPS[0]}", f"Vvref vref 0 dc {STEPS[0]}",
+                   "Xcp vdd vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl vctrl vref cp_open"]
+
+
+def gain_deck(corner, bias, code, seeds, amps):
+    """Each op-amp loop of the idle pump measured with the other closed, at one code and every point.
+
+    Each point also prints its operating point, with both sources steered, for the steering
+    switch drops, the clamp errors and the op-amps' saturation margins.
+    """
     probes = [f"v({node})" for node, _ in NODES if node != "vref"]
     probes += [f"@m.xcp.xamp_{side}.{name}.m{model.lower()}[{quantity}]"
                for side, group in amps.items() for name, model in group.items() for quantity in ("vds", "vdsat")]
-    lines = body + [DRIVERS, "Vdd vdd 0 dc {vdd}", "Vss vss 0 dc 0", bias,
-                    "Vup up 0 dc 0", "Vupb upb 0 dc {vdd}", "Vdn dn 0 dc 0", "Vdnb dnb 0 dc {vdd}",
-                    "Vref ref 0 dc 0", "Vstby stby 0 dc 0", "Vpre preset 0 dc 0",
-                    "Vicp0 icp0 0 dc 0", "Vicp1 icp1 0 dc 0",
-                    f"Vforce vctrl 0 dc {STEPS[0]}", f"Vvref vref 0 dc {STEPS[0]}",
-                    "Xcp vdd vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl vctrl vref cp_open",
-                    seeds, ".control", "set num_threads=1", "option klu", "set wr_singlescale"]
-    for code in CODES:
-        lines += code_lines(code, corner.vdd)
-        for k, value in enumerate(STEPS):
-            tag = f"c{code}k{k}"
-            lines += [f"alter vforce dc = {value}", f"alter vvref dc = {value}",
-                      "op", "print " + " ".join(probes) + f" > idle_{tag}.txt", "destroy all",
-                      "alter v.xcp.vinja acmag = 1", "alter v.xcp.vinjb acmag = 0", "ac dec 10 1 1e10",
-                      "let loop = -v(xcp.steer)/v(xcp.a_in)", "let loopr = real(loop)", "let loopi = imag(loop)",
-                      f"wrdata gain_a_{tag}.txt loopr loopi", "destroy all",
-                      "alter v.xcp.vinja acmag = 0", "alter v.xcp.vinjb acmag = 1", "ac dec 10 1 1e10",
-                      "let loop = -v(xcp.rep)/v(xcp.b_in)", "let loopr = real(loop)", "let loopi = imag(loop)",
-                      f"wrdata gain_b_{tag}.txt loopr loopi", "destroy all"]
+    lines = gain_circuit(bias) + [seeds, ".control", "set num_threads=1", "option klu", "set wr_singlescale"]
+    lines += code_lines(code, corner.vdd)
+    for k, value in enumerate(STEPS):
+        tag = f"c{code}k{k}"
+        lines += [f"alter vforce dc = {value}", f"alter vvref dc = {value}",
+                  "op", "print " + " ".join(probes) + f" > idle_{tag}.txt", "destroy all",
+                  "alter v.xcp.vinja acmag = 1", "alter v.xcp.vinjb acmag = 0", "ac dec 10 1 1e10",
+                  "let loop = -v(xcp.steer)/v(xcp.a_in)", "let loopr = real(loop)", "let loopi = imag(loop)",
+                  f"wrdata gain_a_{tag}.txt loopr loopi", "destroy all",
+                  "alter v.xcp.vinja acmag = 0", "alter v.xcp.vinjb acmag = 1", "ac dec 10 1 1e10",
+                  "let loop = -v(xcp.rep)/v(xcp.b_in)", "let loopr = real(loop)", "let loopi = imag(loop)",
+                  f"wrdata gain_b_{tag}.txt loopr loopi", "destroy all"]
     lines += [".endc"]
     return "\n".join(lines)
 
@@ -436,14 +435,20 @@ def main():
     sample = mismatch_sample(corner)
     # A mismatch sample is judged at the loop's code alone.
     codes = (SIGNOFF_CODE,) if sample else CODES
-    spice.run(corner, "pump_seed", spice.deck(corner, "pump operating point seeds", seed_deck(corner, bias),
+    spice.run(corner, "pump_seed", spice.deck(corner, "pump operating point seeds",
+                                              seed_deck(corner, sweep_circuit(bias), "seed", codes),
                                               above=["cp.spice"]))
-    seed = [read(corner.workdir / f"seed_code{code}.txt") for code in SEED_CODES]
+    seed = {code: read(corner.workdir / f"seed_code{code}.txt") for code in codes}
     for name in (SWEEP_FILE, EDGE_FILE):
         (corner.workdir / name).unlink(missing_ok=True)
-    sweep, names = sweep_deck(corner, bias, codes, nodesets(seed), probes,
-                              os.environ.get("IMPELO_PUMP_RELTOL", RELTOL), filter_run=not sample)
-    spice.run(corner, "pump_sweep", spice.deck(corner, "pump sweep at every code", sweep, above=["cp.spice"]))
+    names = []
+    for code in codes:
+        sweep, point_names = sweep_deck(corner, bias, code, nodesets(seed[code], sweep_net), probes,
+                                        os.environ.get("IMPELO_PUMP_RELTOL", RELTOL),
+                                        filter_run=code == SIGNOFF_CODE and not sample)
+        spice.run(corner, f"pump_sweep_code{code}", spice.deck(corner, f"pump sweep, code {code}", sweep,
+                                                                above=["cp.spice"]))
+        names += point_names
     values = spice.measures(read(corner.workdir / SWEEP_FILE), names)
     results = {}
     for code in codes:
@@ -478,7 +483,15 @@ def main():
     if sample:
         return
 
-    edges, names = edge_deck(corner, bias, nodesets(seed))
+    spice.run(corner, "pump_idle_seed", spice.deck(corner, "idle pump operating point seeds",
+                                                   seed_deck(corner, gain_circuit(bias), "idle_seed", CODES,
+                                                             ["alter vvref dc = 0.9"]),
+                                                   above=["cp.spice"]))
+    idle_seed = {code: read(corner.workdir / f"idle_seed_code{code}.txt") for code in CODES}
+    # The edge deck's pump idles as the loop deck's does, and its filter holds as the sweep's.
+    edge_seeds = "\n".join([nodesets(idle_seed[SIGNOFF_CODE], pump_net),
+                            nodesets(seed[SIGNOFF_CODE], lambda name: name.startswith("xcp.xscf."))])
+    edges, names = edge_deck(corner, bias, edge_seeds)
     spice.run(corner, "pump_edges", spice.deck(corner, "pump switch edges", edges, above=["cp.spice"]))
     skew = skews(spice.measures(read(corner.workdir / EDGE_FILE), names))
     if os.environ.get("IMPELO_PUMP_VERBOSE"):
@@ -488,9 +501,11 @@ def main():
                       file=sys.stderr)
 
     amps = amp_devices(text)
-    spice.run(corner, "pump_gain", spice.deck(corner, "pump op-amp loops, one opened at a time",
-                                              gain_deck(corner, bias, nodesets(seed, skip=("xcp.xscf.",)), amps),
-                                              above=["cp.spice"]))
+    for code in CODES:
+        spice.run(corner, f"pump_gain_code{code}",
+                  spice.deck(corner, f"pump op-amp loops, one opened at a time, code {code}",
+                             gain_deck(corner, bias, code, nodesets(idle_seed[code], pump_net), amps),
+                             above=["cp.spice"]))
     idle, margins = idle_points(corner.workdir, amps)
     gains = {(side, code): [loop_figures(corner.workdir / f"gain_{side}_c{code}k{k}.txt") for k in range(STEPS.size)]
              for side in "ab" for code in CODES}

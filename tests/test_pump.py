@@ -79,25 +79,26 @@ def table(levels):
     return "\n".join(f"{name} = {value:.6e}" for name, value in levels.items())
 
 
-def test_nodesets_keep_the_nets_the_code_leaves_alone():
-    low = {"xcp.steer": 0.9, "xcp.vbn": 0.60, "icp_ref": 1.0, "xbias.nb": 0.66, "xdup.mid": 0.0,
-           "m.xcp.xamp_a.xtn.msky130_fd_pr__nfet_01v8#body": 0.0}
-    high = dict(low, **{"xcp.vbn": 0.70, "icp_ref": 0.8, "xcp.steer": 0.905})
-    lines = pump.nodesets([table(low), table(high)]).splitlines()
-    assert ".nodeset v(xcp.steer)=0.9025" in lines
+def test_pump_nodesets_keep_the_pump_and_bias_nets():
+    levels = {"xcp.steer": 0.9, "xcp.vbn": 0.60, "icp_ref": 1.0, "xbias.nb": 0.66, "xdup.mid": 0.0,
+              "m.xcp.xamp_a.xtn.msky130_fd_pr__nfet_01v8#body": 0.0}
+    lines = pump.nodesets(table(levels), pump.pump_net).splitlines()
+    assert ".nodeset v(xcp.steer)=0.9" in lines
     assert ".nodeset v(xbias.nb)=0.66" in lines
-    assert not any("vbn" in line or "icp_ref" in line or "mid" in line or "#" in line for line in lines)
+    assert ".nodeset v(icp_ref)=1" in lines
+    assert not any("mid" in line or "#" in line for line in lines)
 
 
-def test_nodesets_skip_the_given_blocks():
-    levels = {"xcp.steer": 0.9, "xcp.xscf.cs": 0.9}
-    lines = pump.nodesets([table(levels)] * 2, skip=("xcp.xscf.",))
-    assert "xscf" not in lines
+def test_sweep_nodesets_leave_out_the_nets_a_source_fixes():
+    levels = {"xcp.steer": 0.9, "xdup.mid": 0.0, "up_src": 1.8, "vdd": 1.8, "vctrl": 0.9}
+    lines = pump.nodesets(table(levels), pump.sweep_net)
+    assert "xdup.mid" in lines
+    assert "up_src" not in lines and "v(vdd)" not in lines and "v(vctrl)" not in lines
 
 
 def test_a_seed_without_steer_is_refused():
     with pytest.raises(BenchError):
-        pump.nodesets([table({"xbias.nb": 0.66})] * 2)
+        pump.nodesets(table({"xbias.nb": 0.66}), pump.pump_net)
 
 
 def test_the_amplifier_devices_leave_out_the_switches_and_op_amp_b_its_output_stage():
