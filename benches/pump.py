@@ -14,7 +14,6 @@ CODES = (0, 1, 2, 3)
 SIGNOFF_CODE = 1
 PERIOD = 20e-9      # reference period, every window holds whole periods
 RELTOL = 1e-3
-SHIFT = 3e-9        # switch and vctrl edges sit between reference edges
 EDGE = 80e-12
 # Each sweep point starts from its own operating point with both switches on, so the up and
 # down sources feed vctrl together and the forced source carries their difference. The first
