@@ -392,18 +392,19 @@ The loop at every corner
      - The output stage copies iamp_ref into a local diode and sources 20
        times the reference, and it is off in standby
        (doc/failures/pump-amp-output-bias.md).
-     - Bench ``pump`` at code 1 at both temperature ends of every corner
-       (row pump_mismatch). The sweep over codes 0 to 3 and the margins
-       opened one loop at a time are not built yet (pending, pump_codes).
+     - Bench ``pump`` over codes 0 to 3 at both temperature ends of every
+       corner, with each op-amp's loop opened one at a time (row
+       pump_mismatch, the worst code, with each code's figure and margin
+       printed beside it). The 20 mismatch samples run at code 1.
    * - 29
      - M1 and M2 of cp_amp's folded-cascode mirror sat in triode at every
        corner checked.
      - erodes the clamp
      - M1 and M2 are wider, vcn is higher and the PMOS bias line runs at half
        density with low-Vt cascodes (doc/failures/cp_amp-mirror-triode.md).
-     - Bench ``pump`` prints both op-amps' gain and margin at every corner.
-       Each device's saturation margin is not printed yet (pending,
-       pump_codes).
+     - Bench ``pump`` prints each op-amp device's vds less vdsat, the least
+       over codes 0 to 3 and the control range, at both temperature ends
+       of every corner.
    * - 42
      - The drafted additions overran the CI budget, and every pump sweep
        point restarts from its own operating point.
@@ -412,7 +413,9 @@ The loop at every corner
        stop on the bench's own edge criterion, a three-point preset level
        where only the level is needed, 30 held steps a cycle in the drift
        bench, the jitter estimate beside the held-filter runs, and six
-       benches at once. Cheaper pump sweep points wait for the four-code
-       sweep.
-     - The CI run's wall time and bench CPU in the README (pending,
-       ci_budget, while over).
+       benches at once. Each pump sweep point now starts from its own
+       operating point through alter, with no reload of the circuit and
+       seeded by its code's operating point, and runs 60 ns. Continuing
+       from the last point's state did not settle within a point's time
+       (doc/failures/pump-sweep-continuation.md).
+     - The CI run's wall time and bench CPU in the README.
