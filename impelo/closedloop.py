@@ -19,6 +19,13 @@ CURVE_POINTS = np.round(np.linspace(0.45, 1.3, 10), 3)
 # curve only if the target falls outside them.
 LEVEL_POINTS = np.round(MID_RAIL + np.array([-0.1, 0.0, 0.1]), 3)
 CURVE_DWELL = 30e-9
+# The first window opens 68 ns after the wake, so its second half comes after
+# the bank's off plates have settled through their keepers. That takes about
+# 80 ns at ss, 1.71 V and -40 C, and band 0 slows by 0.7% meanwhile, more than
+# a band rises between two curve points below the converter's turn-on
+# (doc/failures/oscillator-window-wake.md).
+WAKE = 2e-9
+FIRST_WINDOW = 70e-9
 PRESET_DIVIDE = 16
 # The prescaler resets only while it is clocked, so the dividers are released
 # a few ring cycles after standby falls at 2 ns.
@@ -79,7 +86,7 @@ xicp_load icp_ref icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.1
 xiamp_load iamp_ref iamp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vvctrl_src vctrl_src vss pwl({vctrl_pwl})
 rvctrl vctrl_src vctrl 1k
-{steps("stby", [2e-9], [1, 0], vdd)}
+{steps("stby", [WAKE], [1, 0], vdd)}
 """
     for bit in range(3):
         body += steps(f"band{bit}", band_times, [(code >> bit) & 1 for code in band_codes], vdd)
@@ -104,6 +111,11 @@ wrdata oscillator.dat v(vco_out)
 .endc
 """
     return deck(corner, "oscillator runs for a preset point", body)
+
+
+def window_starts(count, dwell):
+    """Start of each dwell window of an oscillator run."""
+    return [FIRST_WINDOW + i * dwell for i in range(count)]
 
 
 def windowed_frequency(time, wave, vdd, starts, dwell):
@@ -144,7 +156,7 @@ class Curve:
 
 def band_curve(corner, band, points):
     """The band's frequency at each control level, a dwell each."""
-    starts = [10e-9 + i * CURVE_DWELL for i in range(len(points))]
+    starts = window_starts(len(points), CURVE_DWELL)
     pwl = [(0.0, points[0])]
     for when, value in zip(starts[1:], points[1:]):
         pwl += [(when, pwl[-1][1]), (when + 1e-9, value)]
@@ -161,7 +173,7 @@ def preset_point(corner, target, level_only=False):
     vctrl_for(target) but not for a model of the band.
     """
     codes = list(range(8))
-    starts = [10e-9 + i * BAND_DWELL for i in codes]
+    starts = window_starts(len(codes), BAND_DWELL)
     run(corner, "bands", oscillator_deck(corner, starts[1:], codes, f"0 {MID_RAIL} 1 {MID_RAIL}",
                                          starts[-1] + BAND_DWELL))
     data = table(corner.workdir / "oscillator.dat", 2)

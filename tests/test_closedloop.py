@@ -28,6 +28,35 @@ def test_windowed_frequency_refuses_a_silent_window():
         windowed_frequency(time, wave, 1.8, [0.0], 40e-9)
 
 
+def settling_floor(levels, starts, dwell, step=5e-12, vdd=1.8):
+    """A band in its floor, rising 0.1% a level, that runs 5% fast at the wake and settles in 15 ns."""
+    from impelo.closedloop import WAKE
+    time = np.arange(0, starts[-1] + dwell, step)
+    index = np.clip(np.searchsorted(starts, time, side="right") - 1, 0, len(levels) - 1)
+    frequency = np.array(levels)[index] * (1 + 0.05 * np.exp(-np.maximum(time - WAKE, 0) / 15e-9))
+    phase = np.cumsum(frequency) * step
+    return time, np.where(np.sin(2 * np.pi * phase) > 0, vdd, 0.0)
+
+
+def test_first_window_waits_for_the_wake_settling():
+    from impelo.closedloop import CURVE_DWELL, window_starts
+    levels = [560e6, 560.56e6, 561.12e6]
+    starts = window_starts(len(levels), CURVE_DWELL)
+    time, wave = settling_floor(levels, starts, CURVE_DWELL)
+    measured = windowed_frequency(time, wave, 1.8, starts, CURVE_DWELL)
+    assert np.all(np.diff(measured) > 0)
+    assert measured == pytest.approx(levels, rel=3e-4)
+
+
+def test_windows_from_the_wake_read_the_settling():
+    from impelo.closedloop import CURVE_DWELL
+    levels = [560e6, 560.56e6, 561.12e6]
+    starts = [10e-9 + i * CURVE_DWELL for i in range(len(levels))]
+    time, wave = settling_floor(levels, starts, CURVE_DWELL)
+    measured = windowed_frequency(time, wave, 1.8, starts, CURVE_DWELL)
+    assert measured[1] < measured[0]
+
+
 def test_curve_interpolates_and_gives_the_gain():
     vctrl = np.array([0.45, 0.85, 1.3])
     curve = Curve(3, vctrl, 600e6 + 400e6 * (vctrl - 0.45))
