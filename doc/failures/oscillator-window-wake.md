@@ -23,3 +23,4 @@ From commit b1ff119 the first window of every oscillator run opens at 70 ns, so 
 The ring bench does not use these runs. At the same crossing it gave range_low 124.6 MHz, range_high 965.3 MHz and band_overlap 50.1% at both commits (schematic). At tt, `signoff sim` at b1ff119 gave the ring's rows as the CI run of c7bf2e1 did (341.1 MHz, 1380.1 MHz and 30.8%), and the power bench 4.693 mW as in that run, in band 2 at 0.822 V (schematic).
 
 We did not rerun the other crossings or the other benches that take a preset point. The model bench ramps its curves in its own deck from 10 ns and is unchanged.
+The ring bench's point decks start awake and read cycles 4 to 14, and we have not checked whether the plates still settle there. At this crossing range_high keeps 7% of margin.
