@@ -569,9 +569,9 @@ Crossings
 
 ``make crossings`` runs the ring, pump, preset and power benches once, outside
 CI, at slow and cold, fast and hot at 1.71 V, and with the passives against
-the transistors. Every row held there (doc/crossings.rst, from the runs at
-commit dc438ab). They have not been run again since the ring's bank keepers
-went in, and the drift bench has not been run at the crossings.
+the transistors. Every row held at all four crossings (doc/crossings.rst,
+from the runs at commit a6f93fc, schematic). The drift bench has not been run
+at the crossings.
 
 Not measured yet
 ~~~~~~~~~~~~~~~~
