@@ -15,11 +15,13 @@ TB = ROOT / "tb"
 MODULES = ["pll_regs", "pll_seq", "band_search", "lock_detect", "pll_ctrl"]
 TOP = "pll_ctrl"
 
-CASES = [f"cold_lock_tt_{temperature}_n{ratio}" for temperature in ("cold", "hot")
+CASES = [f"cold_lock_{corner}_n{ratio}" for corner in ("tt_cold", "tt_hot", "ff_cold")
          for ratio in range(12, 19)] + [
     "target_below_fast_band", "relock_after_standby", "divide_written_in_standby", "standby_during_search",
     "small_frequency_error", "count_loss_with_lock_ok_stuck", "steady_phase_error", "unreachable_too_slow", "unreachable_too_fast",
-    "end_band_fast_at_preset", "band_override", "lock_ok_high_in_reset"]
+    "end_band_fast_at_preset", "band_override", "lock_ok_high_in_reset",
+    "wake_after_warming", "standby_on_loss_edge", "standby_at_ten_bad_periods", "lasting_frequency_error",
+    "standby_in_bias_wait", "lock_ok_twenty_after_release"]
 
 
 class BenchError(RuntimeError):

@@ -533,8 +533,10 @@ at commit 3912098, which takes the drawn filter and the nominal Icp and gives
 
 The stretch phase margin now holds at every corner. In the CI run of commit
 9f6f338, before the ring's bank keepers, it read 45.9 degrees at ff_cold.
-At ff_cold the search ends at band 7 for N = 12 to 14 with cal_fail raised
-at mid-rail, and the loop then locks in that band, which clears it.
+At ff_cold the model's search ends at band 7 for N = 12 to 14, still fast at
+mid-rail, and the loop then locks in that band. The model bench's cal_fail
+figure marks such a search. The logic no longer raises cal_fail there,
+because the loop locks within the acquire timer.
 
 Power (power bench, tt, N = 18, started in lock)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -589,9 +591,12 @@ binary trials of 32 cycles and then the code found and one neighbour over 64
 cycles, keeping the count nearer the target. It then releases the PFD and the
 divider on one reference edge. Locked rises after 20 consecutive lock_ok
 periods, and falls after 32 periods with lock_ok low or a 64-cycle count off
-by two or more, which sends the loop back to preset and search. Standby keeps
-the band with a band-valid flag, so a wake waits 10 cycles for the clamps and
-relocks without a search unless the search was interrupted or N was written
+by two or more, which sends the loop back to preset and search. A release
+that has not locked within 256 cycles searches again. After a wake that is
+the first search, after a search it is one retry, and a retry that does not
+lock raises cal_fail while acquire goes on. Standby keeps the band with a
+band-valid flag, so a wake waits 10 cycles for the clamps and relocks without
+a search unless the search was interrupted, N was written or lock was lost
 meanwhile. doc/logic.md describes the design.
 
 .. list-table::
@@ -632,7 +637,8 @@ meanwhile. doc/logic.md describes the design.
    * - locked, cal_fail
      - out
      - 1, 1
-     - lock flag, and a search that ended at an end code with no lock since
+     - lock flag, and a search and its retry that both ran out the acquire
+       timer with no lock since
 
 .. list-table::
    :header-rows: 1
@@ -671,16 +677,19 @@ meanwhile. doc/logic.md describes the design.
      - Result
    * - Failing cases (row logic_bench)
      - 0
-     - 0 of 26
+     - 0 of 39
    * - Output bits unknown after reset (row logic_reset)
      - 0
      - 0
    * - Cold lock, N = 12 to 18, tt band ends at -40 and 125 C
      - 10 us
-     - 6.70 to 8.12 us
+     - 6.72 to 8.06 us
+   * - Cold lock, N = 12 to 18, ff_cold band curves
+     - 10 us
+     - 6.38 to 7.60 us
    * - Relock after 100 us of standby
      - 2 us
-     - 0.64 us
+     - 0.66 us
    * - Loss after a 1% frequency error
      - lost
      - 0.70 us
@@ -690,4 +699,5 @@ meanwhile. doc/logic.md describes the design.
 
 The figures come from a development run of the logic bench (signoff sim at
 tt), which runs the RTL in Icarus around impelo/plant.py with the ring
-bench's tt band ends on the schematic, not from a transistor run.
+bench's tt band ends and the model bench's ff_cold band curves on the
+schematic, not from a transistor run.

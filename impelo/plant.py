@@ -20,7 +20,7 @@ class PlantError(ValueError):
 class Parameters:
     run: str
     volts: tuple
-    bands_hz: tuple  # each band's frequency at the two ends of volts, code 0 first
+    bands_hz: tuple  # each band's frequency at each level of volts, code 0 first
     icp_unit: float  # Icp is icp_unit times (1 + code)
     loop_filter: Filter
     preset_v: float
@@ -56,23 +56,25 @@ def parse_parameters(table):
         raise PlantError("the parameter set must name the run it came from")
 
     volts = table.get("volts")
-    if (not isinstance(volts, list) or len(volts) != 2
+    if (not isinstance(volts, list) or len(volts) < 2
             or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in volts)
-            or not 0 <= volts[0] < volts[1] <= 1.8):
-        raise PlantError("volts must be two increasing control levels within 0 to 1.8 V")
+            or not 0 <= volts[0] < volts[-1] <= 1.8
+            or not all(low < high for low, high in zip(volts, volts[1:]))):
+        raise PlantError("volts must be two or more increasing control levels within 0 to 1.8 V")
 
     bands = table.get("bands_mhz")
     if not isinstance(bands, list) or len(bands) != 8:
         raise PlantError("bands_mhz must hold eight bands")
     bands_hz = []
-    for code, ends in enumerate(bands):
-        if (not isinstance(ends, list) or len(ends) != 2
-                or not all(isinstance(f, (int, float)) and not isinstance(f, bool) for f in ends)
-                or not 0 < ends[0] < ends[1]):
-            raise PlantError(f"band {code} must rise from its low to its high end")
-        bands_hz.append((ends[0] * 1e6, ends[1] * 1e6))
+    for code, curve in enumerate(bands):
+        if (not isinstance(curve, list) or len(curve) != len(volts)
+                or not all(isinstance(f, (int, float)) and not isinstance(f, bool) for f in curve)
+                or not 0 < curve[0]
+                or not all(low < high for low, high in zip(curve, curve[1:]))):
+            raise PlantError(f"band {code} must rise through one frequency for each level of volts")
+        bands_hz.append(tuple(f * 1e6 for f in curve))
     for code in range(1, 8):
-        if not bands_hz[code][1] < bands_hz[code - 1][1]:
+        if not bands_hz[code][-1] < bands_hz[code - 1][-1]:
             raise PlantError(f"band {code} is not slower than band {code - 1}")
 
     loop = table.get("filter")
@@ -84,11 +86,11 @@ def parse_parameters(table):
 
     return Parameters(
         run=run,
-        volts=(float(volts[0]), float(volts[1])),
+        volts=tuple(float(v) for v in volts),
         bands_hz=tuple(bands_hz),
         icp_unit=_number(table, "icp_unit_ua", "the set", 0) * 1e-6,
         loop_filter=loop_filter,
-        preset_v=_number(table, "preset_v", "the set", volts[0], volts[1]),
+        preset_v=_number(table, "preset_v", "the set", volts[0], volts[-1]),
         reset=_number(table, "reset_ps", "the set", 0, 5000) * 1e-12,
         window=_number(table, "window_ps", "the set", 0, 5000) * 1e-12,
         leak=_number(table, "leak_ua", "the set", -100, 100) * 1e-6 if "leak_ua" in table else 0.0,
@@ -131,11 +133,12 @@ class Period:
 class Plant:
     """Oscillator, divider, PFD, pump and filter of the loop, from the model's equations.
 
-    Each band is the straight line between its measured ends, held flat beyond them as
+    Each band runs straight between its measured levels, held flat beyond the ends as
     TabulatedGain does. The divider starts counting oscillator cycles one latency after
     div_rst falls.
     pfd_en low holds the PFD in reset, so lock_ok stays low too. A PFD released on a
-    reference edge first sees the next one, as the RTL's registered pfd_en does.
+    reference edge first sees the next one, as the RTL's registered pfd_en does, and its
+    lock_ok stays low through the release period until that first comparison.
     """
 
     parameters: Parameters
@@ -185,6 +188,7 @@ class Plant:
             self.target = float(divide)
 
         # PFD in reset, or this period's reference edge
+        compared = controls.pfd_en and self.pfd_was_enabled
         if not controls.pfd_en:
             self.up = self.down = False
             self.reset_at = None
@@ -249,7 +253,7 @@ class Plant:
         if self.reset_at is not None:
             self.reset_at -= period
         self.time += period
-        lock_ok = bool(controls.pfd_en and one_sided < self.parameters.window)
+        lock_ok = bool(compared and one_sided < self.parameters.window)
         return Period(edges, lock_ok, float(one_sided), float(self.vctrl),
                       self.frequency(controls.band, self.vctrl))
 

@@ -2,7 +2,7 @@
 // band that still runs fast. That band and one neighbour are then counted over 64 cycles, and
 // the one nearer the target is kept. Each count follows a two-cycle gap in which the divider
 // is held in reset and the band code changes. A search that ends fast at code 7 or slow at
-// code 0 sets fail, which a later lock clears, because the end band then reaches the target.
+// code 0 keeps that code with no neighbour, since the end band may reach the target nearer a rail.
 module band_search #(
     parameter int unsigned GAP_CYCLES    = 2,
     parameter int unsigned TRIAL_CYCLES  = 32,
@@ -16,12 +16,10 @@ module band_search #(
     input  logic                   load,
     input  logic [2:0]             load_band,
     input  logic [COUNT_WIDTH-1:0] divided_count,
-    input  logic                   locked,
 
     output logic [2:0]             band,
     output logic                   hold_divider,
-    output logic                   done,
-    output logic                   fail
+    output logic                   done
 );
 
     typedef enum logic [1:0] {IDLE, GAP, COUNT} phase_t;
@@ -75,17 +73,14 @@ module band_search #(
             band         <= '0;
             hold_divider <= 1'b1;
             done         <= 1'b0;
-            fail         <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (locked) fail <= 1'b0;
 
             if (load) begin
                 phase        <= IDLE;
                 step         <= STEP_NONE;
                 band         <= load_band;
                 hold_divider <= 1'b1;
-                fail         <= 1'b0;
             end else if (abort && !start) begin
                 phase        <= IDLE;
                 step         <= STEP_NONE;
@@ -97,7 +92,6 @@ module band_search #(
                 found        <= '0;
                 weight       <= 3'd4;
                 hold_divider <= 1'b1;
-                fail         <= 1'b0;
             end else begin
                 case (phase)
                     IDLE: ;
@@ -130,7 +124,6 @@ module band_search #(
                                     found_count <= count;
                                     if (count > COUNT_WIDTH'(CHOICE_CYCLES)) begin
                                         if (band == 3'd7) begin
-                                            fail  <= 1'b1;
                                             phase <= IDLE;
                                             done  <= 1'b1;
                                         end else begin
@@ -140,7 +133,6 @@ module band_search #(
                                         end
                                     end else if (count < COUNT_WIDTH'(CHOICE_CYCLES)) begin
                                         if (band == 3'd0) begin
-                                            fail  <= 1'b1;
                                             phase <= IDLE;
                                             done  <= 1'b1;
                                         end else begin

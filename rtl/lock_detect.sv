@@ -1,8 +1,8 @@
 // Lock flag from the PFD's lock_ok window and the divided count.
 // Locked rises after a run of clean periods. Once locked, a run of bad periods or a
 // 64-cycle divided count off by two or more pulses lost and clears the flag. Every counter
-// is held clear while pfd_en is low and for the synchroniser's depth after it rises, so a
-// lock_ok level seen while the PFD is in reset is never counted.
+// is held clear while pfd_en is low and until lock_ok's first comparison has come through
+// the synchroniser, so neither a level seen in reset nor the release period is counted.
 module lock_detect #(
     parameter int unsigned LOCK_PERIODS  = 20,
     parameter int unsigned LOSS_PERIODS  = 32,
@@ -20,17 +20,21 @@ module lock_detect #(
     output logic                   lost
 );
 
-    logic [1:0]             lock_ok_sync;
-    logic [1:0]             enable_delay;
-    logic                   enable;
-    logic [5:0]             good_periods;
-    logic [5:0]             bad_periods;
-    logic [6:0]             window_timer;
-    logic [COUNT_WIDTH-1:0] window_start;
-    logic [COUNT_WIDTH-1:0] window_count;
-    logic                   count_off;
+    // The PFD released on an edge first compares on the next one, so the release period
+    // holds no comparison. We wait out that period as well as the synchroniser's two flops.
+    localparam int unsigned ENABLE_DELAY = 3;
 
-    assign enable = pfd_en && enable_delay == 2'b11;
+    logic [1:0]              lock_ok_sync;
+    logic [ENABLE_DELAY-1:0] enable_delay;
+    logic                    enable;
+    logic [5:0]              good_periods;
+    logic [5:0]              bad_periods;
+    logic [6:0]              window_timer;
+    logic [COUNT_WIDTH-1:0]  window_start;
+    logic [COUNT_WIDTH-1:0]  window_count;
+    logic                    count_off;
+
+    assign enable = pfd_en && &enable_delay;
 
     assign window_count = divided_count - window_start;
     assign count_off    = window_count >= COUNT_WIDTH'(WINDOW_CYCLES + COUNT_LIMIT)
@@ -43,7 +47,7 @@ module lock_detect #(
             enable_delay <= '0;
         end else begin
             lock_ok_sync <= {lock_ok_sync[0], lock_ok};
-            enable_delay <= pfd_en ? {enable_delay[0], 1'b1} : 2'b00;
+            enable_delay <= pfd_en ? {enable_delay[ENABLE_DELAY-2:0], 1'b1} : '0;
         end
     end
 

@@ -99,17 +99,17 @@ module pll_ctrl #(
     );
 
     pll_seq sequencer (
-        .clk, .rst_n(reset_n), .standby, .retune, .override, .search_done, .lost,
+        .clk, .rst_n(reset_n), .standby, .retune, .override, .search_done, .locked, .lost,
         .search_start, .search_abort, .search_load, .searching,
         .stby, .pfd_en, .preset,
-        .div_rst(sequence_div_rst)
+        .div_rst(sequence_div_rst), .cal_fail
     );
 
     band_search #(.COUNT_WIDTH(COUNT_WIDTH)) search (
         .clk, .rst_n(reset_n),
         .start(search_start), .abort(search_abort), .load(search_load), .load_band(override_band),
-        .divided_count(count_first), .locked,
-        .band, .hold_divider, .done(search_done), .fail(cal_fail)
+        .divided_count(count_first),
+        .band, .hold_divider, .done(search_done)
     );
 
     lock_detect #(.COUNT_WIDTH(COUNT_WIDTH)) detector (

@@ -23,8 +23,11 @@ TRIAL_CYCLES = 32
 TRIALS = 3
 CHOICE_CYCLES = 64
 CLAMP_CYCLES = 10
+ACQUIRE_CYCLES = 256
 LOCK_PERIODS = 20
 LOSS_PERIODS = 32
+# The release period, then the lock_ok synchroniser's two flops
+ENABLE_DELAY = 3
 
 # Registers
 ADDRESS_DIVIDE = 0
@@ -73,6 +76,7 @@ class Loop:
         self.trace = []
         self.task = None
         self.lock_ok_forced = False
+        self.lock_ok_rule = None  # the level given a record, in place of the plant's
 
     def start(self):
         self.task = cocotb.start_soon(self.run())
@@ -106,13 +110,15 @@ class Loop:
                 frequency=period.frequency, one_sided=period.one_sided,
                 lock_ok=period.lock_ok))
             cycle += 1
+            lock_ok = period.lock_ok or self.lock_ok_forced
+            if self.lock_ok_rule is not None:
+                lock_ok = self.lock_ok_rule(self.trace[-1])
 
             events = list(pending)
             for edge in period.divided_edges:
                 rise = start + max(1, round(edge * 1e12))
                 events += [(rise, "div", 1), (rise + DIVIDED_PULSE_PS, "div", 0)]
-            events.append((start + LOCK_OK_AT_PS, "lock_ok",
-                           int(period.lock_ok or self.lock_ok_forced)))
+            events.append((start + LOCK_OK_AT_PS, "lock_ok", int(lock_ok)))
             events.sort()
             now_events = [event for event in events if event[0] < start + PERIOD_PS]
             pending = [event for event in events if event[0] >= start + PERIOD_PS]
@@ -243,8 +249,8 @@ async def cold_lock(dut, set_name, divide):
     first_preset = next((k for k, r in enumerate(loop.trace) if r.preset), None)
     if first_preset is None or first_preset + 1 != RESET_SYNC_CYCLES + BIAS_CYCLES:
         problems.append(f"bias wait ends at record {first_preset}")
-    if record.cal_fail:
-        problems.append("cal_fail set")
+    if any(r.cal_fail for r in loop.trace):
+        problems.append("cal_fail rose")
     problems += locked_problems(record, divide)
     dut._log.info("%s, ratio %d, locked %.2f us after reset in band %d, vctrl %.3f V, %.2f MHz",
                   set_name, divide, record.cycle / MICROSECOND, record.band, record.vctrl,
@@ -252,9 +258,10 @@ async def cold_lock(dut, set_name, divide):
     assert not problems, "; ".join(problems)
 
 
-# Cold lock at every ratio, at both ends of the typical corner's temperature range
+# Cold lock at every ratio, at both ends of the typical corner's temperature range and at
+# ff_cold, whose band 7 is still fast at mid-rail for N = 12 and 13
 
-for set_name in ("plant_tt_cold.json", "plant_tt_hot.json"):
+for set_name in ("plant_tt_cold.json", "plant_tt_hot.json", "plant_ff_cold.json"):
     for ratio in range(12, 19):
         def make(set_name=set_name, ratio=ratio):
             async def case(dut):
@@ -326,7 +333,10 @@ async def relock_after_standby(dut):
         problems.append("pfd_en and div_rst are not released together after the clamp wait")
     if record is not None:
         problems += locked_problems(record, 16)
-        dut._log.info("relocked %.2f us after the wake write", (record.cycle - wake) / MICROSECOND)
+        # The edge that took the write is record wake - 1
+        dut._log.info("relocked %.2f us after the wake write, stby fell %d cycles, pfd_en rose %d "
+                      "and locked %d after the edge that took it", (record.cycle - wake) / MICROSECOND,
+                      awake + 1, release + 1, record.cycle - wake + 1)
     assert not problems, "; ".join(problems)
 
 
@@ -417,7 +427,8 @@ async def steady_phase_error(dut):
     """A leak the pump must answer with 150 ps of up current every period, from the release on.
 
     The band the search picks is scaled to run exactly at the target at the preset level, and
-    the divider starts 150 ps late, so the loop begins at its balance and stays there.
+    the divider starts 150 ps late, so the loop begins at its balance and stays there. The
+    retry after the acquire timer starts from the same balance, and its timer sets cal_fail.
     """
     error = 150e-12
     parameters = parameter_set("plant_tt_hot.json")
@@ -430,39 +441,54 @@ async def steady_phase_error(dut):
     released = await loop.until(lambda r: r.pfd_en, COLD_LOCK_LIMIT)
     assert released is not None, "no release"
     assert released.band == band, f"the search picked band {released.band}, not {band}"
-    await loop.cycles(10 * MICROSECOND)
+    failed = await loop.until(lambda r: r.cal_fail, 2 * ACQUIRE_CYCLES + COLD_LOCK_LIMIT)
+    await loop.cycles(2 * MICROSECOND)
     loop.stop()
     after = loop.trace[released.cycle:]
-    clean = sum(r.lock_ok for r in after)
-    smallest = min(r.one_sided for r in after[1:])
-    frequency = sum(r.frequency for r in after) / len(after)
+    # Periods with a comparison, the release periods left out
+    compared = [r for r, before in zip(after[1:], after) if r.pfd_en and before.pfd_en]
+    clean = sum(r.lock_ok for r in compared)
+    smallest = min(r.one_sided for r in compared)
+    frequency = sum(r.frequency for r in compared) / len(compared)
     dut._log.info("one-sided pump time from %.1f to %.1f ps at %.3f MHz, lock_ok high in %d "
                   "periods",
-                  smallest * 1e12, max(r.one_sided for r in after[1:]) * 1e12, frequency / 1e6,
+                  smallest * 1e12, max(r.one_sided for r in compared) * 1e12, frequency / 1e6,
                   clean)
     assert smallest > 140e-12, f"the error fell to {smallest * 1e12:.1f} ps"
     assert abs(frequency / (divide * F_REF) - 1) < FREQUENCY_TOLERANCE, "the loop is off frequency"
     assert not any(r.locked for r in after), "locked rose with a 150 ps error"
+    assert failed is not None, "cal_fail never rose"
 
 
 async def unreachable(dut, divide, scale, end_band):
+    """No band reaches the target, so the search and its retry each run out their acquire
+    timer, and cal_fail rises at the retry's end and stays while acquire goes on."""
     parameters = parameter_set("plant_tt_hot.json")
     loop = await start_loop(dut, parameters, divide)
     loop.plant.scale = [scale] * 8
-    released = await loop.until(lambda r: r.pfd_en, COLD_LOCK_LIMIT)
-    assert released is not None, "acquire never starts"
-    await loop.cycles(5 * MICROSECOND)
+    limit = ACQUIRE_CYCLES + COLD_LOCK_LIMIT
+    first = await loop.until(lambda r: r.pfd_en, COLD_LOCK_LIMIT)
+    assert first is not None, "acquire never starts"
+    retry = await loop.until(lambda r: r.pfd_en and not loop.trace[-2].pfd_en, limit)
+    assert retry is not None, "no retry after the first acquire timer"
+    await loop.cycles(ACQUIRE_CYCLES + 2 * MICROSECOND)
     loop.stop()
-    after = loop.trace[released.cycle:]
-    problems = contract_problems(loop.trace)
-    if not all(r.cal_fail for r in after):
-        problems.append("cal_fail is not held through acquire")
-    if not all(r.pfd_en for r in after):
-        problems.append("acquire stops")
-    if any(r.locked for r in after):
+    trace = loop.trace
+    searched = next((k for k in range(first.cycle, len(trace)) if trace[k].preset), first.cycle)
+    problems = contract_problems(trace) + contract_problems(trace, searched)
+    if first.cycle + ACQUIRE_CYCLES >= len(trace) or trace[first.cycle + ACQUIRE_CYCLES].pfd_en \
+            or not all(r.pfd_en for r in trace[first.cycle:first.cycle + ACQUIRE_CYCLES]):
+        problems.append("the first acquire does not last exactly the acquire timer")
+    rises = retry.cycle + ACQUIRE_CYCLES
+    if any(r.cal_fail for r in trace[:rises]):
+        problems.append("cal_fail rose before the retry's timer ran out")
+    if not all(r.cal_fail and r.pfd_en for r in trace[rises:]):
+        problems.append("cal_fail is not set and held, with acquire going on, from the retry's "
+                        "timer on")
+    if any(r.locked for r in trace):
         problems.append("locked rose")
-    if released.band != end_band:
-        problems.append(f"the search ended at band {released.band}")
+    if first.band != end_band or retry.band != end_band:
+        problems.append(f"the searches ended at bands {first.band} and {retry.band}")
     status = await read(dut, ADDRESS_STATUS)
     if not status & 0x02:
         problems.append(f"status reads {status:#04x} without cal_fail")
@@ -484,8 +510,8 @@ async def unreachable_too_fast(dut):
 @cocotb.test()
 async def end_band_fast_at_preset(dut):
     """Every band scaled by 1.45, so band 7 runs near 660 MHz at the preset level against 600
-    but reaches down to 495 MHz. The search ends fast at code 7 and sets cal_fail, and the lock
-    that follows clears it."""
+    but reaches down to 495 MHz. The search ends fast at code 7 and the loop locks there within
+    the acquire timer, so cal_fail never rises."""
     loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 12)
     loop.plant.scale = [1.45] * 8
     record = await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT)
@@ -496,10 +522,10 @@ async def end_band_fast_at_preset(dut):
     problems = contract_problems(loop.trace) + locked_problems(record, 12)
     if record.band != 7:
         problems.append(f"locked in band {record.band}, not 7")
-    if not all(r.cal_fail for r in loop.trace[released.cycle:record.cycle]):
-        problems.append("cal_fail is not set from the end of the search to the lock")
-    if loop.trace[-1].cal_fail:
-        problems.append("cal_fail stays set after the lock")
+    if released.frequency / (12 * F_REF) < 1.05:
+        problems.append(f"band 7 runs at {released.frequency / 1e6:.1f} MHz at the release")
+    if any(r.cal_fail for r in loop.trace):
+        problems.append("cal_fail rose")
     assert not problems, "; ".join(problems)
 
 
@@ -517,3 +543,260 @@ async def band_override(dut):
         problems.append("a search count ran with the override on")
     assert not problems, "; ".join(problems)
 
+
+
+# Acquire timer, band validity and the bias wait
+
+def warmed_curves(share):
+    """Each band of the -40 C set moved this share of the way to its 125 C curve."""
+    cold, hot = parameter_set("plant_tt_cold.json"), parameter_set("plant_tt_hot.json")
+    return [TabulatedGain(cold.volts, tuple(c + share * (h - c) for c, h in zip(low, high)))
+            for low, high in zip(cold.bands_hz, hot.bands_hz)]
+
+
+WARMED_SHARE = 0.8
+
+
+async def standby_write(dut, on):
+    await write(dut, ADDRESS_CONTROL, (ICP_CODE << 4) | (CONTROL_STANDBY if on else 0))
+
+
+@cocotb.test()
+async def wake_after_warming(dut):
+    """Calibrated at -40 C, then the bands move 80% of the way to 125 C in standby. Band 2,
+    kept for N = 16, now starts at 815 MHz, so the wake's acquire runs out its timer, and the
+    search that follows finds band 3 and locks."""
+    divide = 16
+    loop = await start_loop(dut, parameter_set("plant_tt_cold.json"), divide)
+    assert await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT), "no cold lock"
+    band = loop.trace[-1].band
+    await standby_write(dut, True)
+    await loop.cycles(MICROSECOND)
+    loop.plant.curves = warmed_curves(WARMED_SHARE)
+    await standby_write(dut, False)
+    wake = len(loop.trace)
+    record = await loop.until(lambda r: r.locked, ACQUIRE_CYCLES + COLD_LOCK_LIMIT)
+    loop.stop()
+    assert record is not None, "no lock after the wake"
+    after = loop.trace[wake:]
+    release = next((k for k, r in enumerate(after) if r.pfd_en), None)
+    preset = next((k for k, r in enumerate(after) if r.preset), None)
+    problems = []
+    if release is None or preset is None or preset - release != ACQUIRE_CYCLES:
+        problems.append(f"the wake released at {release} and searched at {preset}, "
+                        f"not one acquire timer later")
+    elif any(r.locked or r.band != band for r in after[release:preset]):
+        problems.append("the wake's acquire locked or changed the band")
+    problems += contract_problems(loop.trace, wake + (preset or 0))
+    problems += locked_problems(record, divide)
+    if record.band == band:
+        problems.append(f"locked again in band {band}")
+    if any(r.cal_fail for r in loop.trace):
+        problems.append("cal_fail rose")
+    dut._log.info("warmed wake: band %d to band %d, locked %.2f us after the wake write",
+                  band, record.band, (record.cycle - wake) / MICROSECOND)
+    assert not problems, "; ".join(problems)
+
+
+async def standby_while_losing(dut, bad_periods):
+    """Locked at -40 C, the bands warm while running, and standby is written so that its
+    register rises on the edge after the detector has counted bad_periods, or on the edge
+    lost rises when bad_periods is None. Returns the loop, the wake's record index and the
+    band the loop had."""
+    divide = 16
+    loop = await start_loop(dut, parameter_set("plant_tt_cold.json"), divide)
+    assert await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT), "no cold lock"
+    band = loop.trace[-1].band
+    detector = dut.detector
+    # A count window just opened, so the 64-cycle count cannot end the lock before ten
+    # bad periods
+    while int(detector.window_timer.value) != 1:
+        await FallingEdge(dut.clk)
+    loop.plant.curves = warmed_curves(WARMED_SHARE)
+    while True:
+        await FallingEdge(dut.clk)
+        assert int(detector.locked.value), "lock ended before the standby write"
+        bad = int(detector.bad_periods.value)
+        clean = int(detector.lock_ok_sync.value) & 2
+        if bad_periods is None:
+            window_end = int(detector.window_timer.value) == 63 and int(detector.count_off.value)
+            if (not clean and bad == LOSS_PERIODS - 1) or window_end:
+                break
+        elif bad == bad_periods:
+            break
+    dut.addr.value = ADDRESS_CONTROL
+    dut.wdata.value = (ICP_CODE << 4) | CONTROL_STANDBY
+    dut.we.value = 1
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    coincide = int(detector.lost.value) and int(dut.registers.standby.value)
+    await FallingEdge(dut.clk)
+    dut.we.value = 0
+    if bad_periods is None:
+        assert coincide, "standby and lost did not rise on one edge"
+    await loop.cycles(MICROSECOND)
+    await standby_write(dut, False)
+    return loop, len(loop.trace), band
+
+
+@cocotb.test()
+async def standby_on_loss_edge(dut):
+    """The loss clears the band even as standby comes on, so the wake searches at once."""
+    loop, wake, band = await standby_while_losing(dut, None)
+    record = await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT)
+    loop.stop()
+    assert record is not None, "no lock after the wake"
+    after = loop.trace[wake:]
+    awake = next((k for k, r in enumerate(after) if not r.stby), None)
+    preset = next((k for k, r in enumerate(after) if r.preset), None)
+    release = next((k for k, r in enumerate(after) if r.pfd_en), None)
+    problems = []
+    if awake is None or preset is None or preset - awake != CLAMP_CYCLES \
+            or (release is not None and release < preset):
+        problems.append("the wake did not go to preset after the clamp wait")
+    problems += contract_problems(loop.trace, wake)
+    problems += locked_problems(record, 16)
+    if any(r.cal_fail for r in loop.trace):
+        problems.append("cal_fail rose")
+    dut._log.info("standby on the loss edge: band %d to band %d, locked %.2f us after the wake",
+                  band, record.band, (record.cycle - wake) / MICROSECOND)
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def standby_at_ten_bad_periods(dut):
+    """Standby before the loss keeps the band, so the wake acquires in it, runs out the acquire
+    timer and then searches."""
+    loop, wake, band = await standby_while_losing(dut, 10)
+    record = await loop.until(lambda r: r.locked, ACQUIRE_CYCLES + COLD_LOCK_LIMIT)
+    loop.stop()
+    assert record is not None, "no lock after the wake"
+    after = loop.trace[wake:]
+    release = next((k for k, r in enumerate(after) if r.pfd_en), None)
+    preset = next((k for k, r in enumerate(after) if r.preset), None)
+    problems = []
+    if release is None or preset is None or preset - release != ACQUIRE_CYCLES:
+        problems.append(f"the wake released at {release} and searched at {preset}, "
+                        f"not one acquire timer later")
+    elif any(r.locked or r.band != band for r in after[release:preset]):
+        problems.append("the wake's acquire locked or changed the band")
+    problems += contract_problems(loop.trace, wake + (preset or 0))
+    problems += locked_problems(record, 16)
+    if any(r.cal_fail for r in loop.trace):
+        problems.append("cal_fail rose")
+    dut._log.info("standby at ten bad periods: band %d to band %d, locked %.2f us after the "
+                  "wake", band, record.band, (record.cycle - wake) / MICROSECOND)
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def lasting_frequency_error(dut):
+    """The locked band's curve goes flat 0.5% above the target. The count cannot see it, lock_ok
+    does, and the search keeps the same band, so the search and its retry both run out their
+    timer and cal_fail rises."""
+    parameters = parameter_set("plant_tt_hot.json")
+    divide = 16
+    loop = await start_loop(dut, parameters, divide)
+    assert await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT), "no cold lock"
+    await loop.cycles(MICROSECOND)
+    band = loop.trace[-1].band
+    target = divide * F_REF
+    loop.plant.curves[band] = TabulatedGain(parameters.volts, (1.005 * target, 1.005 * target))
+    lost = await loop.until(lambda r: not r.locked, 10 * MICROSECOND)
+    assert lost is not None, "lock is never lost"
+    failed = await loop.until(lambda r: r.cal_fail, 2 * (ACQUIRE_CYCLES + COLD_LOCK_LIMIT))
+    await loop.cycles(MICROSECOND)
+    loop.stop()
+    assert failed is not None, "cal_fail never rises"
+    after = loop.trace[lost.cycle:]
+    releases = [r for r, before in zip(after[1:], after) if r.pfd_en and not before.pfd_en]
+    problems = []
+    if len(releases) != 2:
+        problems.append(f"{len(releases)} releases after the loss, not the search and its retry")
+    elif failed.cycle - releases[1].cycle != ACQUIRE_CYCLES:
+        problems.append("cal_fail does not rise as the retry's timer runs out")
+    if any(r.locked for r in after):
+        problems.append("locked rose again")
+    if not all(r.cal_fail and r.pfd_en for r in loop.trace[failed.cycle:]):
+        problems.append("cal_fail or acquire does not hold")
+    dut._log.info("0.5%% error in band %d: searched into bands %s, cal_fail %.2f us after the "
+                  "loss", band, [r.band for r in releases],
+                  (failed.cycle - lost.cycle) / MICROSECOND)
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def standby_in_bias_wait(dut):
+    """Standby written 5 cycles after reset and cleared 2 cycles later sends the wake back to
+    a whole bias wait."""
+    cocotb.start_soon(Clock(dut.clk, PERIOD_PS, unit="ps").start())
+    dut.rst_n.value = 0
+    dut.we.value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+    dut.div.value = 0
+    dut.lock_ok.value = 0
+    await Timer(5 * PERIOD_PS, unit="ps")
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    loop = Loop(dut, parameter_set("plant_tt_hot.json"))
+    loop.start()
+    for _ in range(RESET_SYNC_CYCLES + 2):
+        await RisingEdge(dut.clk)
+    await standby_write(dut, True)
+    asleep = len(loop.trace)
+    await RisingEdge(dut.clk)
+    await standby_write(dut, False)
+    wake = len(loop.trace)
+    record = await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT)
+    loop.stop()
+    assert record is not None, "no lock after the wake"
+    trace = loop.trace
+    problems = []
+    if not any(r.stby for r in trace[asleep:wake + 2]):
+        problems.append("stby never rose")
+    awake = next((k for k in range(asleep, len(trace)) if trace[k - 1].stby and not trace[k].stby),
+                 None)
+    preset = next((k for k, r in enumerate(trace) if r.preset), None)
+    if awake is None or preset is None or preset - awake != BIAS_CYCLES:
+        problems.append(f"preset came {None if awake is None or preset is None else preset - awake}"
+                        f" cycles after the wake, not {BIAS_CYCLES}")
+    problems += contract_problems(trace) + locked_problems(record, 16)
+    if any(r.cal_fail for r in trace):
+        problems.append("cal_fail rose")
+    dut._log.info("standby in the bias wait: preset %.2f us after reset", preset / MICROSECOND)
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def lock_ok_twenty_after_release(dut):
+    """lock_ok high from the release period through the 20 periods after it, so only 19 of those
+    are comparisons, and locked must not rise. At the retry's release lock_ok covers the first
+    20 comparisons, and locked rises on the third edge after the last of them."""
+    loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 16)
+    releases = []
+
+    def rule(record):
+        if record.pfd_en and (record.cycle == 0 or not loop.trace[record.cycle - 1].pfd_en):
+            releases.append(record.cycle)
+        if not releases or not record.pfd_en:
+            return False
+        since = record.cycle - releases[-1]
+        return since < LOCK_PERIODS if len(releases) == 1 else 1 <= since <= LOCK_PERIODS
+
+    loop.lock_ok_rule = rule
+    record = await loop.until(lambda r: r.locked, ACQUIRE_CYCLES + 2 * COLD_LOCK_LIMIT)
+    await loop.cycles(5)
+    loop.stop()
+    problems = []
+    if len(releases) != 2:
+        problems.append(f"{len(releases)} releases, not the search and its retry")
+    elif record is None:
+        problems.append("no lock with 20 comparisons at the retry")
+    else:
+        if record.cycle - releases[1] != LOCK_PERIODS + ENABLE_DELAY:
+            problems.append(f"locked rose {record.cycle - releases[1]} cycles after the retry's "
+                            f"release, not {LOCK_PERIODS + ENABLE_DELAY}")
+        if any(r.locked for r in loop.trace[:releases[1]]):
+            problems.append("locked rose after the first release")
+    assert not problems, "; ".join(problems)

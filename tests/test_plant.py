@@ -110,13 +110,34 @@ def test_pfd_in_reset_gives_no_lock_ok():
     assert not any(p.lock_ok for p in run(plant, 10, preset=False, pfd_en=False))
 
 
+def test_release_period_gives_no_lock_ok():
+    """The release period has no comparison, so lock_ok waits for the next edge's."""
+    parameters = parse_parameters(TABLE)
+    bands = list(parameters.bands_hz)
+    bands[3] = (750e6, 750e6)
+    plant = Plant(dataclasses.replace(parameters, bands_hz=tuple(bands)), latency=60e-12)
+    plant.step(controls(preset=True, div_rst=True))
+    released, first = run(plant, 2, preset=False, pfd_en=True)
+    assert released.one_sided == 0.0 and not released.lock_ok
+    assert first.lock_ok
+
+
 # Parameter files
 
 def test_case_files_load():
-    for name in ("plant_tt_cold.json", "plant_tt_hot.json"):
+    for name in ("plant_tt_cold.json", "plant_tt_hot.json", "plant_ff_cold.json"):
         parameters = load_parameters(CASES / name)
-        assert "ring" in parameters.run
-        assert parameters.bands_hz[0][1] > 900e6 and parameters.bands_hz[7][0] < 600e6
+        assert "ring" in parameters.run or "model" in parameters.run
+        assert parameters.bands_hz[0][-1] > 900e6 and parameters.bands_hz[7][0] < 600e6
+
+
+def test_band_runs_through_every_level():
+    table = copy.deepcopy(TABLE)
+    table["volts"] = [0.45, 0.875, 1.3]
+    table["bands_mhz"] = [[b[0], b[0] + 0.8 * (b[1] - b[0]), b[1]] for b in TABLE["bands_mhz"]]
+    plant = Plant(parse_parameters(table))
+    assert plant.frequency(3, 0.875) == pytest.approx(840e6)
+    assert plant.frequency(3, 0.6625) == pytest.approx(720e6)
 
 
 def garbled(change):
@@ -137,6 +158,10 @@ def garbled(change):
     garbled(lambda t: t.update(preset_v=1.5)),
     garbled(lambda t: t.update(window_ps=float("nan"))),
     garbled(lambda t: t.update(volts=[1.3, 0.45])),
+    garbled(lambda t: t.update(volts=[0.45, 0.9, 1.3])),
+    garbled(lambda t: t.update(volts=[0.45, 1.3, 1.9], bands_mhz=[b + [b[1] + 1] for b in t["bands_mhz"]])),
+    garbled(lambda t: t.update(volts=[0.45, 0.9, 1.3],
+                               bands_mhz=[[b[0], b[1] + 1, b[1]] for b in t["bands_mhz"]])),
     garbled(lambda t: t.update(icp_ua=25)),
     [],
 ])
