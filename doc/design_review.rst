@@ -5,7 +5,7 @@ The plan was reviewed before design work began, by reading it against the
 specification and working cases by hand. A second reading of the plan added
 three cases on the control logic, and a review of the first transistor loop
 as built added fifteen more (8 to 22). A review of the loop at every corner
-found 23 to 42, with its own corrections in 38 to 42. Its table below holds
+found 23 to 42, with its own corrections in 38 to 42. The table below holds
 the findings repaired so far. The tables keep each failing case, how
 bad it was, what we changed, and the test or run that covers it now. A cover
 marked pending has no test yet and stands in ``signoff/pending``.
@@ -419,3 +419,40 @@ The loop at every corner
        from the last point's state did not settle within a point's time
        (doc/failures/pump-sweep-continuation.md).
      - The CI run's wall time and bench CPU in the README.
+   * - 24
+     - The sequencer could sit in RUN unlocked with no flag: after a wake once
+       the die had warmed, after a standby written on the loss edge, and under
+       a lasting 0.5% error, since RUN left only on a retune or a loss.
+     - blocks lock and relock
+     - An acquire timer of 256 reference cycles from the edge pfd_en rises,
+       2.2 times the model's worst acquisition (116 cycles at ss_hot). A wake
+       that misses it clears the band-valid flag and searches, a search that
+       misses it tries once more, and the retry's expiry raises cal_fail. A
+       loss clears the band-valid flag in every state, also on the edge of a
+       standby write.
+     - Bench ``logic`` cases wake_after_warming, standby_on_loss_edge,
+       standby_at_ten_bad_periods and lasting_frequency_error.
+   * - 28
+     - A standby written inside the bias wait sent the wake to preset, so
+       preset started 0.34 us after reset instead of 1 us.
+     - erodes cold lock
+     - A bias-done flag, and a wake before it is set returns to a whole bias
+       wait.
+     - Bench ``logic`` case standby_in_bias_wait (preset 1.14 us after reset).
+   * - 33
+     - The lock count could take the release period, because the plant's
+       lock_ok was high before the first comparison, and cal_fail rose at
+       ff_cold for N = 12 to 14 although the loop then locked in band 7.
+     - erodes the lock flag
+     - lock_detect counts lock_ok from the first comparison after pfd_en
+       rises, the plant's lock_ok stays low until its first comparison, and
+       cal_fail comes only from the acquire timer.
+     - Bench ``logic`` cases lock_ok_twenty_after_release and
+       cold_lock_ff_cold_n12 to n18, each with cal_fail never high.
+   * - 40
+     - The two cal_fail rules contradicted, so under a lasting 0.5% error the
+       search landed in a middle band and cal_fail stayed low.
+     - blocks the fix of 24
+     - cal_fail rises when the retry's acquire timer expires, at any code.
+     - Bench ``logic`` cases lasting_frequency_error, unreachable_too_slow,
+       unreachable_too_fast and end_band_fast_at_preset.
