@@ -89,7 +89,8 @@ Blocks
      - cp_core.spice
      - 107 MOSFETs, 2 MIM
      - sources of 120 um2, transmission-gate switches with two-stage drives
-       matched within 10 ps, 1 pF on the steering node, replica
+       matched within about 10 ps (switch skew in the pump tables), 1 pF on
+       the steering node, replica
    * - Pump op-amp
      - cp_amp.spice
      - 27 MOSFETs, used twice
@@ -126,23 +127,17 @@ Blocks
 Results
 -------
 
-The figures of the rows come from the clean-clone CI run (``signoff run
-signoff/impelo.toml``) of commit 8359990, on the schematic. The CI run of
-commit 7bcf3cb, which runs four benches at once in place of eight, printed
-the same figures, with fewer CPU seconds than the tables give. The range and pump
-rows run at -40 and 125 C at each corner's process and supply.
-
-The tables below have not been brought up to the clean-clone CI run of commit
-c7bf2e1 yet. That run changed the pump (op-amp A's output bias, the mirror and
-op-amp B through standby), the bias start-up, the lock and drift benches' time
-steps and the preset level, and the README's results table gives its figures
-for every row, also from the schematic.
+The figures of the rows come from the clean-clone CI run (``signoff run -j 6
+signoff/impelo.toml``) of commit e62df8f, on the schematic. The range, pump
+and bias start-up rows run at -40 and 125 C at each corner's process and
+supply.
 
 Oscillator (ring bench)
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The ring bench measures only the two ends of each band, which is what the
-rows need. The model bench measures the whole curves.
+rows need. The model bench measures the whole curves. The table is from the
+clean-clone CI run of commit e62df8f, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -152,8 +147,8 @@ rows need. The model bench measures the whole curves.
      - Highest band at 1.3 V (MHz, at least 900)
      - Smallest overlap (% of a span, at least 10)
    * - tt process and supply, -40 C
-     - 213.0
-     - 1380.2
+     - 212.9
+     - 1380.1
      - 46.6
    * - tt process and supply, 125 C
      - 341.1
@@ -198,7 +193,7 @@ prescaler and buffer, and compares its mean frequency over 100 ns windows at
 line is fitted through each window's edges, so the step reads the frequency
 about 0.3% low in both windows alike and the drift stands. It runs band 0 at mid-rail,
 where every group is off, and the band the loop uses at N = 16 at its preset
-level.
+level. The table is from the clean-clone CI run of commit e62df8f, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -210,14 +205,14 @@ level.
      - ff_cold
    * - Band 0 at 0.875 V, at 0.5 us (MHz)
      -
-     - 1214.11
-     - 938.71
-     - 1574.40
+     - 1211.97
+     - 937.02
+     - 1571.66
    * - Band 0 drift (ppm)
      -
-     - -0.1
-     - -0.1
-     - -5.3
+     - 0.2
+     - 2.7
+     - 0.6
    * - Loop's band and its level (V)
      -
      - 3, 0.840
@@ -226,64 +221,181 @@ level.
    * - Loop's band drift (ppm)
      -
      - -1.2
-     - -5.5
-     - 1.1
+     - 0.3
+     - -0.1
    * - Worst drift (ppm, row ring_drift)
      - at most 100
      - 1.2
-     - 5.5
-     - 5.3
+     - 2.7
+     - 0.6
    * - CPU (s)
      -
-     - 1011
-     - 873
-     - 1170
+     - 498
+     - 426
+     - 732
 
-Pump (pump bench, icp code 1)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Pump (pump bench, icp codes 0 to 3)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump bench sweeps vctrl from 0.45 to 1.3 V in 50 mV steps at each of the
+four current codes, with the phase clocks running, at both temperature ends
+of every corner. Row pump_mismatch takes the worst code, which is code 0 at
+every corner and temperature. The tables are from the clean-clone CI run of
+commit e62df8f, schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner and temperature
-     - Worst mismatch over 0.45 to 1.3 V (%, at most 1)
-     - Icp (uA)
+     - Worst mismatch over the codes (%, at most 1), and its vctrl
+     - Code 0 (%)
+     - Code 1 (%)
+     - Code 2 (%)
+     - Code 3 (%)
+   * - tt process and supply, -40 C
+     - 0.028 at 0.45 V
+     - 0.028
+     - 0.014
+     - 0.009
+     - 0.006
+   * - tt process and supply, 125 C
+     - 0.047 at 1.10 V
+     - 0.047
+     - 0.034
+     - 0.028
+     - 0.024
+   * - ss_hot process and supply, -40 C
+     - 0.015 at 1.30 V
+     - 0.015
+     - 0.007
+     - 0.004
+     - 0.002
+   * - ss_hot process and supply, 125 C
+     - 0.038 at 0.50 V
+     - 0.038
+     - 0.022
+     - 0.015
+     - 0.012
+   * - ff_cold process and supply, -40 C
+     - 0.028 at 0.45 V
+     - 0.028
+     - 0.015
+     - 0.010
+     - 0.009
+   * - ff_cold process and supply, 125 C
+     - 0.094 at 0.75 V
+     - 0.094
+     - 0.078
+     - 0.069
+     - 0.062
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Icp, code 0 (uA)
+     - Code 1 (uA)
+     - Code 2 (uA)
+     - Code 3 (uA)
      - Switch gate skew (ps)
    * - tt process and supply, -40 C
-     - 0.165
-     - 49.9
+     - 25.05
+     - 49.90
+     - 74.71
+     - 99.52
      - 10.2
    * - tt process and supply, 125 C
-     - 0.285
-     - 46.9
+     - 23.53
+     - 46.79
+     - 69.96
+     - 93.07
      - 7.3
    * - ss_hot process and supply, -40 C
-     - 0.201
-     - 43.8
+     - 21.96
+     - 43.76
+     - 65.49
+     - 87.16
      - 8.7
    * - ss_hot process and supply, 125 C
-     - 0.376
-     - 41.1
+     - 20.61
+     - 41.05
+     - 61.45
+     - 81.81
      - 8.0
    * - ff_cold process and supply, -40 C
-     - 0.125
-     - 58.4
+     - 29.30
+     - 58.36
+     - 87.40
+     - 116.51
      - 7.0
    * - ff_cold process and supply, 125 C
-     - 0.325
-     - 55.0
+     - 27.69
+     - 54.90
+     - 81.83
+     - 108.55
      - 6.4
 
-The stretch row on a fixed-seed mismatch run is met: the worst of 20 samples
-at tt is 2.245% against 3%. The pump bench also prints each op-amp's gain and
-margin and each switch's drop beside the mismatch.
+The bench opens one op-amp loop at a time with the other closed, in the idle
+pump at every code and sweep point. The table gives each op-amp's least
+low-frequency loop gain and least phase margin over the codes and points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Op-amp A gain (dB)
+     - Op-amp A phase margin (degrees)
+     - Op-amp B gain (dB)
+     - Op-amp B phase margin (degrees)
+   * - tt process and supply, -40 C
+     - 87.6
+     - 91.8
+     - 95.6
+     - 70.3
+   * - tt process and supply, 125 C
+     - 82.1
+     - 93.6
+     - 88.4
+     - 59.1
+   * - ss_hot process and supply, -40 C
+     - 89.0
+     - 91.7
+     - 96.3
+     - 73.0
+   * - ss_hot process and supply, 125 C
+     - 83.3
+     - 93.4
+     - 90.6
+     - 61.6
+   * - ff_cold process and supply, -40 C
+     - 85.6
+     - 92.1
+     - 93.9
+     - 67.6
+   * - ff_cold process and supply, 125 C
+     - 79.8
+     - 92.5
+     - 84.6
+     - 56.4
+
+Op-amp B's least margin falls at code 0 at every corner and temperature, and
+at code 3 it keeps 75.6 to 82.7 degrees. Op-amp A keeps 91.7 to 93.7 degrees
+at every code. The stretch row on a fixed-seed mismatch run is met: the worst
+of 20 samples at tt, run at code 1, is 2.777% against 3%. The pump bench also
+prints each switch's drop, the clamps' errors and each op-amp device's
+saturation margin beside the mismatch.
 
 Preset (preset bench)
 ~~~~~~~~~~~~~~~~~~~~~
 
-The split loop starts from 0 V with the supply, waits 50 reference cycles for
-the bias and holds preset for 25. The row reads vctrl, C1 and vref against
-vmid when the first band trial starts.
+The split loop starts from 0 V with a supply that rises over 10 us, and
+reset ends as the ramp does. It waits 50 reference cycles for the bias and
+holds preset for 25, so the first band trial starts 1.5 us after reset, which
+with a band override is also the earliest release. Row preset_settled reads
+vctrl, C1 and vref against vmid when the first band trial starts, at each
+corner's own temperature. Row bias_start reads icp_ref over the reference
+cycle before that against its operating point, at -40 and 125 C. The table is
+from the clean-clone CI run of commit e62df8f, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -301,13 +413,24 @@ vmid when the first band trial starts.
    * - Settled within 10 mV after preset rises (us)
      -
      - 0.324
-     - 0.410
-     - 0.234
+     - 0.412
+     - 0.235
+   * - icp_ref off its operating point at the earliest release, -40 and
+       125 C (%, row bias_start)
+     - at most 1
+     - 0.000, 0.000
+     - 0.000, 0.000
+     - 0.000, 0.000
    * - CPU (s)
      -
-     - 29
-     - 27
-     - 31
+     - 26
+     - 65
+     - 32
+   * - CPU of the -40 and 125 C runs (s)
+     -
+     - 29, 44
+     - 31, 74
+     - 40, 43
 
 Whole transistor loop (lock bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -323,8 +446,10 @@ the first error is not 1 ns within 0.2 ns. The run pauses half a period
 after every reference edge, checks the bench's own flag (20 edges in a row
 within 100 ps) on the last edge pair, and stops 22 periods after it holds. The tracking error
 is the mean of the 20 edges after the flag, which still move with the filter
-zero's slow tail. doc/lock_transient.png shows the tt run below. Row lock
-reads locked at every corner, and row lock_typical reads it at tt.
+zero's slow tail. Row lock reads locked at every corner, and row lock_typical
+reads it at tt. The table is from the clean-clone CI run of commit e62df8f,
+schematic. doc/lock_transient.png is older. It shows the tt run of the
+clean-clone CI run of commit 8359990, which flagged lock at 0.52 us.
 
 .. list-table::
    :header-rows: 1
@@ -338,41 +463,41 @@ reads locked at every corner, and row lock_typical reads it at tt.
      - 1, 0.837
      - 6, 0.903
    * - Divider latency beyond 16 ring cycles (ns)
-     - 1.634
-     - 1.242
-     - 0.683
+     - 1.309
+     - 2.097
+     - 1.577
    * - Phase error at the first divided edge, pre-run (ps)
-     - 826.5
-     - 413.8
-     - -101.3
+     - 500.6
+     - 1260.0
+     - 782.4
    * - Reference shift (ps)
-     - -173.5
-     - -586.2
-     - -1101.3
+     - -499.4
+     - 260.0
+     - -217.6
    * - Phase error at the first divided edge (ps)
-     - 997.8
-     - 991.2
-     - 988.8
+     - 997.7
+     - 1000.6
+     - 997.9
    * - Locked (rows lock and lock_typical)
      - 1
      - 1
      - 1
    * - Lock flagged after the release (us)
-     - 0.52
-     - 0.86
-     - 0.50
+     - 0.74
+     - 1.02
+     - 0.70
    * - Tracking error, 20 edges after the flag (ps)
-     - -13.5
-     - -21.1
-     - -1.8
+     - -20.5
+     - -27.4
+     - -6.1
    * - Run stopped after the release (us)
-     - 1.35
-     - 1.39
-     - 1.31
+     - 1.19
+     - 1.47
+     - 1.15
    * - CPU (s)
-     - 1064
-     - 1038
-     - 1078
+     - 656
+     - 654
+     - 672
 
 Before the ring's bank keepers, ``signoff sim`` runs of commit 91dbe0c
 flagged lock at 0.90 us at tt with a tracking error of -41.2 ps, and ss_hot
@@ -390,7 +515,8 @@ the PFD. The oscillator's own V-to-I stage stays on vctrl as its load. The
 static phase error is the error at which each of the last 20 periods would
 balance (its error less its net charge over Icp), because the tails still
 settle with the filter zero. The model figures compare the sampled model, run with the corner's measured Icp,
-R, C1, C2 and curve, against the settling runs.
+R, C1, C2 and curve, against the settling runs. The table is from the
+clean-clone CI run of commit e62df8f, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -407,28 +533,28 @@ R, C1, C2 and curve, against the settling runs.
      - 1
    * - Static phase error (ps)
      - at most 30
-     - 8.69
-     - 19.21
-     - 7.70
+     - 9.87
+     - 23.22
+     - 7.23
    * - Balance at N = 16 (ps)
      -
-     - -0.52
-     - 1.13
-     - 7.70
+     - -2.20
+     - -3.71
+     - 7.23
    * - Balance at N = 17 (ps)
      -
-     - -8.69
-     - -19.21
-     - 3.54
+     - -9.87
+     - -23.22
+     - 3.37
    * - Reference spur (dBc)
      - at most -35
-     - -54.5
+     - -54.6
      - -55.9
      - -53.9
    * - Phase step settling, runs and model (us)
      -
      - 0.50, 0.52
-     - 0.62, 0.62
+     - 0.64, 0.62
      - 0.40, 0.44
    * - Divide step settling, runs and model (us)
      -
@@ -442,9 +568,9 @@ R, C1, C2 and curve, against the settling runs.
      - 10.7
    * - Model against runs, overshoot (%)
      - at most 20
-     - 14.7
-     - 15.2
-     - 10.8
+     - 14.8
+     - 15.6
+     - 10.6
    * - lock_ok while pfd_en is low (V)
      - at most 0.18
      - 0.000
@@ -462,9 +588,9 @@ R, C1, C2 and curve, against the settling runs.
      - 58.3, 8.35, 35.48
    * - CPU (s)
      -
-     - 480
-     - 477
-     - 498
+     - 416
+     - 402
+     - 436
 
 Loop model (model bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -480,7 +606,10 @@ resistor and assumed reference and divider noise by the loop.
 doc/phase_noise_tt.png shows the estimate at tt by source. It was drawn by
 benches/phase_noise_plot.py from a run of ``benches/jitter_estimate.py tt``
 at commit 3912098, which takes the drawn filter and the nominal Icp and gives
-9.41 ps.
+9.41 ps. The wake run also times op-amp B's vbn back within 2 mV of its
+running level (row replica_settled), and its standby leakage run reads the
+pump's own supply current in standby. The table is from the clean-clone CI
+run of commit e62df8f, model fed by schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -492,13 +621,13 @@ at commit 3912098, which takes the drawn filter and the nominal Icp and gives
      - ff_cold
    * - Jitter, 10 kHz to 25 MHz (ps rms)
      - at most 12
-     - 9.77
-     - 9.49
-     - 9.24
+     - 9.79
+     - 9.52
+     - 9.25
    * - of it the ring's bias rails (ps)
      -
-     - 8.35
-     - 7.46
+     - 8.36
+     - 7.47
      - 7.95
    * - Cold lock from reset, worst N (us)
      - at most 10
@@ -508,41 +637,52 @@ at commit 3912098, which takes the drawn filter and the nominal Icp and gives
    * - Relock after 100 us of standby, worst N (us)
      - at most 2
      - 1.38
-     - 1.70
-     - 1.16
+     - 1.72
+     - 1.18
    * - Bandwidth at N = 16 (MHz)
      - 1.6 to 2.4 at tt
-     - 2.329
-     - 1.631
+     - 2.326
+     - 1.629
      - 3.005
    * - Phase margin, worst N and band (degrees, stretch)
      - at least 55
-     - 64.5
+     - 64.4
      - 60.3
      - 63.4
    * - Oscillator gain at N = 16 (MHz/V)
      -
-     - 498.7
+     - 498.4
      - 347.6
-     - 642.0
+     - 642.1
+   * - Op-amp B settled after a wake (ns, row replica_settled)
+     - at most 200
+     - 91.0
+     - 105.5
+     - 117.1
+   * - Pump supply current in standby (uA)
+     -
+     - 166.0
+     - 158.7
+     - 183.4
    * - CPU (s)
      -
-     - 337
-     - 314
-     - 393
+     - 272
+     - 264
+     - 310
 
 The stretch phase margin now holds at every corner. In the CI run of commit
 9f6f338, before the ring's bank keepers, it read 45.9 degrees at ff_cold.
-At ff_cold the model's search ends at band 7 for N = 12 to 14, still fast at
-mid-rail, and the loop then locks in that band. The model bench's cal_fail
-figure marks such a search. The logic no longer raises cal_fail there,
-because the loop locks within the acquire timer.
+At ff_cold the model's search ends at band 7 for N = 12 to 15. For N = 12 to
+14 that band is still fast at mid-rail, and the loop then locks in that band.
+The model bench's cal_fail figure marks such a search. The logic no longer
+raises cal_fail there, because the loop locks within the acquire timer.
 
 Power (power bench, tt, N = 18, started in lock)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The loop starts at its preset band and vctrl and settles for four reference
-cycles before ten are averaged.
+cycles before ten are averaged. The table is from the clean-clone CI run of
+commit e62df8f, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -550,21 +690,21 @@ cycles before ten are averaged.
    * - Block
      - Power (mW)
    * - Bias
-     - 0.366
+     - 0.368
    * - PFD
-     - 0.044
+     - 0.043
    * - Pump with op-amps and switched-capacitor filter
-     - 0.762
+     - 1.082
    * - Oscillator
-     - 2.461
+     - 2.450
    * - Prescaler
-     - 0.075
+     - 0.074
    * - Counters
-     - 0.088
+     - 0.086
    * - Buffer into the sampling switch
-     - 0.592
+     - 0.589
    * - Total (limit 14)
-     - 4.388
+     - 4.693
 
 Crossings
 ~~~~~~~~~
