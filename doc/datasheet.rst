@@ -448,8 +448,8 @@ within 100 ps) on the last edge pair, and stops 22 periods after it holds. The t
 is the mean of the 20 edges after the flag, which still move with the filter
 zero's slow tail. Row lock reads locked at every corner, and row lock_typical
 reads it at tt. The table is from the clean-clone CI run of commit e62df8f,
-schematic. doc/lock_transient.png is older. It shows the tt run of the
-clean-clone CI run of commit 8359990, which flagged lock at 0.52 us.
+schematic. doc/lock_transient.png shows that run's tt waveforms (drawn by
+benches/lock_plot.py).
 
 .. list-table::
    :header-rows: 1

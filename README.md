@@ -42,7 +42,7 @@ All figures come from ngspice on the schematic (nothing is drawn or extracted ye
 | Output bits unknown after reset | 0 | 0 | | | logic |
 | Power at N = 18, buffer and load included (mW) | at most 14 | 4.693 | | | power |
 
-The lock bench is the main job. It runs the whole transistor loop at every corner from its preset band and vctrl, released as the sequencer will: pfd_en rises 0.3 ns after a reference edge and the first divided edge lags the next reference edge by 1 ns. div_rst falls at one fixed time, so the corner's divider latency and the ring's phase when it falls place that first edge, in steps of a whole oscillator period. A 130 ns pre-run of the same deck finds the edge, and the main run moves the reference and pfd_en by the difference (the reference is free in phase). The bench fails when the first error is not 1 ns within 0.2 ns. The run pauses half a period after every reference edge and checks the bench's own lock criterion on the last edge pair (20 edges in a row within 100 ps), and once it holds it runs 22 periods more and stops. The 20 edges after the flag give a tracking error, which is not yet the static phase error. doc/lock_transient.png (written by benches/lock_plot.py from the CI run's waveforms at tt) shows the tt run.
+The lock bench is the main job. It runs the whole transistor loop at every corner from its preset band and vctrl, released as the sequencer will: pfd_en rises 0.3 ns after a reference edge and the first divided edge lags the next reference edge by 1 ns. div_rst falls at one fixed time, so the corner's divider latency and the ring's phase when it falls place that first edge, in steps of a whole oscillator period. A 130 ns pre-run of the same deck finds the edge, and the main run moves the reference and pfd_en by the difference (the reference is free in phase). The bench fails when the first error is not 1 ns within 0.2 ns. The run pauses half a period after every reference edge and checks the bench's own lock criterion on the last edge pair (20 edges in a row within 100 ps), and once it holds it runs 22 periods more and stops. The 20 edges after the flag give a tracking error, which is not yet the static phase error. doc/lock_transient.png (written by benches/lock_plot.py from the waveforms at tt of the clean-clone CI run of e62df8f) shows the tt run.
 
 | Lock bench, CI run of c7bf2e1 | tt | ss_hot | ff_cold |
 |---|---|---|---|
