@@ -22,8 +22,8 @@ All figures come from ngspice on the schematic (nothing is drawn or extracted ye
 | Highest band at 1.3 V (MHz) | at least 900 | 1380.1 | 965.3 | 1994.7 | ring |
 | Smallest band overlap (%) | at least 10 | 30.8 | 32.8 | 29.8 | ring |
 | Ring drift from 0.5 to 3 us after a wake (ppm) | at most 100 | 1.2 | 2.2 | 0.6 | drift |
-| Pump mismatch over 0.45 to 1.3 V, code 1 (%) | at most 1 | 0.120 | 0.098 | 0.132 | pump |
-| Pump mismatch, worst of 20 samples (stretch, %) | at most 3 | 2.828 | | | pump |
+| Pump mismatch over 0.45 to 1.3 V, worst of codes 0 to 3 (%) | at most 1 | 0.047 | 0.038 | 0.094 | pump |
+| Pump mismatch, worst of 20 samples at code 1 (stretch, %) | at most 3 | 2.777 | | | pump |
 | Whole transistor loop locks (lock_typical, lock) | 1 | 1 | 1 | 1 | lock |
 | Static phase error (ps) | at most 30 | 9.86 | 23.23 | 7.23 | loop |
 | Reference spur (dBc) | at most -35 | -54.6 | -55.9 | -53.9 | loop |
@@ -63,7 +63,7 @@ The model bench measures every band's curve, the pump, the filter, the dividers'
 
 Four rows took three or more recorded attempts each. The static phase error came inside 30 ps at every corner with matched switch drives and 1 pF on the steering node (doc/failures/pump-static-phase-error.md). The lowest band reaches below 600 MHz at ff and 125 °C because band 7 drops part of its floor current (doc/failures/vco-range-fast-hot.md). The jitter came from 47 ps to under 10 ps by filtering the ring's floor current and quietening its bias rails (doc/failures/ring-rail-noise.md). The ring's drift after a wake took three keepers and three changes to the floor sink's parking (doc/failures/vco-wake-drift.md). The stretch phase margin now holds at every corner (60.3 degrees worst, at ss_hot), where it read 45.9 degrees at ff_cold before the keepers. Rows not met, and parts not built, stand in signoff/pending with their reasons. `make crossings` ran each block's shortest bench at the range crossings once more, outside CI, at commit a6f93fc (doc/crossings.rst, schematic), and every row held at all four crossings. At ss, 1.71 V and -40 C the power bench had found band 0 not monotonic, because the first oscillator window fell in the bank plates' settling after the wake (doc/failures/oscillator-window-wake.md). `make relock` ran the whole transistor relock after a long standby at commit b3dacc0 (doc/relock.rst, schematic against the model): 1.28 us at tt and 1.62 us at ss_hot, within 3.2% and 6.6% of the model from the same start.
 
-Op-amp B and the replica now run through standby, so op-amp B settles inside the clamp wait (row replica_settled), and the pump draws 158 to 183 uA in standby (model bench, CI run of c7bf2e1). The bandgap's start-up kick holds until va passes a replica pnp, so icp_ref is within 1% at the earliest release from a 10 us ramp (row bias_start, doc/bias_start.rst). Op-amp A's output stage takes its bias from the op-amp reference and its mirror is out of triode, which took the pump's code 1 mismatch from 0.376% to 0.132% at worst. The pump bench still judges code 1 alone (pending, pump_codes).
+Op-amp B and the replica now run through standby, so op-amp B settles inside the clamp wait (row replica_settled), and the pump draws 158 to 183 uA in standby (model bench, CI run of c7bf2e1). The bandgap's start-up kick holds until va passes a replica pnp, so icp_ref is within 1% at the earliest release from a 10 us ramp (row bias_start, doc/bias_start.rst). Op-amp A's output stage takes its bias from the op-amp reference and its mirror is out of triode (doc/failures/pump-amp-output-bias.md, doc/failures/cp_amp-mirror-triode.md). The pump bench sweeps codes 0 to 3 at both temperature ends of every corner, with both sources on vctrl at once so the forced source carries their difference, and opens one op-amp loop at a time. Code 0 is the worst everywhere (0.094% at ff_cold and 125 °C), op-amp A keeps 91.7 degrees or more and op-amp B 56.4 degrees or more, and every op-amp device in the signal path stays saturated (CI run of e62df8f, schematic).
 
 ### CI time
 
