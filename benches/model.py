@@ -5,6 +5,7 @@ import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
 import numpy as np
 
@@ -12,7 +13,7 @@ from benches.loop import (FILTER_RESIDUAL, filter_deck, latency_deck, pump_deck,
                           waveforms, without)
 from impelo import edges, model
 from impelo.closedloop import F_REF, FIXTURE, PERIOD, REF_DELAY, bits, level, steps
-from impelo.jitter import Loop, estimate
+from impelo.jitter import Loop, measure_sources, shape
 from impelo.parameters import NotSettledError, held_droop, ramp_curve, settling_time
 from impelo.spice import CIRCUITS, bench, BenchError, Corner, deck, figure, measures, run, table
 from impelo.splitloop import both_high_widths, divider_latency, fit_filter, period_charges
@@ -30,7 +31,16 @@ RAMP = 30e-9
 RAMP_GROWTH = 1.1
 RAMP_GAP = 2e-9
 RAMP_START = 10e-9
-GRID = np.round(np.arange(0.45, 1.3001, 0.05), 3)
+# The curve is read every 50 mV, and every 10 mV within 0.1 V of either end,
+# where a band locked near its floor has little gain. The ramp runs at half its
+# rate there, so the slowest band still gives a cycle about every 30 mV of each half.
+GRID_ENDS = (0.45, 1.30)
+END_SPAN = 0.1
+END_SLOWING = 2
+GRID = np.unique(np.round(np.concatenate((
+    np.arange(GRID_ENDS[0], GRID_ENDS[1] + 1e-6, 0.05),
+    np.arange(GRID_ENDS[0], GRID_ENDS[0] + END_SPAN + 1e-6, 0.01),
+    np.arange(GRID_ENDS[1] - END_SPAN, GRID_ENDS[1] + 1e-6, 0.01))), 3))
 
 # Held filter
 STANDBY = 100e-6
@@ -54,9 +64,20 @@ REPLICA_BAND = 2e-3
 # The pump's nodes that stay out of the held filter, printed at wake against their running levels
 PUMP_NODES = {"rep": "xcp.rep", "steer": "xcp.steer", "sample": "xcp.xscf.cs"}
 
-# The worst start phase of the ring at wake is searched over these fractions of a cycle.
-WAKE_PHASES = np.linspace(0, 1, 8, endpoint=False)
+# The first divided edge comes N cycles of the ring, the latency and this
+# fraction of a cycle after the release. Both ends count, since an edge can
+# just meet or just miss the release. Relock moves by up to 0.2 us over the
+# cycle, so its grid is refined round the worst point down to 1/256 of a
+# cycle. Cold lock moves by under 0.05 us and takes the grid alone.
+WAKE_PHASES = np.linspace(0, 1, 17)
+WAKE_HALVINGS = 4
+COLD_PHASES = np.linspace(0, 1, 9)
 ACQUIRE_PERIODS = 400
+
+# Icp at each lock level comes from the pump run at the N = 16 level and at both
+# ends of the curves, joined by straight lines. Over 20 levels from 0.48 to
+# 1.28 V at tt the pump bent away from those lines by at most 0.04 uA.
+ICP_ENDS = GRID_ENDS
 
 
 def edge_time(cycle):
@@ -116,17 +137,30 @@ def filter_nodes(netlist):
 
 # Decks
 
+def ramp_levels():
+    """Levels where the ramp changes rate, with the time each stretch up to it takes at band 0's rate."""
+    low, high = GRID_ENDS
+    levels = [RAMP_LOW, low, low + END_SPAN, high - END_SPAN, high, RAMP_HIGH]
+    rate = (RAMP_HIGH - RAMP_LOW) / RAMP
+    slowing = [1, END_SLOWING, 1, END_SLOWING, 1]
+    return levels, [(b - a) / rate * k for a, b, k in zip(levels, levels[1:], slowing)]
+
+
 def curves_deck(corner):
     """Every band in turn, each with the control ramped up and back down."""
     vdd = corner.vdd
     band_times, halves, points = [], [], [(0.0, RAMP_LOW)]
+    levels, spans = ramp_levels()
     time = RAMP_START
     for band in range(8):
         if band:
             band_times.append(time)
-        ramp = RAMP * RAMP_GROWTH ** band
+        stretch = [span * RAMP_GROWTH ** band for span in spans]
+        ramp = sum(stretch)
         start = time + RAMP_GAP
-        points += [(start, RAMP_LOW), (start + ramp, RAMP_HIGH), (start + 2 * ramp, RAMP_LOW)]
+        rising = start + np.concatenate(([0.0], np.cumsum(stretch)))
+        falling = start + ramp + np.concatenate(([0.0], np.cumsum(stretch[::-1])))
+        points += list(zip(rising, levels)) + list(zip(falling[1:], levels[::-1][1:]))
         halves.append(((start, start + ramp), (start + ramp, start + 2 * ramp)))
         time = start + 2 * ramp
     text = " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
@@ -310,6 +344,23 @@ def gain_of(curve):
     return model.TabulatedGain(tuple(curve.volts), tuple(curve.hertz))
 
 
+def worst_phase(time_at, phases, halvings):
+    """time_at over the phases, and then each side of the worst at half the last step, halvings times.
+
+    time_at returns a tuple whose first item is the time. Every phase tried
+    is kept, so a tie goes to the later phase.
+    """
+    found = {float(phase): time_at(float(phase)) for phase in phases}
+    step = float(np.min(np.diff(np.sort(list(found)))))
+    for _ in range(halvings):
+        worst = max(found, key=lambda phase: (found[phase][0], phase))
+        step /= 2
+        for phase in (worst - step, worst + step):
+            if 0 <= phase <= 1 and phase not in found:
+                found[phase] = time_at(phase)
+    return found
+
+
 def slope_at(curve, vctrl):
     return float(np.interp(vctrl, curve.volts, np.gradient(curve.hertz, curve.volts)))
 
@@ -352,12 +403,23 @@ def main():
 
     # Pump, divider latency and filter
     release = edge_time(0) - 1.5e-9
-    run(corner, "pump", pump_deck(corner, loop_text, [v_centre]))
+    pump_levels = [v_centre, *ICP_ENDS]
+    run(corner, "pump", pump_deck(corner, loop_text, pump_levels))
     log = (corner.workdir / "pump.log").read_text()
-    currents = measures(log, ["iup0", "idn0"])
-    up, down = currents["iup0"], -currents["idn0"]
-    if not (up > 0 and down > 0):
-        raise BenchError(f"the pump gives {up:.3g} A up and {down:.3g} A down")
+    currents = measures(log, [f"{name}{k}" for k in range(len(pump_levels)) for name in ("iup", "idn")])
+    ups = [currents[f"iup{k}"] for k in range(len(pump_levels))]
+    downs = [-currents[f"idn{k}"] for k in range(len(pump_levels))]
+    if not all(value > 0 for value in ups + downs):
+        raise BenchError(f"the pump gives {min(ups):.3g} A up and {min(downs):.3g} A down at worst")
+    up, down = ups[0], downs[0]
+    order = np.argsort(pump_levels)
+    icp_volts = np.array(pump_levels)[order]
+    icp_levels = ((np.array(ups) + np.array(downs)) / 2)[order]
+
+    def icp_at(vctrl):
+        if not icp_volts[0] <= vctrl <= icp_volts[-1]:
+            raise BenchError(f"the pump run does not reach {vctrl:.3f} V")
+        return float(np.interp(vctrl, icp_volts, icp_levels))
     stage("pump")
 
     run(corner, "latency", latency_deck(corner, band, v_centre, release, release + PERIOD + 5e-9))
@@ -385,14 +447,15 @@ def main():
                                c2=float(np.mean([f.c2 for f in fits])))
     stage("filter")
 
-    # The jitter estimate needs only these parameters, so it runs beside the
-    # held-filter runs, and its figures still come out last.
-    icp = (up + down) / 2
+    # The jitter's sources need only these parameters, so they run beside the
+    # held-filter runs. The loop shapes them once the running run has measured
+    # the PFD's reset, and its figures still come out last.
+    icp = icp_at(v_centre)
     kvco = slope_at(curves[band], v_centre)
+    jitter_loop = Loop(filter=loop_filter, icp=icp, kvco=kvco, divide=N_CENTRE, f_ref=F_REF, band=band,
+                       vctrl=v_centre, latency=latency)
     background = ThreadPoolExecutor(max_workers=1)
-    jitter = background.submit(estimate, corner, corner.workdir / "jitter",
-                               Loop(filter=loop_filter, icp=icp, kvco=kvco, divide=N_CENTRE, f_ref=F_REF, band=band,
-                                    vctrl=v_centre, latency=latency))
+    jitter = background.submit(measure_sources, corner, corner.workdir / "jitter", jitter_loop)
 
     # Band search at every N, and the locked level farthest from preset to hold
     at_preset = [float(np.interp(v_preset, curve.volts, curve.hertz)) for curve in curves]
@@ -475,11 +538,15 @@ def main():
     kicks = woken[waiting:] - float(np.mean(steady))
     kicks[0] += float(np.sum(woken[:waiting]))
 
-    pump = model.Pump(up=up, down=down, reset=reset)
+    def pump_at(vctrl):
+        """The pump run's sources at N = 16, scaled to the Icp at the level."""
+        scale = icp_at(vctrl) / icp
+        return model.Pump(up=up * scale, down=down * scale, reset=reset)
+
     figure("icp_ua", icp * 1e6, 2)
     figure("icp_up_ua", up * 1e6, 2)
     figure("icp_down_ua", down * 1e6, 2)
-    figure("mismatch_pct", 100 * (up - down) / icp, 3)
+    figure("mismatch_pct", 200 * (up - down) / (up + down), 3)
     figure("reset_ps", reset * 1e12, 1)
     figure("r_kohm", loop_filter.r / 1e3)
     figure("c1_pf", loop_filter.c1 * 1e12)
@@ -507,7 +574,8 @@ def main():
     figure("wake_kick_mv", kick * 1e3, 2)
     figure("wake_charge_fc", float(np.sum(kicks)) * 1e15, 2)
 
-    # Loop gain at N = 16, and the margin over every N and every band that reaches it
+    # Loop gain at N = 16, and the margin at every N in every band that reaches
+    # it and in the band the search keeps, each at its lock level with the Icp there
     centre_margin = model.sampled_margin(loop_filter, icp, kvco, N_CENTRE, latency=latency)
     figure("bandwidth_mhz", centre_margin.crossover / 1e6)
     margins = []
@@ -515,47 +583,64 @@ def main():
         for code, curve in enumerate(curves):
             if reaches(curve, divide * F_REF):
                 vctrl_lock = model.locked_vctrl(gain_of(curve), divide)
-                found = model.sampled_margin(loop_filter, icp, slope_at(curve, vctrl_lock), divide,
-                                             latency=latency)
-                margins.append((found.phase_margin, divide, code))
+                band_gain = slope_at(curve, vctrl_lock)
+                found = model.sampled_margin(loop_filter, icp_at(vctrl_lock), band_gain, divide, latency=latency)
+                margins.append((found.phase_margin, divide, code, vctrl_lock, band_gain, found.crossover,
+                                code == searches[divide].code))
     if not margins:
         raise BenchError("no band reaches any divide ratio")
-    worst = min(margins)
-    figure("phase_margin_deg", worst[0], 1)
-    figure("phase_margin_n", worst[1], 0)
-    figure("phase_margin_band", worst[2], 0)
+    for name, chosen in (("phase_margin", margins), ("phase_margin_kept", [m for m in margins if m[6]])):
+        worst = min(chosen)
+        figure(f"{name}_deg", worst[0], 1)
+        figure(f"{name}_n", worst[1], 0)
+        figure(f"{name}_band", worst[2], 0)
+        figure(f"{name}_vctrl_v", worst[3])
+        figure(f"{name}_kvco_mhz_per_v", worst[4] / 1e6, 1)
+        figure(f"{name}_crossover_mhz", worst[5] / 1e6)
+    figure("filter_zero_mhz", loop_filter.zero / (2 * np.pi) / 1e6)
+    levels = [m[3] for m in margins]
+    figure("icp_lowest_ua", min(icp_at(v) for v in levels) * 1e6, 2)
+    figure("icp_highest_ua", max(icp_at(v) for v in levels) * 1e6, 2)
 
-    # Cold lock and relock at every N
+    # Cold lock from rst_n and relock from the write that clears standby, at
+    # every N and ring phase
     cold, warm = [], []
     try:
         for divide in DIVIDES:
             search = searches[divide]
             gain = gain_of(curves[search.code])
-            started = model.acquire(gain, divide, v_preset, search.cycles, latency,
-                                    loop_filter=loop_filter, pump=pump, periods=ACQUIRE_PERIODS)
-            cold.append((started.lock_time, divide, search.code, search.cal_fail, search.cycles))
-            for phase in WAKE_PHASES:
+            pump = pump_at(locked[divide])
+            for phase in COLD_PHASES:
+                started = model.acquire(gain, divide, v_preset, search.start_cycles, latency, phase=phase,
+                                        loop_filter=loop_filter, pump=pump, periods=ACQUIRE_PERIODS)
+                cold.append((started.lock_time, divide, phase, search.code, search.cal_fail, search.cycles))
+
+            def relock(phase, gain=gain, divide=divide, pump=pump):
                 # A relock still unlocked at the end of the record gives the
                 # record's end, a lower bound, and relock_in_record = 0.
                 try:
-                    woke = model.acquire(gain, divide, locked[divide] + droop.vctrl, model.CLAMP_WAIT,
+                    woke = model.acquire(gain, divide, locked[divide] + droop.vctrl, model.WAKE_START,
                                          latency, phase=phase, loop_filter=loop_filter, pump=pump,
                                          across=droop.vctrl - droop.c1, kicks=kicks, periods=ACQUIRE_PERIODS)
-                    warm.append((woke.lock_time, divide, phase, woke.initial_error, True))
+                    return woke.lock_time, woke.initial_error, True
                 except model.NoLockError as error:
-                    warm.append((error.bound, divide, phase, float("nan"), False))
+                    return error.bound, float("nan"), False
+
+            for phase, (time_taken, error, held) in worst_phase(relock, WAKE_PHASES, WAKE_HALVINGS).items():
+                warm.append((time_taken, divide, phase, error, held))
     except ValueError as error:
         raise BenchError(f"model: {error}") from error
     slowest = max(cold)
     figure("lock_us", slowest[0] * 1e6)
     figure("lock_n", slowest[1], 0)
-    figure("search_cycles", max(entry[4] for entry in cold), 0)
-    figure("cal_fail", int(any(entry[3] for entry in cold)), 0)
+    figure("lock_phase", slowest[2], 3)
+    figure("search_cycles", max(entry[5] for entry in cold), 0)
+    figure("cal_fail", int(any(entry[4] for entry in cold)), 0)
     slowest = max(warm, key=lambda entry: entry[:3])
     figure("relock_in_record", int(all(entry[4] for entry in warm)), 0)
     figure("relock_us", slowest[0] * 1e6)
     figure("relock_n", slowest[1], 0)
-    figure("relock_phase", slowest[2], 3)
+    figure("relock_phase", slowest[2], 4)
     if slowest[4]:
         figure("relock_initial_error_ps", slowest[3] * 1e12, 1)
 
@@ -568,15 +653,17 @@ def main():
         "replica_settle_s": replica, "wake_charges_c": [float(q) for q in kicks],
         "pump_standby_a": standby_current, "wake_offsets_v": offsets, "wake_kick_v": kick,
         "band_n16": band, "vctrl_n16_v": v_centre,
-        "search": {str(divide): {"code": search.code, "cycles": search.cycles, "cal_fail": search.cal_fail}
+        "search": {str(divide): {"code": search.code, "cycles": search.cycles, "start_cycles": search.start_cycles,
+                                 "cal_fail": search.cal_fail}
                    for divide, search in searches.items()},
+        "icp_levels": {"volts": icp_volts.tolist(), "icp_a": icp_levels.tolist()},
         "bands": [{"code": code, "volts": curve.volts.tolist(), "hertz": curve.hertz.tolist(), "lag_s": curve.lag}
                   for code, curve in enumerate(curves)],
     }
     (corner.workdir / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
     # Jitter, last, so every other figure is out first
-    estimated = jitter.result()
+    estimated = shape(jitter.result(), replace(jitter_loop, reset=reset), corner.temp)
     background.shutdown()
     figure("jitter_ps", estimated.total_ps, 2)
     for source, share in estimated.shares.items():

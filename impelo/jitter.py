@@ -9,7 +9,7 @@ import numpy as np
 
 from impelo.closedloop import FIXTURE, bits, level
 from impelo.edges import MeasurementError, checked_series, check_increasing, crossings
-from impelo.model import Filter, Pump, loop_gain
+from impelo.model import Filter, Pump, sampled_loop_gain
 from impelo.spice import BenchError, deck, run, table
 
 BOLTZMANN = 1.380649e-23
@@ -63,6 +63,7 @@ class Loop:
     band: int
     vctrl: float  # V, the locked point in that band
     latency: float = 0.0  # s, from a reference edge to the pump's response
+    reset: float = Pump().reset  # s, the PFD's reset pulse, both sources on
 
 
 @dataclass
@@ -134,13 +135,9 @@ def to_dbc(phase_spectrum):
 # Loop shaping
 
 def open_loop(frequency, loop):
-    """The model's loop gain with the pump's hold, delayed by the loop's latency.
-
-    The model offers no exact sampled gain, so this is the continuous one.
-    """
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    gain = loop_gain(frequency, loop.filter, loop.icp, loop.kvco, loop.divide, loop.f_ref)
-    return gain * np.exp(-s * loop.latency)
+    """The exact sampled loop gain, with the dividers' latency."""
+    return sampled_loop_gain(np.asarray(frequency, dtype=float), loop.filter, loop.icp, loop.kvco, loop.divide,
+                             loop.f_ref, loop.latency)
 
 
 def low_pass(frequency, loop):
@@ -172,7 +169,7 @@ def output_spectra(frequency, loop, sources, temperature):
     shaping = high_pass(frequency, loop)
     passing = low_pass(frequency, loop)
     vco = loop.kvco ** 2 / frequency ** 2
-    duty = Pump().reset * loop.f_ref
+    duty = loop.reset * loop.f_ref
     kelvin = temperature + 273.15
     return {
         "ring_white": sources["ring_white"] * shaping,
@@ -550,8 +547,21 @@ def sample_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def estimate(corner, directory, loop):
-    """The output's random jitter estimate over BAND, by source."""
+@dataclass
+class Sources:
+    """The free-running ring's and the pump's noise, before the loop shapes them."""
+
+    spectra: dict  # ring_white and ring_flicker in rad^2/Hz, rail_frequency in Hz^2/Hz, pump_on in A^2/Hz
+    carrier: float
+    cpu_s: float
+    isf: dict
+    rail_gains: dict
+    ring_kvco: float
+    free_running_1mhz_dbc: float
+
+
+def measure_sources(corner, directory, loop):
+    """The ring's impulse sensitivity, its noise at frozen points, its rails' noise and the pump's."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     corner = type(corner)(**{**corner.__dict__, "workdir": directory})
@@ -615,14 +625,25 @@ def estimate(corner, directory, loop):
 
     sources = {"ring_white": ring_white, "ring_flicker": ring_flicker,
                "rail_frequency": rail_frequency, "pump_on": pump_on}
-    spectra = output_spectra(OFFSETS, loop, sources, corner.temp)
-    total, shares = combine(OFFSETS, spectra, carrier)
     free = ring_white + ring_flicker + rail_frequency / OFFSETS ** 2
     isf = {name: (cycle_average(kicks.phase[kicks.node == k], kicks.sensitivity[kicks.node == k] ** 2)
                   ** 0.5,
                   cycle_average(kicks.phase[kicks.node == k], kicks.sensitivity[kicks.node == k]))
            for k, name in enumerate(NODES)}
-    return Estimate(total_ps=total, shares=shares, cpu_s=sample_cpu() - started, reference=REFERENCE,
-                    frequency=OFFSETS, spectra={name: to_dbc(values) for name, values in spectra.items()},
-                    carrier=carrier, isf=isf, rail_gains=gains, ring_kvco=ring_kvco,
-                    free_running_1mhz_dbc=float(np.interp(6.0, np.log10(OFFSETS), to_dbc(free))))
+    return Sources(spectra=sources, carrier=carrier, cpu_s=sample_cpu() - started, isf=isf, rail_gains=gains,
+                   ring_kvco=ring_kvco, free_running_1mhz_dbc=float(np.interp(6.0, np.log10(OFFSETS), to_dbc(free))))
+
+
+def shape(sources, loop, temperature):
+    """The output's random jitter over BAND by source, from the sources through the loop."""
+    spectra = output_spectra(OFFSETS, loop, sources.spectra, temperature)
+    total, shares = combine(OFFSETS, spectra, sources.carrier)
+    return Estimate(total_ps=total, shares=shares, cpu_s=sources.cpu_s, reference=REFERENCE, frequency=OFFSETS,
+                    spectra={name: to_dbc(values) for name, values in spectra.items()}, carrier=sources.carrier,
+                    isf=sources.isf, rail_gains=sources.rail_gains, ring_kvco=sources.ring_kvco,
+                    free_running_1mhz_dbc=sources.free_running_1mhz_dbc)
+
+
+def estimate(corner, directory, loop):
+    """The output's random jitter estimate over BAND, by source."""
+    return shape(measure_sources(corner, directory, loop), loop, corner.temp)

@@ -1,6 +1,8 @@
 """Sampled loop model and loop gain of the charge-pump PLL."""
 
-from dataclasses import dataclass
+import math
+from bisect import bisect_right
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -185,6 +187,9 @@ class LinearGain:
     def __call__(self, vctrl):
         return np.maximum(self.f0 + self.kvco * (np.asarray(vctrl) - self.v0), self.floor)
 
+    def scalar(self, vctrl):
+        return max(self.f0 + self.kvco * (vctrl - self.v0), self.floor)
+
 
 @dataclass(frozen=True)
 class TabulatedGain:
@@ -192,9 +197,24 @@ class TabulatedGain:
 
     volts: tuple
     hertz: tuple
+    points: tuple = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        object.__setattr__(self, "points", ([float(v) for v in self.volts], [float(f) for f in self.hertz]))
 
     def __call__(self, vctrl):
         return np.interp(vctrl, self.volts, self.hertz)
+
+    def scalar(self, vctrl):
+        """np.interp at one level, without its call overhead."""
+        volts, hertz = self.points
+        if vctrl <= volts[0]:
+            return hertz[0]
+        if vctrl >= volts[-1]:
+            return hertz[-1]
+        k = bisect_right(volts, vctrl)
+        slope = (hertz[k] - hertz[k - 1]) / (volts[k] - volts[k - 1])
+        return slope * (vctrl - volts[k - 1]) + hertz[k - 1]
 
 
 # Loop transient
@@ -242,44 +262,57 @@ def simulate(periods, gain, divide, vctrl, offset=0.0, loop_filter=FILTER, pump=
         raise ValueError("the starting offset must be within half a reference period")
     ratio = divide if callable(divide) else (lambda cycle: divide)
     step = period / SUBSTEPS
+    frequency_at = getattr(gain, "scalar", None) or (lambda level: float(gain(level)))
+
+    # The filter as in advance(), written out on floats because this loop runs
+    # some ten thousand times a record.
+    c1, c2, total = loop_filter.c1, loop_filter.c2, loop_filter.total
+    tau = loop_filter.r * loop_filter.series
+    step_decay = math.exp(-step / tau)
 
     # Start half a period early with the PFD idle and the divider due at offset
     time = -period / 2
-    state = FilterState(charge=loop_filter.total * vctrl - loop_filter.c1 * across, across=across)
-    kicks = list(kicks)
-    phase = ratio(0) - float(gain(vctrl)) * (offset - time)
+    charge = total * vctrl - c1 * across
+    kicks = [float(kick) for kick in kicks]
+    phase = ratio(0) - frequency_at(vctrl) * (offset - time)
     target = float(ratio(0))
+    frequency = frequency_at((charge + c1 * across) / total)
     cycle = 0
     up = down = False
     reset_at = None
 
     reference = np.arange(periods + 1) * period
+    edge_times = reference.tolist()
     divided, sampled, cycles = [], [], []
     trace_time, trace_vctrl = [time], [vctrl]
     next_reference = 0
 
     while next_reference <= periods:
         current = pump.up * up - pump.down * down
-        event = reference[next_reference] if reset_at is None else min(reference[next_reference],
-                                                                        reset_at)
+        event = edge_times[next_reference] if reset_at is None else min(edge_times[next_reference], reset_at)
+        held = current * tau / c2
 
         # Phase over the segment until the divider fires or the event comes
         crossed = None
         while time < event and crossed is None:
             span = min(step, event - time)
-            ahead = advance(loop_filter, state, current, span)
-            f_start = float(gain(control_voltage(loop_filter, state)))
-            f_end = float(gain(control_voltage(loop_filter, ahead)))
+            decay = step_decay if span == step else math.exp(-span / tau)
+            charge_ahead = charge + current * span
+            across_ahead = held + (across - held) * decay
+            f_start = frequency
+            f_end = frequency_at((charge_ahead + c1 * across_ahead) / total)
             gained = (f_start + f_end) / 2 * span
             if phase + gained >= target:
                 crossed = _time_to_phase(target - phase, f_start, f_end, span)
                 span = crossed
-                ahead = advance(loop_filter, state, current, span)
+                charge_ahead = charge + current * span
+                across_ahead = held + (across - held) * math.exp(-span / tau)
+                f_end = frequency_at((charge_ahead + c1 * across_ahead) / total)
                 gained = target - phase
             time = event if crossed is None and span == event - time else time + span
-            state, phase = ahead, phase + gained
+            charge, across, phase, frequency = charge_ahead, across_ahead, phase + gained, f_end
             trace_time.append(time)
-            trace_vctrl.append(control_voltage(loop_filter, state))
+            trace_vctrl.append((charge + c1 * across) / total)
 
         if crossed is not None:
             divided.append(time)
@@ -293,8 +326,10 @@ def simulate(periods, gain, divide, vctrl, offset=0.0, loop_filter=FILTER, pump=
         else:
             if next_reference < len(kicks):
                 kick = kicks[next_reference]
-                state = FilterState(charge=state.charge + kick, across=state.across + kick / loop_filter.c2)
-            sampled.append(control_voltage(loop_filter, state))
+                charge += kick
+                across += kick / c2
+                frequency = frequency_at((charge + c1 * across) / total)
+            sampled.append((charge + c1 * across) / total)
             cycles.append(phase)
             next_reference += 1
             if not (up and down):
@@ -333,7 +368,10 @@ def locked_vctrl(gain, divide, f_ref=F_REF, low=0.0, high=1.8):
 
 # Sequencer
 
-# Reference cycles of each step, as the sequencer in the logic counts them
+# Reference edges of each step, as the logic counts them (tests/test_sequence.py
+# holds these to an Icarus run of the RTL). rst_n comes out of its synchroniser on
+# the second edge after it rises, between one and two periods later, and we take two.
+RESET_SYNC = 2
 BIAS_WAIT = 50
 PRESET = 25
 TRIALS = 3
@@ -343,7 +381,15 @@ FINAL = 64
 # After the last count, one gap edge judges it, one raises done and one enters
 # the release state, whose edge raises pfd_en and lets div_rst fall.
 RELEASE = 3
+# With the band override, preset falls on the edge that enters the release state,
+# one edge before the release.
+OVERRIDE_RELEASE = 1
+# stby falls on the edge after the one that takes the write clearing standby.
+SLEEP_EXIT = 1
 CLAMP_WAIT = 10
+# lock_ok passes two synchroniser flops and locked is a flop of its own, so locked
+# rises three edges after the comparison that completes the clean run.
+LOCK_FLAG = 3
 BANDS = 8
 # pfd_en rises and div_rst falls this long after the reference edge.
 CLOCK_TO_OUTPUT = 0.3e-9
@@ -364,9 +410,20 @@ class Search:
 
     @property
     def cycles(self):
-        """Reference cycles from rst_n to the edge that raises pfd_en and releases div_rst."""
+        """Reference cycles from the reset's release to the edge that raises pfd_en and releases div_rst."""
         return (BIAS_WAIT + PRESET + len(self.trials) * (GAP + TRIAL) + len(self.finals) * (GAP + FINAL)
                 + RELEASE)
+
+    @property
+    def start_cycles(self):
+        """Reference edges from rst_n rising to the release."""
+        return RESET_SYNC + self.cycles
+
+
+# Reference edges from rst_n rising to the release with the band override, and
+# from the write that clears standby to the release
+OVERRIDE_START = RESET_SYNC + BIAS_WAIT + PRESET + OVERRIDE_RELEASE
+WAKE_START = SLEEP_EXIT + CLAMP_WAIT
 
 
 def band_search(frequencies, divide, latency, f_ref=F_REF):
@@ -416,12 +473,13 @@ class Acquire:
 
 def acquire(gain, divide, vctrl, start_cycles, latency, phase=0.0, loop_filter=FILTER, pump=Pump(),
             f_ref=F_REF, across=0.0, kicks=(), periods=200):
-    """Loop from its release until 20 consecutive edges lie within 100 ps.
+    """Loop from its release until the logic flags lock after 20 consecutive edges within 100 ps.
 
     The release edge comes start_cycles after the sequence starts. div_rst
     falls just after it, so the first divided edge follows N oscillator
     cycles, the dividers' latency and phase of an oscillator cycle later,
     and the PFD, enabled on the same edge, first sees the next reference edge.
+    locked rises LOCK_FLAG edges after the edge that completes the run.
     """
     period = 1 / f_ref
     oscillator = float(gain(vctrl))
@@ -431,8 +489,9 @@ def acquire(gain, divide, vctrl, start_cycles, latency, phase=0.0, loop_filter=F
     found = lock(run.error_time, run.phase_error)
     if found is None or not found.holds:
         raise NoLockError(f"the loop does not hold lock within {periods} periods at N = {divide}",
-                          bound=(start_cycles + 1) * period + float(run.error_time[-1]))
-    return Acquire(lock_time=(start_cycles + 1) * period + found.flag_time, initial_error=offset, run=run)
+                          bound=(start_cycles + 1 + LOCK_FLAG) * period + float(run.error_time[-1]))
+    return Acquire(lock_time=(start_cycles + 1 + LOCK_FLAG) * period + found.flag_time, initial_error=offset,
+                   run=run)
 
 
 # Margin table

@@ -3,7 +3,7 @@ import pytest
 
 from impelo import jitter
 from impelo.edges import MeasurementError
-from impelo.model import FILTER, ICP, KVCO, DIVIDE, F_REF, margin
+from impelo.model import FILTER, ICP, KVCO, DIVIDE, F_REF, margin, sampled_loop_gain
 from impelo.spice import BenchError
 
 CARRIER = 800e6
@@ -64,13 +64,26 @@ def test_shaping_far_above_crossover():
     assert jitter.low_pass(high, LOOP)[0] == pytest.approx(DIVIDE ** 2 * gain ** 2, rel=2.5 * gain)
 
 
-def test_latency_only_turns_the_phase():
+def test_shaping_takes_the_sampled_loop_gain():
     frequency = np.logspace(4, 7, 7)
     delayed = jitter.Loop(**{**LOOP.__dict__, "latency": 2e-9})
-    plain, late = jitter.open_loop(frequency, LOOP), jitter.open_loop(frequency, delayed)
-    assert np.allclose(np.abs(late), np.abs(plain), rtol=1e-12)
-    turn = np.angle(late / plain)
-    assert np.allclose(turn, -2 * np.pi * frequency * 2e-9, atol=1e-12)
+    expected = sampled_loop_gain(frequency, FILTER, ICP, KVCO, DIVIDE, F_REF, latency=2e-9)
+    assert np.allclose(jitter.open_loop(frequency, delayed), expected, rtol=1e-12)
+    # Near crossover the latency turns the phase by about w times itself.
+    turn = np.angle(jitter.open_loop(frequency, delayed) / jitter.open_loop(frequency, LOOP))
+    assert np.all(turn < 0)
+    assert turn[3] == pytest.approx(-2 * np.pi * frequency[3] * 2e-9, rel=0.2)
+
+
+def test_pump_noise_follows_the_reset_width():
+    frequency = np.array([1e6])
+    sources = {"ring_white": np.zeros(1), "ring_flicker": np.zeros(1),
+               "rail_frequency": np.zeros(1), "pump_on": np.array([1e-22])}
+    short = jitter.Loop(**{**LOOP.__dict__, "reset": 150e-12})
+    long = jitter.Loop(**{**LOOP.__dict__, "reset": 300e-12})
+    ratio = (jitter.output_spectra(frequency, long, sources, 27)["pump"]
+             / jitter.output_spectra(frequency, short, sources, 27)["pump"])
+    assert ratio[0] == pytest.approx(2, rel=1e-12)
 
 
 def test_resistor_noise_reaches_vctrl_between_the_corners():

@@ -202,9 +202,11 @@ def test_acquire_without_lock_bounds_the_lock_time_by_its_record():
     curve = model.TabulatedGain(volts=(0.0, 0.45, 1.3, 1.8), hertz=(400e6, 600e6, 900e6, 950e6))
     with pytest.raises(model.NoLockError) as error:
         model.acquire(curve, 12, 1.25, 10, 1.5e-9, periods=20)
-    # 20 periods cannot hold 20 clean edges after slipping cycles.
-    assert error.value.bound > 11 * PERIOD + 18 * PERIOD
-    assert error.value.bound < 11 * PERIOD + 21 * PERIOD
+    # 20 periods cannot hold 20 clean edges after slipping cycles. The bound
+    # counts the logic's flag delay, as a lock would.
+    flag = (11 + model.LOCK_FLAG) * PERIOD
+    assert error.value.bound > flag + 18 * PERIOD
+    assert error.value.bound < flag + 21 * PERIOD
     locked = model.acquire(curve, 12, 1.25, 10, 1.5e-9, periods=600)
     assert locked.lock_time > error.value.bound
 
