@@ -11,7 +11,7 @@ from impelo.closedloop import (F_REF, FIXTURE, PERIOD, REF_DELAY, bits, level, p
                                ring_start, steps)
 from impelo.spice import CIRCUITS, bench, BenchError, Corner, deck, figure, run_together, table
 from impelo.splitloop import (balanced_phase_error, both_high_widths, divider_latency, expected_edges, fit_filter,
-                              period_charges, worst_relative_error)
+                              period_charges, settled_phase_error, settling_charge, worst_relative_error)
 
 N_START = 16
 N_STEP = 17
@@ -23,9 +23,17 @@ RELEASE_CYCLE = 1
 # Reference cycles after the first divided edge. At tt the loop locks 37
 # cycles after the phase step and relocks 76 after the divide step, and at
 # ss_hot, with 0.55 of tt's loop gain, the settling alone takes about 45 and 100.
+# The runs last at least this long, which the model rows compare over.
 PHASE_CYCLES = 55
 STEP_EDGE = 6
 DIVIDE_CYCLES = 115
+# From there on each run checks its last edges once a period and stops where
+# the mean error and the balance of the last 20 periods agree within
+# SETTLED_AGREEMENT, which takes until about 90 and 140 cycles at tt and 110
+# and 170 at ss_hot. A run that has not agreed by its limit fails the bench.
+SETTLED_AGREEMENT = 3e-12
+PHASE_LIMIT = 160
+DIVIDE_LIMIT = 250
 # The settling runs keep their phase errors to 2 ps of a 25 ps step at this
 # step and the corner's reltol. 400 ps moves them by up to 9 ps, and reltol
 # 1e-3 by up to 40 ps.
@@ -168,12 +176,85 @@ cwire_div div vss {DIV_WIRE}
 """, start
 
 
-def settling_deck(corner, loop_text, curve, name, release, stop, latency, step_edge=None):
+def settled_transient(earliest, stop, charge_limit, loop_filter, vdd, vctrl="vctrl", c1_net="c1_top"):
+    """A transient that stops once its last 20 periods are locked and their net charge is within the limit.
+
+    From LOCK_COUNT + 1 periods before the earliest stop it pauses half a
+    period after each reference edge and counts the edge pairs within the
+    lock window in a row, as the lock bench does. From the earliest stop on,
+    with more than LOCK_COUNT of them, it takes C1 and C2's charge between
+    the quiet points before the last reference edge and LOCK_COUNT periods
+    earlier, which is the net charge of the periods settled_phase_error
+    averages, and stops once that is within the limit. Otherwise it runs to
+    stop, and the bench reads the last period from the record. The checks fall
+    on the grid of the earliest stop, which should be half a period after a
+    reference edge, as stop should be.
+    """
+    count = edges.LOCK_COUNT
+    threshold = f"{vdd / 2:.4f}"
+    # A failed measure keeps its old value inside a loop, so each is cleared
+    # first. The pauses keep to a fixed grid, because each pause lands up to a
+    # step past its check.
+    return f"""let check = {earliest - (count + 1) * PERIOD:.6e}
+stop when time > $&check
+tran 10p {stop:.4e} 0 {MAXIMUM_STEP:.3e}
+let clean = 0
+let settled = 0
+while settled < 1
+  let now = time[length(time) - 1]
+  let tref = 0
+  let tdiv = 0
+  meas tran tref when v(ref)={threshold} rise=last
+  meas tran tdiv when v(div)={threshold} rise=last
+  delete all
+  if abs(tdiv - tref) <= {edges.LOCK_WINDOW:.4e}
+    let clean = clean + 1
+  else
+    let clean = 0
+  end
+  if clean > {count}
+    if now > {earliest - PERIOD / 2:.6e}
+      let late = tref - {QUIET:.4e}
+      let early = late - {count * PERIOD:.6e}
+      let vctrl_late = 0
+      let vctrl_early = 0
+      let c1_late = 0
+      let c1_early = 0
+      meas tran vctrl_late find v({vctrl}) at=$&late
+      meas tran vctrl_early find v({vctrl}) at=$&early
+      meas tran c1_late find v({c1_net}) at=$&late
+      meas tran c1_early find v({c1_net}) at=$&early
+      let charge = {loop_filter.c1:.6e} * (c1_late - c1_early) + {loop_filter.c2:.6e} * (vctrl_late - vctrl_early)
+      if abs(charge) <= {charge_limit:.6e}
+        let settled = 1
+      end
+    end
+  end
+  if settled < 1
+    let check = check + {PERIOD:.6e}
+    if check < {stop - PERIOD / 2:.6e}
+      stop when time > $&check
+      resume
+    else
+      resume
+      break
+    end
+  end
+end"""
+
+
+def settling_deck(corner, loop_text, curve, name, release, stop, latency, step_edge=None, settle=None):
+    """One settling run, which with settle (earliest stop, charge limit, filter) stops once it has settled."""
     vdd = corner.vdd
     vctrl_start = curve.vctrl_for(N_START * F_REF)
     pfd_release = reference_edge(RELEASE_CYCLE) + CLOCK_TO_OUTPUT
     parts, start = behavioural(curve, vdd, release, latency, step_edge)
     vectors = " ".join(f"v({name})" for name in SETTLING_VECTORS)
+    if settle is None:
+        transient = f"tran 10p {stop:.4e} 0 {MAXIMUM_STEP:.3e}"
+    else:
+        earliest, charge_limit, loop_filter = settle
+        transient = settled_transient(earliest, stop, charge_limit, loop_filter, vdd)
     body = FIXTURE + f"""
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -186,7 +267,7 @@ vss vss 0 0
 .control
 set num_threads=1
 option klu
-tran 10p {stop:.4e} 0 {MAXIMUM_STEP:.3e}
+{transient}
 wrdata {name}.dat {vectors}
 .endc
 """
@@ -362,11 +443,23 @@ class Transient:
         reference_edges = self.reference_edges[self.reference_edges > first_reference - PERIOD / 2]
         self.errors = edges.phase_errors(reference_edges, self.divided_edges)
 
+    def charges(self, loop_filter):
+        return period_charges(self.time, self.wave["vctrl"], self.wave["c1"], self.errors.time - QUIET,
+                              loop_filter)
+
     def balance(self, loop_filter, icp):
-        """Phase error at which the last periods' net charge would be zero, locked or not."""
-        charges = period_charges(self.time, self.wave["vctrl"], self.wave["c1"], self.errors.time - QUIET,
-                                 loop_filter)
-        return balanced_phase_error(self.errors.error[:-1], charges, icp, edges.LOCK_COUNT)
+        """Phase error at which the 20 periods before the last edge would have no net charge, locked or not."""
+        return balanced_phase_error(self.errors.error[:-1], self.charges(loop_filter), icp, edges.LOCK_COUNT)
+
+    def tail_mean(self):
+        """Mean error of the same 20 periods, locked or not."""
+        if self.errors.error.size < edges.LOCK_COUNT + 1:
+            raise BenchError(f"only {self.errors.error.size} edges in the run")
+        return float(np.mean(self.errors.error[-edges.LOCK_COUNT - 1:-1]))
+
+    def settled(self, loop_filter, icp):
+        return settled_phase_error(self.errors.error, self.charges(loop_filter), icp, edges.LOCK_COUNT,
+                                   SETTLED_AGREEMENT, edges.LOCK_WINDOW)
 
     def tail(self):
         return self.time >= self.errors.time[-edges.LOCK_COUNT - 1]
@@ -407,23 +500,34 @@ def measure_blocks(corner, loop_text, curve):
     figure("divider_latency_ns", latency * 1e9)
     figure("oscillator_preset_mhz", 1e-6 / period, 2)
 
-    log = (pump_folder / "pump.log").read_text()
+    pump = read_pump(pump_folder, 2)
+    loop_filter = read_filter(filter_folder)
+    return latency, pump, loop_filter
+
+
+def read_pump(folder, levels):
+    """Up and down currents of a pump deck's run, averaged over its levels, printed."""
+    log = (folder / "pump.log").read_text()
     currents = {}
-    for name in ("iup0", "idn0", "iup1", "idn1"):
+    for name in [f"{direction}{k}" for direction in ("iup", "idn") for k in range(levels)]:
         found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
         if not found:
             raise BenchError(f"the pump deck gave no {name}")
         currents[name] = float(found[-1])
-    up = float(np.mean([currents["iup0"], currents["iup1"]]))
-    down = -float(np.mean([currents["idn0"], currents["idn1"]]))
+    up = float(np.mean([currents[f"iup{k}"] for k in range(levels)]))
+    down = -float(np.mean([currents[f"idn{k}"] for k in range(levels)]))
     if not (up > 0 and down > 0):
         raise BenchError(f"the pump gives {up:.3g} A up and {down:.3g} A down")
     figure("icp_up_ua", up * 1e6)
     figure("icp_down_ua", down * 1e6)
+    return model.Pump(up=up, down=down)
 
+
+def read_filter(folder):
+    """R, C1 and C2 fitted from a filter deck's run with ref low and high, averaged, printed."""
     fits = []
     for state in ("low", "high"):
-        data = table(filter_folder / f"filter_{state}.dat", 6)
+        data = table(folder / f"filter_{state}.dat", 6)
         fit = fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
         if fit.residual > FILTER_RESIDUAL:
             raise BenchError(f"the filter fit with ref {state} misses by {fit.residual:.1%}")
@@ -434,7 +538,7 @@ def measure_blocks(corner, loop_text, curve):
     figure("filter_r_kohm", loop_filter.r / 1e3)
     figure("filter_c1_pf", loop_filter.c1 * 1e12)
     figure("filter_c2_pf", loop_filter.c2 * 1e12)
-    return latency, model.Pump(up=up, down=down), loop_filter
+    return loop_filter
 
 
 def check_behavioural(corner, curve, latency):
@@ -513,12 +617,19 @@ def main():
     pfd_release = first_reference + CLOCK_TO_OUTPUT
     phase_release = first_reference + ref_delay + PHASE_ERROR - latency
     divide_release = first_reference + ref_delay - latency
-    phase_stop = second_reference + (PHASE_CYCLES + 0.5) * PERIOD
-    divide_stop = second_reference + (DIVIDE_CYCLES + 0.5) * PERIOD
+    icp = (pump.up + pump.down) / 2
+    charge_limit = settling_charge(SETTLED_AGREEMENT, edges.LOCK_COUNT, icp)
+    phase_shortest = second_reference + (PHASE_CYCLES + 0.5) * PERIOD
+    divide_shortest = second_reference + (DIVIDE_CYCLES + 0.5) * PERIOD
+    phase_settle = (phase_shortest, charge_limit, loop_filter)
+    divide_settle = (divide_shortest, charge_limit, loop_filter)
+    phase_stop = second_reference + (PHASE_LIMIT + 0.5) * PERIOD
+    divide_stop = second_reference + (DIVIDE_LIMIT + 0.5) * PERIOD
     phase_folder, divide_folder = run_together(corner, [
-        ("phase", settling_deck(corner, loop_text, curve, "phase", phase_release, phase_stop, line_delay)),
+        ("phase", settling_deck(corner, loop_text, curve, "phase", phase_release, phase_stop, line_delay,
+                                settle=phase_settle)),
         ("divide", settling_deck(corner, loop_text, curve, "divide", divide_release, divide_stop, line_delay,
-                                 STEP_EDGE)),
+                                 STEP_EDGE, settle=divide_settle)),
     ])
     stage("runs")
     names = ("ref", "div", "vctrl", "c1", "lock_ok", "up", "dn")
@@ -540,24 +651,24 @@ def main():
     if found is not None:
         figure("relock_after_step_us", (found.flag_time - step_time) * 1e6)
 
-    # Static phase error and spur over each locked tail. The tail still holds
-    # slow settling, so the error comes from the charge balance, not the mean.
+    # Static phase error and spur over each run's last 20 periods, which must
+    # be locked and settled, so that their mean and balance agree.
     tails = []
     for name, record in (("n16", phase), ("n17", divide)):
-        balanced = record.balance(loop_filter, (pump.up + pump.down) / 2)
         tail = record.tail()
         level_v = float(np.mean(record.wave["vctrl"][tail]))
         tone = spur.reference_spur(record.time[tail], record.wave["vctrl"][tail], F_REF, curve.gain_at(level_v))
-        figure(f"phase_error_{name}_balance_ps", balanced * 1e12, 2)
+        figure(f"settled_{name}_cycles", record.errors.error.size - 1, 0)
+        figure(f"phase_error_{name}_balance_ps", record.balance(loop_filter, icp) * 1e12, 2)
+        figure(f"phase_error_{name}_tail_mean_ps", record.tail_mean() * 1e12, 2)
         figure(f"spur_{name}_dbc", tone.reference_dbc, 1)
         figure(f"vctrl_locked_{name}_v", level_v)
         try:
-            mean = edges.static_phase_error(record.errors.error, edges.LOCK_COUNT)
+            settled = record.settled(loop_filter, icp)
         except edges.MeasurementError as error:
-            print(f"{name} tail not locked: {error}", file=sys.stderr)
+            print(f"{name} run not settled: {error}", file=sys.stderr)
             continue
-        figure(f"phase_error_{name}_tail_mean_ps", mean * 1e12, 2)
-        tails.append((balanced, tone.reference_dbc))
+        tails.append((settled.balance, tone.reference_dbc))
     if len(tails) == 2:
         figure("phase_error_ps", max(abs(balanced) for balanced, _ in tails) * 1e12, 2)
         figure("spur_dbc", max(tone for _, tone in tails), 1)
@@ -568,7 +679,8 @@ def main():
     in_reset = [record.wave["lock_ok"][record.time < pfd_release] for record in (phase, divide)]
     figure("lock_ok_in_reset_v", max(float(np.max(values)) for values in in_reset))
 
-    # Model against the settling runs, with the PFD's reset overlap from the phase run's tail
+    # Model against the settling runs, with the PFD's reset overlap from the
+    # phase run's tail. The comparison keeps to each run's shortest length.
     tail = phase.tail()
     widths = both_high_widths(phase.time[tail], phase.wave["up"][tail], phase.wave["dn"][tail], vdd / 2)
     figure("reset_ps", float(np.mean(widths)) * 1e12, 1)
@@ -578,7 +690,7 @@ def main():
     try:
         run = model.simulate(PHASE_CYCLES, gain, N_START, v_start, offset=phase.errors.error[0],
                              loop_filter=loop_filter, pump=pump)
-        count = min(run.phase_error.size, phase.errors.error.size)
+        count = min(run.phase_error.size, np.count_nonzero(phase.divided_edges < phase_shortest))
         transistor = phase_response(phase.errors.time[:count], phase.errors.error[:count])
         predicted = phase_response(run.error_time[:count], run.phase_error[:count])
         step_figures("phase_step", transistor)
@@ -589,7 +701,7 @@ def main():
     try:
         run = model.simulate(DIVIDE_CYCLES, gain, lambda cycle: N_START if cycle < STEP_EDGE else N_STEP,
                              v_start, offset=divide.errors.error[0], loop_filter=loop_filter, pump=pump)
-        count = min(run.divided_edges.size, divide.divided_edges.size)
+        count = min(run.divided_edges.size, np.count_nonzero(divide.divided_edges < divide_shortest))
         transistor = divide_response(divide.divided_edges[:count], STEP_EDGE)
         predicted = divide_response(run.divided_edges[:count], STEP_EDGE)
         step_figures("divide_step", transistor)
@@ -602,6 +714,10 @@ def main():
         overshoot, _ = worst_relative_error((m.overshoot, t.overshoot) for m, t in compared)
         figure("settle_error_pct", settle * 100, 1)
         figure("overshoot_error_pct", overshoot * 100, 1)
+    # The bench fails once every other figure is out.
+    if len(tails) != 2:
+        raise BenchError(f"{2 - len(tails)} settling runs did not settle within their limits of "
+                         f"{PHASE_LIMIT} and {DIVIDE_LIMIT} cycles")
 
 
 if __name__ == "__main__":

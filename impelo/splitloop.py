@@ -209,3 +209,39 @@ def balanced_phase_error(errors, charges, icp, count, window=None):
     if window is not None and np.any(np.abs(errors[-count:]) > window):
         raise MeasurementError("the loop is not locked over the averaged periods")
     return float(np.mean(errors[-count:] - charges[-count:] / icp))
+
+
+@dataclass
+class SettledError:
+    mean: float  # mean error of the averaged periods
+    balance: float  # the error at which their net charge would be zero
+
+
+def settled_phase_error(errors, charges, icp, count, tolerance, window):
+    """Mean and balance of the count periods before the last edge, which must agree within tolerance.
+
+    charges[k] is the net charge of period k, so the last edge has none and
+    is left out of both figures. It must still be within the window, as must
+    every averaged period. The two figures differ by the net charge of the
+    averaged periods over count Icp, so they agree only once the filter's
+    voltages have stopped moving, which is the settled static phase error.
+    """
+    errors = checked_series(errors, "phase errors", minimum=1)
+    if errors.size < count + 1:
+        raise MeasurementError(f"cannot average {count} periods before the last of {errors.size} edges")
+    if np.any(np.abs(errors[-count - 1:]) > window):
+        raise MeasurementError(f"the loop is not locked over the last {count + 1} edges")
+    balance = balanced_phase_error(errors[:-1], charges, icp, count, window)
+    mean = float(np.mean(errors[-count - 1:-1]))
+    if not abs(mean - balance) <= tolerance:
+        raise MeasurementError(f"the mean {mean * 1e12:.2f} ps and the balance {balance * 1e12:.2f} ps of the "
+                               f"last {count} periods differ by more than {tolerance * 1e12:.1f} ps, so the "
+                               "error has not settled")
+    return SettledError(mean=mean, balance=balance)
+
+
+def settling_charge(tolerance, count, icp):
+    """Largest net charge of count periods at which their mean error and balance agree within tolerance."""
+    if not (np.isfinite(icp) and icp > 0 and tolerance > 0 and count >= 1):
+        raise MeasurementError("the tolerance, count and pump current must be positive")
+    return tolerance * count * icp

@@ -5,7 +5,7 @@ from impelo.edges import MeasurementError
 from impelo.model import Filter
 from impelo.splitloop import (balanced_phase_error, both_high_widths, divider_latency,
                               expected_edges, extrapolated, fit_filter, period_charges, relative_error,
-                              worst_relative_error)
+                              settled_phase_error, settling_charge, worst_relative_error)
 
 VOLTS = np.array([0.5, 1.0, 1.5])
 HERTZ = np.array([700e6, 800e6, 1000e6])
@@ -251,3 +251,60 @@ def test_balanced_phase_error_refuses_mismatched_inputs():
 def test_balanced_phase_error_without_a_window_reads_an_unlocked_tail():
     errors, charges = settling_tail(static=-140e-12)
     assert balanced_phase_error(errors, charges, 50e-6, 20) == pytest.approx(-140e-12, abs=1e-18)
+
+
+def tail_with_charges(static=-5e-12, start=60e-12, decay=0.9, count=60, icp=50e-6):
+    """Errors settling on the static error, and each period's charge of one edge fewer."""
+    errors = static + start * decay ** np.arange(count)
+    return errors, icp * (errors[:-1] - static)
+
+
+def test_settled_phase_error_reads_a_settled_tail():
+    errors, charges = tail_with_charges()
+    settled = settled_phase_error(errors, charges, 50e-6, 20, 3e-12, 100e-12)
+    assert settled.balance == pytest.approx(-5e-12, abs=1e-18)
+    assert settled.mean == pytest.approx(np.mean(errors[-21:-1]))
+    assert abs(settled.mean - settled.balance) <= 3e-12
+
+
+def test_settled_phase_error_fails_while_the_tail_still_settles():
+    errors, charges = tail_with_charges(count=30)
+    assert balanced_phase_error(errors[:-1], charges, 50e-6, 20, 100e-12) == pytest.approx(-5e-12, abs=1e-18)
+    with pytest.raises(MeasurementError, match="not settled"):
+        settled_phase_error(errors, charges, 50e-6, 20, 3e-12, 100e-12)
+
+
+def test_settled_phase_error_leaves_out_the_last_edge():
+    errors, charges = tail_with_charges()
+    errors[-1] = 90e-12
+    settled = settled_phase_error(errors, charges, 50e-6, 20, 3e-12, 100e-12)
+    assert settled.mean == pytest.approx(np.mean(errors[-21:-1]))
+
+
+def test_settled_phase_error_refuses_an_unlocked_last_edge():
+    errors, charges = tail_with_charges()
+    errors[-1] = 150e-12
+    with pytest.raises(MeasurementError, match="not locked"):
+        settled_phase_error(errors, charges, 50e-6, 20, 3e-12, 100e-12)
+
+
+def test_settled_phase_error_needs_a_period_beyond_the_count():
+    errors, charges = tail_with_charges(count=20)
+    with pytest.raises(MeasurementError):
+        settled_phase_error(errors, charges, 50e-6, 20, 3e-12, 100e-12)
+
+
+def test_agreement_is_the_net_charge_over_count_icp():
+    errors, _ = tail_with_charges()
+    charges = np.zeros(errors.size - 1)
+    charges[-20:] = settling_charge(3e-12, 20, 50e-6) * 0.99 / 20
+    settled = settled_phase_error(errors, charges, 50e-6, 20, 3e-12, 100e-12)
+    assert settled.mean - settled.balance == pytest.approx(2.97e-12, rel=1e-9)
+    charges[-20:] *= 1.02
+    with pytest.raises(MeasurementError):
+        settled_phase_error(errors, charges, 50e-6, 20, 3e-12, 100e-12)
+
+
+def test_settling_charge_refuses_a_zero_current():
+    with pytest.raises(MeasurementError):
+        settling_charge(3e-12, 20, 0.0)
