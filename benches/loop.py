@@ -179,55 +179,72 @@ cwire_div div vss {DIV_WIRE}
 def settled_transient(earliest, stop, charge_limit, loop_filter, vdd, vctrl="vctrl", c1_net="c1_top"):
     """A transient that stops once its last 20 periods are locked and their net charge is within the limit.
 
-    From LOCK_COUNT + 1 periods before the earliest stop it pauses half a
-    period after each reference edge and counts the edge pairs within the
-    lock window in a row, as the lock bench does. From the earliest stop on,
-    with more than LOCK_COUNT of them, it takes C1 and C2's charge between
-    the quiet points before the last reference edge and LOCK_COUNT periods
+    From the earliest stop on it pauses half a period after each reference
+    edge. It counts the edge pairs within the lock window in a row, at the
+    first pause back over the last LOCK_COUNT + 1 pairs and then one a pause.
+    With more than LOCK_COUNT of them it takes C1 and C2's charge between the
+    quiet points before the last reference edge and LOCK_COUNT periods
     earlier, which is the net charge of the periods settled_phase_error
     averages, and stops once that is within the limit. Otherwise it runs to
-    stop, and the bench reads the last period from the record. The checks fall
-    on the grid of the earliest stop, which should be half a period after a
-    reference edge, as stop should be.
+    stop, and the bench reads the last period from the record. The pauses
+    fall on the grid of the earliest stop, which should be half a period
+    after a reference edge, as stop should be.
     """
     count = edges.LOCK_COUNT
     threshold = f"{vdd / 2:.4f}"
-    # A failed measure keeps its old value inside a loop, so each is cleared
-    # first. The pauses keep to a fixed grid, because each pause lands up to a
-    # step past its check.
-    return f"""let check = {earliest - (count + 1) * PERIOD:.6e}
+    # A pause moves the later time steps a little, so none comes before the
+    # earliest stop and the record up to it is the same as a run that stops
+    # there. A failed measure keeps its old value inside a loop, so each is
+    # cleared first. The pauses keep to a fixed grid, because each lands up
+    # to a step past its check.
+    return f"""let check = {earliest:.6e}
 stop when time > $&check
 tran 10p {stop:.4e} 0 {MAXIMUM_STEP:.3e}
-let clean = 0
+let clean = -1
 let settled = 0
 while settled < 1
-  let now = time[length(time) - 1]
   let tref = 0
   let tdiv = 0
   meas tran tref when v(ref)={threshold} rise=last
   meas tran tdiv when v(div)={threshold} rise=last
   delete all
-  if abs(tdiv - tref) <= {edges.LOCK_WINDOW:.4e}
-    let clean = clean + 1
-  else
+  if clean < 0
     let clean = 0
+    let back = 0
+    while back < {count + 1}
+      let from = tref - back * {PERIOD:.6e} - {PERIOD / 2:.6e}
+      let rise_ref = 0
+      let rise_div = 0
+      meas tran rise_ref when v(ref)={threshold} rise=1 td=$&from
+      meas tran rise_div when v(div)={threshold} rise=1 td=$&from
+      if abs(rise_div - rise_ref) <= {edges.LOCK_WINDOW:.4e}
+        let clean = clean + 1
+        let back = back + 1
+      else
+        let back = {count + 1}
+      end
+    end
+  else
+    if abs(tdiv - tref) <= {edges.LOCK_WINDOW:.4e}
+      let clean = clean + 1
+    else
+      let clean = 0
+    end
   end
   if clean > {count}
-    if now > {earliest - PERIOD / 2:.6e}
-      let late = tref - {QUIET:.4e}
-      let early = late - {count * PERIOD:.6e}
-      let vctrl_late = 0
-      let vctrl_early = 0
-      let c1_late = 0
-      let c1_early = 0
-      meas tran vctrl_late find v({vctrl}) at=$&late
-      meas tran vctrl_early find v({vctrl}) at=$&early
-      meas tran c1_late find v({c1_net}) at=$&late
-      meas tran c1_early find v({c1_net}) at=$&early
-      let charge = {loop_filter.c1:.6e} * (c1_late - c1_early) + {loop_filter.c2:.6e} * (vctrl_late - vctrl_early)
-      if abs(charge) <= {charge_limit:.6e}
-        let settled = 1
-      end
+    let late = tref - {QUIET:.4e}
+    let early = late - {count * PERIOD:.6e}
+    let vctrl_late = 0
+    let vctrl_early = 0
+    let c1_late = 0
+    let c1_early = 0
+    meas tran vctrl_late find v({vctrl}) at=$&late
+    meas tran vctrl_early find v({vctrl}) at=$&early
+    meas tran c1_late find v({c1_net}) at=$&late
+    meas tran c1_early find v({c1_net}) at=$&early
+    let charge = {loop_filter.c1:.6e} * (c1_late - c1_early) + {loop_filter.c2:.6e} * (vctrl_late - vctrl_early)
+    if abs(charge) <= {charge_limit:.6e}
+      let settled = 1
     end
   end
   if settled < 1
