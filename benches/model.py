@@ -613,7 +613,10 @@ def main():
             for phase in COLD_PHASES:
                 started = model.acquire(gain, divide, v_preset, search.start_cycles, latency, phase=phase,
                                         loop_filter=loop_filter, pump=pump, periods=ACQUIRE_PERIODS)
-                cold.append((started.lock_time, divide, phase, search.code, search.cal_fail, search.cycles))
+                # the logic retries a start the acquire timer ends, and then raises cal_fail
+                acquiring = started.lock_time * model.F_REF - search.start_cycles
+                cold.append((started.lock_time, divide, phase, search.code, acquiring > model.ACQUIRE_TIMER,
+                             search.cycles))
 
             def relock(phase, gain=gain, divide=divide, pump=pump):
                 # A relock still unlocked at the end of the record gives the
@@ -654,7 +657,7 @@ def main():
         "pump_standby_a": standby_current, "wake_offsets_v": offsets, "wake_kick_v": kick,
         "band_n16": band, "vctrl_n16_v": v_centre,
         "search": {str(divide): {"code": search.code, "cycles": search.cycles, "start_cycles": search.start_cycles,
-                                 "cal_fail": search.cal_fail}
+                                 "end_code": search.end_code}
                    for divide, search in searches.items()},
         "icp_levels": {"volts": icp_volts.tolist(), "icp_a": icp_levels.tolist()},
         "bands": [{"code": code, "volts": curve.volts.tolist(), "hertz": curve.hertz.tolist(), "lag_s": curve.lag}

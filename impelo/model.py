@@ -390,6 +390,9 @@ CLAMP_WAIT = 10
 # lock_ok passes two synchroniser flops and locked is a flop of its own, so locked
 # rises three edges after the comparison that completes the clean run.
 LOCK_FLAG = 3
+# A start still unlocked this many edges after pfd_en rises is tried once more,
+# and cal_fail rises when the retry's timer runs out too.
+ACQUIRE_TIMER = 256
 BANDS = 8
 # pfd_en rises and div_rst falls this long after the reference edge.
 CLOCK_TO_OUTPUT = 0.3e-9
@@ -406,7 +409,7 @@ class Search:
     code: int
     trials: list  # (code, count) over 32 cycles
     finals: list  # (code, count) over 64 cycles
-    cal_fail: bool
+    end_code: bool  # ended at an end code still on the wrong side, with no neighbour counted
 
     @property
     def cycles(self):
@@ -433,7 +436,7 @@ def band_search(frequencies, divide, latency, f_ref=F_REF):
     bit staying set while the count says too fast. The code found is counted
     over 64 cycles, then its neighbour on the side that count points to, and
     the count nearer 64 wins, the lower code on a tie. A found code already
-    fast at 7 or slow at 0 ends the search there with cal_fail.
+    fast at 7 or slow at 0 ends the search there, with no neighbour counted.
     """
     if len(frequencies) != BANDS:
         raise ValueError(f"the search needs {BANDS} band frequencies")
@@ -447,13 +450,13 @@ def band_search(frequencies, divide, latency, f_ref=F_REF):
     count = divided_count(frequencies[found], divide, FINAL, latency, f_ref)
     finals = [(found, count)]
     if count == FINAL:
-        return Search(code=found, trials=trials, finals=finals, cal_fail=False)
+        return Search(code=found, trials=trials, finals=finals, end_code=False)
     neighbour = found + 1 if count > FINAL else found - 1
     if not 0 <= neighbour < BANDS:
-        return Search(code=found, trials=trials, finals=finals, cal_fail=True)
+        return Search(code=found, trials=trials, finals=finals, end_code=True)
     finals.append((neighbour, divided_count(frequencies[neighbour], divide, FINAL, latency, f_ref)))
     kept, _ = min(finals, key=lambda item: (abs(item[1] - FINAL), item[0]))
-    return Search(code=kept, trials=trials, finals=finals, cal_fail=False)
+    return Search(code=kept, trials=trials, finals=finals, end_code=False)
 
 
 class NoLockError(ValueError):

@@ -230,7 +230,7 @@ def test_search_keeps_the_band_nearest_the_target():
         target = divide * model.F_REF
         nearest = min(range(8), key=lambda code: abs(BAND_FREQUENCIES[code] - target))
         assert abs(search.code - nearest) <= 1
-        assert not search.cal_fail
+        assert not search.end_code
         assert [code for code, _ in search.trials][0] == 4
         assert len(search.finals) == 2
 
@@ -245,13 +245,13 @@ def test_search_takes_the_trials_from_the_top_bit():
     assert search.cycles == 50 + 25 + 3 * 34 + 2 * 66 + 3
 
 
-def test_search_fails_when_no_band_is_slow_enough():
+def test_search_ends_at_an_end_code_when_no_band_is_slow_enough():
     search = model.band_search(BAND_FREQUENCIES, 11, latency=0.0)
     assert search.code == 7
-    assert search.cal_fail
+    assert search.end_code
     assert len(search.finals) == 1
     fast = [1500e6 / 1.08 ** code for code in range(8)]
-    assert model.band_search(fast, 12, latency=0.0).cal_fail
+    assert model.band_search(fast, 12, latency=0.0).end_code
     slow = [500e6 / 1.08 ** code for code in range(8)]
     search = model.band_search(slow, 18, latency=0.0)
-    assert search.code == 0 and search.cal_fail
+    assert search.code == 0 and search.end_code

@@ -52,7 +52,9 @@ def test_band_search_at_every_ratio(sequence):
     for row in sequence["searches"]:
         divide = int(row["divide"])
         search = model.band_search([mhz * 1e6 * row["scale"] for mhz in sequence["bands"]], divide, latency)
-        assert (search.code, search.cal_fail) == (row["band"], bool(row["cal_fail"])), row
+        assert search.code == row["band"], row
+        # cal_fail comes only from the acquire timer, never from the search
+        assert row["cal_fail"] == 0, row
         assert row["reset_to_preset"] == model.RESET_SYNC + model.BIAS_WAIT, row
         assert row["reset_to_release"] == search.start_cycles, row
 

@@ -41,7 +41,7 @@ Phase margin and bandwidth come from the exact sampled loop gain (finding 10 of 
 | droop_mv, droop_c1_mv, droop_vref_mv | change of vctrl, C1 and vref over the standby |
 | replica_settled, replica_settle_ns | 1 when op-amp B's vbn comes back within 2 mV of its running level after the wake, and the time it takes. A vbn still off at the end of the wake run prints 0 and no time |
 | wake_charge_fc | charge the wake puts on the filter beyond the running pump's own |
-| cal_fail | 1 where the search ends at an end code still on the wrong side, which a lock clears |
+| cal_fail | 1 where a cold start stays unlocked past the logic's acquire timer of 256 cycles, which the logic follows with a retry and then cal_fail |
 | *_cpu_s | CPU seconds of each stage and of the whole bench |
 
 The bench also writes model_parameters.json in its run folder with every parameter it measured.
@@ -67,7 +67,7 @@ From the model bench in the clean-clone CI run of commit 8359990 (`signoff run s
 | wake_charge_fc | -38.43 | 40.62 | 15.67 | |
 | cal_fail | 0 | 0 | 1 | |
 
-cal_fail at ff_cold marks a search that ended at band 7 still fast at the preset level. That band still reaches the target lower on its curve, and the model locks in it.
+At ff_cold the search ends at band 7 still fast at the preset level for N = 12 to 14. That band still reaches the target lower on its curve, and the model locks in it within the acquire timer, so the logic raises no cal_fail there. The table's cal_fail figures come from the run it names, when cal_fail still marked a search that ended at an end code.
 
 The phase margin is taken over every band that reaches each N, each at its lock level, so it includes bands the search would not keep. In the CI run of commit 9f6f338, before the ring's bank keepers, the worst was 45.9 degrees in band 4 at N = 16 at ff_cold. We have not traced how the keepers moved it.
 
