@@ -669,7 +669,8 @@ def main():
         figure("relock_after_step_us", (found.flag_time - step_time) * 1e6)
 
     # Static phase error and spur over each run's last 20 periods, which must
-    # be locked and settled, so that their mean and balance agree.
+    # be locked and settled, so that their mean and balance agree. Either may
+    # lie nearer the settled error, so the larger of the two is read.
     tails = []
     for name, record in (("n16", phase), ("n17", divide)):
         tail = record.tail()
@@ -685,9 +686,9 @@ def main():
         except edges.MeasurementError as error:
             print(f"{name} run not settled: {error}", file=sys.stderr)
             continue
-        tails.append((settled.balance, tone.reference_dbc))
+        tails.append((max(abs(settled.mean), abs(settled.balance)), tone.reference_dbc))
     if len(tails) == 2:
-        figure("phase_error_ps", max(abs(balanced) for balanced, _ in tails) * 1e12, 2)
+        figure("phase_error_ps", max(error for error, _ in tails) * 1e12, 2)
         figure("spur_dbc", max(tone for _, tone in tails), 1)
 
     figure("phase_locked", int(phase_locked), 0)
