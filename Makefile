@@ -8,7 +8,7 @@ export PYTHONPATH := $(abspath .)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables lock relock logic crossings check test signoff clean
+.PHONY: all venv tables lock lock-long relock logic crossings check test signoff clean
 
 all: venv
 
@@ -29,6 +29,13 @@ lock: venv
 	signoff sim signoff/impelo.toml lock --corner tt
 	$(PY) benches/lock_plot.py $(LOCK_RUN) build/lock/lock.png
 	@echo "plot: build/lock/lock.png"
+
+# The lock bench's deck at typical run on for 6 us, once and outside CI, for
+# the settled phase error beside the lock bench's tracking figures
+lock-long: venv
+	signoff sim signoff/impelo.toml lock --corner tt
+	$(PY) benches/lock_long.py
+	@echo "figures: build/lock_long/lock_long.txt"
 
 # Whole transistor relock after a long standby beside the model, once and outside CI
 RELOCK_CORNERS ?= tt ss_hot

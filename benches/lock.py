@@ -2,10 +2,11 @@
 
 import numpy as np
 
+from benches.loop import QUIET, filter_deck, pump_deck, read_filter, read_pump, split_loop
 from impelo import edges
 from impelo.closedloop import F_REF, PERIOD, REF_DELAY, pll_deck, preset_point
-from impelo.spice import bench, BenchError, Corner, figure, run, table
-from impelo.splitloop import divider_latency
+from impelo.spice import bench, BenchError, Corner, figure, run, run_together, table
+from impelo.splitloop import balanced_phase_error, divider_latency, period_charges
 
 DIVIDE = 16
 PHASE_ERROR = 1e-9
@@ -32,6 +33,9 @@ AFTER_MARGIN = 2
 # At tt, reltol 1e-3 takes 28 CPU minutes for 1.73 us where 1e-4 takes 63, and
 # the two runs end 2 ps apart in tracking error (-37 and -39 ps).
 RELTOL = 1e-3
+
+# The lock run's vectors. C1's top and vctrl give each period's net charge.
+VECTORS = ("v(ref)", "v(div)", "v(xpll.vctrl)", "v(lock_ok)", "i(vdd)", "v(xpll.c1_top)")
 
 # pfd_en rises just after a reference edge, so the PFD first sees the next
 # one; div_rst falls early enough that the divided edge lags it by about 1 ns
@@ -95,6 +99,29 @@ def release_shift(corner, band, vctrl_start):
     return timing.shift
 
 
+def pump_and_filter(corner, vctrl_start):
+    """Icp and the filter at the preset level, measured as the loop bench measures them."""
+    loop_text = split_loop(corner.netlist.read_text())
+    (pump_folder,) = run_together(corner, [("pump", pump_deck(corner, loop_text, [vctrl_start]))])
+    (filter_folder,) = run_together(corner, [("filter", filter_deck(corner, loop_text, vctrl_start))])
+    pump = read_pump(pump_folder, 1)
+    return (pump.up + pump.down) / 2, read_filter(filter_folder)
+
+
+def tracking_figures(time, vctrl, c1_top, errors, flag_time, icp, loop_filter):
+    """Mean error and balance of the 20 edges after the lock flag that end one edge before the last.
+
+    The last edge's period ends after the run, so it has no charge, and both
+    figures leave it out.
+    """
+    if np.count_nonzero(errors.time > flag_time) < edges.LOCK_COUNT + 1:
+        raise BenchError(f"only {np.count_nonzero(errors.time > flag_time)} edges after the lock flag")
+    charges = period_charges(time, vctrl, c1_top, errors.time - QUIET, loop_filter)
+    tracking = float(np.mean(errors.error[-edges.LOCK_COUNT - 1:-1]))
+    balance = balanced_phase_error(errors.error[:-1], charges, icp, edges.LOCK_COUNT, edges.LOCK_WINDOW)
+    return tracking, balance
+
+
 def main():
     corner = Corner.from_env()
     curve = preset_point(corner, DIVIDE * F_REF, level_only=True)
@@ -102,6 +129,7 @@ def main():
     figure("band", curve.band, 0)
     figure("vctrl_preset_v", vctrl_start)
 
+    icp, loop_filter = pump_and_filter(corner, vctrl_start)
     shift = release_shift(corner, curve.band, vctrl_start)
     pfd_release = PFD_RELEASE + shift
     stop = REF_EDGE + shift + (CYCLES + 0.5) * PERIOD
@@ -109,11 +137,11 @@ def main():
     # A stop on a reference edge cut it off from a divided edge leading it.
     first_check = REF_EDGE + shift + 1.5 * PERIOD
     run(corner, "lock", pll_deck(corner, "lock", curve.band, vctrl_start, pfd_release, DIV_RELEASE, stop,
-                                 divide=DIVIDE, reltol=RELTOL, reference_shift=shift,
+                                 divide=DIVIDE, save=VECTORS, reltol=RELTOL, reference_shift=shift,
                                  until_locked=(first_check, edges.LOCK_COUNT, edges.LOCK_COUNT + AFTER_MARGIN)))
 
-    data = table(corner.workdir / "lock.dat", 10)
-    time, ref, div, vctrl = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    data = table(corner.workdir / "lock.dat", 2 * len(VECTORS))
+    time, ref, div, vctrl, c1_top = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 11]
     errors = release_errors(time, ref, div, corner.vdd / 2)
     figure("initial_error_ps", errors.error[0] * 1e12, 1)
     check_start(errors.error[0])
@@ -125,14 +153,13 @@ def main():
     if found is not None:
         figure("lock_us", (found.flag_time - pfd_release) * 1e6)
     if locked:
-        after = errors.error[errors.time > found.flag_time]
-        if after.size < edges.LOCK_COUNT:
-            raise BenchError(f"only {after.size} edges after the lock flag")
         # The filter zero's slow tail still moves the error over these edges,
-        # so their mean is a tracking figure, not the static phase error, which
-        # the loop bench takes from the charge balance over a longer tail.
-        tracking = edges.static_phase_error(after, edges.LOCK_COUNT)
+        # so their mean is a tracking figure and their balance is not settled
+        # either. The loop bench reads the static phase error where the two
+        # agree.
+        tracking, balance = tracking_figures(time, vctrl, c1_top, errors, found.flag_time, icp, loop_filter)
         figure("tracking_error_ps", tracking * 1e12, 1)
+        figure("tracking_balance_ps", balance * 1e12, 1)
         figure("vctrl_locked_v", float(np.mean(vctrl[time >= errors.time[-edges.LOCK_COUNT]])))
 
 

@@ -8,12 +8,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from benches.lock import release_errors  # noqa: E402
+from benches.lock import VECTORS, release_errors  # noqa: E402
 from impelo.spice import table  # noqa: E402
 
 
 def main(run_folder, output, corner="tt"):
-    data = table(Path(run_folder) / "lock.dat", 10)
+    data = table(Path(run_folder) / "lock.dat", 2 * len(VECTORS))
     time, ref, div, vctrl = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     errors = release_errors(time, ref, div, ref.max() / 2)
 

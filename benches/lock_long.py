@@ -1,0 +1,113 @@
+"""The lock bench's deck at tt run on for 6 us, outside signoff, for the settled phase error."""
+
+import argparse
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from benches.jitter_estimate import CORNERS
+from benches.lock import (DIV_RELEASE, DIVIDE, PFD_RELEASE, REF_EDGE, RELTOL, VECTORS, pump_and_filter,
+                          release_errors, release_shift)
+from benches.loop import QUIET
+from impelo import edges
+from impelo.closedloop import F_REF, PERIOD, pll_deck, preset_point
+from impelo.spice import ROOT, BenchError, Corner, run, table
+from impelo.splitloop import balanced_phase_error, period_charges
+
+CORNER = "tt"
+# Simulated time after the release. At tt the whole loop took about 5 to 6
+# CPU minutes a simulated microsecond.
+LENGTH = 6e-6
+# The 20-period mean and balance are also read at each of these times after the release.
+READ_AT = (1e-6, 2e-6, 3e-6, 4e-6, 5e-6)
+
+
+def window(errors, charges, icp, end):
+    """Mean and balance of the 20 periods before the edge at index end."""
+    count = edges.LOCK_COUNT
+    mean = float(np.mean(errors.error[end - count:end]))
+    balance = balanced_phase_error(errors.error[:end], charges[:end], icp, count, edges.LOCK_WINDOW)
+    return mean, balance
+
+
+def printed(log, name):
+    found = re.findall(rf"^{name} = (\S+)$", log, re.M)
+    if not found:
+        raise BenchError(f"the lock bench's log has no {name}")
+    return float(found[-1])
+
+
+def commit():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("git describe failed")
+    return result.stdout.strip()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--lock-run", type=Path,
+                        help="the lock bench's folder at tt (default: signoff sim's)")
+    parser.add_argument("--out", type=Path, help="folder for the run (default build/lock_long)")
+    options = parser.parse_args()
+
+    folder = (options.lock_run or ROOT / "build/signoff/impelo.sim.lock/spec/lock" / CORNER).resolve()
+    directory = (options.out or ROOT / "build/lock_long").resolve()
+    directory.mkdir(parents=True, exist_ok=True)
+    for name in ("header.spice", "cells.spice", "command.log"):
+        if not (folder / name).is_file():
+            raise SystemExit(f"lock_long: {folder / name} is missing; run the lock bench at {CORNER} first")
+    _, _, _, vdd, temp = CORNERS[CORNER]
+    corner = Corner(CORNER, vdd, temp, folder / "header.spice", folder / "cells.spice", directory, "1")
+    log = (folder / "command.log").read_text()
+
+    try:
+        curve = preset_point(corner, DIVIDE * F_REF, level_only=True)
+        vctrl_start = curve.vctrl_for(DIVIDE * F_REF)
+        icp, loop_filter = pump_and_filter(corner, vctrl_start)
+        shift = release_shift(corner, curve.band, vctrl_start)
+        pfd_release = PFD_RELEASE + shift
+        cycles = int(round(LENGTH / PERIOD))
+        stop = REF_EDGE + shift + (cycles + 0.5) * PERIOD
+        run(corner, "lock", pll_deck(corner, "lock", curve.band, vctrl_start, pfd_release, DIV_RELEASE, stop,
+                                     divide=DIVIDE, save=VECTORS, reltol=RELTOL, reference_shift=shift))
+        data = table(directory / "lock.dat", 2 * len(VECTORS))
+        time, ref, div, vctrl, c1_top = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 11]
+        errors = release_errors(time, ref, div, vdd / 2)
+        found = edges.lock(errors.time, errors.error)
+        if found is None or not found.holds:
+            raise BenchError("the loop does not hold lock to the end of the run")
+        charges = period_charges(time, vctrl, c1_top, errors.time - QUIET, loop_filter)
+        readings = []
+        for after in READ_AT:
+            end = int(np.searchsorted(errors.time, pfd_release + after))
+            readings.append((after, *window(errors, charges, icp, end)))
+        readings.append(((errors.time[-1] - pfd_release), *window(errors, charges, icp, errors.error.size - 1)))
+    except (BenchError, edges.MeasurementError, ValueError) as error:
+        raise SystemExit(f"lock_long: {error}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    _, mean, balance = readings[-1]
+    lines = [f"run = the lock bench's deck at {CORNER} for {LENGTH * 1e6:.0f} us, whole transistor loop, schematic",
+             f"commit = {commit()}",
+             f"lock_run = {folder}",
+             f"band = {curve.band}",
+             f"icp_ua = {icp * 1e6:.3f}",
+             f"lock_us = {(found.flag_time - pfd_release) * 1e6:.3f}",
+             f"lock_bench_tracking_error_ps = {printed(log, 'tracking_error_ps'):.1f}",
+             f"lock_bench_tracking_balance_ps = {printed(log, 'tracking_balance_ps'):.1f}"]
+    lines += [f"mean_at_{after * 1e6:.2f}_us_ps = {m * 1e12:.2f}\nbalance_at_{after * 1e6:.2f}_us_ps = {b * 1e12:.2f}"
+              for after, m, b in readings[:-1]]
+    lines += [f"settled_mean_ps = {mean * 1e12:.2f}",
+              f"settled_balance_ps = {balance * 1e12:.2f}",
+              f"settled_agreement_ps = {abs(mean - balance) * 1e12:.2f}",
+              f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}"]
+    (directory / "lock_long.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
