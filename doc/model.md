@@ -7,7 +7,7 @@ The model bench (benches/model.py) gives the loop model in impelo/model.py its p
 | Run | Circuit | Gives |
 |---|---|---|
 | curves | bias, oscillator, prescaler, clock buffer | each band's curve from a control ramp up and back down, and the preset level vmid |
-| pump | split loop, vctrl forced | Iup and Idn at the N = 16 lock level |
+| pump | split loop, vctrl forced | Iup and Idn at the N = 16 lock level, at 0.45 V and at 1.30 V |
 | latency | oscillator and dividers | the dividers' latency from div_rst |
 | filter | split loop, pump idle, AC | R, C1 and C2 as the loop sees them, loads included, read from the lpf subcircuit's nets |
 | running | split loop, div a copy of ref | the PFD's reset width, the pump's own charge each period, op-amp B's running vbn |
@@ -19,22 +19,58 @@ The split loop is pll.spice with the oscillator cut to its input stage, so vctrl
 
 We take the droop over 100 us of standby from the leak run rather than from a 100 us transient. Each held node heads for the level where its current stops, with the conductance read from the two levels, so a plain leak gives a ramp and a switch left closed pulls the node to its source. vctrl and C1 move together through R. The wake run then starts from the standby operating point with the held nodes at their drooped levels, so op-amp B restarts as the standby leaves it (finding 13 of the review).
 
-## Model
+## Curves and pump
 
-The band search follows band_search.sv: three trials of 32 cycles set the code from the top bit, then the code found and its neighbour are counted over 64 cycles and the nearer count wins. Higher codes run slower. Cold lock time counts from rst_n through the bias wait, preset and search, and then the loop model runs from the preset level in the kept band until lock_ok holds for 20 periods. Relock starts 11 periods after the wake, from the lock level plus the droop, with the wake run's charges added period by period. Its first divided edge comes N oscillator cycles, the dividers' latency and a fraction of a cycle after release, and we take the worst of eight fractions.
+Each band's curve is read every 50 mV from 0.45 to 1.30 V and every 10 mV within 0.1 V of either end. The ramp runs at half its rate over those two stretches, so even the slowest band gives a cycle about every 30 mV of each half there. A band locked near its floor has little gain, and the coarse grid read its slope from points 50 mV apart where it doubles within 0.1 V. The loop gain at a lock level takes the slope of the curve there.
 
-Phase margin and bandwidth come from the exact sampled loop gain (finding 10 of the review). Each reference period's charge acts as an impulse on the filter, the divided phase is read the dividers' latency late, and the sum over periods is closed. The margin is the worst over every N and every band that reaches it, each at its lock level, and the bandwidth is the crossover at N = 16.
+Icp comes from the pump run at three levels, the N = 16 lock level and both ends of the curves, and at each lock level we take the straight line between the two nearest. In a development run of the same deck at 20 levels from 0.48 to 1.28 V at tt, Icp fell from 49.62 to 48.26 uA and bent away from those lines by at most 0.04 uA. Every model figure at a lock level takes the Icp there, the loop transients by scaling the pump run's Iup and Idn at N = 16.
+
+## Sequence
+
+The model counts every reference edge the logic spends between rst_n, or the register write that clears standby, and the edge where locked rises. Higher codes run slower. The band search follows band_search.sv: three trials of 32 cycles set the code from the top bit, then the code found and its neighbour are counted over 64 cycles and the nearer count wins.
+
+| Step | Edges | In impelo/model.py |
+|---|---|---|
+| rst_n rising to the reset's release, 1 to 2 periods by where in the cycle rst_n rises | 2 | RESET_SYNC |
+| bias wait | 50 | BIAS_WAIT |
+| preset | 25 | PRESET |
+| each band trial, after its gap | 2 + 32 | GAP, TRIAL |
+| each 64-cycle count, after its gap | 2 + 64 | GAP, FINAL |
+| last count to the release edge | 3 | RELEASE |
+| preset's end to the release with the band override | 1 | OVERRIDE_RELEASE |
+| the write clearing standby to stby falling | 1 | SLEEP_EXIT |
+| clamp wait, stby falling to the release | 10 | CLAMP_WAIT |
+| clean comparisons that make lock | 20 | edges.LOCK_COUNT |
+| the last of them to locked rising | 3 | LOCK_FLAG |
+
+The loop model starts at the release edge. The PFD first compares on the next reference edge, and the first divided edge comes N oscillator cycles, the dividers' latency and a fraction of a cycle after it. Lock needs 20 consecutive edges within 100 ps, and locked rises three edges after the last of them, because lock_ok passes two synchroniser flops and locked is a flop of its own. Cold lock counts from rst_n rising just after a reference edge, the slower of the synchroniser's two cases, and runs the loop model from the preset level in the kept band. Relock counts from the edge that takes the write clearing standby. Its loop starts from the lock level plus the droop, with the wake run's charges added period by period.
+
+The fraction of a cycle is the ring's phase at the release, which nothing sets. Both ends of the cycle count, since an edge can just meet or just miss the release. Relock takes 17 fractions from 0 to 1 and then halves the step on both sides of the worst four times, down to 1/256 of a cycle. At tt relock rose steadily with the fraction, by 0.2 us over the cycle, and a grid of 257 fractions found the same worst at every N. Cold lock moves by under 0.05 us over the cycle and takes 9 fractions.
+
+tests/test_sequence.py runs tb/sequence_test.sv in Icarus, which drives pll_ctrl's register port through a cold start with the band override, 41 standbys and wakes, and a cold start with the search at every N and at N = 12 with every band 45% fast. A stand-in for the PFD raises lock_ok 1 ns after each comparison from the first after pfd_en, with one bad comparison placed later at each wake, so the test reads the length of the clean run the RTL needs and its flag's delay from where locked rises. The test reads every count from that run and fails when the model's differ, or when Icarus is missing. It also runs the loop model with every edge clean from the first comparison, and its lock time must land on the edge where the RTL raises locked after the override start and after a wake.
+
+## Loop gain and margin
+
+Phase margin and bandwidth come from the exact sampled loop gain (finding 10 of the review). Each reference period's charge acts as an impulse on the filter, the divided phase is read the dividers' latency late, and the sum over periods is closed. The margin is taken at every N in every band that reaches it, each at its lock level with the gain and Icp there. phase_margin_deg is the worst of them all and phase_margin_kept_deg the worst in the bands the search keeps. The bandwidth is the crossover at N = 16.
+
+The margin is highest for a crossover between about 1.4 and 1.8 MHz. Below that the crossover comes down towards the filter's zero and the zero's lead shrinks, and above it the sampled loop loses phase as the crossover climbs towards the reference. The lowest figure of all is at ss_hot, in band 1 at N = 14, a band the search does not keep there. It locks at 0.482 V on its floor, where the gain is 126 MHz/V, so the crossover is 0.73 MHz against a zero at 0.30 MHz, and the margin is 61.8 degrees against 65.6 for the kept bands. At tt and ff_cold the worst point is a kept band at the highest crossover, 2.47 MHz in band 5 at N = 12 and 3.25 MHz in band 7 at N = 13, so there the two figures agree.
+
+## Jitter
+
+The jitter estimate (impelo/jitter.py) measures the free-running ring's noise, its rails' and the pump's at the N = 16 lock level, beside the held-filter runs. The loop then shapes them with the exact sampled loop gain, with the dividers' latency, and the pump's on-state noise flows for the PFD's reset width each period, as the running run measures it (reset_ps). The estimate used to shape with the continuous gain and its half-period hold and a nominal 300 ps reset, which read 0.58 ps more at tt (table below).
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
 | jitter_ps | integrated rms jitter, 10 kHz to 25 MHz, at N = 16 |
-| lock_us | cold lock from rst_n, worst N |
-| relock_us, relock_in_record | relock from the wake after 100 us of standby, worst N and ring phase. A relock still unlocked after the model's 400 periods prints the record's end, a lower bound, with relock_in_record = 0 |
-| phase_margin_deg | worst N and band |
+| lock_us, lock_n, lock_phase | cold lock from rst_n to locked, worst N and ring phase |
+| relock_us, relock_in_record | relock from the write that clears standby to locked, after 100 us of standby, worst N and ring phase. A relock still unlocked after the model's 400 periods prints the record's end, a lower bound, with relock_in_record = 0 |
+| phase_margin_deg, phase_margin_kept_deg | worst N and band, over every band that reaches N and over the bands the search keeps, each with its N, band, lock level, gain and crossover |
+| filter_zero_mhz | the zero of R and C1 |
 | bandwidth_mhz | crossover of the sampled loop gain at N = 16 |
 | icp_ua, mismatch_pct | pump current and (Iup - Idn) / Icp at the N = 16 level |
+| icp_lowest_ua, icp_highest_ua | the lowest and highest Icp over the lock levels |
 | reset_ps | both-high width of up and dn in lock |
 | r_kohm, c1_pf, c2_pf | the fitted filter |
 | latency_ns | divider latency |
@@ -48,27 +84,44 @@ The bench also writes model_parameters.json in its run folder with every paramet
 
 ## Results
 
-From the model bench in the clean-clone CI run of commit 8359990 (`signoff run signoff/impelo.toml`), on the schematic.
+From the model bench at commit b9fcdde (`signoff sim signoff/impelo.toml model --corner CORNER -j 1`, one corner at a time), on the schematic curves.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| jitter_ps | 9.77 | 9.49 | 9.24 | at most 12 |
-| lock_us | 7.90 (N = 12) | 8.58 (N = 15) | 7.48 (N = 15) | at most 10 |
-| relock_us | 1.38 (N = 15) | 1.70 (N = 17) | 1.16 (N = 17) | at most 2 |
-| phase_margin_deg | 64.5 (N = 12, band 4) | 60.3 (N = 14, band 1) | 63.4 (N = 13, band 7) | at least 55, stretch |
-| bandwidth_mhz | 2.329 | 1.631 | 3.005 | 1.6 to 2.4 at tt |
-| icp_ua | 49.14 | 41.23 | 58.37 | |
+| jitter_ps | 9.21 | 9.08 | 8.59 | at most 12 |
+| lock_us | 8.02 (N = 12) | 8.70 (N = 15) | 7.60 (N = 15) | at most 10 |
+| relock_us | 1.48 (N = 15) | 1.82 (N = 17) | 1.26 (N = 17) | at most 2 |
+| phase_margin_deg | 64.5 (N = 12, band 5) | 61.8 (N = 14, band 1) | 63.3 (N = 13, band 7) | at least 55, stretch |
+| phase_margin_kept_deg | 64.5 (N = 12, band 5) | 65.6 (N = 13, band 2) | 63.3 (N = 13, band 7) | |
+| bandwidth_mhz | 2.331 | 1.628 | 3.003 | 1.6 to 2.4 at tt |
+| filter_zero_mhz | 0.397 | 0.296 | 0.537 | |
+| icp_ua | 49.12 | 41.18 | 58.36 | |
+| icp_lowest_ua, icp_highest_ua | 48.34, 49.47 | 40.55, 41.60 | 57.49, 58.83 | |
 | r_kohm, c1_pf, c2_pf | 9.990, 40.12, 1.666 | 11.952, 45.03, 1.854 | 8.350, 35.48, 1.490 | |
 | reset_ps | 217.6 | 313.4 | 161.7 | |
 | latency_ns | 1.475 | 1.704 | 1.359 | |
-| droop_mv | -0.00 | -1.18 | 0.01 | |
-| droop_vref_mv | -0.12 | -0.52 | 0.42 | |
-| replica_settle_ns | 280.6 | 240.9 | 174.9 | |
-| wake_charge_fc | -38.43 | 40.62 | 15.67 | |
+| droop_mv | -0.00 | -0.89 | 0.01 | |
+| droop_vref_mv | -0.24 | -0.87 | 0.84 | |
+| replica_settle_ns | 90.9 | 105.5 | 117.1 | |
 | cal_fail | 0 | 0 | 1 | |
+| cpu_s | 325 | 340 | 410 | |
 
-cal_fail at ff_cold marks a search that ended at band 7 still fast at the preset level. That band still reaches the target lower on its curve, and the model locks in it.
+Every ring phase that set relock was a whole cycle, and cold lock's was a whole cycle at tt and ss_hot and 0.125 at ff_cold. cal_fail at ff_cold marks a search that ended at band 7 still fast at the preset level. That band still reaches the target lower on its curve, and the model locks in it.
 
-The phase margin is taken over every band that reaches each N, each at its lock level, so it includes bands the search would not keep. In the CI run of commit 9f6f338, before the ring's bank keepers, the worst was 45.9 degrees in band 4 at N = 16 at ff_cold. We have not traced how the keepers moved it.
+The same bench at tt before these changes, at commit e62df8f, against commit b9fcdde:
 
-With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch), the model bench on the patched copy in the CI run of commit 8359990 read relock 8.22 us at tt and at ss_hot and 1.74 us at ff_cold. At tt and ss_hot the loop had not relocked by the end of the record, so 8.22 us is a lower bound (relock_in_record = 0). Signoff counts the fault as caught.
+| Figure | e62df8f | b9fcdde | What moved it |
+|---|---|---|---|
+| relock_us | 1.380 | 1.480 | the exit from standby and locked's flag (4 edges), and the ring phase at a whole cycle |
+| lock_us | 7.900 | 8.020 | the reset synchroniser and locked's flag (5 edges), and the ring phase |
+| phase_margin_deg | 64.4 (N = 12, band 4 at 0.585 V) | 64.5 (N = 12, band 5) | band 4's gain at its floor read from the fine grid, 212 against 203 MHz/V, and its Icp there |
+| phase_margin_kept_deg | 64.5 (N = 12, band 5) | 64.5 (N = 12, band 5) | |
+| jitter_ps | 9.79 | 9.21 | the sampled loop gain and the measured reset |
+| bandwidth_mhz | 2.326 | 2.331 | the curve's slope at N = 16 |
+| cpu_s | 399 | 325 | |
+
+The kept-band margin at e62df8f is computed from that run's model_parameters.json, since the bench did not print it then. The two CPU figures come from runs back to back while another bench loaded the machine, and the totals compare only roughly. Commit e62df8f read 297 s on a quieter machine earlier, and its held-filter and jitter stage alone moved from 189 to 261 s between runs. The stages that changed are the pump run, from 6 to 11 s with its two more levels, and the bench's own Python, from 18 to 9 s with the faster loop model, while the curves run read 93 s in both despite its slower ends.
+
+In the CI run of commit 9f6f338, before the ring's bank keepers, the all-band margin read 45.9 degrees in band 4 at N = 16 at ff_cold. That run read each curve every 50 mV alone.
+
+With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch), the model bench on the patched copy in the CI run of commit 8359990, which counted relock from stby falling and left out locked's flag, read relock 8.22 us at tt and at ss_hot and 1.74 us at ff_cold. At tt and ss_hot the loop had not relocked by the end of the record, so 8.22 us is a lower bound (relock_in_record = 0). Signoff counts the fault as caught.
