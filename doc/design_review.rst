@@ -456,3 +456,29 @@ The loop at every corner
      - cal_fail rises when the retry's acquire timer expires, at any code.
      - Bench ``logic`` cases lasting_frequency_error, unreachable_too_slow,
        unreachable_too_fast and end_band_fast_at_preset.
+   * - 31
+     - The model left out the reset synchroniser, the lock_ok synchroniser
+       and registered flag and the exit from standby, and searched the wake
+       phase on a 16-point grid whose last point was the worst.
+     - erodes relock
+     - The model counts every edge of the RTL as its own constant, relock
+       counts from the write that clears standby, and the wake phase is
+       searched at 17 points with both ends of the cycle and four halvings
+       round the worst. The model bench's relock rose from 1.38 to 1.48 us
+       at tt (doc/model.md).
+     - tests/test_sequence.py against an Icarus run of the RTL's sequences
+       (tb/sequence_test.sv), and the model bench's relock row at every
+       corner.
+   * - 32
+     - The docs gave the wrong cause for the margin miss, and the jitter
+       estimate took the half-period hold and a nominal 300 ps reset.
+     - erodes the stretch row's meaning
+     - doc/model.md states the cause: the worst point at ss_hot is band 1 at
+       N = 14, a band the search does not keep, locked on its floor at
+       0.482 V, where its crossover nears the filter zero. At tt and
+       ff_cold the worst is a kept band at the highest crossover. Each
+       curve is read every 10 mV near its ends, Icp comes from three lock
+       levels, and the jitter takes the sampled loop gain and the measured
+       reset.
+     - The model bench's phase_margin_deg beside phase_margin_kept_deg, and
+       its jitter_ps.
