@@ -1,6 +1,7 @@
 """The lock bench's deck at tt run on for 6 us, outside signoff, for the settled phase error."""
 
 import argparse
+import os
 import re
 import resource
 import subprocess
@@ -8,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.crossings import SPICEINIT
 from benches.jitter_estimate import CORNERS
 from benches.lock import (DIV_RELEASE, DIVIDE, PFD_RELEASE, REF_EDGE, RELTOL, VECTORS, pump_and_filter,
                           release_errors, release_shift)
@@ -57,12 +59,19 @@ def main():
     folder = (options.lock_run or ROOT / "build/signoff/impelo.sim.lock/spec/lock" / CORNER).resolve()
     directory = (options.out or ROOT / "build/lock_long").resolve()
     directory.mkdir(parents=True, exist_ok=True)
+    # ngspice takes signoff's settings from this folder's .spiceinit, HSPICE
+    # compatibility and ten-digit output among them.
+    init = directory / "spiceinit"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text(SPICEINIT)
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
     for name in ("header.spice", "cells.spice", "command.log"):
         if not (folder / name).is_file():
             raise SystemExit(f"lock_long: {folder / name} is missing; run the lock bench at {CORNER} first")
     _, _, _, vdd, temp = CORNERS[CORNER]
     corner = Corner(CORNER, vdd, temp, folder / "header.spice", folder / "cells.spice", directory, "1")
     log = (folder / "command.log").read_text()
+    revision = commit()
 
     try:
         curve = preset_point(corner, DIVIDE * F_REF, level_only=True)
@@ -92,7 +101,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     _, mean, balance = readings[-1]
     lines = [f"run = the lock bench's deck at {CORNER} for {LENGTH * 1e6:.0f} us, whole transistor loop, schematic",
-             f"commit = {commit()}",
+             f"commit = {revision}",
              f"lock_run = {folder}",
              f"band = {curve.band}",
              f"icp_ua = {icp * 1e6:.3f}",
