@@ -14,7 +14,7 @@ Every analog block is hand-written SPICE on the kit's devices, one subcircuit a 
 
 ## Results
 
-All figures come from ngspice on the schematic (nothing is drawn or extracted yet) or from the model fed by schematic runs, in the clean-clone CI run of commit c7bf2e1, from the bench named in each row. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range, pump and bias start-up rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two.
+All figures come from ngspice on the schematic (nothing is drawn or extracted yet) or from the model fed by schematic runs, in the clean-clone CI run of commit 08b915e, from the bench named in each row. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range, pump and bias start-up rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -25,19 +25,19 @@ All figures come from ngspice on the schematic (nothing is drawn or extracted ye
 | Pump mismatch over 0.45 to 1.3 V, worst of codes 0 to 3 (%) | at most 1 | 0.047 | 0.038 | 0.094 | pump |
 | Pump mismatch, worst of 20 samples at code 1 (stretch, %) | at most 3 | 2.777 | | | pump |
 | Whole transistor loop locks (lock_typical, lock) | 1 | 1 | 1 | 1 | lock |
-| Static phase error (ps) | at most 30 | 9.86 | 23.23 | 7.23 | loop |
-| Reference spur (dBc) | at most -35 | -54.6 | -55.9 | -53.9 | loop |
+| Static phase error, settled (ps) | at most 30 | 7.81 | 10.90 | 5.15 | loop |
+| Reference spur (dBc) | at most -35 | -59.8 | -65.6 | -56.2 | loop |
 | Model against runs, settling (%) | at most 20 | 5.7 | 8.0 | 10.7 | loop |
 | Model against runs, overshoot (%) | at most 20 | 14.6 | 15.7 | 10.7 | loop |
 | lock_ok while the PFD is in reset (V) | at most 0.18 | 0.000 | 0.000 | 0.000 | loop |
 | vctrl, C1 and vref at the first band trial (mV) | at most 10 | 0.78 | 5.12 | 0.22 | preset |
 | icp_ref at the earliest release from a 10 us ramp (%, bias_start) | at most 1 | 0.000 | 0.000 | 0.000 | preset |
-| Op-amp B settled after a wake from standby (ns, replica_settled) | at most 200 | 91.0 | 105.5 | 117.1 | model |
-| Jitter, 10 kHz to 25 MHz (ps rms) | at most 12 | 9.79 | 9.52 | 9.25 | model |
-| Cold lock, worst N (us) | at most 10 | 7.90 | 8.58 | 7.48 | model |
-| Relock after 100 us of standby (us) | at most 2 | 1.38 | 1.72 | 1.18 | model |
-| Loop bandwidth at N = 16 (MHz) | 1.6 to 2.4 at tt | 2.326 | | | model |
-| Phase margin, worst N and band (stretch, degrees) | at least 55 | 64.4 | 60.3 | 63.4 | model |
+| Op-amp B settled after a wake from standby (ns, replica_settled) | at most 200 | 90.9 | 105.5 | 117.1 | model |
+| Jitter, 10 kHz to 25 MHz (ps rms) | at most 12 | 9.21 | 9.08 | 8.59 | model |
+| Cold lock, worst N (us) | at most 10 | 8.02 | 8.70 | 7.60 | model |
+| Relock after 100 us of standby, from the write (us) | at most 2 | 1.48 | 1.82 | 1.26 | model |
+| Loop bandwidth at N = 16 (MHz) | 1.6 to 2.4 at tt | 2.331 | | | model |
+| Phase margin, worst N and band (stretch, degrees) | at least 55 | 64.5 | 61.8 | 63.3 | model |
 | Failing cases of the logic bench | 0 | 0 | | | logic |
 | Output bits unknown after reset | 0 | 0 | | | logic |
 | Power at N = 18, buffer and load included (mW) | at most 14 | 4.693 | | | power |
@@ -67,7 +67,7 @@ Op-amp B and the replica now run through standby, so op-amp B settles inside the
 
 ### CI time
 
-`make signoff` runs at most six benches at once. The clean-clone CI run of commit c7bf2e1 took 26.8 minutes of wall time on 8 cores for `.ci/run` as a whole, and its benches took 138.9 CPU minutes in all (8334 s, the sum of every bench's final cpu_s line, the 20 mismatch samples and the three faults included), within the 30 minutes and the 150 CPU minutes that keep CI under 120 minutes on a 2-core machine. The largest are the lock bench (26.0 minutes over three corners), the drift bench (25.2), the pump bench (21.4, with the samples), the loop bench (16.2), the model fault's three corners (13.0) and the model bench (13.0). It ended in SIGNOFF OPEN, with only the three flow rows open and all three faults caught. The runs of commits 7bcf3cb (four benches at once) and 82aba21 (six) took 169.2 and 148.2 CPU minutes and 50.6 and 31.3 minutes of wall time, before the lock bench stopped on its own lock criterion, the level-only preset, the 30 held steps of the drift bench and the jitter estimate beside the held-filter runs. The run of bfceb08 took 28.7 minutes and 145.3 CPU minutes but failed at the ring bench (doc/failures/ring-bench-klu.md).
+`make signoff` runs at most six benches at once. The clean-clone CI run of commit 08b915e ended in SIGNOFF OPEN, with only the three flow rows open and all three faults caught, but it took 36.7 minutes of wall time on 8 cores for `.ci/run` as a whole and 185.4 bench CPU minutes (11123 s, the sum of every bench's final cpu_s line, samples and faults included), over the 30 minutes and 150 CPU minutes (signoff/pending, ci_budget). Development runs of other benches shared the machine during that run. The largest are the lock bench (42.0 minutes over three corners), the drift bench (30.6), the loop bench (28.5, its settling runs now running on until they settle), the pump bench (17.0, with the samples), the model fault's three corners (16.8) and the model bench (16.3). The lock bench at tt on commit c7bf2e1 took 489 CPU s in that commit's CI run and 754 s when run alone here today, so the machine's CPU seconds for one deck have moved by half. The clean-clone CI run of commit c7bf2e1 took 26.8 minutes and 138.9 CPU minutes, and that of e62df8f 30.1 minutes and 154.3 CPU minutes.
 
 ## Use
 
