@@ -21,7 +21,7 @@ CORNERS = {
 }
 # vctrl where the loop bench's settling run locks at N = 17
 VCTRL = {"tt": 0.97, "ss_hot": 1.14, "ff_cold": 0.99}
-BLOCKS = ("bias.spice", "pfd.spice", "cp_core.spice", "cp_amp.spice", "cp_scf.spice", "cp.spice", "lpf.spice")
+BLOCKS = ("bias.spice", "pfd.spice", "cp_core.spice", "cp_amp.spice", "cp_amp_a.spice", "cp_scf.spice", "cp.spice", "lpf.spice")
 OFFSETS = (-50e-12, 0.0)
 # Periods before the charge is read, for the replica loop and vref to settle
 SETTLE = 4

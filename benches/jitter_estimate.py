@@ -16,7 +16,7 @@ CORNERS = {
 }
 # As drawn in circuits/lpf.spice, C2 with its estimated load on vctrl
 FILTER = Filter(r=10.0e3, c1=40.1e-12, c2=1.6e-12)
-CELLS = ("bias", "vco", "presc", "divctl", "clkbuf", "cp_core", "cp_amp", "cp_scf")
+CELLS = ("bias", "vco", "presc", "divctl", "clkbuf", "cp_core", "cp_amp", "cp_amp_a", "cp_scf")
 
 
 def locked_point(corner, directory, loop):

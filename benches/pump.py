@@ -44,12 +44,15 @@ NODES = (("vctrl", "vc"), ("xcp.xcore.dup", "du"), ("xcp.xcore.ddn", "dd"), ("xc
          ("xcp.rep", "rp"), ("vref", "vr"))
 # Op-amp B's output stage is parked, so its devices have no saturation margin to show.
 OUTPUT_STAGE = ("xor", "xod", "xok", "xog", "xopark", "xop", "xon")
+# Op-amp A's own output stage, whose larger leg standby opens
+OUTPUT_STAGE_A = ("xor", "xod", "xok", "xoks", "xog", "xop", "xon")
 # Nets shared by every deck, whose operating points seed the others, and nets a source fixes
 SHARED_NETS = ("icp_ref", "iamp_ref", "ivco_ref", "vmid", "vref")
 SOURCE_NETS = ("vdd", "vss", "vdd_cp", "hold", "release", "vctrl")
 # Files the decks print their measures to
 SWEEP_FILE = "sweep_measures.txt"
 EDGE_FILE = "edge_measures.txt"
+STANDBY_FILE = "standby_measures.txt"
 
 DRIVERS = """
 * kit inverter pair as the source of every logic input
@@ -302,20 +305,27 @@ def skews(values):
 
 
 def amp_devices(text):
-    """Op-amp devices whose saturation margin the bench prints, per op-amp, as {name: model}."""
-    found = subckt(text, "cp_amp")
-    if found is None:
-        raise spice.BenchError("cp_amp is missing in the netlist")
-    ports, body = found
-    enables = {ports[8].lower()} if len(ports) > 8 else set()
-    enables.add("enb")
-    every = devices(body)
-    missing = [name for name in OUTPUT_STAGE if name not in every]
-    if missing:
-        raise spice.BenchError(f"cp_amp has no {', '.join(missing)}")
-    # enable switches and the enable inverter are switches, not amplifier devices
-    amplifier = {name: model for name, (model, nodes) in every.items() if nodes[1] not in enables}
-    return {"a": amplifier, "b": {name: model for name, model in amplifier.items() if name not in OUTPUT_STAGE}}
+    """Op-amp devices whose saturation margin the bench prints, per op-amp, as {name: model}.
+
+    Op-amp A is cp_amp_a and op-amp B is cp_amp without its parked output stage.
+    """
+    amps = {}
+    for side, cell, output in (("a", "cp_amp_a", OUTPUT_STAGE_A), ("b", "cp_amp", OUTPUT_STAGE)):
+        found = subckt(text, cell)
+        if found is None:
+            raise spice.BenchError(f"{cell} is missing in the netlist")
+        ports, body = found
+        enables = {ports[8].lower()} if len(ports) > 8 else set()
+        enables.add("enb")
+        every = devices(body)
+        missing = [name for name in output if name not in every]
+        if missing:
+            raise spice.BenchError(f"{cell} has no {', '.join(missing)}")
+        # enable switches and the enable inverter are switches, not amplifier devices
+        amplifier = {name: model for name, (model, nodes) in every.items() if nodes[1] not in enables}
+        amps[side] = amplifier if side == "a" else {name: model for name, model in amplifier.items()
+                                                     if name not in output}
+    return amps
 
 
 def gain_circuit(bias):
@@ -373,6 +383,20 @@ def gain_deck(corner, bias, code, seeds, amps):
                   f"wrdata gain_b_{tag}.txt loopr loopi", "destroy all"]
     lines += [".endc"]
     return "\n".join(lines)
+
+
+def standby_deck(corner, bias, seeds):
+    """Op-amp A's loop and steer less vref in standby, at the loop's code and every point."""
+    lines = gain_circuit(bias) + [seeds, ".control", "set num_threads=1", "option klu", "set wr_singlescale",
+                                  f"alter vstby dc = {corner.vdd}"]
+    lines += code_lines(SIGNOFF_CODE, corner.vdd)
+    for k, value in enumerate(STEPS):
+        lines += [f"alter vforce dc = {value}", f"alter vvref dc = {value}", "op",
+                  f"let standby_error{k} = v(xcp.steer)-v(vref)", f"print standby_error{k} >> {STANDBY_FILE}",
+                  "destroy all", "alter v.xcp.vinja acmag = 1", "alter v.xcp.vinjb acmag = 0", "ac dec 10 1 1e10",
+                  "let loop = -v(xcp.steer)/v(xcp.a_in)", "let loopr = real(loop)", "let loopi = imag(loop)",
+                  f"wrdata standby_a_k{k}.txt loopr loopi", "destroy all"]
+    return "\n".join(lines + [".endc"])
 
 
 def loop_figures(path):
@@ -542,6 +566,21 @@ def main():
             spice.figure(f"amp_{side}_pm_code{code}_deg", min(g[1] for g in gains[side, code]), 1)
     for (side, name), margin in margins.items():
         spice.figure(f"amp_{side}_{name[1:]}_sat_mv", margin * 1e3, 0)
+
+    # Op-amp A holds steer through standby with a quarter of its output current.
+    (corner.workdir / STANDBY_FILE).unlink(missing_ok=True)
+    spice.run(corner, "pump_standby", spice.deck(corner, "op-amp A in standby, its loop opened",
+                                                 standby_deck(corner, bias, nodesets(idle_seed[SIGNOFF_CODE], pump_net)),
+                                                 above=["cp.spice"]))
+    errors = spice.measures(read(corner.workdir / STANDBY_FILE), [f"standby_error{k}" for k in range(STEPS.size)])
+    standby = [loop_figures(corner.workdir / f"standby_a_k{k}.txt") for k in range(STEPS.size)]
+    if os.environ.get("IMPELO_PUMP_VERBOSE"):
+        for k, value in enumerate(STEPS):
+            print(f"standby vctrl {value:.2f} steer less vref {errors[f'standby_error{k}'] * 1e3:+.3f} mV, "
+                  f"amp A {standby[k][0]:.1f} dB {standby[k][1]:.1f} deg", file=sys.stderr)
+    spice.figure("amp_a_standby_error_mv", max(abs(value) for value in errors.values()) * 1e3, 2)
+    spice.figure("amp_a_standby_gain_db", min(gain for gain, _ in standby), 1)
+    spice.figure("amp_a_standby_pm_deg", min(margin for _, margin in standby), 1)
 
 
 if __name__ == "__main__":

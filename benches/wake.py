@@ -19,7 +19,7 @@ CORNERS = {
     "ff_cold": ("ff", "low", "low", 1.89, -40),
 }
 VCTRL = 0.9
-BLOCKS = ("bias.spice", "cp_core.spice", "cp_amp.spice", "cp_scf.spice", "cp.spice", "lpf.spice")
+BLOCKS = ("bias.spice", "cp_core.spice", "cp_amp.spice", "cp_amp_a.spice", "cp_scf.spice", "cp.spice", "lpf.spice")
 AWAKE = 1e-6
 AFTER = 1e-6
 TOLERANCE = 5e-3

@@ -99,9 +99,9 @@ XRw3 rs3 code_c icp_ref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 
 * op-amp bias, 10 uA to each op-amp, long for matching
 XAd iamp_ref iamp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XAa ibias_a_on iamp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Both run through standby, so op-amp A's first stage holds steer and wakes from its running state.
+XAa ibias_a iamp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XAb ibias_b iamp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XAoff ibias_a stby ibias_a_on vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ stby turns op-amp A's bias off, under 10 mV at 10 uA
 
 * main sources, Vdsat under 0.2 V at 100 uA and 120 um2 each for matching
 XUp dup up_gate vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06

@@ -83,7 +83,7 @@ xpsp vmid ponb vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436
 xnsc vmid pon c1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 2.4 kOhm with the p at mid-rail at ss_hot, 0.1 us on 40 pF
 xpsc vmid ponb c1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; lvt for conductance at mid-rail and 1.71 V
 * sampling and holding capacitors
-xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 100 fF sampling
-xch vref vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 fF holding
+xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=9.76 l=9.76 ; 190 fF sampling
+xch vref vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8 ; 784 fF holding, several times the op-amp inputs on vref, with xcs kept at a quarter
 cwire_vref vref vss 10f ; estimated wire load
 .ends

@@ -19,6 +19,19 @@ XOp out og vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=20
 XOn out first vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2
 XCc first cz sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends cp_amp
+.subckt cp_amp_a vdd vss inp inn first out vbo ibias en
+XM1 g1 d1 m1 vss sky130_fd_pr__nfet_01v8 w=16 l=1
+XRm1 m1 vss vss sky130_fd_pr__res_high_po w=2 l=41
+XP1 g1 inn tp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4
+XOr on1 vbo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
+XOd on1 on1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
+XOk og on1 ok vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2
+XOks og on1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
+XOsw ok en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XOg og og vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4
+XOp out og vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=20
+XOn out first vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2
+.ends cp_amp_a
 """
 
 
@@ -103,14 +116,21 @@ def test_a_seed_without_steer_is_refused():
 
 def test_the_amplifier_devices_leave_out_the_switches_and_op_amp_b_its_output_stage():
     amps = pump.amp_devices(AMP)
-    assert set(amps["a"]) == {"xm1", "xp1", "xor", "xod", "xok", "xog", "xopark", "xop", "xon"}
+    assert set(amps["a"]) == {"xm1", "xp1", "xor", "xod", "xok", "xoks", "xog", "xop", "xon"}
     assert set(amps["b"]) == {"xm1", "xp1"}
     assert amps["a"]["xp1"] == "sky130_fd_pr__pfet_01v8_lvt"
 
 
 def test_an_op_amp_without_its_output_stage_is_refused():
-    with pytest.raises(BenchError, match="no xop"):
-        pump.amp_devices(AMP.replace("XOp out", "XOq out"))
+    with pytest.raises(BenchError, match="cp_amp has no xop"):
+        pump.amp_devices(AMP.replace("XOp out", "XOq out", 1))
+    with pytest.raises(BenchError, match="cp_amp_a has no xoks"):
+        pump.amp_devices(AMP.replace("XOks og", "XOkt og"))
+
+
+def test_a_netlist_without_op_amp_a_is_refused():
+    with pytest.raises(BenchError, match="cp_amp_a is missing"):
+        pump.amp_devices(AMP[:AMP.index(".subckt cp_amp_a")])
 
 
 def test_idle_points_give_the_worst_margin_of_each_device(tmp_path):
