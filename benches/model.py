@@ -63,6 +63,8 @@ WIDTH_STEP = 10e-12
 REPLICA_BAND = 2e-3
 # The pump's nodes that stay out of the held filter, printed at wake against their running levels
 PUMP_NODES = {"rep": "xcp.rep", "steer": "xcp.steer", "sample": "xcp.xscf.cs"}
+# The wake run's vectors, in the order it writes them
+WAKE_VECTORS = ("ref", "up", "dn", "vctrl", "c1", "vref", "vbn", *PUMP_NODES)
 
 # The first divided edge comes N cycles of the ring, the latency and this
 # fraction of a cycle after the release. Both ends count, since an edge can
@@ -249,7 +251,7 @@ def metered_pump(loop_text):
     return "\n".join(lines) + "\nvmeter_pump vdd vdd_pump 0\n"
 
 
-def leak_deck(corner, loop_text, vctrl_net, c1_net, held):
+def leak_deck(corner, loop_text, vctrl_net, c1_net, held, above=("cp.spice",)):
     """Currents into vctrl, C1 and vref held in standby, at the held level and just below it.
 
     Then the small-signal current into vref at that level gives its capacitance.
@@ -281,20 +283,21 @@ let below_vref = i(vhold_vref)
 print below_vctrl below_c1 below_vref
 .endc
 """
-    return deck(corner, "leakage of the held nodes in standby", body, above=["cp.spice"])
+    return deck(corner, "leakage of the held nodes in standby", body, above=above)
 
 
 class WakeTimes:
     """Reference edges of the wake run, which starts in standby."""
 
-    def __init__(self):
+    def __init__(self, after=AFTER_CYCLES):
         self.wake = WAKE_EDGE
         self.release = self.wake + model.CLAMP_WAIT
-        self.last = self.release + AFTER_CYCLES
+        self.last = self.release + after
         self.stop = edge_time(self.last) + PERIOD / 2
 
 
-def wake_deck(corner, loop_text, vctrl_net, c1_net, start, times):
+def wake_deck(corner, loop_text, vctrl_net, c1_net, start, times, above=("cp.spice",), reltol=1e-3,
+              max_step=MAX_STEP):
     """The loop less its oscillator woken as the sequencer does, from its standby state.
 
     The operating point is taken in standby with the held nodes at their levels
@@ -310,18 +313,58 @@ def wake_deck(corner, loop_text, vctrl_net, c1_net, start, times):
     body = FIXTURE + loop_inputs(corner, ref_cycles, div_cycles, [0, 0, 1], [1, 0, 0], stops) + loop_text + f"""
 .ic v({vctrl_net})={start["vctrl"]:.5f} v({c1_net})={start["c1"]:.5f} v(vref)={start["vref"]:.5f}
 .save {vectors}
-.options method=trap reltol=1e-3
+.options method=trap reltol={reltol:g}
 .control
 set num_threads=1
 option klu
-tran 10p {times.stop:.6e} 0 {MAX_STEP:.3e}
+tran 10p {times.stop:.6e} 0 {max_step:.3e}
 wrdata wake.dat {vectors}
 .endc
 """
-    return deck(corner, "wake from standby and the clamp wait", body, above=["cp.spice"])
+    return deck(corner, "wake from standby and the clamp wait", body, above=above)
 
 
 # Reading the runs
+
+def wake_waves(corner):
+    """The wake run's record, each vector by its name in WAKE_VECTORS."""
+    time, columns = waveforms(corner.workdir / "wake.dat", len(WAKE_VECTORS))
+    return time, dict(zip(WAKE_VECTORS, columns))
+
+
+def measured_filter(corner, loop_text, level, vctrl_net, c1_net):
+    """R, C1 and C2 fitted at the level with ref low and with ref high, and averaged."""
+    run(corner, "filter", filter_deck(corner, loop_text, level, vctrl_net, c1_net))
+    fits = []
+    for state in ("low", "high"):
+        data = table(corner.workdir / f"filter_{state}.dat", 6)
+        try:
+            fit = fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
+        except MeasurementError as error:
+            raise BenchError(f"filter fit with ref {state}: {error}") from error
+        if fit.residual > FILTER_RESIDUAL:
+            raise BenchError(f"the filter fit with ref {state} misses by {fit.residual:.1%}")
+        fits.append(fit.loop_filter)
+    # The sampling capacitor sits on vctrl for half of each period.
+    return model.Filter(r=float(np.mean([f.r for f in fits])), c1=float(np.mean([f.c1 for f in fits])),
+                        c2=float(np.mean([f.c2 for f in fits])))
+
+
+def measured_droop(corner, loop_text, vctrl_net, c1_net, held, loop_filter, above=("cp.spice",)):
+    """Droop of the held nodes over the standby, vref's capacitance and the pump's standby current."""
+    run(corner, "leak", leak_deck(corner, loop_text, vctrl_net, c1_net, held, above=above))
+    log = (corner.workdir / "leak.log").read_text()
+    found = measures(log, ["leak_vctrl", "leak_c1", "leak_vref", "below_vctrl", "below_c1", "below_vref",
+                           "vref_susceptance", "pump_standby"])
+    vref_capacitance = found["vref_susceptance"] / (2 * np.pi * CAPACITANCE_FREQUENCY)
+    try:
+        droop = held_droop({node: found[f"leak_{node}"] for node in ("vctrl", "c1", "vref")},
+                           {node: found[f"below_{node}"] for node in ("vctrl", "c1", "vref")},
+                           LEAK_STEP, loop_filter, vref_capacitance, STANDBY)
+    except MeasurementError as error:
+        raise BenchError(f"droop: {error}") from error
+    return droop, vref_capacitance, found["pump_standby"]
+
 
 def band_curves(corner, halves):
     """Each band's curve, and the preset level vmid as the bias gives it."""
@@ -431,20 +474,7 @@ def main():
         raise BenchError(f"divider latency: {error}") from error
     stage("latency")
 
-    run(corner, "filter", filter_deck(corner, loop_text, v_centre, vctrl_net, c1_net))
-    fits = []
-    for state in ("low", "high"):
-        data = table(corner.workdir / f"filter_{state}.dat", 6)
-        try:
-            fit = fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
-        except MeasurementError as error:
-            raise BenchError(f"filter fit with ref {state}: {error}") from error
-        if fit.residual > FILTER_RESIDUAL:
-            raise BenchError(f"the filter fit with ref {state} misses by {fit.residual:.1%}")
-        fits.append(fit.loop_filter)
-    # The sampling capacitor sits on vctrl for half of each period.
-    loop_filter = model.Filter(r=float(np.mean([f.r for f in fits])), c1=float(np.mean([f.c1 for f in fits])),
-                               c2=float(np.mean([f.c2 for f in fits])))
+    loop_filter = measured_filter(corner, loop_text, v_centre, vctrl_net, c1_net)
     stage("filter")
 
     # The jitter's sources need only these parameters, so they run beside the
@@ -486,25 +516,15 @@ def main():
     reset = float(np.mean(widths[1:]))
     vbn_running = float(np.mean(np.interp(quiet, time, vbn)))
 
-    run(corner, "leak", leak_deck(corner, loop_text, vctrl_net, c1_net, held))
-    log = (corner.workdir / "leak.log").read_text()
-    found = measures(log, ["leak_vctrl", "leak_c1", "leak_vref", "below_vctrl", "below_c1", "below_vref",
-                           "vref_susceptance", "pump_standby"])
-    vref_capacitance = found["vref_susceptance"] / (2 * np.pi * CAPACITANCE_FREQUENCY)
-    standby_current = found["pump_standby"]
-    try:
-        droop = held_droop({node: found[f"leak_{node}"] for node in ("vctrl", "c1", "vref")},
-                           {node: found[f"below_{node}"] for node in ("vctrl", "c1", "vref")},
-                           LEAK_STEP, loop_filter, vref_capacitance, STANDBY)
-    except MeasurementError as error:
-        raise BenchError(f"droop: {error}") from error
+    droop, vref_capacitance, standby_current = measured_droop(corner, loop_text, vctrl_net, c1_net, held,
+                                                              loop_filter)
 
     times = WakeTimes()
     start = {"vctrl": held + droop.vctrl, "c1": held + droop.c1, "vref": held + droop.vref}
     run(corner, "wake", wake_deck(corner, loop_text, vctrl_net, c1_net, start, times))
-    time, columns = waveforms(corner.workdir / "wake.dat", 7 + len(PUMP_NODES))
-    ref, up_wave, dn_wave, vctrl, c1, vref, vbn = columns[:7]
-    pump_waves = dict(zip(PUMP_NODES, columns[7:]))
+    time, waves = wake_waves(corner)
+    vctrl, c1, vref, vbn = (waves[name] for name in ("vctrl", "c1", "vref", "vbn"))
+    pump_waves = {name: waves[name] for name in PUMP_NODES}
     samples = [edge_time(cycle) - QUIET for cycle in range(times.wake, times.last + 1)]
     wake = edge_time(times.wake) + model.CLOCK_TO_OUTPUT
     release = edge_time(times.release) + model.CLOCK_TO_OUTPUT
