@@ -1,0 +1,119 @@
+"""Standby bench: steer and vref against vctrl at the release after 100 us of standby."""
+
+import sys
+from dataclasses import replace
+
+from benches.loop import split_loop
+from benches.model import (PUMP_NODES, WakeTimes, edge_time, filter_nodes, measured_droop, measured_filter,
+                           wake_deck, wake_waves)
+from impelo import model
+from impelo.edges import MeasurementError
+from impelo.spice import CIRCUITS, BenchError, Corner, bench, figure, run
+from impelo.standby import at_release, worst
+
+# Op-amp A's standby state and the filter's leakage both follow the held level.
+LEVELS = (0.45, 0.875, 1.3)
+# Op-amp A's input offset forced both ways, at tt alone
+OFFSETS = {"plus5": 5e-3, "minus5": -5e-3}
+OFFSET_CORNERS = ("tt",)
+# The filter only shares the leakage between vctrl and C1, so one fit serves every level.
+FILTER_LEVEL = 0.875
+# The record ends half a period after the release edge, as nothing later is read.
+AFTER_CYCLES = 0
+# At reltol 1e-3 and 100 ps the release figures moved by 0.35 mV against a 10 ps run
+# (tt, -40 C, 0.45 V). At reltol 1e-4 every step from 10 ps to 2 ns agreed within 0.04 mV,
+# so we take 500 ps, which costs about what the looser run did.
+RELTOL = 1e-4
+MAX_STEP = 500e-12
+
+
+def offset_pump(text, offset):
+    """cp.spice with a source in series with op-amp A's vref input, adding offset to that input."""
+    lines = text.splitlines()
+    found = [k for k, line in enumerate(lines) if line.split() and line.split()[0].lower() == "xamp_a"]
+    if len(found) != 1:
+        raise BenchError("cp.spice does not hold exactly one Xamp_a")
+    fields = lines[found[0]].split()
+    inputs = [k for k in range(1, len(fields) - 1) if fields[k].lower() == "vref"]
+    if len(inputs) != 1:
+        raise BenchError("Xamp_a does not take vref at exactly one port")
+    fields[inputs[0]] = "vref_offset_a"
+    lines[found[0]] = " ".join(fields)
+    lines.insert(found[0], f"voffset_a vref_offset_a vref dc {offset:.4e}")
+    return "\n".join(lines) + "\n"
+
+
+def level_name(level):
+    return f"{round(level * 1000):d}"
+
+
+def droop_at(corner, loop_text, vctrl_net, c1_net, level, loop_filter):
+    """The held nodes' levels after 100 us of standby from the level."""
+    droop, _, _ = measured_droop(corner, loop_text, vctrl_net, c1_net, level, loop_filter)
+    figure(f"droop_{level_name(level)}_mv", droop.vctrl * 1e3, 2)
+    figure(f"droop_vref_{level_name(level)}_mv", droop.vref * 1e3, 2)
+    return {"vctrl": level + droop.vctrl, "c1": level + droop.c1, "vref": level + droop.vref}
+
+
+def wake_from(corner, loop_text, vctrl_net, c1_net, start, above, offset):
+    """steer and vref less vctrl at the release, steer against the level the forced offset gives it."""
+    if "steer" not in PUMP_NODES:
+        raise BenchError("the wake run does not record steer")
+    times = WakeTimes(after=AFTER_CYCLES)
+    run(corner, "wake", wake_deck(corner, loop_text, vctrl_net, c1_net, start, times, above=above,
+                                  reltol=RELTOL, max_step=MAX_STEP))
+    time, waves = wake_waves(corner)
+    release = edge_time(times.release) + model.CLOCK_TO_OUTPUT
+    try:
+        return at_release(time, waves["vctrl"], {"steer": waves["steer"], "vref": waves["vref"]}, release,
+                          settled={"steer": offset})
+    except MeasurementError as error:
+        raise BenchError(f"wake in {corner.workdir.name}: {error}") from error
+
+
+def main():
+    corner = Corner.from_env()
+    netlist = corner.netlist.read_text()
+    loop_text = split_loop(netlist)
+    vctrl_net, c1_net = filter_nodes(netlist)
+
+    def folder(name):
+        inside = replace(corner, workdir=corner.workdir / name)
+        inside.workdir.mkdir(exist_ok=True)
+        return inside
+
+    loop_filter = measured_filter(folder("filter"), loop_text, FILTER_LEVEL, vctrl_net, c1_net)
+
+    # The forced offset changes op-amp A's gate alone, which draws nothing from
+    # the held nodes, so each offset wakes from the same drooped levels.
+    starts = {level: droop_at(folder(level_name(level)), loop_text, vctrl_net, c1_net, level, loop_filter)
+              for level in LEVELS}
+    cases = [("", 0.0)]
+    if corner.name in OFFSET_CORNERS:
+        cases += list(OFFSETS.items())
+    results = {}
+    for tag, offset in cases:
+        for level in LEVELS:
+            name = level_name(level) + (f"_{tag}" if tag else "")
+            inside = folder(name)
+            above = ("cp.spice",)
+            if tag:
+                # The rewritten copy stands in for circuits/cp.spice, by its full path.
+                pump = inside.workdir / "cp_offset.spice"
+                pump.write_text(offset_pump((CIRCUITS / "cp.spice").read_text(), offset))
+                above = (pump,)
+            results[name] = wake_from(inside, loop_text, vctrl_net, c1_net, starts[level], above, offset)
+            for node in ("steer", "vref"):
+                figure(f"{node}_release_{name}_mv", results[name][node] * 1e3, 2)
+
+    for node in ("steer", "vref"):
+        try:
+            case, value = worst({name: found[node] for name, found in results.items()})
+        except MeasurementError as error:
+            raise BenchError(f"{node}: {error}") from error
+        print(f"{node} worst at {case}: {value * 1e3:+.2f} mV", file=sys.stderr)
+        figure(f"{node}_release_mv", abs(value) * 1e3, 2)
+
+
+if __name__ == "__main__":
+    bench(main, "standby", own=True)
