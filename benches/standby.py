@@ -21,8 +21,9 @@ FILTER_LEVEL = 0.875
 # The record ends half a period after the release edge, as nothing later is read.
 AFTER_CYCLES = 0
 # At reltol 1e-3 and 100 ps the release figures moved by 0.35 mV against a 10 ps run
-# (tt, -40 C, 0.45 V). At reltol 1e-4 every step from 10 ps to 2 ns agreed within 0.04 mV,
-# so we take 500 ps, which costs about what the looser run did.
+# (wake from 0.45 V at tt and -40 C, schematic at b9272a3). At reltol 1e-4 every step
+# from 10 ps to 2 ns agreed within 0.04 mV, and 500 ps within 0.005 mV of 50 ps at 1.3 V
+# at both ends of tt at b2b8605, so we take 500 ps, which costs about what the looser run did.
 RELTOL = 1e-4
 MAX_STEP = 500e-12
 
@@ -84,8 +85,9 @@ def main():
 
     loop_filter = measured_filter(folder("filter"), loop_text, FILTER_LEVEL, vctrl_net, c1_net)
 
-    # The forced offset changes op-amp A's gate alone, which draws nothing from
-    # the held nodes, so each offset wakes from the same drooped levels.
+    # Each offset wakes from the same drooped levels. With the offset forced in the
+    # leakage run too, the droops moved by at most 0.001 mV (tt at both temperature
+    # ends, schematic at b2b8605).
     starts = {level: droop_at(folder(level_name(level)), loop_text, vctrl_net, c1_net, level, loop_filter)
               for level in LEVELS}
     cases = [("", 0.0)]
