@@ -499,6 +499,31 @@ benches/lock_plot.py).
      - 654
      - 672
 
+The tracking error is not the static phase error. ``make lock-long`` runs the
+same deck at tt on for 6 us, outside CI, and reads the mean error and its
+balance (the error less each period's net charge over Icp) over the 20
+periods before each whole microsecond and before the run's end. At commit
+b9272a3 (schematic, 3079 CPU s, before op-amp A's own cell and the low-Vt
+filter switches) the error settles by 2 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt, commit b9272a3
+     - ps
+   * - Lock bench, tracking error over the 20 edges after the flag
+     - -21.1
+   * - 6 us run, mean of the 20 periods before 1 us
+     - -28.74
+   * - 6 us run, mean of the 20 periods before 2 us
+     - -9.45
+   * - 6 us run, mean of the 20 periods before 5 us
+     - -9.03
+   * - 6 us run, settled mean (balance) at its end
+     - -8.81 (-9.08)
+   * - Loop bench, settled (clean-clone CI run of 08b915e, same circuits)
+     - 7.81 in magnitude
+
 Before the ring's bank keepers, ``signoff sim`` runs of commit 91dbe0c
 flagged lock at 0.90 us at tt with a tracking error of -41.2 ps, and ss_hot
 did not lock within 90 cycles, because the loop tracked the ring's drift

@@ -327,8 +327,10 @@ The loop at every corner
        (doc/failures/lock-release-corners.md). The mean over the 20 edges
        after the flag is printed as a tracking error.
      - Bench ``lock`` fails when its first error is not 1 ns within
-       0.2 ns, at every corner (row lock). The settled phase errors of the
-       rest of finding 30 are not repaired yet.
+       0.2 ns, at every corner (row lock). The loop bench reads the static
+       phase error only once its tail has settled (row phase_error), and
+       ``make lock-long`` runs the lock deck for 6 us at tt outside CI, whose
+       settled figure stands beside both benches' in doc/datasheet.rst.
    * - 25
      - Through a long standby op-amp B's nodes float. The standby operating
        point put vbn at 0.05 V, rep at 0.39 V and the filter's sampling node
