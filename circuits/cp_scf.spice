@@ -61,23 +61,27 @@ xnd21 d2_1 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 xpd22 d2 d2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd22 d2 d2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sampling switch, settles 100 fF in well under a phase
+* Both p halves of every switch here are low-Vt, because at ss, 1.71 V and -40 C a standard p and the
+* small n both stop conducting near mid-rail.
 xns1 vctrl p1 cs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xps1 vctrl p1b cs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xps1 vctrl p1b cs vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 0.35 um is the low-Vt minimum
 * half-size dummies cancel the injection onto cs
 xns1d cs p1b cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xps1d cs p1 cs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sharing switch, long channel for low leakage in standby
+xps1d cs p1 cs vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half of xps1, at the minimum width
+* sharing switch, long channel against leakage between cs and vref in phase 1
 xns2 cs p2 vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xps2 cs p2b vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xps2 cs p2b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * A dummy on each side of the sharing switch, because one on vref alone leaves the turn-on charge on vref every period.
-* We keep n and p widths equal on vref so their junction leakages cancel in standby.
 xns2c cs p2b cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, cs side
-xps2c cs p2 cs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, cs side
+xps2c cs p2 cs vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, cs side
 xns2d vref p2b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, vref side
-xps2d vref p2 vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, vref side
+xps2d vref p2 vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, vref side
+* The n and p junctions on vref and cs (joined in standby) leak against each other. The low-Vt p halves leak
+* 5.6 times less from their sidewalls than the n halves' match, so a standard p held off makes up the rest.
+xpleak vref vdd vref vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 ; sidewalls for no net leakage at 125 C
 * vref preset switch, long channel for low leakage in standby
 xnsp vmid pon vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpsp vmid ponb vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpsp vmid ponb vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * C1 preset switch
 * We preset C1 here rather than through R, whose time constant with C1 is 0.4 us.
 xnsc vmid pon c1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 2.4 kOhm with the p at mid-rail at ss_hot, 0.1 us on 40 pF
