@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from benches import scf
 from impelo import spice
 from impelo.mismatch import MismatchError, worst_mismatch
 
@@ -124,7 +125,9 @@ def pwl(name, node, times, levels):
 def hold(end, held=0):
     """vref tied to vctrl through 100 Ohm, held at held (1 for always) and otherwise let go at end.
 
-    The tie stands in for .ic and follows alter; Vhold's level can be altered between runs.
+    The tie stands in for .ic and follows alter; Vhold's level can be altered between runs. The
+    mismatch sweep keeps vref tied at every point because the scf_tracking row holds the filter's
+    own tracking, from 20 mV off vctrl over the whole range.
     """
     return [f"Vhold hold 0 dc {held}", f"Vrelease release 0 PWL(0 1 {end * 1e9:.3f}n 1 {(end + 0.1e-9) * 1e9:.3f}n 0)",
             "Bhold vctrl vref I=min(v(hold)+v(release),1)*1e-2*(v(vctrl)-v(vref))"]
@@ -542,6 +545,8 @@ def main():
             spice.figure(f"amp_{side}_pm_code{code}_deg", min(g[1] for g in gains[side, code]), 1)
     for (side, name), margin in margins.items():
         spice.figure(f"amp_{side}_{name[1:]}_sat_mv", margin * 1e3, 0)
+
+    scf.tracking(corner, DRIVERS)
 
 
 if __name__ == "__main__":
