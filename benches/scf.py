@@ -6,7 +6,7 @@ import numpy as np
 
 from impelo import spice
 from impelo.edges import MeasurementError
-from impelo.tracking import FIT_PERIODS, removal_per_period, settled_level, slowest
+from impelo.tracking import FIT_PERIODS, removal_per_period, slowest
 
 POINTS = np.round(np.append(np.arange(0.45, 1.2501, 0.1), 1.3), 3)
 STARTS = (20e-3, -20e-3)
@@ -128,15 +128,6 @@ def rates(errors, periods=FIT_PERIODS):
     return out
 
 
-def offsets(errors, found_rates, periods=FIT_PERIODS):
-    """vref less vctrl settled at each point, the mean of its two starts' settled levels."""
-    out = []
-    for k, value in enumerate(POINTS):
-        levels = [settled_level(errors[f"p{k}{side}"], found_rates[f"p{k}{side}"], periods) for side in "ud"]
-        out.append(float(np.mean(levels)))
-    return np.array(out)
-
-
 def tracking(corner, drivers, periods=FIT_PERIODS):
     """Run the filter row at the corner and print its figures."""
     found = capacitors(corner.netlist.read_text())
@@ -155,13 +146,8 @@ def tracking(corner, drivers, periods=FIT_PERIODS):
         raise spice.BenchError(f"{measure_path} is missing")
     errors = errors_of(spice.measures(measure_path.read_text(), names), periods)
     found_rates = rates(errors, periods)
-    try:
-        settled = offsets(errors, found_rates, periods)
-    except MeasurementError as error:
-        raise spice.BenchError(f"filter offset: {error}") from error
     tag, rate = slowest(found_rates)
     where = {name: (value, start) for name, value, start in tags()}[tag]
-    worst = int(np.argmax(np.abs(settled)))
     spice.figure("scf_sampling_ff", sampling * 1e15, 1)
     spice.figure("scf_holding_ff", holding * 1e15, 1)
     spice.figure("scf_ratio", ratio, 4)
@@ -169,6 +155,4 @@ def tracking(corner, drivers, periods=FIT_PERIODS):
     spice.figure("scf_rate_at_v", where[0], 2)
     spice.figure("scf_rate_start_mv", where[1] * 1e3, 0)
     spice.figure("scf_tracking", rate / ratio, 3)
-    spice.figure("scf_offset_mv", settled[worst] * 1e3, 3)
-    spice.figure("scf_offset_at_v", POINTS[worst], 2)
     return errors, found_rates, ratio

@@ -34,19 +34,6 @@ def removal_per_period(errors, periods=FIT_PERIODS):
     return 1 - kept
 
 
-def settled_level(errors, rate, periods=FIT_PERIODS):
-    """The level a start's error settles to, from its last fitted step and its rate.
-
-    The steps after the last sample shrink by 1 - rate each period, so their sum
-    is the last step times (1 - rate) / rate.
-    """
-    errors = checked_series(errors, "errors", minimum=periods + 1)
-    if not 0 < rate < 1:
-        raise MeasurementError(f"a rate of {rate} does not decay")
-    step = errors[periods] - errors[periods - 1]
-    return float(errors[periods] + step * (1 - rate) / rate)
-
-
 def slowest(rates):
     """The smallest rate of a {key: rate} table, with its key."""
     if not rates:

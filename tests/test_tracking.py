@@ -4,7 +4,7 @@ import pytest
 from benches import scf
 from impelo.edges import MeasurementError
 from impelo.spice import BenchError
-from impelo.tracking import FIT_PERIODS, removal_per_period, settled_level, slowest
+from impelo.tracking import FIT_PERIODS, removal_per_period, slowest
 
 
 def decay(start, rate, level=0.0, periods=FIT_PERIODS):
@@ -18,10 +18,6 @@ def test_a_geometric_decay_gives_its_rate():
 
 def test_the_settled_level_does_not_move_the_rate():
     assert removal_per_period(decay(-20e-3, 0.15, level=0.4e-3)) == pytest.approx(0.15, rel=1e-9)
-
-
-def test_the_settled_level_comes_from_the_last_step():
-    assert settled_level(decay(20e-3, 0.2, level=-0.3e-3), 0.2) == pytest.approx(-0.3e-3, abs=1e-12)
 
 
 def test_a_small_ripple_on_the_samples_moves_the_rate_little():
@@ -71,11 +67,6 @@ def test_a_short_or_broken_series_is_refused():
     errors[3] = np.nan
     with pytest.raises(MeasurementError, match="not finite"):
         removal_per_period(errors)
-
-
-def test_a_rate_that_does_not_decay_has_no_settled_level():
-    with pytest.raises(MeasurementError):
-        settled_level(decay(20e-3, 0.2), 0.0)
 
 
 def test_slowest_takes_the_smallest_rate():
@@ -131,7 +122,6 @@ def test_the_bench_fits_every_start():
     rates = scf.rates(errors)
     assert set(rates) == {tag for tag, _, _ in scf.tags()}
     assert min(rates.values()) == pytest.approx(0.2, rel=1e-9)
-    assert scf.offsets(errors, rates) == pytest.approx(np.full(len(scf.POINTS), 0.2e-3), abs=1e-12)
 
 
 def test_a_start_that_began_elsewhere_is_refused():
