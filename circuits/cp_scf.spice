@@ -68,14 +68,15 @@ xps1 vctrl p1b cs vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2
 * half-size dummies cancel the injection onto cs
 xns1d cs p1b cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xps1d cs p1 cs vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half of xps1, at the minimum width
-* sharing switch, long channel against leakage between cs and vref in phase 1
-xns2 cs p2 vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xps2 cs p2b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* sharing switch and its dummies at 0.35 um, the low-Vt minimum. At 0.5 um the low-Vt p left vref
+* 0.8 mV below vctrl at 125 C.
+xns2 cs p2 vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xps2 cs p2b vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * A dummy on each side of the sharing switch, because one on vref alone leaves the turn-on charge on vref every period.
-xns2c cs p2b cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, cs side
-xps2c cs p2 cs vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, cs side
-xns2d vref p2b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, vref side
-xps2d vref p2 vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, vref side
+xns2c cs p2b cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, cs side
+xps2c cs p2 cs vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, cs side
+xns2d vref p2b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, vref side
+xps2d vref p2 vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half-size dummy, vref side
 * The n and p junctions on vref and cs (joined in standby) leak against each other. The low-Vt p halves leak
 * 5.6 times less from their sidewalls than the n halves' match, so a standard p held off makes up the rest.
 xpleak vref vdd vref vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 ; sidewalls for no net leakage at 125 C
