@@ -19,6 +19,8 @@ The split loop is pll.spice with the oscillator cut to its input stage, so vctrl
 
 We take the droop over 100 us of standby from the leak run rather than from a 100 us transient. Each held node heads for the level where its current stops, with the conductance read from the two levels, so a plain leak gives a ramp and a switch left closed pulls the node to its source. vctrl and C1 move together through R. The wake run then starts from the standby operating point with the held nodes at their drooped levels, so op-amp B restarts as the standby leaves it (finding 13 of the review).
 
+The loop model has no vref. vref follows vctrl through the switched-capacitor filter, which removes a share of their difference every reference period, and row scf_tracking holds that share at half the capacitor ratio Cs/(Cs+Ch) or more over 0.45 to 1.3 V at both temperature ends of every corner. vref's lag behind vctrl then stays under about 9.5 periods (0.19 us), well inside the loop's settling, which takes 1 to 2 us to relock and longer to settle, so the model leaves vref out. In the pump bench at commit 85e0832 (schematic) the slowest share is 0.913 of the ratio at ss, 1.71 V and -40 C (18.3% a period at 0.85 V, a lag of 4.9 periods), and 1.014 to 1.025 at the other five corner and temperature ends.
+
 ## Curves and pump
 
 Each band's curve is read every 50 mV from 0.45 to 1.30 V and every 10 mV within 0.1 V of either end. The ramp runs at half its rate over those two stretches, so even the slowest band gives a cycle about every 30 mV of each half there. A band locked near its floor has little gain, and the coarse grid read its slope from points 50 mV apart where it doubles within 0.1 V. The loop gain at a lock level takes the slope of the curve there.
