@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from benches import scf
 from impelo import spice
 from impelo.mismatch import MismatchError, worst_mismatch
 
@@ -127,7 +128,9 @@ def pwl(name, node, times, levels):
 def hold(end, held=0):
     """vref tied to vctrl through 100 Ohm, held at held (1 for always) and otherwise let go at end.
 
-    The tie stands in for .ic and follows alter; Vhold's level can be altered between runs.
+    The tie stands in for .ic and follows alter; Vhold's level can be altered between runs. The
+    mismatch sweep keeps vref tied at every point because the scf_tracking row holds the filter's
+    own tracking, from 20 mV off vctrl over the whole range.
     """
     return [f"Vhold hold 0 dc {held}", f"Vrelease release 0 PWL(0 1 {end * 1e9:.3f}n 1 {(end + 0.1e-9) * 1e9:.3f}n 0)",
             "Bhold vctrl vref I=min(v(hold)+v(release),1)*1e-2*(v(vctrl)-v(vref))"]
@@ -581,6 +584,8 @@ def main():
     spice.figure("amp_a_standby_error_mv", max(abs(value) for value in errors.values()) * 1e3, 2)
     spice.figure("amp_a_standby_gain_db", min(gain for gain, _ in standby), 1)
     spice.figure("amp_a_standby_pm_deg", min(margin for _, margin in standby), 1)
+
+    scf.tracking(corner, DRIVERS)
 
 
 if __name__ == "__main__":
