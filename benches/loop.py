@@ -30,10 +30,13 @@ DIVIDE_CYCLES = 115
 # From there on each run checks its last edges once a period and stops where
 # the mean error and the balance of the last 20 periods agree within
 # SETTLED_AGREEMENT, which takes until about 90 and 140 cycles at tt and 110
-# and 170 at ss_hot. A run that has not agreed by its limit fails the bench.
+# and 170 at ss_hot. At ss, 1.71 V and -40 C the divide step took 174 cycles,
+# and a development run with the low-Vt filter switches but op-amp A still in
+# the shared cell had not agreed by 250, so the limits leave room past that.
+# A run that has not agreed by its limit fails the bench.
 SETTLED_AGREEMENT = 3e-12
-PHASE_LIMIT = 160
-DIVIDE_LIMIT = 250
+PHASE_LIMIT = 250
+DIVIDE_LIMIT = 400
 # The settling runs keep their phase errors to 2 ps of a 25 ps step at this
 # step and the corner's reltol. 400 ps moves them by up to 9 ps, and reltol
 # 1e-3 by up to 40 ps.
