@@ -6,12 +6,14 @@ import sys
 
 import numpy as np
 
+from benches import pump_charge
 from impelo import spice
+from impelo.charge import worst
 from impelo.mismatch import MismatchError, worst_mismatch
 
 STEPS = np.round(np.arange(0.45, 1.3001, 0.05), 3)
 CODES = (0, 1, 2, 3)
-SIGNOFF_CODE = 1
+SIGNOFF_CODE = pump_charge.SIGNOFF_CODE
 PERIOD = 20e-9      # reference period, every window holds whole periods
 RELTOL = 1e-3
 EDGE = 80e-12
@@ -99,7 +101,7 @@ def devices(body):
 def prepared(corner):
     """The corner, after checking that the netlist holds the pump's neighbours."""
     text = corner.netlist.read_text()
-    for name, ports in (("cp_scf", 9), ("bias", 6)):
+    for name, ports in (("cp_scf", 9), ("bias", 6), ("pfd", 10)):
         found = subckt(text, name)
         if found is None or len(found[0]) != ports or not found[1]:
             raise spice.BenchError(f"{name} is missing or empty in the netlist")
@@ -479,6 +481,31 @@ def main():
     result, icp, power, both = results[SIGNOFF_CODE]
     spice.figure("icp_ua", np.mean(icp) * 1e6, 2)
     spice.figure("power_mw", power * 1e3)
+
+    # A mismatch sample runs the charge deck at the middle alone, for op-amp A's offset.
+    points = pump_charge.offset_points() if sample else pump_charge.range_points()
+    charges = pump_charge.run(corner, "pump_charge", points, bias, DRIVERS, probes)
+    pairs = list(zip(charges, points))
+    if os.environ.get("IMPELO_PUMP_VERBOSE"):
+        for point, (_, _, offset) in pairs:
+            print(f"charge code {point.code} vctrl {point.vctrl:.3f} offset {offset * 1e3:+.0f} mV "
+                  f"error {point.error * 1e12:+.2f} ps icp {point.icp * 1e6:.2f} uA "
+                  f"vref less vctrl {point.vref_error * 1e3:+.3f} mV steer less vref {point.steer_error * 1e3:+.3f} mV",
+                  file=sys.stderr)
+    if not sample:
+        bare = worst([point for point, (_, _, offset) in pairs if offset == 0])
+        spice.figure("range_phase_error_ps", abs(bare.error) * 1e12, 2)
+        spice.figure("range_phase_error_signed_ps", bare.error * 1e12, 2)
+        spice.figure("range_phase_error_at_v", bare.vctrl)
+        spice.figure("range_phase_error_code", bare.code, 0)
+    # op-amp A's offset is steer less vref with both switches on, at the loop's code
+    per_volt = pump_charge.offset_sensitivity(pairs)
+    offsets = both["st"] - both["vr"]
+    offset = offsets[np.argmax(np.abs(offsets))]
+    spice.figure("offset_sensitivity_ps_per_mv", per_volt * 1e12 * 1e-3, 3)
+    spice.figure("offset_mv", abs(offset) * 1e3, 3)
+    spice.figure("offset_signed_mv", offset * 1e3, 3)
+    spice.figure("offset_phase_error_ps", abs(offset * per_volt) * 1e12, 2)
     if sample:
         return
 
