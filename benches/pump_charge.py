@@ -9,20 +9,23 @@ from impelo.edges import MeasurementError
 PERIOD = 20e-9
 REF_DELAY = 5e-9
 # Each point runs a count of reference periods from the last one's state, and its last two
-# windows must agree. The filter leaves vref about 0.8 of its error each period, so a step of
-# vctrl gets the longest count, and a change of code or offset alone the replica loop's.
-FIRST_PERIODS = 60
+# windows must agree. The filter leaves vref about 0.87 of its error each period, so a step of
+# vctrl gets the longest count, a change of code the replica loop's (code 0 at 1.3 V and ss,
+# -40 C still moved 0.4 fC from the 5th to the 15th period), and op-amp A's offset the least.
+FIRST_PERIODS = 40
 STEP_PERIODS = 50
 LONG_STEP = 0.15
 LONG_STEP_PERIODS = 60
-CHANGE_PERIODS = 15
-WINDOW_PERIODS = 5
+CODE_PERIODS = 30
+OFFSET_PERIODS = 15
+# Windows hold an even count, because the net charge alternates between two levels period by period.
+WINDOW_PERIODS = 4
 RAMP = 1e-9
-# At reltol 1e-3 the net charge read 1.8 fC a period (36 ps) off the figure at 1e-4, and at
-# 3e-4 within 0.1 fC of it (tt, 0.875 V, code 1).
-RELTOL = 3e-4
-# Single periods scatter by up to 0.15 fC at this reltol, so windows agree within 1 ps, not closer.
-SETTLED_S = 1e-12
+# At reltol 1e-3 the net charge read 1.8 fC a period (36 ps) off the figure at 1e-4 (tt, 0.875 V,
+# code 1), and at 3e-4 single periods scattered by 0.3 fC at 1.25 V, ss and -40 C, where at 1e-4
+# they repeat within 0.01 fC.
+RELTOL = 1e-4
+SETTLED_S = 0.5e-12
 SETTLED_V = 0.2e-3
 SIGNOFF_CODE = 1     # the loop's code
 CODES = (0, 1, 2, 3)
@@ -71,7 +74,10 @@ def counts(points):
     out = [FIRST_PERIODS]
     for before, point in zip(points[:-1], points[1:]):
         step = abs(point[0] - before[0])
-        out.append(LONG_STEP_PERIODS if step > LONG_STEP else STEP_PERIODS if step > 0 else CHANGE_PERIODS)
+        if step > 0:
+            out.append(LONG_STEP_PERIODS if step > LONG_STEP else STEP_PERIODS)
+        else:
+            out.append(CODE_PERIODS if point[1] != before[1] else OFFSET_PERIODS)
     return out
 
 

@@ -70,8 +70,8 @@ def test_range_points_cover_the_row():
 def test_counts_follow_the_change():
     points = [(0.45, 1, 0.0), (0.55, 1, 0.0), (0.55, 2, 0.0), (0.875, 2, 0.0), (0.875, 2, 5e-3)]
     assert pump_charge.counts(points) == [pump_charge.FIRST_PERIODS, pump_charge.STEP_PERIODS,
-                                          pump_charge.CHANGE_PERIODS, pump_charge.LONG_STEP_PERIODS,
-                                          pump_charge.CHANGE_PERIODS]
+                                          pump_charge.CODE_PERIODS, pump_charge.LONG_STEP_PERIODS,
+                                          pump_charge.OFFSET_PERIODS]
     begin = pump_charge.starts(points)
     assert begin[1] == pytest.approx(pump_charge.FIRST_PERIODS * pump_charge.PERIOD)
     last = pump_charge.windows(points, 4)
