@@ -482,31 +482,8 @@ def main():
     spice.figure("icp_ua", np.mean(icp) * 1e6, 2)
     spice.figure("power_mw", power * 1e3)
 
-    # A mismatch sample runs the charge deck at the middle alone, for op-amp A's offset.
-    points = pump_charge.offset_points() if sample else pump_charge.range_points()
-    charges = pump_charge.run(corner, "pump_charge", points, bias, DRIVERS, probes)
-    pairs = list(zip(charges, points))
-    if os.environ.get("IMPELO_PUMP_VERBOSE"):
-        for point, (_, _, offset) in pairs:
-            print(f"charge code {point.code} vctrl {point.vctrl:.3f} offset {offset * 1e3:+.0f} mV "
-                  f"error {point.error * 1e12:+.2f} ps icp {point.icp * 1e6:.2f} uA "
-                  f"vref less vctrl {point.vref_error * 1e3:+.3f} mV steer less vref {point.steer_error * 1e3:+.3f} mV",
-                  file=sys.stderr)
-    if not sample:
-        bare = worst([point for point, (_, _, offset) in pairs if offset == 0])
-        spice.figure("range_phase_error_ps", abs(bare.error) * 1e12, 2)
-        spice.figure("range_phase_error_signed_ps", bare.error * 1e12, 2)
-        spice.figure("range_phase_error_at_v", bare.vctrl)
-        spice.figure("range_phase_error_code", bare.code, 0)
-    # op-amp A's offset is steer less vref with both switches on, at the loop's code
-    per_volt = pump_charge.offset_sensitivity(pairs)
-    offsets = both["st"] - both["vr"]
-    offset = offsets[np.argmax(np.abs(offsets))]
-    spice.figure("offset_sensitivity_ps_per_mv", per_volt * 1e12 * 1e-3, 3)
-    spice.figure("offset_mv", abs(offset) * 1e3, 3)
-    spice.figure("offset_signed_mv", offset * 1e3, 3)
-    spice.figure("offset_phase_error_ps", abs(offset * per_volt) * 1e12, 2)
     if sample:
+        charge_figures(corner, bias, probes, both, sample)
         return
 
     spice.run(corner, "pump_idle_seed", spice.deck(corner, "idle pump operating point seeds",
@@ -569,6 +546,38 @@ def main():
             spice.figure(f"amp_{side}_pm_code{code}_deg", min(g[1] for g in gains[side, code]), 1)
     for (side, name), margin in margins.items():
         spice.figure(f"amp_{side}_{name[1:]}_sat_mv", margin * 1e3, 0)
+    # The range deck goes last, since a point that does not settle stops the bench.
+    charge_figures(corner, bias, probes, both, sample)
+
+
+def charge_figures(corner, bias, probes, both, sample):
+    """The charge deck's figures: the range's static phase error, and op-amp A's offset and the error it implies.
+
+    A mismatch sample runs the deck at the middle alone, for op-amp A's offset.
+    """
+    points = pump_charge.offset_points() if sample else pump_charge.range_points()
+    charges = pump_charge.run(corner, "pump_charge", points, bias, DRIVERS, probes)
+    pairs = list(zip(charges, points))
+    if os.environ.get("IMPELO_PUMP_VERBOSE"):
+        for point, (_, _, offset) in pairs:
+            print(f"charge code {point.code} vctrl {point.vctrl:.3f} offset {offset * 1e3:+.0f} mV "
+                  f"error {point.error * 1e12:+.2f} ps icp {point.icp * 1e6:.2f} uA "
+                  f"vref less vctrl {point.vref_error * 1e3:+.3f} mV steer less vref {point.steer_error * 1e3:+.3f} mV",
+                  file=sys.stderr)
+    if not sample:
+        bare = worst([point for point, (_, _, offset) in pairs if offset == 0])
+        spice.figure("range_phase_error_ps", abs(bare.error) * 1e12, 2)
+        spice.figure("range_phase_error_signed_ps", bare.error * 1e12, 2)
+        spice.figure("range_phase_error_at_v", bare.vctrl)
+        spice.figure("range_phase_error_code", bare.code, 0)
+    # op-amp A's offset is steer less vref with both switches on, at the loop's code
+    per_volt = pump_charge.offset_sensitivity(pairs)
+    offsets = both["st"] - both["vr"]
+    offset = offsets[np.argmax(np.abs(offsets))]
+    spice.figure("offset_sensitivity_ps_per_mv", per_volt * 1e12 * 1e-3, 3)
+    spice.figure("offset_mv", abs(offset) * 1e3, 3)
+    spice.figure("offset_signed_mv", offset * 1e3, 3)
+    spice.figure("offset_phase_error_ps", abs(offset * per_volt) * 1e12, 2)
 
 
 if __name__ == "__main__":
