@@ -483,7 +483,7 @@ def main():
     spice.figure("power_mw", power * 1e3)
 
     if sample:
-        charge_figures(corner, bias, probes, both, sample)
+        charge_figures(corner, bias, probes, sample)
         return
 
     spice.run(corner, "pump_idle_seed", spice.deck(corner, "idle pump operating point seeds",
@@ -547,10 +547,10 @@ def main():
     for (side, name), margin in margins.items():
         spice.figure(f"amp_{side}_{name[1:]}_sat_mv", margin * 1e3, 0)
     # The range deck goes last, since a point that does not settle stops the bench.
-    charge_figures(corner, bias, probes, both, sample)
+    charge_figures(corner, bias, probes, sample)
 
 
-def charge_figures(corner, bias, probes, both, sample):
+def charge_figures(corner, bias, probes, sample):
     """The charge deck's figures: the range's static phase error, and op-amp A's offset and the error it implies.
 
     A mismatch sample runs the deck at the middle alone, for op-amp A's offset.
@@ -570,10 +570,10 @@ def charge_figures(corner, bias, probes, both, sample):
         spice.figure("range_phase_error_signed_ps", bare.error * 1e12, 2)
         spice.figure("range_phase_error_at_v", bare.vctrl)
         spice.figure("range_phase_error_code", bare.code, 0)
-    # op-amp A's offset is steer less vref with both switches on, at the loop's code
+    # op-amp A's offset is steer less vref as the pump runs, at the middle and the loop's code, where
+    # the sweep's steer, which carries no current with both switches on, read other values and signs
     per_volt = pump_charge.offset_sensitivity(pairs)
-    offsets = both["st"] - both["vr"]
-    offset = offsets[np.argmax(np.abs(offsets))]
+    offset = pump_charge.running_offset(pairs)
     spice.figure("offset_sensitivity_ps_per_mv", per_volt * 1e12 * 1e-3, 3)
     spice.figure("offset_mv", abs(offset) * 1e3, 3)
     spice.figure("offset_signed_mv", offset * 1e3, 3)

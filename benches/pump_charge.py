@@ -199,3 +199,12 @@ def offset_sensitivity(results):
     except MeasurementError as failure:
         raise spice.BenchError(f"op-amp A's offset sensitivity: {failure}") from failure
 
+
+
+def running_offset(results):
+    """Steer less vref (V) at the middle and the loop's code with no forced offset."""
+    found = [point.steer_error for point, (vctrl, code, offset) in results
+             if vctrl == MID and code == SIGNOFF_CODE and offset == 0]
+    if len(found) != 1:
+        raise spice.BenchError("the charge deck has no single point at the middle without a forced offset")
+    return found[0]

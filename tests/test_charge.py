@@ -129,3 +129,11 @@ def test_an_unsettled_point_fails():
     points = pump_charge.offset_points()
     with pytest.raises(BenchError, match="not settled"):
         pump_charge.point_results(point_values(points, [-7e-12, -25e-12, 11e-12], drift=2e-12), points)
+
+
+def test_running_offset_is_the_unforced_middle():
+    points = pump_charge.offset_points()
+    results = pump_charge.point_results(point_values(points, [-7e-12, -25e-12, 11e-12]), points)
+    assert pump_charge.running_offset(list(zip(results, points))) == pytest.approx(2e-3)
+    with pytest.raises(BenchError):
+        pump_charge.running_offset(list(zip(results, points))[1:])
