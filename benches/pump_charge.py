@@ -11,13 +11,14 @@ REF_DELAY = 5e-9
 # Each point runs a count of reference periods from the last one's state, and its last two
 # windows must agree. The filter leaves vref about 0.87 of its error each period, so a step of
 # vctrl gets the longest count, a change of code the replica loop's (code 0 at 1.3 V and ss,
-# -40 C still moved 0.4 fC from the 5th to the 15th period), and op-amp A's offset the least.
+# -40 C still moved 0.4 fC from the 5th to the 15th period), and op-amp A's offset the least
+# (one mismatch sample at tt still moved 0.57 ps between windows after 15 periods).
 FIRST_PERIODS = 40
 STEP_PERIODS = 50
 LONG_STEP = 0.15
 LONG_STEP_PERIODS = 60
 CODE_PERIODS = 30
-OFFSET_PERIODS = 15
+OFFSET_PERIODS = 25
 # Windows hold an even count, because the net charge alternates between two levels period by period.
 WINDOW_PERIODS = 4
 RAMP = 1e-9
