@@ -31,6 +31,7 @@ We took the PMOS dummies on vctrl and on steer to 14 um, 0.7 of their switch, an
 | ss, 1.71 V, -40 C, after | -6.5 ps | -20.7 ps | +6.0 ps | -15.9 ps |
 | tt, 27 C, before | -5.3 ps | -18.9 ps | +6.8 ps | +21.0 ps |
 | tt, 27 C, after | +7.2 ps | +4.7 ps | +10.8 ps | +21.9 ps |
+| ss, 1.71 V, 125 C, before | -7.7 ps | -22.3 ps | +4.8 ps | +14.9 ps |
 | ss, 1.71 V, 125 C, after | +4.3 ps | +1.0 ps | +9.6 ps | +15.9 ps |
 
 The larger dummies load the N-side drives, and the edge deck's worst skew at ss and 1.71 V went from 8.4 to 7.0 ps at -40 C and from 8.6 to 11.7 ps at 125 C (at 1.3 V, where the N gate now switches 11.5 ps after the P gate). Wider N-side inverters load their NANDs more and made it worse (27.5 ps at 125 C), so we left the drives as they were. The range row has not yet been run with the change at ff or at the other temperature ends, and code 0 at 0.45 V at ss and -40 C does not settle within 0.5 ps in 60 periods after the step from 0.875 V (0.6 ps between windows).
