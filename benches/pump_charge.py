@@ -9,14 +9,17 @@ from impelo.edges import MeasurementError
 PERIOD = 20e-9
 REF_DELAY = 5e-9
 # Each point runs a count of reference periods from the last one's state, and its last two
-# windows must agree. The filter leaves vref about 0.87 of its error each period, so a step of
-# vctrl gets the longest count, a change of code the replica loop's (code 0 at 1.3 V and ss,
-# -40 C still moved 0.4 fC from the 5th to the 15th period), and op-amp A's offset the least
-# (one mismatch sample at tt still moved 0.57 ps between windows after 15 periods).
+# windows must agree. The filter leaves vref about 0.87 of its error each period, so where
+# vctrl steps vref is tied to it for the first TIE_PERIODS and then runs free on its own filter,
+# which row scf_tracking holds to a lag of a few periods from 20 mV. A change of code gets the
+# replica loop's count (code 0 at 1.3 V and ss, -40 C still moved 0.4 fC from the 5th to the
+# 15th period), and op-amp A's offset the least (one mismatch sample at tt still moved 0.57 ps
+# between windows after 15 periods).
 FIRST_PERIODS = 40
-STEP_PERIODS = 50
+TIE_PERIODS = 2
+STEP_PERIODS = 24
 LONG_STEP = 0.15
-LONG_STEP_PERIODS = 60
+LONG_STEP_PERIODS = 28
 CODE_PERIODS = 30
 OFFSET_PERIODS = 25
 # Windows hold an even count, because the net charge alternates between two levels period by period.
@@ -110,6 +113,20 @@ def code_source(points, bit):
     return f"Vicp{bit} icp{bit}_src 0 PWL({text})"
 
 
+def tie_source(points):
+    """A PWL level, 1 for the first TIE_PERIODS of every point where vctrl steps, and 0 after."""
+    begin = starts(points)
+    pairs = []
+    for k, point in enumerate(points):
+        if k == 0 or point[0] != points[k - 1][0]:
+            release = begin[k] + TIE_PERIODS * PERIOD
+            if k > 0:
+                pairs.append((begin[k] - RAMP / 10, 0))
+            pairs += [(begin[k], 1), (release, 1), (release + RAMP / 10, 0)]
+    text = " ".join(f"{time * 1e9:.4f}n {level}" for time, level in pairs)
+    return f"Vtie tie 0 PWL({text})"
+
+
 def windows(points, k):
     """The last two windows of point k, as (start, end) in seconds."""
     end = starts(points)[k + 1]
@@ -137,8 +154,9 @@ def charge_deck(points, bias, drivers, probes, cp_copy):
              "Xcp vdd vss up upb dn dnb ref stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl vctrl vref cp",
              # vref starts at the first point, since the operating point leaves it on the held charge
              f".ic v(vref)={points[0][0]}",
+             tie_source(points), "Btie vctrl vref I=v(tie)*1e-2*(v(vctrl)-v(vref))",
              f".options method=trap reltol={RELTOL}", ".control", "set num_threads=1", "option klu",
-             "save all " + " ".join(probes), f"tran 1n {stop:.6g}",
+             "save i(vforce) v(vref) v(vctrl) v(xcp.steer) " + " ".join(probes), f"tran 1n {stop:.6g}",
              f"let iupdev = {probes[0]}", f"let idndev = {probes[1]}",
              "let vreferror = v(vref)-v(vctrl)", "let steererror = v(xcp.steer)-v(vref)"]
     names = []

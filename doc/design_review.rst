@@ -5,7 +5,9 @@ The plan was reviewed before design work began, by reading it against the
 specification and working cases by hand. A second reading of the plan added
 three cases on the control logic, and a review of the first transistor loop
 as built added fifteen more (8 to 22). A review of the loop at every corner
-found 23 to 42, with its own corrections in 38 to 42. The table below holds
+found 23 to 42, with its own corrections in 38 to 42. A review before the
+pump's drawing (its runs at 07a5dca, schematic) found 43 to 49 and 55 to 56,
+with corrections of its first fixes in 50 to 54. The table below holds
 the findings repaired so far. The tables keep each failing case, how
 bad it was, what we changed, and the test or run that covers it now. A cover
 marked pending has no test yet and stands in ``signoff/pending``.
@@ -484,3 +486,112 @@ The loop at every corner
        reset.
      - The model bench's phase_margin_deg beside phase_margin_kept_deg, and
        its jitter_ps.
+
+   * - 43
+     - Op-amp A's offset set most of the static phase error's spread. At tt
+       and code 1, 20 seeds put steer 3.9 mV rms from vref (worst 7.8 mV), at
+       3.2 ps a millivolt, beside the 30 ps limit. The mismatch samples read
+       the sources alone.
+     - erodes phase error
+     - Op-amp A has a cell of its own, cp_amp_a, with input pairs of four
+       times the area and degenerated folded sources and mirror. A
+       development deck of 20 seeds puts its offset at 1.61 mV rms at tt,
+       against 4.33 mV before (doc/failures/pump-amp-a-offset.md).
+     - Bench ``pump``'s 20 samples at tt print steer less vref from the charge
+       deck and the static phase error it implies at the loop's Icp. Row
+       pump_offset_phase_error (at most 18 ps) and row
+       phase_error_typical_share (the loop bench at tt, at most 12 ps) add to
+       the specification's 30 ps.
+   * - 52
+     - Growing the shared op-amp cell by gate area would have put about 1 pF
+       on vref and moved op-amp B's mirror pole near 10 MHz.
+     - blocks the fix of 43
+     - cp_amp stays as it was for op-amp B. cp_amp_a cuts the loads' share
+       by source degeneration, and vref's holding and sampling capacitors
+       went to 784 and 190 fF together, so vref keeps about four times the
+       input gates on it.
+     - Bench ``pump``'s op-amp margins at every code (amp_a_pm_code0_deg to
+       amp_a_pm_code3_deg and op-amp B's beside them), row scf_tracking and
+       rows wake_steer and wake_vref.
+   * - 44
+     - At ss, 1.71 V and -40 °C the filter's standard-Vt PMOS halves and the
+       small NMOS halves both stopped conducting near 1 V, so vref stayed
+       12.8 mV off vctrl 2.9 us after a 20 mV start, and the loop settled at
+       +89.0 ps after the step to N = 17.
+     - blocks pump mismatch
+     - Every PMOS half of the filter's switches and dummies is low-Vt, the
+       sampling and sharing switches at the low-Vt minimum length of 0.35 um.
+       A standard PMOS held off on vref makes up the sidewall leakage the
+       low-Vt halves lost (doc/failures/cp_scf-switch-mid-rail-cold.md).
+     - Row scf_tracking at both temperature ends of every corner, the model
+       bench's leak run (droop of vref through row relock_time), and row
+       phase_error at both temperature ends of every corner.
+   * - 45
+     - The pump bench tied vref to vctrl at every sweep point and started its
+       one filter run settled, so a filter that did not conduct read 0.0 mV.
+     - blocks the pump rows' meaning
+     - A filter bench runs cp_scf and its clocks alone on a forced vctrl,
+       with vref started 20 mV above and below at every 0.1 V from 0.45 to
+       1.3 V (doc/failures/pump-bench-filter-unseen.md). The mismatch sweep
+       keeps its tie, and says beside it that row scf_tracking holds the
+       filter's own tracking.
+     - Bench ``pump``'s filter row (row scf_tracking) at both temperature ends
+       of every corner.
+   * - 54
+     - A row of 50 periods to 1 mV judged switch settling by a count chosen by
+       hand, and would have added about 40 us of pump simulation a corner.
+       The low-Vt halves also broke the equal-width leakage balance on vref.
+     - erodes the fix of 45
+     - The row fits each start's fraction of the error removed per period
+       from its first 10 periods and holds the slowest at least half the
+       capacitor ratio Cs/(Cs+Ch), so vref's lag stays under about 9
+       periods, and doc/model.md says why the model leaves vref out. The
+       leakages on vref are balanced again and the leak run rerun.
+     - Row scf_tracking, and the model bench's leak run at every corner.
+   * - 46
+     - In standby op-amp A's bias, first stage and steer floated. At the wake
+       its output drove steer before its first stage held the sink, so steer
+       was 209 mV above vctrl at the release at ss, 1.71 V and -40 °C, and the
+       input pair dragged vref by up to -35 mV.
+     - erodes relock
+     - Op-amp A stays closed on steer through standby, with its bias and
+       first stage running and its output stage at a quarter of its running
+       current (doc/failures/pump-amp-a-standby.md). The pump's standby
+       current rose from 166 to 299 uA at tt (model bench).
+     - Bench ``standby`` wakes the pump through its clamp wait from 100 us of
+       standby at 0.45, 0.875 and 1.3 V with the measured droop, and rows
+       wake_steer and wake_vref (at most 3 mV) hold steer and vref less
+       vctrl at the release at both temperature ends of every corner, and at
+       tt with op-amp A's offset forced to +5 and -5 mV.
+   * - 51
+     - Biased in standby with its output off and steer parked on rep, op-amp A
+       would be open loop, and which way it railed would follow each part's
+       offsets.
+     - blocks the fix of 46
+     - No park switch on steer. The output stage keeps a quarter of its
+       current, so op-amp A stays closed. An eighth left steer 0.97 mV off
+       vref at ff, 1.89 V and 125 °C.
+     - Rows wake_steer and wake_vref, with the forced offsets at tt, and the
+       pump bench's amp_a_standby_error_mv and amp_a_standby_pm_deg.
+   * - 55
+     - The loop rows ran only at each corner's own temperature, and the loop
+       bench reads two lock levels a corner. At ss, 1.71 V and -40 °C the
+       loop settled at +89.0 ps after the step to N = 17, and near the top of
+       the range a second cause remained.
+     - blocks phase error
+     - The loop rows run at both temperature ends of every corner. The pump
+       bench adds a range row from the pump's net charge per period over
+       Icp, with the PFD driving in-phase edges and vref from its own
+       filter. The loop bench's settling runs may now run to 250 and 400
+       cycles, past the 174 that the divide step takes at ss and -40 °C.
+     - Row phase_error at both temperature ends of every corner, and row
+       pump_phase_error (at most 30 ps) at every 0.1 V from 0.45 to 1.3 V at
+       the loop's code and at every code at 0.45, 0.875 and 1.3 V.
+   * - 56
+     - The 150 CPU minute budget could not hold the coverage the
+       specification's range needs.
+     - erodes the CI budget
+     - One clean-clone run within 60 minutes of wall time on 8 cores and 300
+       bench CPU minutes, without narrowing a row, sweep, corner or sample
+       count.
+     - The README records the clean-clone CI run's wall time and bench CPU.
