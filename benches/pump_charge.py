@@ -11,15 +11,18 @@ REF_DELAY = 5e-9
 # Each point runs a count of reference periods from the last one's state, and its last two
 # windows must agree. The filter leaves vref about 0.87 of its error each period, so where
 # vctrl steps vref is tied to it for the first TIE_PERIODS and then runs free on its own filter,
-# which row scf_tracking holds to a lag of a few periods from 20 mV. A change of code gets the
+# which row scf_tracking holds to a lag of a few periods from 20 mV. A step still takes the
+# longest count, since at ss, 1.71 V and -40 C the error at 1.05 V moved 0.58 ps between the
+# windows after 24 periods with the tie, and 50 periods without it left 0.85 V unsettled
+# before the low-Vt filter switches. A change of code gets the
 # replica loop's count (code 0 at 1.3 V and ss, -40 C still moved 0.4 fC from the 5th to the
 # 15th period), and op-amp A's offset the least (one mismatch sample at tt still moved 0.57 ps
 # between windows after 15 periods).
 FIRST_PERIODS = 40
 TIE_PERIODS = 2
-STEP_PERIODS = 24
+STEP_PERIODS = 50
 LONG_STEP = 0.15
-LONG_STEP_PERIODS = 28
+LONG_STEP_PERIODS = 60
 CODE_PERIODS = 30
 OFFSET_PERIODS = 25
 # Windows hold an even count, because the net charge alternates between two levels period by period.
