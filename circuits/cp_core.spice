@@ -137,17 +137,17 @@ XSdnp ddn dn_p vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 p
 XTdnn ddn dns_n steer vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XTdnp ddn dns_p steer vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* Dummies on vctrl and steer, each gated in antiphase to its switch. The NMOS dummies are half
-* their switch and the PMOS ones 0.7 of it, because near the top of the range at ss and -40 C only
-* the PMOS halves conduct, and half-size PMOS dummies left 0.7 fC a period on vctrl there.
+* Half-size dummies on vctrl and steer, each gated in antiphase to its switch. PMOS dummies at
+* 0.7 of their switch took 0.7 fC a period off the top of the range at ss and -40 C, but added
+* 42 ps to the loop's static phase error at ff and 125 C (doc/failures/pump-range-top-cold.md).
 XDsupn vctrl up_p vctrl vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XDsupp vctrl up_n vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XDsupp vctrl up_n vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDsdnn vctrl dn_p vctrl vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XDsdnp vctrl dn_n vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XDsdnp vctrl dn_n vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDtupn steer ups_p steer vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XDtupp steer ups_n steer vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XDtupp steer ups_n steer vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDtdnn steer dns_p steer vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XDtdnp steer dns_n steer vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XDtdnp steer dns_n steer vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * We hold steer with 1 pF to vss. The steering switches turn off together at the start of each
 * pulse and back on at its end, so their charge lands on steer with one sign, and without the
