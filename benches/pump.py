@@ -617,6 +617,9 @@ def charge_figures(corner, bias, probes, sample):
     # the sweep's steer, which carries no current with both switches on, read other values and signs
     per_volt = pump_charge.offset_sensitivity(pairs)
     offset = pump_charge.running_offset(pairs)
+    middle = [point for point, (vctrl, code, forced) in pairs
+              if vctrl == pump_charge.MID and code == SIGNOFF_CODE and forced == 0]
+    spice.figure("middle_phase_error_ps", middle[0].error * 1e12, 2)
     spice.figure("offset_sensitivity_ps_per_mv", per_volt * 1e12 * 1e-3, 3)
     spice.figure("offset_mv", abs(offset) * 1e3, 3)
     spice.figure("offset_signed_mv", offset * 1e3, 3)
