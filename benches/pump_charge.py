@@ -9,24 +9,23 @@ from impelo.edges import MeasurementError
 PERIOD = 20e-9
 REF_DELAY = 5e-9
 # Each point runs a count of reference periods from the last one's state, and its last two
-# windows must agree. The filter leaves vref about 0.87 of its error each period, so where
-# vctrl steps vref is tied to it for the first TIE_PERIODS and then runs free on its own filter,
-# which row scf_tracking holds to a lag of a few periods from 20 mV. A step still takes the
-# longest count, since at ss, 1.71 V and -40 C the error at 1.05 V moved 0.58 ps between the
-# windows after 24 periods with the tie, and 50 periods without it left 0.85 V unsettled
-# before the low-Vt filter switches. A change of code gets the
-# replica loop's count (code 0 at 1.3 V and ss, -40 C still moved 0.4 fC from the 5th to the
-# 15th period), and op-amp A's offset the least (one mismatch sample at tt still moved 0.57 ps
-# between windows after 15 periods).
-FIRST_PERIODS = 40
+# windows must agree. Where vctrl steps, vref is tied to it for the first TIE_PERIODS and then runs
+# on its own filter, whose lag row scf_tracking holds to a few periods. A step still takes the
+# longest count, since at ss, 1.71 V and -40 C the error at 1.05 V moved 0.58 ps between windows
+# after 24 periods with the tie. A change of code gets the replica loop's count (code 0 at 1.3 V
+# and ss, -40 C still moved 0.4 fC from the 5th to the 15th period), and op-amp A's offset the
+# least (one mismatch sample at tt still moved 0.57 ps between windows after 15 periods).
+FIRST_PERIODS = 48
 TIE_PERIODS = 2
 STEP_PERIODS = 50
 LONG_STEP = 0.15
 LONG_STEP_PERIODS = 60
-CODE_PERIODS = 30
-OFFSET_PERIODS = 25
+CODE_PERIODS = 40
+OFFSET_PERIODS = 33
 # Windows hold an even count, because the net charge alternates between two levels period by period.
-WINDOW_PERIODS = 4
+# Over 4 periods settled points still scattered by up to 0.7 ps from window to window at tt and
+# -40 C, so each window holds 8.
+WINDOW_PERIODS = 8
 RAMP = 1e-9
 # At reltol 1e-3 the net charge read 1.8 fC a period (36 ps) off the figure at 1e-4 (tt, 0.875 V,
 # code 1), and at 3e-4 single periods scattered by 0.3 fC at 1.25 V, ss and -40 C, where at 1e-4
@@ -44,12 +43,15 @@ MEASURES_FILE = "charge_measures.txt"
 
 def range_points():
     """(vctrl, code, op-amp A offset) in run order: the loop's code over the range, then every code
-    at the top, the middle and the bottom, and op-amp A's forced offsets at the middle."""
+    at the top, the middle and the bottom, with op-amp A's forced offsets at the middle.
+
+    Code 0 is entered only by a change of code, since after a long step at code 0 the replica
+    loop still moved the error by 1.9 ps in the last windows of 60 periods (tt, -40 C)."""
     points = [(value, SIGNOFF_CODE, 0.0) for value in SWEEP]
     points += [(SWEEP[-1], code, 0.0) for code in (3, 2, 0)]
-    points += [(MID, code, 0.0) for code in (0, 2, 3)]
     points += offset_points()
-    points += [(SWEEP[0], code, 0.0) for code in (0, 2, 3)]
+    points += [(MID, code, 0.0) for code in (0, 2, 3)]
+    points += [(SWEEP[0], code, 0.0) for code in (3, 2, 0)]
     return points
 
 
