@@ -584,6 +584,10 @@ The loop at every corner
        Icp, with the PFD driving in-phase edges and vref from its own
        filter. The loop bench's settling runs may now run to 250 and 400
        cycles, past the 174 that the divide step takes at ss and -40 °C.
+       Near the top of the range when slow and cold only the PMOS switch
+       halves conduct. PMOS dummies at 0.7 of their switch mended that but
+       added 42 ps to the loop's error at ff and 125 °C, so they are back at
+       half (doc/failures/pump-range-top-cold.md).
      - Row phase_error at both temperature ends of every corner, and row
        pump_phase_error (at most 30 ps) at every 0.1 V from 0.45 to 1.3 V at
        the loop's code and at every code at 0.45, 0.875 and 1.3 V.
