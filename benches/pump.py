@@ -509,7 +509,6 @@ def main():
     spice.figure("power_mw", power * 1e3)
 
     if sample:
-        charge_figures(corner, bias, probes, sample)
         return
 
     spice.run(corner, "pump_idle_seed", spice.deck(corner, "idle pump operating point seeds",
@@ -588,9 +587,6 @@ def main():
     spice.figure("amp_a_standby_pm_deg", min(margin for _, margin in standby), 1)
 
     scf.tracking(corner, DRIVERS)
-
-    # The range deck goes last, since a point that does not settle stops the bench.
-    charge_figures(corner, bias, probes, sample)
 
 
 def charge_figures(corner, bias, probes, sample):
