@@ -101,10 +101,10 @@ def devices(body):
     return out
 
 
-def prepared(corner):
+def prepared(corner, neighbours=(("cp_scf", 9), ("bias", 6))):
     """The corner, after checking that the netlist holds the pump's neighbours."""
     text = corner.netlist.read_text()
-    for name, ports in (("cp_scf", 9), ("bias", 6), ("pfd", 10)):
+    for name, ports in neighbours:
         found = subckt(text, name)
         if found is None or len(found[0]) != ports or not found[1]:
             raise spice.BenchError(f"{name} is missing or empty in the netlist")

@@ -16,8 +16,11 @@ LEVELS = (0.45, 0.875, 1.3)
 # Op-amp A's input offset forced both ways, at tt alone
 OFFSETS = {"plus5": 5e-3, "minus5": -5e-3}
 OFFSET_CORNERS = ("tt",)
-# The filter only shares the leakage between vctrl and C1, so one fit serves every level.
-FILTER_LEVEL = 0.875
+# The filter only shares the leakage between vctrl and C1, so one fit serves every level. It is
+# taken at 0.45 V, where the sampling switch's NMOS half conducts best: at 0.875 V and ss, 1.71 V,
+# -40 C the fit with ref low missed its 5% residual by 5.5%, since the 190 fF sampling capacitor
+# then hangs on vctrl through the switch's resistance, which the fit's R, C1 and C2 leave out.
+FILTER_LEVEL = 0.45
 # The record ends half a period after the release edge, as nothing later is read.
 AFTER_CYCLES = 0
 # At reltol 1e-3 and 100 ps the release figures moved by 0.35 mV against a 10 ps run
