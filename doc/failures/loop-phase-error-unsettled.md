@@ -21,3 +21,5 @@ The mean and the balance of the same 20 periods differ by exactly the net charge
 | ss_hot, N = 17 | 181 | -7.99 | -10.90 |
 
 A first version paused every period from 21 periods before the old length, so that the lock count could build up. A pause moves the later time steps a little, and at tt the divide step's settling moved by one period (0.721 to 0.701 us) and model_settling from 8.3 to 5.7%. The first check now counts the locked edge pairs back over the last 21 periods instead, so no pause comes before the old length, and the model rows read 8.3 and 14.8% at tt and 8.0 and 15.6% at ss_hot as before. The spur is read over the settled tail too, where the pump's pulses are shorter than in the tracking tail, and it fell from -54.6 to -59.8 dBc at tt and from -55.9 to -65.6 dBc at ss_hot.
+
+When the loop rows first ran at both temperature ends, the divide step at ss, 1.71 V and -40 C had not met the 3 ps agreement by 250 cycles, with the low-Vt filter switches in place but op-amp A still in the shared cell (-20.57 ps balance against -17.56 ps tail mean). With op-amp A's own cell it agreed at 174 cycles (-19.84 ps). The limits now stand at 250 and 400 cycles, so a slow corner gets room past that.
