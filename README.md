@@ -25,8 +25,8 @@ All figures come from ngspice on the schematic (nothing is drawn or extracted ye
 | Pump mismatch over 0.45 to 1.3 V, worst of codes 0 to 3 (%) | at most 1 | 0.062 | 0.038 | 0.087 | pump |
 | Pump mismatch, worst of 20 samples at code 1 (stretch, %) | at most 3 | 2.440 |  |  | pump |
 | Filter tracking, slowest fraction removed a period over Cs/(Cs+Ch) (scf_tracking) | at least 0.5 | 0.973 | 0.697 | 1.009 | pump |
-| Static phase error over the range from the pump's net charge (ps, pump_phase_error) | at most 30 | not finished | not finished | not finished | pump_range |
-| Op-amp A's offset, implied static phase error, worst of 20 samples (ps) | at most 19 | not run |  |  | pump_range |
+| Static phase error over the range from the pump's net charge (ps, pump_phase_error) | at most 30 | 38.94 | not measured | 111.95 | pump_range |
+| Op-amp A's offset, implied static phase error, worst of 20 samples (ps) | at most 19 | not finished |  |  | pump_range |
 | Whole transistor loop locks (lock_typical, lock) | 1 | 1 | 1 | 1 | lock |
 | Static phase error, settled (ps) | at most 30 | 9.47 | 19.84 | 19.12 | loop |
 | Static phase error at tt, the share beside op-amp A's offset (ps) | at most 11 | 9.47 |  |  | loop |
@@ -73,7 +73,7 @@ Op-amp B and the replica run through standby, so op-amp B settles inside the cla
 
 Op-amp A now has a cell of its own (circuits/cp_amp_a.spice), with input pairs of four times the area and degenerated folded sources and mirror, so its offset is 1.61 mV rms over 20 seeds at tt where the shared cell gave 4.33 mV (development deck at f890659, doc/failures/pump-amp-a-offset.md). Op-amp B keeps cp_amp as it was. vref's holding and sampling capacitors went to 784 and 190 fF, about four times the input gates on vref. Op-amp A stays closed on steer through standby at a quarter of its output current, so steer and vref come back within 1.10 mV of vctrl at the release (standby bench, rows wake_steer and wake_vref), where steer was 209 mV off at ss and -40 °C before. The pump then draws 298.7 to 321.1 uA in standby (model bench), against 158 to 183 uA before (doc/failures/pump-amp-a-standby.md). Every PMOS half of the filter's switches is low-Vt, with a standard PMOS on vref that balances the leakage again, so the filter removes at least 0.697 of its capacitor ratio's share of vref's error each period (row scf_tracking), where the standard-Vt halves gave 0.111 at ss and -40 °C (doc/failures/cp_scf-switch-mid-rail-cold.md). Op-amp A keeps 82.8 degrees or more with 1 pF on steer at every code and op-amp B 56.4 degrees or more (pump bench). All of these figures are from the clean-clone CI run of eb5a533, schematic, unless the sentence names another run.
 
-The pump_range bench reads the static phase error from the pump's net charge a period over Icp, with the PFD on in-phase edges and vref from the pump's own filter, at every 0.1 V over the range at the loop's code and at every code at 0.45, 0.875 and 1.3 V. It misses the 30 ps at the top of the range at low codes. At ff, 1.89 V and 125 °C it read 80.15 ps at 1.3 V and code 0 and 23.98 ps at 0.875 V and code 1 in a development run at 6e8b009, and at ss, 1.71 V and -40 °C its last point, code 0 at 0.45 V, did not settle within its count. The PMOS dummies at 0.7 of their switch held the cold end, but added 42 ps to the loop's error at ff and 125 °C, so they are back at half (doc/failures/pump-range-top-cold.md), and the row stands in pending. Its 20 samples at tt print op-amp A's offset as the pump runs and the static phase error it implies, by a sensitivity the bench measures with the offset forced to +5 and -5 mV. In a development run of 13 of the samples at 2e7d9d8, with the pump's PMOS dummies then at 0.7 of their switch, the worst implied 13.59 ps, which with the loop's own figure at tt (9.47 ps, row phase_error_typical_share, at most 11 ps) stays within the specification's 30 ps (row pump_offset_phase_error, at most 19 ps). The samples of the CI run of eb5a533 had not finished when this was written. The same development run read each sample's own static phase error at 0.875 V from -28.6 to +46.4 ps, which no row judges (pending, mismatch_phase_error).
+The pump_range bench reads the static phase error from the pump's net charge a period over Icp, with the PFD on in-phase edges and vref from the pump's own filter, at every 0.1 V over the range at the loop's code and at every code at 0.45, 0.875 and 1.3 V. It misses the 30 ps at the top of the range at low codes. In the CI run of eb5a533 it read 111.95 and 80.15 ps at ff at -40 and 125 °C (1.3 V, code 0) and 38.94 ps at tt and 125 °C (0.45 V, code 0), and at ss, 1.71 V and -40 °C its last point, code 0 at 0.45 V, did not settle within its count. The PMOS dummies at 0.7 of their switch held the cold end, but added 42 ps to the loop's error at ff and 125 °C, so they are back at half (doc/failures/pump-range-top-cold.md), and the row stands in pending. Its 20 samples at tt print op-amp A's offset as the pump runs and the static phase error it implies, by a sensitivity the bench measures with the offset forced to +5 and -5 mV. In a development run of 13 of the samples at 2e7d9d8, with the pump's PMOS dummies then at 0.7 of their switch, the worst implied 13.59 ps, which with the loop's own figure at tt (9.47 ps, row phase_error_typical_share, at most 11 ps) stays within the specification's 30 ps (row pump_offset_phase_error, at most 19 ps). In the CI run of eb5a533 the samples that had finished when this was written read at most 10.20 ps, but sample 6's point with the offset forced to -5 mV did not settle within its count, so the row stands in pending. The same development run read each sample's own static phase error at 0.875 V from -28.6 to +46.4 ps, which no row judges (pending, mismatch_phase_error).
 
 ### CI time
 
