@@ -6,14 +6,13 @@ import sys
 
 import numpy as np
 
-from benches import pump_charge, scf
+from benches import scf
 from impelo import spice
-from impelo.charge import worst
 from impelo.mismatch import MismatchError, worst_mismatch
 
 STEPS = np.round(np.arange(0.45, 1.3001, 0.05), 3)
 CODES = (0, 1, 2, 3)
-SIGNOFF_CODE = pump_charge.SIGNOFF_CODE
+SIGNOFF_CODE = 1
 PERIOD = 20e-9      # reference period, every window holds whole periods
 RELTOL = 1e-3
 EDGE = 80e-12
@@ -507,7 +506,6 @@ def main():
     result, icp, power, both = results[SIGNOFF_CODE]
     spice.figure("icp_ua", np.mean(icp) * 1e6, 2)
     spice.figure("power_mw", power * 1e3)
-
     if sample:
         return
 
@@ -571,6 +569,7 @@ def main():
             spice.figure(f"amp_{side}_pm_code{code}_deg", min(g[1] for g in gains[side, code]), 1)
     for (side, name), margin in margins.items():
         spice.figure(f"amp_{side}_{name[1:]}_sat_mv", margin * 1e3, 0)
+
     # Op-amp A holds steer through standby with a quarter of its output current.
     (corner.workdir / STANDBY_FILE).unlink(missing_ok=True)
     spice.run(corner, "pump_standby", spice.deck(corner, "op-amp A in standby, its loop opened",
@@ -588,38 +587,6 @@ def main():
 
     scf.tracking(corner, DRIVERS)
 
-
-def charge_figures(corner, bias, probes, sample):
-    """The charge deck's figures: the range's static phase error, and op-amp A's offset and the error it implies.
-
-    A mismatch sample runs the deck at the middle alone, for op-amp A's offset.
-    """
-    points = pump_charge.offset_points() if sample else pump_charge.range_points()
-    charges = pump_charge.run(corner, "pump_charge", points, bias, DRIVERS, probes)
-    pairs = list(zip(charges, points))
-    if os.environ.get("IMPELO_PUMP_VERBOSE"):
-        for point, (_, _, offset) in pairs:
-            print(f"charge code {point.code} vctrl {point.vctrl:.3f} offset {offset * 1e3:+.0f} mV "
-                  f"error {point.error * 1e12:+.2f} ps icp {point.icp * 1e6:.2f} uA "
-                  f"vref less vctrl {point.vref_error * 1e3:+.3f} mV steer less vref {point.steer_error * 1e3:+.3f} mV",
-                  file=sys.stderr)
-    if not sample:
-        bare = worst([point for point, (_, _, offset) in pairs if offset == 0])
-        spice.figure("range_phase_error_ps", abs(bare.error) * 1e12, 2)
-        spice.figure("range_phase_error_signed_ps", bare.error * 1e12, 2)
-        spice.figure("range_phase_error_at_v", bare.vctrl)
-        spice.figure("range_phase_error_code", bare.code, 0)
-    # op-amp A's offset is steer less vref as the pump runs, at the middle and the loop's code, where
-    # the sweep's steer, which carries no current with both switches on, read other values and signs
-    per_volt = pump_charge.offset_sensitivity(pairs)
-    offset = pump_charge.running_offset(pairs)
-    middle = [point for point, (vctrl, code, forced) in pairs
-              if vctrl == pump_charge.MID and code == SIGNOFF_CODE and forced == 0]
-    spice.figure("middle_phase_error_ps", middle[0].error * 1e12, 2)
-    spice.figure("offset_sensitivity_ps_per_mv", per_volt * 1e12 * 1e-3, 3)
-    spice.figure("offset_mv", abs(offset) * 1e3, 3)
-    spice.figure("offset_signed_mv", offset * 1e3, 3)
-    spice.figure("offset_phase_error_ps", abs(offset * per_volt) * 1e12, 2)
 
 
 if __name__ == "__main__":

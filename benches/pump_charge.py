@@ -2,11 +2,11 @@
 
 import numpy as np
 
+from benches.pump import PERIOD, SIGNOFF_CODE
 from impelo import spice
-from impelo.charge import Point, phase_error, sensitivity, settled, worst
+from impelo.charge import Point, phase_error, sensitivity, settled
 from impelo.edges import MeasurementError
 
-PERIOD = 20e-9
 REF_DELAY = 5e-9
 # Each point runs a count of reference periods from the last one's state, and its last two
 # windows must agree. Where vctrl steps, vref is tied to it for the first TIE_PERIODS and then runs
@@ -33,8 +33,6 @@ RAMP = 1e-9
 RELTOL = 1e-4
 SETTLED_S = 0.5e-12
 SETTLED_V = 0.2e-3
-SIGNOFF_CODE = 1     # the loop's code
-CODES = (0, 1, 2, 3)
 SWEEP = (0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.3)
 MID = 0.875
 OFFSET = 5e-3
@@ -60,22 +58,25 @@ def offset_points():
     return [(MID, SIGNOFF_CODE, offset) for offset in (0.0, OFFSET, -OFFSET)]
 
 
-def with_offset_source(text, schedule):
-    """cp.spice with a source in series with op-amp A's vref input, stepping through the schedule."""
-    lines, found = [], False
-    for line in text.splitlines():
-        tokens = line.split()
-        if tokens and tokens[0].lower() == "xamp_a":
-            if "vref" not in tokens[1:]:
-                raise spice.BenchError("Xamp_a in cp.spice has no vref input to force")
-            tokens[tokens.index("vref", 1)] = "vref_amp_a"
-            lines += [" ".join(tokens), f"Vamp_a_offset vref_amp_a vref PWL({schedule})"]
-            found = True
-        else:
-            lines.append(line)
-    if not found:
-        raise spice.BenchError("cp.spice has no Xamp_a")
+def op_amp_a_offset(text, source, name, node):
+    """cp.spice with a source in series with op-amp A's vref input, as name from node to vref."""
+    lines = text.splitlines()
+    found = [k for k, line in enumerate(lines) if line.split() and line.split()[0].lower() == "xamp_a"]
+    if len(found) != 1:
+        raise spice.BenchError("cp.spice does not hold exactly one Xamp_a")
+    fields = lines[found[0]].split()
+    inputs = [k for k in range(1, len(fields) - 1) if fields[k].lower() == "vref"]
+    if len(inputs) != 1:
+        raise spice.BenchError("Xamp_a does not take vref at exactly one port")
+    fields[inputs[0]] = node
+    lines[found[0]] = " ".join(fields)
+    lines.insert(found[0], f"{name} {node} vref {source}")
     return "\n".join(lines) + "\n"
+
+
+def with_offset_source(text, schedule):
+    """cp.spice with op-amp A's input offset stepping through the schedule."""
+    return op_amp_a_offset(text, f"PWL({schedule})", "Vamp_a_offset", "vref_amp_a")
 
 
 def counts(points):
@@ -224,11 +225,15 @@ def offset_sensitivity(results):
         raise spice.BenchError(f"op-amp A's offset sensitivity: {failure}") from failure
 
 
-
-def running_offset(results):
-    """Steer less vref (V) at the middle and the loop's code with no forced offset."""
-    found = [point.steer_error for point, (vctrl, code, offset) in results
+def middle_point(results):
+    """The result at the middle and the loop's code with no forced offset."""
+    found = [point for point, (vctrl, code, offset) in results
              if vctrl == MID and code == SIGNOFF_CODE and offset == 0]
     if len(found) != 1:
         raise spice.BenchError("the charge deck has no single point at the middle without a forced offset")
     return found[0]
+
+
+def running_offset(results):
+    """Steer less vref (V) at the middle and the loop's code with no forced offset."""
+    return middle_point(results).steer_error

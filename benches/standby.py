@@ -4,6 +4,7 @@ import sys
 from dataclasses import replace
 
 from benches.loop import split_loop
+from benches.pump_charge import op_amp_a_offset
 from benches.model import (PUMP_NODES, WakeTimes, edge_time, filter_nodes, measured_droop, measured_filter,
                            wake_deck, wake_waves)
 from impelo import model
@@ -33,18 +34,7 @@ MAX_STEP = 500e-12
 
 def offset_pump(text, offset):
     """cp.spice with a source in series with op-amp A's vref input, adding offset to that input."""
-    lines = text.splitlines()
-    found = [k for k, line in enumerate(lines) if line.split() and line.split()[0].lower() == "xamp_a"]
-    if len(found) != 1:
-        raise BenchError("cp.spice does not hold exactly one Xamp_a")
-    fields = lines[found[0]].split()
-    inputs = [k for k in range(1, len(fields) - 1) if fields[k].lower() == "vref"]
-    if len(inputs) != 1:
-        raise BenchError("Xamp_a does not take vref at exactly one port")
-    fields[inputs[0]] = "vref_offset_a"
-    lines[found[0]] = " ".join(fields)
-    lines.insert(found[0], f"voffset_a vref_offset_a vref dc {offset:.4e}")
-    return "\n".join(lines) + "\n"
+    return op_amp_a_offset(text, f"dc {offset:.4e}", "voffset_a", "vref_offset_a")
 
 
 def level_name(level):
