@@ -19,7 +19,7 @@ The split loop is pll.spice with the oscillator cut to its input stage, so vctrl
 
 We take the droop over 100 us of standby from the leak run rather than from a 100 us transient. Each held node heads for the level where its current stops, with the conductance read from the two levels, so a plain leak gives a ramp and a switch left closed pulls the node to its source. vctrl and C1 move together through R. The wake run then starts from the standby operating point with the held nodes at their drooped levels, so op-amp B restarts as the standby leaves it (finding 13 of the review).
 
-The loop model has no vref. vref follows vctrl through the switched-capacitor filter, which removes a share of their difference every reference period, and row scf_tracking holds that share at half the capacitor ratio Cs/(Cs+Ch) or more over 0.45 to 1.3 V at both temperature ends of every corner. vref's lag behind vctrl then stays under about 9.5 periods (0.19 us), well inside the loop's settling, which takes 1 to 2 us to relock and longer to settle, so the model leaves vref out. In the pump bench at commit 85e0832 (schematic) the slowest share is 0.913 of the ratio at ss, 1.71 V and -40 C (18.3% a period at 0.85 V, a lag of 4.9 periods), and 1.014 to 1.025 at the other five corner and temperature ends.
+The loop model has no vref. vref follows vctrl through the switched-capacitor filter, which removes a share of their difference every reference period, and row scf_tracking holds that share at half the capacitor ratio Cs/(Cs+Ch) or more over 0.45 to 1.3 V at both temperature ends of every corner. vref's lag behind vctrl then stays under about 9.5 periods (0.19 us), well inside the loop's settling, which takes 1 to 2 us to relock and longer to settle, so the model leaves vref out. In the pump bench of the clean-clone CI run of eb5a533 (schematic, with vref's capacitors at 784 and 190 fF) the slowest share is 0.697 of the ratio at ss, 1.71 V and -40 C (13.9% a period at 0.85 V, a lag of 6.7 periods), and 0.906 to 1.012 at the other five corner and temperature ends. With the capacitors at 400 and 100 fF it read 0.913 there (commit 85e0832).
 
 ## Curves and pump
 
