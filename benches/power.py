@@ -58,7 +58,10 @@ xadc clk_adc vss bench_adc_load
 .control
 set num_threads=1
 option klu
-tran 10p {stop:.4e} 0 25p
+* A 50 ps step moves the total by 0.01 mW against 25 ps at tt and saves a quarter
+* of this run's Newton iterations. At ff_cold it costs a fifth more, but the
+* power row runs at tt alone (doc/failures/bench-cost.md).
+tran 10p {stop:.4e} 0 50p
 """
     for name in blocks:
         body += f"meas tran current_{name} avg i(vmeter_{name}) from={start:.4e} to={stop:.4e}\n"
