@@ -12,10 +12,11 @@ XGrunpa Grun_m stby vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XGrunpb run preset Grun_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Each switch gate has two stages, a NAND with the enable and an inverter, in opposite order
-* on its N and P sides so that both edges arrive together (within 10 ps at ss_hot). The
-* inverter on the N side drives the NMOS switch and the PMOS dummy (about 65 fF), the NAND
-* on the P side the PMOS switch and the NMOS dummy (about 80 fF). The first stages are small
-* to keep the load on the pfd light.
+* on its N and P sides so that both edges arrive together (within 11 ps at ss_hot and -40 C).
+* The inverter on the N side drives the NMOS switch and the PMOS dummy, the NAND on the P side
+* the PMOS switch and the NMOS dummy. The drives were sized for switches three times wider and
+* are kept, since their edges only get sharper. The first stages are small to keep the load on
+* the pfd light.
 * up switch gates
 XUpnNandA upn_nand up upn_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XUpnNandB upn_stack run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -127,27 +128,30 @@ XKupp dup amp_en rep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XKdnn ddn stby rep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKdnp ddn amp_en rep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switches and steering switches, each NMOS at minimum length beside a low-Vt PMOS
-* that closes the mid-rail gap (1.3 kOhm at worst, ss and -40 C)
-XSupn dup up_n vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSupp dup up_p vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XTupn dup ups_n steer vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTupp dup ups_p steer vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XSdnn ddn dn_n vctrl vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSdnp ddn dn_p vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XTdnn ddn dns_n steer vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTdnp ddn dns_p steer vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* that closes the mid-rail gap. Their channel charge sets a net charge a period that does not
+* scale with Icp (3.3 fC at 1.3 V at ff and -40 C with 20 um PMOS halves, 112 ps at code 0),
+* so they are as narrow as the sources' headroom allows: 163 mV across a switch at worst at
+* code 1 (ss and -40 C), and Icp at code 3 within 0.4% of the wide switches'
+* (doc/failures/pump-switch-charge.md).
+XSupn dup up_n vctrl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSupp dup up_p vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTupn dup ups_n steer vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTupp dup ups_p steer vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSdnn ddn dn_n vctrl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSdnp ddn dn_p vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XTdnn ddn dns_n steer vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTdnp ddn dns_p steer vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Half-size dummies on vctrl and steer, each gated in antiphase to its switch. PMOS dummies at
-* 0.7 of their switch took 0.7 fC a period off the top of the range at ss and -40 C, but added
-* 42 ps to the loop's static phase error at ff and 125 C (doc/failures/pump-range-top-cold.md).
-XDsupn vctrl up_p vctrl vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XDsupp vctrl up_n vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDsdnn vctrl dn_p vctrl vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XDsdnp vctrl dn_n vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDtupn steer ups_p steer vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XDtupp steer ups_n steer vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDtdnn steer dns_p steer vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XDtdnp steer dns_n steer vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Half-size dummies on vctrl and steer, each gated in antiphase to its switch. No dummy width
+* serves both ends of the range at every corner (doc/failures/pump-range-top-cold.md).
+XDsupn vctrl up_p vctrl vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDsupp vctrl up_n vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDsdnn vctrl dn_p vctrl vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDsdnp vctrl dn_n vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDtupn steer ups_p steer vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDtupp steer ups_n steer vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDtdnn steer dns_p steer vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDtdnp steer dns_n steer vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * We hold steer with 1 pF to vss. The steering switches turn off together at the start of each
 * pulse and back on at its end, so their charge lands on steer with one sign, and without the
@@ -157,10 +161,10 @@ XCs steer vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * replica branch, copies of the sources and switches, the switches always on
 XUpr dupr icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 XDnr ddnr vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-XRupn dupr vdd rep vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRupp dupr vss rep vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRdnn rep vdd ddnr vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRdnp rep vss ddnr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRupn dupr vdd rep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRupp dupr vss rep vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRdnn rep vdd ddnr vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRdnp rep vss ddnr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCm vbn rep sky130_fd_pr__cap_mim_m3_1 w=39 l=39   $ 3 pF splits the poles of the replica loop
 
 * preset switch, 3 kOhm at most so vctrl settles in well under 0.5 us
