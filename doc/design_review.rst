@@ -587,7 +587,11 @@ The loop at every corner
        Near the top of the range when slow and cold only the PMOS switch
        halves conduct. PMOS dummies at 0.7 of their switch mended that but
        added 42 ps to the loop's error at ff and 125 °C, so they are back at
-       half (doc/failures/pump-range-top-cold.md).
+       half (doc/failures/pump-range-top-cold.md). The switches' channel
+       charge gave a net charge a period that does not scale with Icp and
+       missed at the low codes when fast, so the switches, the replica's
+       switches and the dummies are at 0.3 of their old width
+       (doc/failures/pump-switch-charge.md).
      - Row phase_error at both temperature ends of every corner, and row
        pump_phase_error (at most 30 ps) at every 0.1 V from 0.45 to 1.3 V at
        the loop's code and at every code at 0.45, 0.875 and 1.3 V.
