@@ -54,8 +54,11 @@ def range_points():
 
 
 def offset_points():
-    """The middle at the loop's code with op-amp A's offset at 0, +5 and -5 mV."""
-    return [(MID, SIGNOFF_CODE, offset) for offset in (0.0, OFFSET, -OFFSET)]
+    """The middle at the loop's code with op-amp A's offset at +5, 0 and -5 mV.
+
+    Two steps of 5 mV settle better than one of 10 mV. The -5 mV point of mismatch seed 6 at tt moved
+    0.31 ps between its windows after 33 periods when entered from 0 mV, and 0.15 ps from +5 mV."""
+    return [(MID, SIGNOFF_CODE, offset) for offset in (OFFSET, 0.0, -OFFSET)]
 
 
 def op_amp_a_offset(text, source, name, node):

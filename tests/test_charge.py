@@ -67,6 +67,11 @@ def test_range_points_cover_the_row():
     assert len(set(points)) == len(points)
 
 
+def test_offset_points_step_by_five_millivolts():
+    offsets = [offset for _, _, offset in pump_charge.offset_points()]
+    assert offsets == pytest.approx([5e-3, 0.0, -5e-3])
+
+
 def test_counts_follow_the_change():
     points = [(0.45, 1, 0.0), (0.55, 1, 0.0), (0.55, 2, 0.0), (0.875, 2, 0.0), (0.875, 2, 5e-3)]
     assert pump_charge.counts(points) == [pump_charge.FIRST_PERIODS, pump_charge.STEP_PERIODS,
@@ -119,8 +124,8 @@ def point_values(points, errors, icp=50e-6, drift=0.0):
 
 def test_point_results_and_sensitivity():
     points = pump_charge.offset_points()
-    results = pump_charge.point_results(point_values(points, [-7e-12, -25e-12, 11e-12]), points)
-    assert [point.error for point in results] == pytest.approx([-7e-12, -25e-12, 11e-12])
+    results = pump_charge.point_results(point_values(points, [-25e-12, -7e-12, 11e-12]), points)
+    assert [point.error for point in results] == pytest.approx([-25e-12, -7e-12, 11e-12])
     assert results[0].icp == pytest.approx(50e-6)
     assert pump_charge.offset_sensitivity(list(zip(results, points))) == pytest.approx(-3.6e-9)
 
@@ -128,12 +133,12 @@ def test_point_results_and_sensitivity():
 def test_an_unsettled_point_fails():
     points = pump_charge.offset_points()
     with pytest.raises(BenchError, match="not settled"):
-        pump_charge.point_results(point_values(points, [-7e-12, -25e-12, 11e-12], drift=2e-12), points)
+        pump_charge.point_results(point_values(points, [-25e-12, -7e-12, 11e-12], drift=2e-12), points)
 
 
 def test_running_offset_is_the_unforced_middle():
     points = pump_charge.offset_points()
-    results = pump_charge.point_results(point_values(points, [-7e-12, -25e-12, 11e-12]), points)
+    results = pump_charge.point_results(point_values(points, [-25e-12, -7e-12, 11e-12]), points)
     assert pump_charge.running_offset(list(zip(results, points))) == pytest.approx(2e-3)
     with pytest.raises(BenchError):
-        pump_charge.running_offset(list(zip(results, points))[1:])
+        pump_charge.running_offset(list(zip(results, points))[::2])
