@@ -13,3 +13,39 @@ We tried three savings, in development runs on the schematic.
 The deck keeps the narrow save list and the tie, which starts each step's vref at vctrl and then lets it run on its own filter, and keeps 50 and 60 periods a step. Each window now holds 8 periods, which averages the scatter of single windows, and code 0 is entered only by a change of code, because after a long step at code 0 the replica loop settles slowest. A run at ff, 1.89 V and 125 C took 1190 CPU s (6e8b009).
 
 At ss, 1.71 V and -40 C the last point (0.45 V, code 0) still moved 1.96 ps after 40 periods, so a point may fail to settle. The range row and op-amp A's offset therefore run in a bench of their own, pump_range, so that such a point leaves the pump bench's mismatch and filter rows standing.
+
+## Where a period's time goes
+
+The last CI run (a5c47f2) spent about 170 CPU minutes on pump_range, against about 35 to 40 that the 300-minute budget leaves it. We measured the deck with `rusage all` in development runs of a5c47f2's circuits (schematic, four runs at once on this machine, so CPU seconds here run about a third below CI's).
+
+| Whole range at tt and 125 C | Figure |
+|---|---|
+| CPU | 869 s for 1004 periods |
+| accepted and rejected time steps | 182168 and 63851 |
+| Newton iterations | 988092, about 4 a time step |
+| matrix load, factor and solve | 637, 123 and 39 s |
+
+A period holds about 181 accepted steps. About 100 fall within 1.5 ns after ref's rising edge (the PFD's pulses and reset, and the filter's phase 1 ending) and about 60 within 1.5 ns after its falling edge (the filter's phases), and the rest of the period takes about one a nanosecond. Device evaluation is three quarters of the time, so the cost follows the step count and the transistors, and neither depends on what the deck measures. The other corners' whole runs took 903 s (tt, -40 C), 919 s (ss, 1.71 V, -40 C) and 891 s (ff, 1.89 V, -40 C).
+
+## Savings tried
+
+Most trials ran a short deck of the three offset points at tt and 125 C (20, 16 and 16 periods), which at reltol 1e-4 takes 9422 accepted steps and 43 s and reads the settled middle point at +12.08 ps (-0.566 fC a period). Development decks of a5c47f2's circuits, schematic.
+
+| Trial | Result |
+|---|---|
+| reltol 1e-3 over the whole run | 4060 steps and 22 s, the middle point at -19.23 ps |
+| reltol 1e-3 through each point's settling and 1e-4 over its windows, by `stop`, `option reltol` and `resume` | 4072 steps and the figures of reltol 1e-3. By ngspice's source, `option` sets the circuit's default options, and a transient keeps the copy it started with through every resume. snsave and snload carry that copy along too, so no control-language route changes the tolerance of a running transient |
+| reltol 1e-3 with trtol 0.7 | 9410 steps and the middle point at +11.97 ps, so the truncation error test sets the steps, not Newton's |
+| chgtol 1e-13 | 4648 steps and 25 s, the middle point at +10.00 ps (0.10 fC a period off) |
+| abstol 1e-10 | 9422 steps, no saving |
+| itl4 40 | the same iterations, so no step is rejected for Newton |
+| bypass 1 | 36 s, the middle point at +6.39 ps |
+| method gear | 12558 steps and 51 s, the middle point at +12.57 ps |
+| ideal sources on pfd_en, stby and preset in place of their drivers | the same 9422 steps, figures within 0.01 ps |
+| a stop and a resume every 2 periods, with nothing changed | 9504 steps, and the figures moved by 0.23 to 0.41 ps (0.02 fC a period). We have not found why |
+| each point ended once its two windows agree within 0.05 ps and 0.01 mV, checked every 2 periods, at most its present count (whole range, tt and 125 C) | 870 of 1004 periods and 799 s against 869 s, and 6 of 22 points more than 0.3 ps off the present deck (worst 0.85 ps at 1.3 V and code 0). The stops move the figures as above, and a point that ends early hands the next one another state. Worked on the present deck's traces the same test would have saved 6% of the periods at ss, 1.71 V and -40 C, 15% at tt and -40 C, 16% at tt and 125 C and 22% at ff, 1.89 V and -40 C, because settled windows there scatter by up to 0.45 ps |
+| vref tied for 6 periods at a step in place of 2 (whole range at tt and 125 C, tt and -40 C, ss and -40 C) | settled figures within 0.18, 0.34 and 0.52 ps of the 2-period tie. It shortens the long steps at tt, but saves nothing unless points end early |
+
+The order of the offset points is the one change we kept. They now run +5, 0 and -5 mV, two steps of 5 mV in place of a jump of 10 mV. At mismatch seed 6 at tt the -5 mV point then moved 0.15 ps between its windows after 33 periods, where it moved 0.31 ps entered from 0 mV, and the three figures agree within 0.02 ps. In the range run at tt and 125 C they agree within 0.07 ps and the points after them read the same.
+
+The deck's cost is therefore unchanged. A period of the transistor deck at reltol 1e-4 costs what it costs, and the counts are already close to what the slowest corner needs, so coming down to the budget's 35 to 40 minutes would take either a tolerance that ngspice cannot change inside a run or fewer periods, which the ss and -40 C corner does not allow.
