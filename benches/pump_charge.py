@@ -21,6 +21,9 @@ STEP_PERIODS = 50
 LONG_STEP = 0.15
 LONG_STEP_PERIODS = 60
 CODE_PERIODS = 40
+# Code 0 gets more, because its replica loop settles slowest. After 40 periods the last point (0.45 V,
+# code 0, from code 2) moved 1.96 ps between windows at ss, 1.71 V and -40 C, and after 60 periods 0.00 ps.
+CODE_ZERO_PERIODS = 60
 OFFSET_PERIODS = 33
 # Windows hold an even count, because the net charge alternates between two levels period by period.
 # Over 4 periods settled points still scattered by up to 0.7 ps from window to window at tt and
@@ -90,7 +93,10 @@ def counts(points):
         if step > 0:
             out.append(LONG_STEP_PERIODS if step > LONG_STEP else STEP_PERIODS)
         else:
-            out.append(CODE_PERIODS if point[1] != before[1] else OFFSET_PERIODS)
+            if point[1] == before[1]:
+                out.append(OFFSET_PERIODS)
+            else:
+                out.append(CODE_ZERO_PERIODS if point[1] == 0 else CODE_PERIODS)
     return out
 
 

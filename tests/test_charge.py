@@ -67,6 +67,12 @@ def test_range_points_cover_the_row():
     assert len(set(points)) == len(points)
 
 
+def test_code_zero_gets_the_longest_code_count():
+    points = [(0.45, 1, 0.0), (0.45, 2, 0.0), (0.45, 0, 0.0), (0.45, 3, 0.0)]
+    assert pump_charge.counts(points)[1:] == [pump_charge.CODE_PERIODS, pump_charge.CODE_ZERO_PERIODS,
+                                              pump_charge.CODE_PERIODS]
+
+
 def test_offset_points_step_by_five_millivolts():
     offsets = [offset for _, _, offset in pump_charge.offset_points()]
     assert offsets == pytest.approx([5e-3, 0.0, -5e-3])
