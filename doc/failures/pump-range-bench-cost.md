@@ -48,4 +48,22 @@ Most trials ran a short deck of the three offset points at tt and 125 C (20, 16 
 
 The order of the offset points is the one change we kept. They now run +5, 0 and -5 mV, two steps of 5 mV in place of a jump of 10 mV. At mismatch seed 6 at tt the -5 mV point then moved 0.15 ps between its windows after 33 periods, where it moved 0.31 ps entered from 0 mV, and the three figures agree within 0.02 ps. In the range run at tt and 125 C they agree within 0.07 ps and the points after them read the same.
 
-The deck's cost is therefore unchanged. A period of the transistor deck at reltol 1e-4 costs what it costs, and the counts are already close to what the slowest corner needs, so coming down to the budget's 35 to 40 minutes would take either a tolerance that ngspice cannot change inside a run or fewer periods, which the ss and -40 C corner does not allow.
+A change into code 0 now runs 60 periods in place of 40. At ss, 1.71 V and -40 C the last point (0.45 V, code 0, entered from code 2) moved 1.96 ps between its windows after 40 periods and 0.00 ps after 60, and the point at 1.3 V and code 0 moved 0.33 and 0.01 ps. That adds 60 periods to a range run. At tt and -40 C the three code 0 points moved by 0.45 ps at most, toward their settled levels.
+
+These are the bench's own runs by signoff sim, schematic, at the commit each row names.
+
+| Run | Commit | Worst point | CPU s |
+|---|---|---|---|
+| tt, -40 C | 5425375 | 13.96 ps (0.45 V, code 0) | 1024 |
+| tt, -40 C | 1ff3858 | 14.17 ps (0.45 V, code 0) | 1133 |
+| tt, 125 C | 5425375 | 38.94 ps (0.45 V, code 0) | 926 |
+| ss_hot, -40 C | 5425375 | does not settle, 0.45 V and code 0 moved 1.96 ps after 40 periods | not printed |
+| ss_hot, -40 C | 1ff3858 | -36.26 ps (1.3 V, code 0) | 1079 |
+| ff_cold, -40 C | 5425375 | 111.95 ps (1.3 V, code 0) | 1032 |
+| samples 1 to 7, tt | 5425375 | offset_phase_error_ps 2.55 to 13.72 (sample 6) | 104 to 126 each |
+
+Sample 6 now settles, its -5 mV point moving 0.02 ps between windows where the CI run at a5c47f2 saw 0.66 ps. The tt and 125 C run agrees with the deck before the change of order within 0.02 ps at every point.
+
+Our development decks ran ngspice outside signoff, and at ff, 1.89 V and -40 C they read 106.98 ps where signoff's run reads 111.95 ps from the same header and cells, and at ss, 1.71 V and -40 C they let the last point settle. We have not found the difference. The comparisons in the tables above are between development runs alone.
+
+The deck's cost is therefore unchanged, apart from the 60 periods for code 0. A period of the transistor deck at reltol 1e-4 costs what it costs, and the counts are already close to what the slowest corner needs, so coming down to the budget's 35 to 40 minutes would take either a tolerance that ngspice cannot change inside a run or fewer periods, which the ss and -40 C corner does not allow.
