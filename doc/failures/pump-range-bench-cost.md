@@ -34,7 +34,7 @@ Most trials ran a short deck of the three offset points at tt and 125 C (20, 16 
 | Trial | Result |
 |---|---|
 | reltol 1e-3 over the whole run | 4060 steps and 22 s, the middle point at -19.23 ps |
-| reltol 1e-3 through each point's settling and 1e-4 over its windows, by `stop`, `option reltol` and `resume` | 4072 steps and the figures of reltol 1e-3. By ngspice's source, `option` sets the circuit's default options, and a transient keeps the copy it started with through every resume. snsave and snload carry that copy along too, so no control-language route changes the tolerance of a running transient |
+| reltol 1e-3 through each point's settling and 1e-4 over its windows, by `stop`, `option reltol` and `resume` | 4072 steps and the figures of reltol 1e-3. By ngspice's source, `option` sets the circuit's default options, and a transient keeps the copy it started with through every resume. snsave and snload carry that copy along too, so we found no way in the control language to change the tolerance of a running transient |
 | reltol 1e-3 with trtol 0.7 | 9410 steps and the middle point at +11.97 ps, so the truncation error test sets the steps, not Newton's |
 | chgtol 1e-13 | 4648 steps and 25 s, the middle point at +10.00 ps (0.10 fC a period off) |
 | abstol 1e-10 | 9422 steps, no saving |
