@@ -21,6 +21,9 @@ STEP_PERIODS = 50
 LONG_STEP = 0.15
 LONG_STEP_PERIODS = 60
 CODE_PERIODS = 40
+# Code 0 gets more, because its replica loop settles slowest. After 40 periods the last point (0.45 V,
+# code 0, from code 2) moved 1.96 ps between windows at ss, 1.71 V and -40 C, and after 60 periods 0.00 ps.
+CODE_ZERO_PERIODS = 60
 OFFSET_PERIODS = 33
 # Windows hold an even count, because the net charge alternates between two levels period by period.
 # Over 4 periods settled points still scattered by up to 0.7 ps from window to window at tt and
@@ -54,8 +57,11 @@ def range_points():
 
 
 def offset_points():
-    """The middle at the loop's code with op-amp A's offset at 0, +5 and -5 mV."""
-    return [(MID, SIGNOFF_CODE, offset) for offset in (0.0, OFFSET, -OFFSET)]
+    """The middle at the loop's code with op-amp A's offset at +5, 0 and -5 mV.
+
+    Two steps of 5 mV settle better than one of 10 mV. The -5 mV point of mismatch seed 6 at tt moved
+    0.31 ps between its windows after 33 periods when entered from 0 mV, and 0.15 ps from +5 mV."""
+    return [(MID, SIGNOFF_CODE, offset) for offset in (OFFSET, 0.0, -OFFSET)]
 
 
 def op_amp_a_offset(text, source, name, node):
@@ -87,7 +93,10 @@ def counts(points):
         if step > 0:
             out.append(LONG_STEP_PERIODS if step > LONG_STEP else STEP_PERIODS)
         else:
-            out.append(CODE_PERIODS if point[1] != before[1] else OFFSET_PERIODS)
+            if point[1] == before[1]:
+                out.append(OFFSET_PERIODS)
+            else:
+                out.append(CODE_ZERO_PERIODS if point[1] == 0 else CODE_PERIODS)
     return out
 
 
