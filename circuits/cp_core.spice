@@ -12,7 +12,7 @@ XGrunpa Grun_m stby vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XGrunpb run preset Grun_m vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Each switch gate has two stages, a NAND with the enable and an inverter, in opposite order
-* on its N and P sides so that both edges arrive together (within 11 ps at ss_hot and -40 C).
+* on its N and P sides so that both edges arrive together (within 12 ps at every corner).
 * The inverter on the N side drives the NMOS switch and the PMOS dummy, the NAND on the P side
 * the PMOS switch and the NMOS dummy. The drives were sized for switches three times wider and
 * are kept, since their edges only get sharper. The first stages are small to keep the load on
