@@ -130,7 +130,7 @@ XKdnp ddn amp_en rep vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * switches and steering switches, each NMOS at minimum length beside a low-Vt PMOS
 * that closes the mid-rail gap. Their channel charge sets a net charge a period that does not
 * scale with Icp (3.3 fC at 1.3 V at ff and -40 C with 20 um PMOS halves, 112 ps at code 0),
-* so they are as narrow as the sources' headroom allows: 163 mV across a switch at worst at
+* so they are as narrow as the sources' headroom allows: 165 mV across a switch at worst at
 * code 1 (ss and -40 C), and Icp at code 3 within 0.4% of the wide switches'
 * (doc/failures/pump-switch-charge.md).
 XSupn dup up_n vctrl vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

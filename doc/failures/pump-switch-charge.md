@@ -20,7 +20,7 @@ A charge that does not scale with Icp comes from the switches' channels and over
 
 The charge falls with the switch area, and the PMOS halves carry most of it at the top of the range. The same runs at 0.3 gave +0.8 ps at code 0 and 1.3 V at ss, 1.71 V and -40 C (-35.3 ps as drawn), and +19.2 ps at code 0 and 0.45 V at ff and 125 C.
 
-The switches had been sized for a low drop, which the sources do not need. The switches, steering switches, replica switches and dummies are now 0.3 of their old width (NMOS 3 um, PMOS 6 um, dummies 1.5 and 3 um). The pump bench at ss, 1.71 V and -40 C (development run on main at a5c47f2 with the change) reads 163 mV across a switch at code 1, against 55 mV before, and Icp at code 3 falls by 0.4%. pump_mismatch reads 0.024% there, and the 20 samples' worst mismatch stays at 2.44%. Development runs of the range row with the change (`signoff sim` at 7596a52's circuits, schematic) read the worst points below.
+The switches had been sized for a low drop, which the sources do not need. The switches, steering switches, replica switches and dummies are now 0.3 of their old width (NMOS 3 um, PMOS 6 um, dummies 1.5 and 3 um). The pump bench at ss, 1.71 V and -40 C (development run on main at a5c47f2 with the change) reads 163 mV across the up switch and 165 mV across the down switch at code 1, against 55 mV before, and Icp at code 3 falls by 0.4%. pump_mismatch reads 0.024% there, and the 20 samples' worst mismatch stays at 2.44%. Development runs of the range row with the change (`signoff sim` at 7596a52's circuits, schematic) read the worst points below.
 
 | Corner | Before (CI run of eb5a533) | With the change |
 |---|---|---|
