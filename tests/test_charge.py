@@ -67,10 +67,9 @@ def test_range_points_cover_the_row():
     assert len(set(points)) == len(points)
 
 
-def test_code_zero_gets_the_longest_code_count():
-    points = [(0.45, 1, 0.0), (0.45, 2, 0.0), (0.45, 0, 0.0), (0.45, 3, 0.0)]
-    assert pump_charge.counts(points)[1:] == [pump_charge.CODE_PERIODS, pump_charge.CODE_ZERO_PERIODS,
-                                              pump_charge.CODE_PERIODS]
+def test_code_zero_settles_longest():
+    assert pump_charge.periods(0) == pump_charge.CODE_ZERO_SETTLE_PERIODS + 2 * pump_charge.WINDOW_PERIODS
+    assert all(pump_charge.periods(code) < pump_charge.periods(0) for code in (1, 2, 3))
 
 
 def test_offset_points_step_by_five_millivolts():
@@ -78,44 +77,42 @@ def test_offset_points_step_by_five_millivolts():
     assert offsets == pytest.approx([5e-3, 0.0, -5e-3])
 
 
-def test_counts_follow_the_change():
-    points = [(0.45, 1, 0.0), (0.55, 1, 0.0), (0.55, 2, 0.0), (0.875, 2, 0.0), (0.875, 2, 5e-3)]
-    assert pump_charge.counts(points) == [pump_charge.FIRST_PERIODS, pump_charge.STEP_PERIODS,
-                                          pump_charge.CODE_PERIODS, pump_charge.LONG_STEP_PERIODS,
-                                          pump_charge.OFFSET_PERIODS]
-    begin = pump_charge.starts(points)
-    assert begin[1] == pytest.approx(pump_charge.FIRST_PERIODS * pump_charge.PERIOD)
-    last = pump_charge.windows(points, 4)
-    assert last[1][1] == pytest.approx(begin[-1])
-    assert last[1][0] - last[0][0] == pytest.approx(pump_charge.WINDOW_PERIODS * pump_charge.PERIOD)
+def test_windows_end_the_point():
+    for code in range(4):
+        first, last = pump_charge.windows(code)
+        assert last[1] == pytest.approx(pump_charge.periods(code) * pump_charge.PERIOD)
+        assert first[1] == pytest.approx(last[0])
+        assert last[0] - first[0] == pytest.approx(pump_charge.WINDOW_PERIODS * pump_charge.PERIOD)
+        assert first[0] >= pump_charge.TIE_PERIODS * pump_charge.PERIOD
 
 
-def test_schedule_steps_at_each_change():
-    points = [(0.45, 1, 0.0), (0.55, 1, 0.0), (0.55, 1, 0.0)]
-    first = pump_charge.FIRST_PERIODS * pump_charge.PERIOD * 1e9
-    text = pump_charge.schedule(points, 0, 1e-9)
-    assert text.split() == ["0.0000n", "0.45", f"{first:.4f}n", "0.45", f"{first + 1:.4f}n", "0.55"]
-    source = pump_charge.code_source([(0.45, 1, 0.0), (0.45, 2, 0.0)], 0)
-    assert source == f"Vicp0 icp0_src 0 PWL(0.0000n {{vdd}} {first:.4f}n {{vdd}} {first + 1:.4f}n 0)"
-    source = pump_charge.code_source([(0.45, 1, 0.0), (0.55, 3, 0.0)], 1)
-    assert source == f"Vicp1 icp1_src 0 PWL(0.0000n 0 {first:.4f}n 0 {first + 1:.4f}n {{vdd}})"
+def test_point_deck_forces_its_own_levels():
+    body, names = pump_charge.charge_deck((1.3, 2, 5e-3), 7, "Xbias", "* drivers", ["i(a)", "i(b)"],
+                                          "cp_copy.spice", "m.txt")
+    lines = body.splitlines()
+    assert "Vforce force 0 dc 1.3" in lines
+    assert "Vicp0 icp0_src 0 dc 0" in lines
+    assert "Vicp1 icp1_src 0 dc {vdd}" in lines
+    assert ".ic v(vref)=1.3" in lines
+    assert len(names) == 10 and all(name.endswith("p7") for name in names)
+    assert lines[-2].endswith(">> m.txt")
 
 
 def test_offset_source_sits_in_op_amp_a_input_alone():
-    text = pump_charge.with_offset_source(CP, "0n 0")
+    text = pump_charge.with_offset(CP, 5e-3)
     lines = text.splitlines()
     amp_a = next(line for line in lines if line.lower().startswith("xamp_a"))
     amp_b = next(line for line in lines if line.lower().startswith("xamp_b"))
     assert amp_a.split()[3] == "vref_amp_a"
     assert amp_b.split()[3] == "vref"
-    assert "Vamp_a_offset vref_amp_a vref PWL(0n 0)" in lines
+    assert "Vamp_a_offset vref_amp_a vref dc 0.005" in lines
 
 
 def test_offset_source_needs_op_amp_a():
     with pytest.raises(BenchError):
-        pump_charge.with_offset_source(CP.replace("Xamp_a", "Xamp_c"), "0n 0")
+        pump_charge.with_offset(CP.replace("Xamp_a", "Xamp_c"), 0.0)
     with pytest.raises(BenchError):
-        pump_charge.with_offset_source(CP.replace("Xamp_a vdd vss vref", "Xamp_a vdd vss vin"), "0n 0")
+        pump_charge.with_offset(CP.replace("Xamp_a vdd vss vref", "Xamp_a vdd vss vin"), 0.0)
 
 
 def point_values(points, errors, icp=50e-6, drift=0.0):

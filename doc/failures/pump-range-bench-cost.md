@@ -67,3 +67,30 @@ Sample 6 now settles, its -5 mV point moving 0.02 ps between windows where the C
 Our development decks ran ngspice outside signoff, and at ff, 1.89 V and -40 C they read 106.98 ps where signoff's run reads 111.95 ps from the same header and cells, and at ss, 1.71 V and -40 C they let the last point settle. We have not found the difference. The comparisons in the tables above are between development runs alone.
 
 The deck's cost is therefore unchanged, apart from the 60 periods for code 0. A period of the transistor deck at reltol 1e-4 costs what it costs, and the counts are already close to what the slowest corner needs, so coming down to the budget's 35 to 40 minutes would take either a tolerance that ngspice cannot change inside a run or fewer periods, which the ss and -40 C corner does not allow.
+
+## Each point from its own operating point
+
+A point entered from the one before inherits that point's state, and most of the 40 to 60 periods a step went to undoing it. The deck now runs each point in a deck of its own, from its own operating point with vref tied to vctrl for 2 periods, for 12 periods of settling and the two windows of 8 (20 periods of settling at code 0). We traced single points from their operating points over 60 periods (development decks on the header and cells of the CI run of a4363c0, schematic).
+
+| Point | Pairs of periods after the 12th | Sequential deck in CI |
+|---|---|---|
+| ss, 1.71 V, -40 C, 0.45 V, code 3 | 4.62 to 4.95 ps, with single pairs at 5.6 to 6.1 ps | 5.59 ps, not settled |
+| ss, 1.71 V, -40 C, 1.3 V, code 0 | -0.28 to -0.33 ps up to the 48th period, then +0.37 ps | 0.62 ps |
+| tt, 125 C, 0.45 V, code 0 | 12.74 to 12.77 ps | 12.82 ps |
+| ff, 1.89 V, -40 C, 1.3 V, code 0 | 25.26 to 25.30 ps | 26.66 ps |
+
+Code 0 at 1.3 V, ss and -40 C scattered by up to 1.3 ps until the 14th period, and in the first bench run with 12 periods of settling it moved 0.63 ps between its windows, so code 0 settles for 20. The step of 0.7 ps after the 48th period of the same point, and the 1.4 ps between the two decks at ff and -40 C, show how far a settled figure at reltol 1e-4 depends on the deck's history of steps.
+
+These are runs of the bench by signoff sim, schematic, at the working tree after feda0e0, two to six runs at once, so the CPU seconds compare only roughly with the CI run's six. The range row is met at all six temperature ends, at most 26.64 ps.
+
+| Run | Worst point | CPU s | Sequential deck in CI a4363c0 |
+|---|---|---|---|
+| ss, 1.71 V, -40 C | 13.15 ps (0.85 V, code 1), after a first run with 12 periods of settling at code 0 failed | 830 | no figure, 0.45 V and code 3 not settled |
+| tt, -40 C | 9.64 ps (0.85 V, code 1) | 759 and 811 | 9.63 ps, 1219 s |
+| tt, 125 C | 12.83 ps (0.45 V, code 0) | 710 and 787 | 12.82 ps, 1142 s |
+| ff, 1.89 V, -40 C | 26.64 ps (1.3 V, code 0) | 793 | 26.66 ps, 1223 s |
+| ff, 1.89 V, 125 C | 21.35 ps (0.45 V, code 0) | 698 | 21.35 ps, 1057 s |
+| ss, 1.71 V, 125 C | 9.19 ps (0.75 V, code 1) | 715 | 9.29 ps, 1110 s |
+| samples 1 to 6, tt | offset_phase_error_ps 2.18 to 7.54 (sample 6) | 106 to 126 | 7.40 ps in sample 6, 104 to 133 s |
+
+At ss, 1.71 V and -40 C every point agrees with the sequential deck within 0.35 ps, apart from the two that had not settled there (0.45 V at codes 3 and 2, 0.86 ps). Each deck reads the kit and finds its operating point again, about 5 s a point, so the samples' three points save little. We tried the three points of a sample in one ngspice run, changing op-amp A's offset source with `alter` between transients, but the run then read Icp 60.5 uA where the separate decks read 38.2 uA in sample 1, so `alter` gave the sample other mismatch, and the points stay in decks of their own.
