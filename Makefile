@@ -30,12 +30,14 @@ lock: venv
 	$(PY) benches/lock_plot.py $(LOCK_RUN) build/lock/lock.png
 	@echo "plot: build/lock/lock.png"
 
-# The lock bench's deck at typical run on for 6 us, once and outside CI, for
-# the settled phase error beside the lock bench's tracking figures
+# The lock bench's deck run on for 6 us, once and outside CI, for the settled
+# phase error: at typical beside the lock bench's tracking figures, and at the
+# two far corners at the ends of the range
+LOCK_LONG_RUNS ?= tt sf_cold fs_hot
 lock-long: venv
 	signoff sim signoff/impelo.toml lock --corner tt
-	$(PY) benches/lock_long.py
-	@echo "figures: build/lock_long/lock_long.txt"
+	echo $(LOCK_LONG_RUNS) | xargs -P 3 -n 1 $(PY) benches/lock_long.py --run
+	@echo "figures: build/lock_long/*/lock_long.txt"
 
 # Whole transistor relock after a long standby beside the model, once and outside CI
 RELOCK_CORNERS ?= tt ss_hot

@@ -75,11 +75,11 @@ def check_start(error):
                          f"{PHASE_ERROR * 1e12:.0f} +- {START_TOLERANCE * 1e12:.0f} ps")
 
 
-def release_shift(corner, band, vctrl_start):
+def release_shift(corner, band, vctrl_start, divide=DIVIDE):
     """Pre-run of the lock deck up to its first divided edge, and the reference shift it asks for."""
     vectors = ("v(ref)", "v(div)", "v(xpll.vco_out)")
     run(corner, "release", pll_deck(corner, "release", band, vctrl_start, PFD_RELEASE, DIV_RELEASE, PRE_RUN_STOP,
-                                    divide=DIVIDE, save=vectors, reltol=RELTOL))
+                                    divide=divide, save=vectors, reltol=RELTOL))
     data = table(corner.workdir / "release.dat", 2 * len(vectors))
     time, ref, div, oscillator = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     threshold = corner.vdd / 2
@@ -87,7 +87,7 @@ def release_shift(corner, band, vctrl_start):
         div_edges = edges.crossings(time, div, threshold)
         timing = edges.release_timing(edges.crossings(time, ref, threshold), div_edges, DIV_RELEASE, PHASE_ERROR)
         latency, period = divider_latency(DIV_RELEASE, edges.crossings(time, oscillator, threshold), div_edges,
-                                          DIVIDE)
+                                          divide)
     except edges.MeasurementError as error:
         raise BenchError(f"release pre-run: {error}") from error
     figure("divider_latency_ns", latency * 1e9)

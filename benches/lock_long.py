@@ -1,4 +1,4 @@
-"""The lock bench's deck at tt run on for 6 us, outside signoff, for the settled phase error."""
+"""The lock bench's deck run on for 6 us, outside signoff, for the settled phase error."""
 
 import argparse
 import os
@@ -10,16 +10,22 @@ from pathlib import Path
 import numpy as np
 
 from benches.crossings import SPICEINIT
-from benches.jitter_estimate import CORNERS
 from benches.lock import (DIV_RELEASE, DIVIDE, PFD_RELEASE, REF_EDGE, RELTOL, VECTORS, pump_and_filter,
                           release_errors, release_shift)
 from benches.loop import QUIET
 from impelo import edges
 from impelo.closedloop import F_REF, PERIOD, pll_deck, preset_point
-from impelo.spice import ROOT, BenchError, Corner, run, table
+from impelo.spice import CIRCUITS, ROOT, BenchError, Corner, kit_header, run, table
 from impelo.splitloop import balanced_phase_error, period_charges
 
-CORNER = "tt"
+# Run name: process, resistor and capacitor corner, supply, temperature and N. tt takes the lock
+# bench's own header and cells; the two far corners reach the ends of the range at their N.
+RUNS = {
+    "tt": ("tt", "nom", "nom", 1.8, 27, DIVIDE),
+    "sf_cold": ("sf", "nom", "nom", 1.71, -40, 18),
+    "fs_hot": ("fs", "nom", "nom", 1.89, 125, 12),
+}
+CELLS = ("bias", "pfd", "cp_core", "cp_amp", "cp_amp_a", "cp_scf", "lpf", "vco", "presc", "divctl", "clkbuf")
 # Simulated time after the release. At tt the whole loop took about 5 to 6
 # CPU minutes a simulated microsecond.
 LENGTH = 6e-6
@@ -51,13 +57,15 @@ def commit():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", choices=RUNS, default="tt")
     parser.add_argument("--lock-run", type=Path,
                         help="the lock bench's folder at tt (default: signoff sim's)")
-    parser.add_argument("--out", type=Path, help="folder for the run (default build/lock_long)")
+    parser.add_argument("--out", type=Path, help="folder for the run (default build/lock_long/RUN)")
     options = parser.parse_args()
 
-    folder = (options.lock_run or ROOT / "build/signoff/impelo.sim.lock/spec/lock" / CORNER).resolve()
-    directory = (options.out or ROOT / "build/lock_long").resolve()
+    name = options.run
+    process, res, cap, vdd, temp, divide = RUNS[name]
+    directory = (options.out or ROOT / "build/lock_long" / name).resolve()
     directory.mkdir(parents=True, exist_ok=True)
     # ngspice takes signoff's settings from this folder's .spiceinit, HSPICE
     # compatibility and ten-digit output among them.
@@ -65,24 +73,31 @@ def main():
     init.mkdir(exist_ok=True)
     (init / ".spiceinit").write_text(SPICEINIT)
     os.environ["SPICE_USERINIT_DIR"] = str(init)
-    for name in ("header.spice", "cells.spice", "command.log"):
-        if not (folder / name).is_file():
-            raise SystemExit(f"lock_long: {folder / name} is missing; run the lock bench at {CORNER} first")
-    _, _, _, vdd, temp = CORNERS[CORNER]
-    corner = Corner(CORNER, vdd, temp, folder / "header.spice", folder / "cells.spice", directory, "1")
-    log = (folder / "command.log").read_text()
+    if name == "tt":
+        folder = (options.lock_run or ROOT / "build/signoff/impelo.sim.lock/spec/lock/tt").resolve()
+        for file in ("header.spice", "cells.spice", "command.log"):
+            if not (folder / file).is_file():
+                raise SystemExit(f"lock_long: {folder / file} is missing; run the lock bench at tt first")
+        header, cells, log = folder / "header.spice", folder / "cells.spice", (folder / "command.log").read_text()
+    else:
+        folder, log = None, None
+        header, cells = directory / "header.spice", directory / "cells.spice"
+        # Same options as signoff's header, so the deck runs as it would there.
+        header.write_text(kit_header(process, res, cap, vdd, temp) + ".option seed=1 reltol=1e-4\n")
+        cells.write_text("".join(f".include {CIRCUITS / cell}.spice\n" for cell in CELLS))
+    corner = Corner(name, vdd, temp, header, cells, directory, "1")
     revision = commit()
 
     try:
-        curve = preset_point(corner, DIVIDE * F_REF, level_only=True)
-        vctrl_start = curve.vctrl_for(DIVIDE * F_REF)
+        curve = preset_point(corner, divide * F_REF, level_only=True)
+        vctrl_start = curve.vctrl_for(divide * F_REF)
         icp, loop_filter = pump_and_filter(corner, vctrl_start)
-        shift = release_shift(corner, curve.band, vctrl_start)
+        shift = release_shift(corner, curve.band, vctrl_start, divide)
         pfd_release = PFD_RELEASE + shift
         cycles = int(round(LENGTH / PERIOD))
         stop = REF_EDGE + shift + (cycles + 0.5) * PERIOD
         run(corner, "lock", pll_deck(corner, "lock", curve.band, vctrl_start, pfd_release, DIV_RELEASE, stop,
-                                     divide=DIVIDE, save=VECTORS, reltol=RELTOL, reference_shift=shift))
+                                     divide=divide, save=VECTORS, reltol=RELTOL, reference_shift=shift))
         data = table(directory / "lock.dat", 2 * len(VECTORS))
         time, ref, div, vctrl, c1_top = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 11]
         errors = release_errors(time, ref, div, vdd / 2)
@@ -100,14 +115,17 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     _, mean, balance = readings[-1]
-    lines = [f"run = the lock bench's deck at {CORNER} for {LENGTH * 1e6:.0f} us, whole transistor loop, schematic",
+    lines = [f"run = the lock bench's deck at {process}, {vdd} V and {temp} C with N = {divide} for "
+             f"{LENGTH * 1e6:.0f} us, whole transistor loop, schematic",
              f"commit = {revision}",
-             f"lock_run = {folder}",
              f"band = {curve.band}",
+             f"vctrl_preset_v = {vctrl_start:.3f}",
              f"icp_ua = {icp * 1e6:.3f}",
-             f"lock_us = {(found.flag_time - pfd_release) * 1e6:.3f}",
-             f"lock_bench_tracking_error_ps = {printed(log, 'tracking_error_ps'):.1f}",
-             f"lock_bench_tracking_balance_ps = {printed(log, 'tracking_balance_ps'):.1f}"]
+             f"lock_us = {(found.flag_time - pfd_release) * 1e6:.3f}"]
+    if log is not None:
+        lines += [f"lock_run = {folder}",
+                  f"lock_bench_tracking_error_ps = {printed(log, 'tracking_error_ps'):.1f}",
+                  f"lock_bench_tracking_balance_ps = {printed(log, 'tracking_balance_ps'):.1f}"]
     lines += [f"mean_at_{after * 1e6:.2f}_us_ps = {m * 1e12:.2f}\nbalance_at_{after * 1e6:.2f}_us_ps = {b * 1e12:.2f}"
               for after, m, b in readings[:-1]]
     lines += [f"settled_mean_ps = {mean * 1e12:.2f}",
