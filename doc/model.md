@@ -126,4 +126,4 @@ The kept-band margin at e62df8f is computed from that run's model_parameters.jso
 
 In the CI run of commit 9f6f338, before the ring's bank keepers, the all-band margin read 45.9 degrees in band 4 at N = 16 at ff_cold. That run read each curve every 50 mV alone.
 
-With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch), the model bench on the patched copy in the CI run of commit 8359990, which counted relock from stby falling and left out locked's flag, read relock 8.22 us at tt and at ss_hot and 1.74 us at ff_cold. At tt and ss_hot the loop had not relocked by the end of the record, so 8.22 us is a lower bound (relock_in_record = 0). Signoff counts the fault as caught. The fault now stands on the wake_vref row, because the standby bench's wake runs cost less than half the model bench's three runs. On the patched copy the standby bench at tt and -40 C read vref 177.28 mV off vctrl at the release and steer 517.65 mV off (signoff sim at b839098's circuits, schematic), against 3 mV.
+With the preset switch closed through standby (tests/faults/preset_switch_closed_in_standby.patch), the model bench on the patched copy in the CI run of commit 8359990, which counted relock from stby falling and left out locked's flag, read relock 8.22 us at tt and at ss_hot and 1.74 us at ff_cold. At tt and ss_hot the loop had not relocked by the end of the record, so 8.22 us is a lower bound (relock_in_record = 0). Signoff counts the fault as caught. The fault now stands on the wake_vref row, because the standby bench's wake runs cost less than half the model bench's three runs. On the patched copy the standby bench at tt and -40 C read vref 177.28 mV off vctrl at the release and steer 517.65 mV off (signoff sim at feda0e0, schematic), against 3 mV.
