@@ -84,7 +84,8 @@ def main():
         header, cells = directory / "header.spice", directory / "cells.spice"
         # Same options as signoff's header, so the deck runs as it would there.
         header.write_text(kit_header(process, res, cap, vdd, temp) + ".option seed=1 reltol=1e-4\n")
-        cells.write_text("".join(f".include {CIRCUITS / cell}.spice\n" for cell in CELLS))
+        # The cells' text itself, as signoff writes it, since the split loop reads the subcircuits from it.
+        cells.write_text("".join((CIRCUITS / f"{cell}.spice").read_text() for cell in CELLS))
     corner = Corner(name, vdd, temp, header, cells, directory, "1")
     revision = commit()
 
