@@ -591,7 +591,9 @@ The loop at every corner
        charge gave a net charge a period that does not scale with Icp and
        missed at the low codes when fast, so the switches, the replica's
        switches and the dummies are at 0.3 of their old width
-       (doc/failures/pump-switch-charge.md).
+       (doc/failures/pump-switch-charge.md). The range row runs each point
+       from its own operating point, where a point entered from the one
+       before did not always settle (doc/failures/pump-range-bench-cost.md).
      - Row phase_error at both temperature ends of every corner, and row
        pump_phase_error (at most 30 ps) at every 0.1 V from 0.45 to 1.3 V at
        the loop's code and at every code at 0.45, 0.875 and 1.3 V.
@@ -601,5 +603,9 @@ The loop at every corner
      - erodes the CI budget
      - One clean-clone run within 60 minutes of wall time on 8 cores and 300
        bench CPU minutes, without narrowing a row, sweep, corner or sample
-       count.
+       count. The range row's points run from their own operating points,
+       the pump fault stands on the samples' spread row and the preset fault
+       on wake_vref, whose runs cost less than the rows they stood on.
      - The README records the clean-clone CI run's wall time and bench CPU.
+       The savings tried are in doc/failures/pump-range-bench-cost.md and
+       doc/failures/bench-cost.md (pending, ci_budget).
