@@ -634,9 +634,9 @@ def main():
                 started = model.acquire(gain, divide, v_preset, search.start_cycles, latency, phase=phase,
                                         loop_filter=loop_filter, pump=pump, periods=ACQUIRE_PERIODS)
                 # the logic retries a start the acquire timer ends, and then raises cal_fail
-                acquiring = started.lock_time * model.F_REF - search.start_cycles
-                cold.append((started.lock_time, divide, phase, search.code, acquiring > model.ACQUIRE_TIMER,
-                             search.cycles))
+                acquiring = round(started.lock_time * model.F_REF) - search.start_cycles
+                cold.append((started.lock_time, divide, phase, search.code, not model.acquire_in_time(acquiring),
+                             search.cycles, acquiring))
 
             def relock(phase, gain=gain, divide=divide, pump=pump):
                 # A relock still unlocked at the end of the record gives the
@@ -659,6 +659,7 @@ def main():
     figure("lock_phase", slowest[2], 3)
     figure("search_cycles", max(entry[5] for entry in cold), 0)
     figure("cal_fail", int(any(entry[4] for entry in cold)), 0)
+    figure("acquire_cycles", max(entry[6] for entry in cold), 0)
     slowest = max(warm, key=lambda entry: entry[:3])
     figure("relock_in_record", int(all(entry[4] for entry in warm)), 0)
     figure("relock_us", slowest[0] * 1e6)

@@ -398,6 +398,15 @@ BANDS = 8
 CLOCK_TO_OUTPUT = 0.3e-9
 
 
+def acquire_in_time(cycles):
+    """Whether a lock flagged this many edges after the release keeps its start.
+
+    The timer's expiry leaves out an edge on which the detector raises locked,
+    so a lock on the timer's last edge is in time.
+    """
+    return cycles <= ACQUIRE_TIMER
+
+
 def divided_count(frequency, divide, cycles, latency, f_ref=F_REF):
     """Divided edges within a count window opened by div_rst falling at its start."""
     span = cycles / f_ref - latency
