@@ -20,8 +20,11 @@ CASES = [f"cold_lock_{corner}_n{ratio}" for corner in ("tt_cold", "tt_hot", "ff_
     "target_below_fast_band", "relock_after_standby", "divide_written_in_standby", "standby_during_search",
     "small_frequency_error", "count_loss_with_lock_ok_stuck", "steady_phase_error", "unreachable_too_slow", "unreachable_too_fast",
     "end_band_fast_at_preset", "band_override", "lock_ok_high_in_reset",
-    "wake_after_warming", "standby_on_loss_edge", "standby_at_ten_bad_periods", "lasting_frequency_error",
-    "standby_in_bias_wait", "lock_ok_twenty_after_release"]
+    "wake_after_warming", "standby_on_loss_edge", "standby_at_ten_bad_periods", "lasting_error_fast",
+    "lasting_error_slow", "standby_in_bias_wait", "lock_ok_twenty_after_release"] + [
+    f"only_band{band}_timer_miss_by_{miss}" for band in (7, 0) for miss in ("curve", "lock_ok")] + [
+    "lock_on_timer_last_edge", "lock_one_edge_before_timer_end", "lock_one_edge_after_timer_end",
+    "retry_lock_on_timer_last_edge", "retry_lock_one_edge_before_timer_end"]
 
 
 class BenchError(RuntimeError):

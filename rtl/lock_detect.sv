@@ -17,6 +17,7 @@ module lock_detect #(
     input  logic [COUNT_WIDTH-1:0] divided_count,
 
     output logic                   locked,
+    output logic                   locking,
     output logic                   lost
 );
 
@@ -35,6 +36,10 @@ module lock_detect #(
     logic                    count_off;
 
     assign enable = pfd_en && &enable_delay;
+
+    // Set locked on this edge. The acquire timer reads it, so a lock on the timer's last
+    // edge is kept.
+    assign locking = enable && !locked && lock_ok_sync[1] && good_periods == 6'(LOCK_PERIODS - 1);
 
     assign window_count = divided_count - window_start;
     assign count_off    = window_count >= COUNT_WIDTH'(WINDOW_CYCLES + COUNT_LIMIT)
@@ -80,7 +85,7 @@ module lock_detect #(
                 if (!locked) begin
                     window_timer <= '0;
                     window_start <= divided_count;
-                    if (lock_ok_sync[1] && good_periods == 6'(LOCK_PERIODS - 1)) locked <= 1'b1;
+                    if (locking) locked <= 1'b1;
                 end else if ((!lock_ok_sync[1] && bad_periods == 6'(LOSS_PERIODS - 1))
                              || (window_timer == 7'(WINDOW_CYCLES - 1) && count_off)) begin
                     locked       <= 1'b0;

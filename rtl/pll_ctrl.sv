@@ -4,7 +4,8 @@
 // reset, because the next band code must be set inside the two-cycle gap. By then the count
 // is still and the flop has had a whole period to settle.
 module pll_ctrl #(
-    parameter int unsigned COUNT_WIDTH = 9
+    // Ten bits hold the acquire timer's count of up to about 850 at the ring's fastest.
+    parameter int unsigned COUNT_WIDTH = 10
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -37,9 +38,11 @@ module pll_ctrl #(
     logic       search_start;
     logic       search_abort;
     logic       search_load;
+    logic [2:0] load_band;
     logic       search_done;
     logic       hold_divider;
     logic       sequence_div_rst;
+    logic       locking;
     logic       lost;
 
     // Reset goes at once and comes back on the reference clock, so no flop of this domain
@@ -98,16 +101,17 @@ module pll_ctrl #(
         .divide, .override, .override_band, .icp, .standby, .retune
     );
 
-    pll_seq sequencer (
-        .clk, .rst_n(reset_n), .standby, .retune, .override, .search_done, .locked, .lost,
-        .search_start, .search_abort, .search_load, .searching,
+    pll_seq #(.COUNT_WIDTH(COUNT_WIDTH)) sequencer (
+        .clk, .rst_n(reset_n), .standby, .retune, .override, .search_done, .locked, .locking,
+        .lost, .band, .override_band, .divided_count(count_second),
+        .search_start, .search_abort, .search_load, .load_band, .searching,
         .stby, .pfd_en, .preset,
         .div_rst(sequence_div_rst), .cal_fail
     );
 
     band_search #(.COUNT_WIDTH(COUNT_WIDTH)) search (
         .clk, .rst_n(reset_n),
-        .start(search_start), .abort(search_abort), .load(search_load), .load_band(override_band),
+        .start(search_start), .abort(search_abort), .load(search_load), .load_band,
         .divided_count(count_first),
         .band, .hold_divider, .done(search_done)
     );
@@ -115,7 +119,7 @@ module pll_ctrl #(
     lock_detect #(.COUNT_WIDTH(COUNT_WIDTH)) detector (
         .clk, .rst_n(reset_n), .pfd_en, .lock_ok,
         .divided_count(count_second),
-        .locked, .lost
+        .locked, .locking, .lost
     );
 
     assign div_rst = sequence_div_rst & hold_divider;

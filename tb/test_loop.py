@@ -28,6 +28,8 @@ LOCK_PERIODS = 20
 LOSS_PERIODS = 32
 # The release period, then the lock_ok synchroniser's two flops
 ENABLE_DELAY = 3
+# From the edge the acquire timer ends to the retry's release: preset, then one edge
+RETRY_RELEASE = PRESET_CYCLES + 1
 
 # Registers
 ADDRESS_DIVIDE = 0
@@ -45,6 +47,7 @@ MICROSECOND = round(F_REF * 1e-6)
 # Limits of the cases, in reference cycles
 COLD_LOCK_LIMIT = 10 * MICROSECOND
 RELOCK_LIMIT = 2 * MICROSECOND
+LASTING_ERROR_RELOCK = 20 * MICROSECOND
 STANDBY_CYCLES = 100 * MICROSECOND
 FREQUENCY_TOLERANCE = 0.002
 VCTRL_LOCKED = (0.5, 1.25)
@@ -229,6 +232,21 @@ def contract_problems(trace, start=0):
     return problems
 
 
+def retry_problems(trace, expiry):
+    """Departures from a retry or a return that starts on the edge of record expiry: preset
+    with the divider held, then pfd_en and div_rst released together one edge after preset."""
+    release = expiry + RETRY_RELEASE
+    if release >= len(trace):
+        return [f"the trace ends before the release due at record {release}"]
+    records = trace[expiry:release + 1]
+    if not all(r.preset for r in records[:PRESET_CYCLES]) or records[PRESET_CYCLES].preset \
+            or any(r.pfd_en or not r.div_rst for r in records[:-1]) \
+            or not records[-1].pfd_en or records[-1].div_rst:
+        return [f"the start from record {expiry} is not {PRESET_CYCLES} cycles of preset with the "
+                f"divider held and a release one edge later"]
+    return []
+
+
 def locked_problems(record, divide):
     problems = []
     target = divide * F_REF
@@ -272,18 +290,37 @@ for set_name in ("plant_tt_cold.json", "plant_tt_hot.json", "plant_ff_cold.json"
         globals()[f"cold_lock_{set_name[6:-5]}_n{ratio}"] = make()
 
 
+def count_bands(trace):
+    """Band of each count window of the first search."""
+    bands, counting = [], False
+    for record in trace:
+        if record.pfd_en:
+            break
+        if record.preset and not record.div_rst and not counting:
+            bands.append(record.band)
+        counting = record.preset and not record.div_rst
+    return bands
+
+
 @cocotb.test()
 async def target_below_fast_band(dut):
-    """Every band scaled to 0.93, so 900 MHz lies under band 1's slow end (900.6 MHz) and just
-    over band 2's mid-rail frequency (899.5 MHz), where the slowest fast band cannot lock."""
-    loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 18)
-    loop.plant.scale = [0.93] * 8
+    """Every band scaled by 1.26, so 600 MHz lies under band 6's slow end (625.8 MHz) and over
+    band 7's mid-rail frequency (573.8 MHz). The trials end on band 6, the slowest band still
+    fast at mid-rail, which cannot lock, and the final choice must take band 7."""
+    parameters = parameter_set("plant_tt_hot.json")
+    loop = await start_loop(dut, parameters, 12)
+    loop.plant.scale = [1.26] * 8
     record = await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT)
     loop.stop()
     assert record is not None, f"no lock within {COLD_LOCK_LIMIT / MICROSECOND:.0f} us"
-    problems = contract_problems(loop.trace) + locked_problems(record, 18)
-    if record.band != 2:
-        problems.append(f"locked in band {record.band}, not 2")
+    problems = contract_problems(loop.trace) + locked_problems(record, 12)
+    bands = count_bands(loop.trace)
+    if bands[3:] != [6, 7]:
+        problems.append(f"the search counted bands {bands}, not band 6 and then band 7 last")
+    if loop.plant.frequency(6, parameters.volts[0]) <= 12 * F_REF:
+        problems.append("band 6 reaches the target")
+    if record.band != 7:
+        problems.append(f"locked in band {record.band}, not 7")
     assert not problems, "; ".join(problems)
 
 
@@ -461,8 +498,9 @@ async def steady_phase_error(dut):
 
 
 async def unreachable(dut, divide, scale, end_band):
-    """No band reaches the target, so the search and its retry each run out their acquire
-    timer, and cal_fail rises at the retry's end and stays while acquire goes on."""
+    """No band reaches the target. The search ends at an end code, the retry keeps it because
+    the step would pass the end, and cal_fail rises at the retry's end and stays while acquire
+    goes on in the search's code."""
     parameters = parameter_set("plant_tt_hot.json")
     loop = await start_loop(dut, parameters, divide)
     loop.plant.scale = [scale] * 8
@@ -475,20 +513,24 @@ async def unreachable(dut, divide, scale, end_band):
     loop.stop()
     trace = loop.trace
     searched = next((k for k in range(first.cycle, len(trace)) if trace[k].preset), first.cycle)
-    problems = contract_problems(trace) + contract_problems(trace, searched)
+    problems = contract_problems(trace) + retry_problems(trace, searched)
     if first.cycle + ACQUIRE_CYCLES >= len(trace) or trace[first.cycle + ACQUIRE_CYCLES].pfd_en \
             or not all(r.pfd_en for r in trace[first.cycle:first.cycle + ACQUIRE_CYCLES]):
         problems.append("the first acquire does not last exactly the acquire timer")
     rises = retry.cycle + ACQUIRE_CYCLES
     if any(r.cal_fail for r in trace[:rises]):
         problems.append("cal_fail rose before the retry's timer ran out")
-    if not all(r.cal_fail and r.pfd_en for r in trace[rises:]):
-        problems.append("cal_fail is not set and held, with acquire going on, from the retry's "
-                        "timer on")
+    problems += retry_problems(trace, rises)
+    back = rises + RETRY_RELEASE
+    if not all(r.cal_fail for r in trace[rises:]) or not all(r.pfd_en for r in trace[back:]):
+        problems.append("cal_fail is not set and held from the retry's timer on, with acquire "
+                        "going on after one preset")
     if any(r.locked for r in trace):
         problems.append("locked rose")
-    if first.band != end_band or retry.band != end_band:
-        problems.append(f"the searches ended at bands {first.band} and {retry.band}")
+    bands = {trace[k].band for k in (first.cycle, retry.cycle, min(back, len(trace) - 1))}
+    if bands != {end_band}:
+        problems.append(f"the search, its retry and the return ran in bands {sorted(bands)}, "
+                        f"not {end_band}")
     status = await read(dut, ADDRESS_STATUS)
     if not status & 0x02:
         problems.append(f"status reads {status:#04x} without cal_fail")
@@ -689,40 +731,193 @@ async def standby_at_ten_bad_periods(dut):
     assert not problems, "; ".join(problems)
 
 
-@cocotb.test()
-async def lasting_frequency_error(dut):
-    """The locked band's curve goes flat 0.5% above the target. The count cannot see it, lock_ok
-    does, and the search keeps the same band, so the search and its retry both run out their
-    timer and cal_fail rises."""
+async def lasting_error(dut, divide, error):
+    """The locked band's curve goes flat at (1 + error) times the target and stays so. The count
+    cannot see it, lock_ok does, and the search after the loss keeps the same band. At the
+    timer's end the count shows the error's sign, and the retry steps one code against it into
+    a band that reaches, where the loop must relock within 20 us of the loss."""
     parameters = parameter_set("plant_tt_hot.json")
-    divide = 16
     loop = await start_loop(dut, parameters, divide)
     assert await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT), "no cold lock"
     await loop.cycles(MICROSECOND)
     band = loop.trace[-1].band
     target = divide * F_REF
-    loop.plant.curves[band] = TabulatedGain(parameters.volts, (1.005 * target, 1.005 * target))
+    loop.plant.curves[band] = TabulatedGain(parameters.volts,
+                                            ((1 + error) * target, (1 + error) * target))
     lost = await loop.until(lambda r: not r.locked, 10 * MICROSECOND)
     assert lost is not None, "lock is never lost"
-    failed = await loop.until(lambda r: r.cal_fail, 2 * (ACQUIRE_CYCLES + COLD_LOCK_LIMIT))
-    await loop.cycles(MICROSECOND)
+    record = await loop.until(lambda r: r.locked, LASTING_ERROR_RELOCK)
     loop.stop()
-    assert failed is not None, "cal_fail never rises"
     after = loop.trace[lost.cycle:]
     releases = [r for r, before in zip(after[1:], after) if r.pfd_en and not before.pfd_en]
     problems = []
-    if len(releases) != 2:
-        problems.append(f"{len(releases)} releases after the loss, not the search and its retry")
-    elif failed.cycle - releases[1].cycle != ACQUIRE_CYCLES:
-        problems.append("cal_fail does not rise as the retry's timer runs out")
-    if any(r.locked for r in after):
-        problems.append("locked rose again")
-    if not all(r.cal_fail and r.pfd_en for r in loop.trace[failed.cycle:]):
-        problems.append("cal_fail or acquire does not hold")
-    dut._log.info("0.5%% error in band %d: searched into bands %s, cal_fail %.2f us after the "
-                  "loss", band, [r.band for r in releases],
-                  (failed.cycle - lost.cycle) / MICROSECOND)
+    step = 1 if error > 0 else -1
+    if record is None:
+        problems.append(f"no relock within {LASTING_ERROR_RELOCK / MICROSECOND:.0f} us of the "
+                        f"loss")
+    else:
+        problems += locked_problems(record, divide)
+    if [r.band for r in releases] != [band, band + step]:
+        problems.append(f"released in bands {[r.band for r in releases]}, not {band} and then "
+                        f"{band + step}")
+    elif releases[1].cycle - releases[0].cycle != ACQUIRE_CYCLES + RETRY_RELEASE:
+        problems.append("the retry is not released one preset after the search's timer ends")
+    else:
+        problems += retry_problems(loop.trace, releases[0].cycle + ACQUIRE_CYCLES)
+    if any(r.cal_fail for r in loop.trace):
+        problems.append("cal_fail rose")
+    if record is not None:
+        dut._log.info("%+.1f%% error in band %d at N = %d: released in bands %s, relocked %.2f us "
+                      "after the loss", 100 * error, band, divide, [r.band for r in releases],
+                      (record.cycle - lost.cycle) / MICROSECOND)
     assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def lasting_error_fast(dut):
+    """Band 4 flat 0.5% above 750 MHz, so the retry takes band 5, which reaches up to 782.5 MHz."""
+    await lasting_error(dut, 15, 0.005)
+
+
+@cocotb.test()
+async def lasting_error_slow(dut):
+    """Band 4 flat 0.5% below 800 MHz, so the retry takes band 3."""
+    await lasting_error(dut, 16, -0.005)
+
+
+async def only_band_timer_miss(dut, divide, scale, end_band, miss):
+    """Every band scaled so that the end band is the only one that reaches the target, and the
+    first acquire forced to run out its timer. With miss "curve" the end band's curve is flat 1%
+    beyond the target on the far side of the end from the release until the timer ends, so the count points past
+    the end code. With miss "lock_ok" lock_ok is held low, so the count shows no error. Either
+    way the retry must keep the end code and lock, with cal_fail never high."""
+    parameters = parameter_set("plant_tt_hot.json")
+    target = divide * F_REF
+    loop = await start_loop(dut, parameters, divide)
+    loop.plant.scale = [scale] * 8
+    if miss == "lock_ok":
+        loop.lock_ok_rule = lambda record: False
+    first = await loop.until(lambda r: r.pfd_en, COLD_LOCK_LIMIT)
+    assert first is not None, "acquire never starts"
+    if miss == "curve":
+        beyond = 1.01 if end_band == 7 else 0.99
+        loop.plant.curves[end_band] = TabulatedGain(parameters.volts,
+                                                    (beyond * target / scale,) * 2)
+    expiry = await loop.until(lambda r: not r.pfd_en, ACQUIRE_CYCLES + 1)
+    assert expiry is not None, "the first acquire does not end"
+    loop.plant.curves[end_band] = TabulatedGain(parameters.volts,
+                                                parameters.bands_hz[end_band])
+    loop.lock_ok_rule = None
+    record = await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT)
+    loop.stop()
+    problems = []
+    if record is None:
+        problems.append("no lock after the retry")
+    else:
+        problems += locked_problems(record, divide)
+        if record.band != end_band:
+            problems.append(f"locked in band {record.band}, not {end_band}")
+    for code in range(8):
+        reaches = loop.plant.frequency(code, parameters.volts[0]) < target \
+            < loop.plant.frequency(code, parameters.volts[-1])
+        if reaches != (code == end_band):
+            problems.append(f"band {code} {'reaches' if reaches else 'does not reach'} the target")
+    if first.band != end_band:
+        problems.append(f"the search ended at band {first.band}")
+    if expiry.cycle - first.cycle != ACQUIRE_CYCLES:
+        problems.append("the first acquire does not last exactly the acquire timer")
+    else:
+        problems += retry_problems(loop.trace, expiry.cycle)
+    if any(r.cal_fail for r in loop.trace):
+        problems.append("cal_fail rose")
+    if record is not None:
+        dut._log.info("only band %d, timer miss by %s: locked %.2f us after the retry's release",
+                      end_band, miss,
+                      (record.cycle - expiry.cycle - RETRY_RELEASE) / MICROSECOND)
+    assert not problems, "; ".join(problems)
+
+
+# Band 7 alone reaches 600 MHz with every band scaled by 1.45, and band 0 alone reaches 900 MHz
+# with every band scaled by 0.65.
+for end_band, divide, scale in ((7, 12, 1.45), (0, 18, 0.65)):
+    for miss in ("curve", "lock_ok"):
+        def make(end_band=end_band, divide=divide, scale=scale, miss=miss):
+            async def case(dut):
+                await only_band_timer_miss(dut, divide, scale, end_band, miss)
+            case.__name__ = f"only_band{end_band}_timer_miss_by_{miss}"
+            case.__qualname__ = case.__name__
+            return cocotb.test()(case)
+        globals()[f"only_band{end_band}_timer_miss_by_{miss}"] = make()
+
+
+async def lock_at_timer_edge(dut, edge, on_retry):
+    """lock_ok high from the comparison that makes locked rise this many edges after a release,
+    and low before it, on the first release or, with on_retry, on the retry's. A lock on the
+    timer's last edge or before it keeps its start, with cal_fail never high, and a lock one
+    edge later comes too late."""
+    loop = await start_loop(dut, parameter_set("plant_tt_hot.json"), 16)
+    releases = []
+    clean_from = edge - LOCK_PERIODS - ENABLE_DELAY + 1
+
+    def rule(record):
+        if record.pfd_en and (record.cycle == 0 or not loop.trace[record.cycle - 1].pfd_en):
+            releases.append(record.cycle)
+        if not releases or not record.pfd_en or (on_retry and len(releases) == 1):
+            return False
+        return record.cycle - releases[-1] >= clean_from
+
+    loop.lock_ok_rule = rule
+    record = await loop.until(lambda r: r.locked, 3 * (ACQUIRE_CYCLES + RETRY_RELEASE)
+                              + COLD_LOCK_LIMIT)
+    await loop.cycles(ACQUIRE_CYCLES)
+    loop.stop()
+    trace = loop.trace
+    problems = []
+    wanted = 2 if on_retry else 1
+    in_time = edge <= ACQUIRE_CYCLES
+    if record is None:
+        problems.append("no lock")
+    elif not in_time:
+        if len(releases) < 2 or releases[1] - releases[0] != ACQUIRE_CYCLES + RETRY_RELEASE:
+            problems.append("a lock after the timer's last edge did not bring a retry")
+    elif len(releases) != wanted:
+        problems.append(f"{len(releases)} releases, not {wanted}")
+    else:
+        if record.cycle - releases[-1] != edge:
+            problems.append(f"locked rose {record.cycle - releases[-1]} edges after the release, "
+                            f"not {edge}")
+        if any(r.preset or not r.locked for r in trace[record.cycle:]):
+            problems.append("the lock was thrown away")
+        if any(r.cal_fail for r in trace):
+            problems.append("cal_fail rose")
+        if on_retry and trace[releases[1]].band != trace[releases[0]].band:
+            problems.append("the retry changed the band of a loop on frequency")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def lock_on_timer_last_edge(dut):
+    await lock_at_timer_edge(dut, ACQUIRE_CYCLES, False)
+
+
+@cocotb.test()
+async def lock_one_edge_before_timer_end(dut):
+    await lock_at_timer_edge(dut, ACQUIRE_CYCLES - 1, False)
+
+
+@cocotb.test()
+async def lock_one_edge_after_timer_end(dut):
+    await lock_at_timer_edge(dut, ACQUIRE_CYCLES + 1, False)
+
+
+@cocotb.test()
+async def retry_lock_on_timer_last_edge(dut):
+    await lock_at_timer_edge(dut, ACQUIRE_CYCLES, True)
+
+
+@cocotb.test()
+async def retry_lock_one_edge_before_timer_end(dut):
+    await lock_at_timer_edge(dut, ACQUIRE_CYCLES - 1, True)
 
 
 @cocotb.test()
