@@ -178,6 +178,7 @@ module pll_seq #(
     // Band validity, bias wait done, the kind of release, its retry and their codes
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            band_valid   <= 1'b0;
             bias_done    <= 1'b0;
             woken        <= 1'b0;
             retried      <= 1'b0;
