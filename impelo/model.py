@@ -391,11 +391,39 @@ CLAMP_WAIT = 10
 # rises three edges after the comparison that completes the clean run.
 LOCK_FLAG = 3
 # A start still unlocked this many edges after pfd_en rises is tried once more,
-# and cal_fail rises when the retry's timer runs out too.
+# cal_fail rises when the retry's timer runs out too, and acquisition then goes
+# back to the search's code with no timer.
 ACQUIRE_TIMER = 256
 BANDS = 8
 # pfd_en rises and div_rst falls this long after the reference edge.
 CLOCK_TO_OUTPUT = 0.3e-9
+
+
+# The retry steps one code against the sign of the divided count over the
+# timer. The expiry reads the count through two flops, so it holds the divided
+# edges up to two edges before the expiry, and a loop on frequency reads 253,
+# or 254 when its divided edge leads.
+COUNT_DELAY = 2
+COUNT_LOW = ACQUIRE_TIMER - 3
+COUNT_HIGH = ACQUIRE_TIMER - 2
+# From the edge the timer ends to the retry's release, and from the retry's
+# timer to the return to the search's code after cal_fail: preset, then one edge
+RETRY_START = PRESET + OVERRIDE_RELEASE
+
+
+def acquire_count(frequency, divide, delay, f_ref=F_REF):
+    """Divided edges the timer's expiry reads, with the ring steady at frequency and its first
+    divided cycle starting delay after the release edge."""
+    return divided_count(frequency, divide, ACQUIRE_TIMER - COUNT_DELAY, delay, f_ref)
+
+
+def retry_code(code, count):
+    """Band code of the retry after a first start that ran out the timer with this count."""
+    if count > COUNT_HIGH:
+        return min(code + 1, BANDS - 1)
+    if count < COUNT_LOW:
+        return max(code - 1, 0)
+    return code
 
 
 def acquire_in_time(cycles):

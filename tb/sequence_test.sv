@@ -32,6 +32,8 @@ module sequence_test;
     real band_mhz [0:7];
     real band_scale = 1.0;
     int  divide = 16;
+    // The divided clock's error once the loop runs, as a fraction
+    real run_error = 0.0;
 
     initial begin
         band_mhz[0] = 1216.4; band_mhz[1] = 1079.2; band_mhz[2] = 932.6; band_mhz[3] = 820.2;
@@ -60,7 +62,8 @@ module sequence_test;
     real divided_period;
 
     always @(negedge div_rst) begin : divider
-        divided_period = preset ? divide * 1000.0 / (band_mhz[band] * band_scale) : PERIOD;
+        divided_period = preset ? divide * 1000.0 / (band_mhz[band] * band_scale)
+                                : PERIOD / (1.0 + run_error);
         #(LATENCY + divided_period);
         forever begin
             div = 1'b1;
@@ -96,6 +99,7 @@ module sequence_test;
     endtask
 
     int rst_edge, taken, preset_rise, preset_fall, release_edge, locked_edge, asleep, wake_edge, awake;
+    int first_band, retry_band, back_band, retry_edge, back_edge, failed_edge;
 
     initial begin
         // Cold start with the band override, rst_n rising just after an edge
@@ -162,6 +166,65 @@ module sequence_test;
             $display("search divide=%0d scale=%0.3f band=%0d cal_fail=%0d reset_to_preset=%0d reset_to_release=%0d",
                      divide, band_scale, band, cal_fail, preset_rise - rst_edge, release_edge - rst_edge);
         end
+
+        // Lock flagged on the acquire timer's last edge, one edge before and one after, with the
+        // band override so each start takes the same edges
+        for (int edge_wanted = 255; edge_wanted <= 257; edge_wanted++) begin
+            clean_from = edge_wanted - 22;
+            break_at   = 0;
+            reset(1.0, rst_edge);
+            repeat (5) @(negedge clk);
+            write(2'd1, 8'h83, taken);
+            @(negedge clk);
+            while (!pfd_en) @(negedge clk);
+            release_edge = edge_number;
+            while (!locked && !preset) @(negedge clk);
+            $display("last_edge wanted=%0d clean_from=%0d kept=%0d release_to_end=%0d cal_fail=%0d",
+                     edge_wanted, clean_from, locked, edge_number - release_edge, cal_fail);
+            repeat (5) @(negedge clk);
+            if (locked && cal_fail) $display("error = cal_fail high beside a kept lock");
+        end
+        write(2'd1, 8'h00, taken);
+
+        // Retry with no lock: the first code, the retry's after the count's sign and the return
+        // after cal_fail. Ratio 11 stands for 12 with every band 45% fast, ratio 19 for 18 with
+        // every band at 0.6, so the search ends at code 7 or 0.
+        clean_from = 1000000;
+        for (int run = 0; run < 8; run++) begin
+            case (run)
+                0: begin divide = 16; band_scale = 1.0;  run_error = 0.0;    end
+                1: begin divide = 16; band_scale = 1.0;  run_error = 0.01;   end
+                2: begin divide = 16; band_scale = 1.0;  run_error = -0.01;  end
+                3: begin divide = 15; band_scale = 1.0;  run_error = 0.005;  end
+                4: begin divide = 15; band_scale = 1.0;  run_error = -0.005; end
+                5: begin divide = 16; band_scale = 1.0;  run_error = 0.003;  end
+                6: begin divide = 12; band_scale = 1.45; run_error = 0.01;   end
+                default: begin divide = 18; band_scale = 0.6; run_error = -0.01; end
+            endcase
+            reset(1.0, rst_edge);
+            repeat (5) @(negedge clk);
+            write(2'd0, 8'(divide), taken);
+            @(negedge clk);
+            while (!pfd_en) @(negedge clk);
+            release_edge = edge_number;
+            first_band = band;
+            while (pfd_en) @(negedge clk);
+            while (!pfd_en) @(negedge clk);
+            retry_edge = edge_number;
+            retry_band = band;
+            while (!cal_fail) @(negedge clk);
+            failed_edge = edge_number;
+            while (!pfd_en) @(negedge clk);
+            back_edge = edge_number;
+            back_band = band;
+            $display("retry divide=%0d scale=%0.3f error=%0.4f first=%0d retry=%0d back=%0d first_to_retry=%0d retry_to_fail=%0d retry_to_back=%0d",
+                     divide, band_scale, run_error, first_band, retry_band, back_band,
+                     retry_edge - release_edge, failed_edge - retry_edge, back_edge - retry_edge);
+            repeat (20) @(negedge clk);
+            if (!pfd_en || !cal_fail || locked) $display("error = acquire after cal_fail does not hold");
+        end
+        run_error  = 0.0;
+        band_scale = 1.0;
 
         $display("latency_ns = %0.3f", LATENCY);
         for (int code = 0; code < 8; code++) $display("band_mhz %0d = %0.1f", code, band_mhz[code]);

@@ -34,9 +34,12 @@ def sequence(tmp_path_factory):
             for line in text.splitlines()]
     wakes = [row for line, row in zip(text.splitlines(), rows) if line.startswith("wake ")]
     searches = [row for line, row in zip(text.splitlines(), rows) if line.startswith("search ")]
+    last_edges = [row for line, row in zip(text.splitlines(), rows) if line.startswith("last_edge ")]
+    retries = [row for line, row in zip(text.splitlines(), rows) if line.startswith("retry ")]
     bands = [float(value) for _, value in sorted(re.findall(r"^band_mhz (\d) = (\S+)$", text, re.M))]
-    assert wakes and searches and len(bands) == model.BANDS, text
-    return {"figures": figures, "wakes": wakes, "searches": searches, "bands": bands}
+    assert wakes and searches and last_edges and retries and len(bands) == model.BANDS, text
+    return {"figures": figures, "wakes": wakes, "searches": searches, "bands": bands,
+            "last_edges": last_edges, "retries": retries}
 
 
 def test_cold_start_with_the_override(sequence):
@@ -121,3 +124,47 @@ def test_model_lock_time_counts_every_edge(sequence, case):
     found = model.acquire(settled_gain(divide), divide, 0.9, start, FIRST_EDGE_ON_TIME, periods=40)
     assert abs(found.initial_error) < 1e-15
     assert found.lock_time / PERIOD == pytest.approx(expected.pop(), abs=1e-6)
+
+
+def test_lock_on_the_timer_last_edge(sequence):
+    # The RTL keeps a lock exactly when the model counts it in time, and the
+    # model's lock flag falls on the edge the RTL raises locked.
+    rows = sequence["last_edges"]
+    assert {int(row["wanted"]) for row in rows} == {model.ACQUIRE_TIMER - 1, model.ACQUIRE_TIMER,
+                                                    model.ACQUIRE_TIMER + 1}
+    for row in rows:
+        flagged = row["clean_from"] - 1 + edges.LOCK_COUNT + model.LOCK_FLAG
+        assert flagged == row["wanted"], row
+        if model.acquire_in_time(flagged):
+            assert row["kept"] == 1 and row["release_to_end"] == flagged and row["cal_fail"] == 0, row
+        else:
+            assert row["kept"] == 0 and row["release_to_end"] == model.ACQUIRE_TIMER, row
+
+
+def test_retry_code_and_timing(sequence):
+    latency = sequence["figures"]["latency_ns"] * 1e-9
+    steps = set()
+    for row in sequence["retries"]:
+        divide = int(row["divide"])
+        search = model.band_search([mhz * 1e6 * row["scale"] for mhz in sequence["bands"]], divide, latency)
+        count = model.acquire_count(divide * model.F_REF * (1 + row["error"]), divide, latency)
+        retry = model.retry_code(search.code, count)
+        assert row["first"] == search.code, row
+        assert row["retry"] == retry, (row, count)
+        assert row["back"] == search.code, row
+        assert row["first_to_retry"] == model.ACQUIRE_TIMER + model.RETRY_START, row
+        assert row["retry_to_fail"] == model.ACQUIRE_TIMER, row
+        assert row["retry_to_back"] == model.ACQUIRE_TIMER + model.RETRY_START, row
+        steps.add(retry - search.code)
+    # The runs step each way and keep the code, at an end code as well
+    assert steps == {-1, 0, 1}
+    assert any(row["first"] == row["retry"] == 7 and row["error"] > 0 for row in sequence["retries"])
+    assert any(row["first"] == row["retry"] == 0 and row["error"] < 0 for row in sequence["retries"])
+
+
+def test_retry_code_steps_against_the_count():
+    assert model.retry_code(3, model.COUNT_HIGH + 1) == 4
+    assert model.retry_code(3, model.COUNT_LOW - 1) == 2
+    assert model.retry_code(3, model.COUNT_LOW) == model.retry_code(3, model.COUNT_HIGH) == 3
+    assert model.retry_code(7, 400) == 7
+    assert model.retry_code(0, 100) == 0
