@@ -8,10 +8,10 @@ module pll_seq #(
     parameter int unsigned BIAS_CYCLES    = 50,
     parameter int unsigned PRESET_CYCLES  = 25,
     parameter int unsigned CLAMP_CYCLES   = 10,
-    // The model's slowest acquisition, from the release to its lock flag, is 116 cycles
-    // (ss_hot, N = 15), and the cold-lock limit leaves 187 after the longest search. We take
-    // 256, 2.2 times the model's worst and above what the limit leaves, so the timer never
-    // cuts off a start that could still meet the specification.
+    // The model bench's slowest acquisition, from the release to its lock flag, is 121 cycles
+    // (acquire_cycles at ss_hot, commit 5038a42), and the cold-lock limit leaves 186 after the
+    // longest search. We take 256, 2.1 times the model's worst and above what the limit
+    // leaves, so the timer never cuts off a start that could still meet the specification.
     parameter int unsigned ACQUIRE_CYCLES = 256,
     parameter int unsigned COUNT_WIDTH    = 10
 ) (

@@ -1,13 +1,13 @@
 # Control logic
 
-The control logic is synthesisable SystemVerilog in rtl/, clocked by the 50 MHz reference. After reset it waits for the bias, presets the loop filter to mid-rail, searches for the band whose count is nearest the target, and then releases the PFD and the divider on one reference edge. A lock detector watches the PFD's lock_ok window and the divided count. An acquire timer bounds every release, so the loop never sits unlocked without either searching again or raising cal_fail. Standby keeps the band, and a wake relocks without a search unless no band was kept, a DIVIDE or BAND write came in standby, or lock was lost as standby came on.
+The control logic is synthesisable SystemVerilog in rtl/, clocked by the 50 MHz reference. After reset it waits for the bias, presets the loop filter to mid-rail, searches for the band whose count is nearest the target, and then releases the PFD and the divider on one reference edge. A lock detector watches the PFD's lock_ok window and the divided count. An acquire timer bounds every release, so the loop never sits unlocked without either searching again, stepping to the next band or raising cal_fail. Standby keeps the band, and a wake relocks without a search unless no band was kept, a DIVIDE or BAND write came in standby, or lock was lost as standby came on.
 
 | Module | Function |
 |---|---|
 | pll_regs | the register port, three control registers and the status register |
-| pll_seq | bias wait, preset, search, acquire with its timer and retry, standby and wake, the band-valid flag and cal_fail |
+| pll_seq | bias wait, preset, search, acquire with its timer, the retry's code from the divided count, standby and wake, the band-valid flag and cal_fail |
 | band_search | three binary trials of 32 cycles, then the code found and one neighbour over 64 cycles |
-| lock_detect | locked after 20 clean periods, and once locked, lost after 32 bad ones or a 64-cycle count off by two or more |
+| lock_detect | locked after 20 clean periods, and once locked, lost after 32 bad ones or a 64-cycle count off by two or more. It also tells the sequencer on which edge it sets locked |
 | pll_ctrl | top, with the reset synchroniser, the divided-clock counter and its way back into the reference domain |
 
 ## Ports of pll_ctrl
@@ -30,7 +30,7 @@ The control logic is synthesisable SystemVerilog in rtl/, clocked by the 50 MHz 
 | preset | out | 1 | ties vctrl, C1 and vref to the mid-rail level |
 | div_rst | out | 1 | holds the divider in reset |
 | locked | out | 1 | lock flag |
-| cal_fail | out | 1 | a search and its retry both ran out the acquire timer, and no lock or retune has followed |
+| cal_fail | out | 1 | a search and its retry both ran out the acquire timer, and no lock or retune has followed. Acquisition goes on in the search's code |
 
 Every output except rdata, s and div_rst comes straight from a flop, so no decode glitch reaches the analog blocks. div_rst is the AND of the sequencer's flop and the search's, and the two never change in opposite directions on one edge.
 
@@ -55,7 +55,8 @@ Every step counts reference cycles. The RTL names each wait as a parameter, and 
 | band trials | 3 of 32, each after a 2-cycle gap | binary search over codes 0 to 7 from code 4, with preset still high. More than 32 divided cycles means too fast, so the next trial takes a higher code |
 | final choice | 64 for the code found, then 64 for one neighbour, each after a 2-cycle gap | the neighbour is on the side the first 64-cycle count points to, and the count nearer 64 wins, a tie keeping the lower code |
 | release | 3 | after the edge that ends the last count, the next edge judges it and raises done, the one after enters the release state and drops preset, and the third raises pfd_en and drops div_rst together |
-| acquire | at most 256 | the acquire timer, counted from the edge pfd_en rises |
+| acquire | at most 256 | the acquire timer, counted from the edge pfd_en rises. A lock flagged on the 256th edge is in time |
+| retry, or the return after cal_fail | 25 + 1 | preset rises on the edge the timer ends, then 25 cycles of preset with the divider held, and pfd_en rises one edge after preset falls, in the retry's code or the search's |
 | locked | 20 + 3 | 20 consecutive lock_ok periods, counted from the first comparison. The PFD first compares on the edge after pfd_en rises, and lock_ok takes two flops, so locked rises 23 edges after pfd_en at the earliest |
 | loss | 32 | consecutive periods with lock_ok low, or a 64-cycle count off by two or more, sends the loop back to preset on the next edge |
 | standby | 1 | stby rises and pfd_en falls on the edge after the register takes the write |
@@ -73,25 +74,50 @@ Once locked, the detector counts bad periods and reads the divided count over wi
 
 ## Divided count
 
-The divided clock drives a 9-bit binary counter and its Gray copy in their own domain, reset by the synchronised reset while div_rst holds the divider. We never stop or clear it. The reference domain samples the Gray value through two flops and converts it back, and each window's count is the difference of two readings. The loss check reads the second flop. The band search has to set the next code inside its two-cycle gap, so it reads the first flop on the edge after div_rst rises. The divider is held from that edge on, so the value is still, and the flop has had a whole period to settle.
+The divided clock drives a 10-bit binary counter and its Gray copy in their own domain, reset by the synchronised reset while div_rst holds the divider. We never stop or clear it. The reference domain samples the Gray value through two flops and converts it back, and each window's count is the difference of two readings. The loss check and the acquire timer's count read the second flop. Ten bits hold the timer's count of up to about 850 at the ring's fastest over N = 12. The band search has to set the next code inside its two-cycle gap, so it reads the first flop on the edge after div_rst rises. The divider is held from that edge on, so the value is still, and the flop has had a whole period to settle.
 
 We chose this over a request and acknowledge pair because the divider is held in reset in every gap of the search, so a handshake that needs divided edges to finish would stall there.
 
-## Acquire timer and cal_fail
+## Acquire timer, retry and cal_fail
 
-The acquire timer runs for 256 cycles (5.12 us) from the edge pfd_en rises, and the edge 256 cycles later ends the acquire if locked was still low before it. We sized it from the model bench's slowest acquisition in the clean-clone CI run of commit c7bf2e1, 116 cycles from the release to the lock flag (ss_hot, N = 15, model on schematic curves). 256 is 2.2 times that and above the 186 cycles that the 10 us cold-lock limit leaves after the longest search, so the timer never cuts off a start that could still meet the specification. The model bench prints no acquisition of its own. Its slowest cold lock at commit b9fcdde is 8.70 us at ss_hot and N = 15 (doc/model.md, model on schematic curves), 435 cycles from rst_n, so that acquisition took between 121 and 187 cycles whatever its search's length, inside the timer.
+The acquire timer runs for 256 cycles (5.12 us) from the edge pfd_en rises. The edge 256 cycles later ends the acquire if locked was still low before it and lock_detect does not set locked on that edge. So a lock flagged 256 edges after the release is in time, as the model counts it. The model bench's slowest acquisition from the release to the lock flag is 87 cycles at tt, 121 at ss_hot and 80 at ff_cold (acquire_cycles, model bench at commit 5038a42, model on schematic curves). 256 is 2.1 times the worst of these and above the 186 cycles that the 10 us cold-lock limit leaves after the longest search, so the timer never cuts off a start that could still meet the specification.
+
+At the timer's end the sequencer also reads the divided count over the acquire, from the release edge to the count that the second flop holds two edges before the timer's end. A loop on frequency counts 253, or 254 when its divided edge leads the reference, so we read 255 or more as running fast and 252 or less as running slow. One count is 0.4% of the window. In the Icarus run of tests/test_sequence.py steady errors of 0.5% and 1% either way step the code and 0.3% fast does not, and the model's count, which that test holds to the run, steps it from about 0.4% either way.
 
 What the timer's end does depends on how the loop got to RUN.
 
 | Release | Timer ends with locked low |
 |---|---|
 | a wake in the stored band | the band-valid flag clears and the loop goes to preset and a fresh search |
-| a search or an override | the loop goes to preset and tries once more, with the whole search unless the override is on |
-| the retry | cal_fail rises and acquire goes on in the band the retry found, with the timer stopped |
+| a search | the retry. Preset, then release in one code higher if the count ran fast, one lower if it ran slow, and the same code if it showed no error or the step would pass code 7 or code 0 |
+| an override | the retry, in the override's code |
+| the retry | cal_fail rises, and after a preset acquisition goes back to the search's code with no timer |
 
-The retry runs at any code and has no memory of the code that failed, so cal_fail means that neither try locked, wherever the search ended. A start that locks within the timer never raises it. A lock or a DIVIDE or BAND write clears cal_fail, and standby keeps it. Every other way into preset (a loss, a retune, a wake with no valid band, or the timer's end after a wake) starts the next search as a first try. A loss or a retune on the timer's last edge wins over the timer.
+The retry steps the way that corrects a steady error and never leaves out the code that failed. At ff, 1.89 V and 125 °C with N = 12 to 14 band 7 is the only band that reaches the target, and band 0 at ss, 1.71 V and -40 °C with N = 17 and 18 (finding 53 of the design review), so a single timer miss there must keep that code. The logic bench has no parameter set at those corners and stands in for them with the 125 °C set scaled so that one end band alone reaches. After cal_fail we go back to the search's code because the search judged every band, while the retry's code was a guess from one count.
 
-The timer reads locked as it stood before its last edge, so a lock that the detector flags on that edge comes too late. On a first try locked then shows for one cycle beside preset, and on the retry cal_fail and locked rise together and cal_fail clears on the next edge.
+| Register in pll_seq | Set | Cleared |
+|---|---|---|
+| retried | entering preset at the first timer's end | entering preset any other way, or a retune |
+| returned | entering preset at the retry's timer end | entering preset any other way, a retune, or a wake into RUN |
+| first_band | the code at each release that is neither a retry nor a return | |
+| retry_band | the stepped code, at the first timer's end | |
+| window_start | the divided count at every release | |
+| cal_fail | the retry's timer end | a lock, or a DIVIDE or BAND write |
+
+| State | Leaves for | When |
+|---|---|---|
+| BIAS | PRESET | after 50 cycles |
+| PRESET | SEARCH | after 25 cycles, on a first try |
+| PRESET | RELEASE | after 25 cycles, with the override, on a retry or on a return, loading the code |
+| SEARCH | RELEASE | the search is done |
+| RELEASE | RUN | the next edge, with pfd_en rising and div_rst falling |
+| RUN | PRESET | a loss, a retune, or the timer's end with locked low |
+| SLEEP | WAKE or BIAS | standby clears, to BIAS when the bias wait was cut short |
+| WAKE | RUN or PRESET | after 10 cycles, to RUN with a valid band |
+
+Every state leaves for SLEEP on standby, and a retune in SEARCH or RELEASE goes back to PRESET. A start that locks within the timer never raises cal_fail. Standby keeps cal_fail, and a wake after it into a stored band gets the timer again and searches afresh if it misses. Every other way into preset (a loss, a retune, a wake with no valid band, or the timer's end after a wake) starts the next search as a first try. A loss or a retune on the timer's last edge wins over the timer.
+
+The retry cannot relock where the corrective step does not reach. In the plant at tt and 125 °C with N = 16, band 4's curve made flat 0.5% above 800 MHz runs fast, the retry steps to band 5, whose top is 782.5 MHz, and cal_fail rises with no relock, while band 3 would lock. That error moves one band's curve alone, where a real drift moves its neighbours with it. The logic bench runs the same error at N = 15, where band 5 reaches, and 0.5% below the target at N = 16 (doc/failures/logic-retry-repeats-search.md).
 
 ## Band-valid flag and standby
 
@@ -101,28 +127,31 @@ A standby inside the bias wait goes back to the whole bias wait on wake, not to 
 
 ## Testbench
 
-benches/logic.py (bench `logic`, `make logic`) synthesises each module and the top in Yosys with read_slang and fails on any latch or combinational loop (read_slang turns an incomplete always_comb into a loop, so Yosys check -assert runs beside the latch search). It then runs the reset test in Icarus (tb/reset_test.sv), which leaves every register unknown, applies reset and counts the output bits that are X or Z during reset and in the 120 cycles after, at all four read addresses. Last, it runs the 39 cocotb cases of tb/test_loop.py, which close the RTL around impelo/plant.py.
+benches/logic.py (bench `logic`, `make logic`) synthesises each module and the top in Yosys with read_slang and fails on any latch or combinational loop (read_slang turns an incomplete always_comb into a loop, so Yosys check -assert runs beside the latch search). It then runs the reset test in Icarus (tb/reset_test.sv), which leaves every register unknown, applies reset and counts the output bits that are X or Z during reset and in the 120 cycles after, at all four read addresses. Last, it runs the 49 cocotb cases of tb/test_loop.py, which close the RTL around impelo/plant.py.
 
 The plant steps one reference period at a time with the controls the RTL set on that period's opening edge. It integrates the pump charge through the model's exact R, C1, C2 response, advances the ring through the chosen band's curve and schedules the divided edges, and it drives lock_ok high for a period whose one-sided pump time stayed under 100 ps. Like the PFD, it keeps lock_ok low through the release period until its first comparison. Its parameter sets in tests/cases/ are the ring bench's band ends at tt and -40 and 125 °C from the clean-clone CI run of commit 6830372 (schematic), with the design's Icp, R and C1 and the fitted C2, and the model bench's band curves, Icp, filter and preset level at ff_cold from the clean-clone CI run of commit c7bf2e1 (schematic), in which band 7 runs at 710.7 MHz at mid-rail and so is still fast for N = 12 and 13. A band runs straight between the levels its set gives. Every figure of the bench comes from that plant, not from a transistor run.
 
 | Case | Parameter set | What it checks |
 |---|---|---|
 | cold_lock_tt_cold_n12 to n18, cold_lock_tt_hot_n12 to n18, cold_lock_ff_cold_n12 to n18 | each | lock within 500 cycles (10 us) of the DIVIDE write that follows reset, the sequence timing above, locked at N × 50 MHz within 0.2% with vctrl within 0.5 to 1.25 V, cal_fail never high. At ff_cold, N = 12 and 13 end the search at band 7 still fast and lock there |
-| target_below_fast_band | 125 °C | every band scaled by 0.93 at N = 18, which puts band 1's slow end at 934.3 MHz, above the target, and the loop must lock in band 2. The trials end on band 2 itself (934.6 MHz at mid-rail), and the final choice keeps it over band 3 |
+| target_below_fast_band | 125 °C | every band scaled by 1.26 at N = 12, which puts band 6's slow end at 625.8 MHz, above the target, and band 7 at 573.8 MHz at mid-rail. The trials must end on band 6, the slowest band still fast at mid-rail, which cannot lock, and the final choice must count band 7 and lock there. In this set a band's slow end lies above the next band's mid-rail frequency only for bands 6 and 7 |
 | relock_after_standby | 125 °C | 100 us of standby with locked low, then relock within 2 us with no preset, the same band, and pfd_en and div_rst released together after the clamp wait |
 | divide_written_in_standby | 125 °C | N from 15 to 17 in standby, then a full search and lock at 850 MHz |
 | standby_during_search | 125 °C | standby in the first trial, then a full search on wake and lock |
 | small_frequency_error | 125 °C | the locked band goes flat 1% above the target, and lock must be lost with the loop near 1% fast and preset must follow |
 | count_loss_with_lock_ok_stuck | 125 °C | after lock, lock_ok stuck high and the band moved so its slow end is 4% above the target, so only the 64-cycle count can see the loss |
 | steady_phase_error | 125 °C | a leak answered by 150 ps of up current each period from the release on, on frequency within 0.2%, which must never show lock, through the retry until cal_fail rises |
-| unreachable_too_slow, unreachable_too_fast | 125 °C | every band scaled by 0.6 at N = 18, or by 1.8 at N = 12. The first acquire lasts exactly the timer, the retry searches to the same end band, and cal_fail rises as the retry's timer ends and holds while acquire goes on, and STATUS reads it. locked stays low |
+| unreachable_too_slow, unreachable_too_fast | 125 °C | every band scaled by 0.6 at N = 18, or by 1.8 at N = 12. The first acquire lasts exactly the timer, the retry keeps the end band after one preset, and cal_fail rises as the retry's timer ends and holds, with acquire going on in the same band after one more preset, and STATUS reads it. locked stays low |
 | end_band_fast_at_preset | 125 °C | every band scaled by 1.45 at N = 12, so band 7 runs near 660 MHz at mid-rail but reaches down to 495 MHz. The loop locks in band 7 within the timer and cal_fail never rises |
 | band_override | 125 °C | band 3 by override at N = 17 locks with no search count |
 | lock_ok_high_in_reset | 125 °C | lock_ok forced high from the DIVIDE write after reset on, and locked must not rise sooner than 20 cycles after pfd_en |
 | wake_after_warming | -40 °C, then 80% of the way to 125 °C | calibrated cold at N = 16 in band 2, the bands move in standby so band 2 starts at 815 MHz. The wake acquires in band 2 for exactly the timer, then searches and locks in another band with cal_fail low |
 | standby_on_loss_edge | the same | the bands warm while locked, and the standby register rises on the edge lost does. The wake goes to preset after the clamp wait with no acquire, and the search locks |
 | standby_at_ten_bad_periods | the same | standby written once ten bad periods are counted, before the loss. The wake acquires in band 2 for exactly the timer, then searches and locks in another band |
-| lasting_frequency_error | 125 °C | the locked band goes flat 0.5% above the target. Lock is lost, the search and its retry each release once, and cal_fail rises as the retry's timer ends and holds with acquire going on, with no lock after the loss |
+| lasting_error_fast, lasting_error_slow | 125 °C | the locked band 4 goes flat 0.5% above 750 MHz (N = 15) or 0.5% below 800 MHz (N = 16). Lock is lost, the search keeps band 4, and the retry must release in band 5 or band 3 one preset after the timer and relock within 20 us of the loss, with cal_fail never high |
+| only_band7_timer_miss_by_curve, only_band7_timer_miss_by_lock_ok, only_band0_timer_miss_by_curve, only_band0_timer_miss_by_lock_ok | 125 °C | every band scaled by 1.45 at N = 12, so band 7 alone reaches the target, or by 0.65 at N = 18, so band 0 alone does. The first acquire is made to miss its timer, either by the end band's curve held flat 1% beyond the target past the end from the release to the timer's end, so the count points past the end code, or by lock_ok held low, so it shows no error. The retry must keep the end code and lock, with cal_fail never high |
+| lock_on_timer_last_edge, lock_one_edge_before_timer_end, lock_one_edge_after_timer_end | 125 °C | lock_ok high from the comparison that makes locked rise 256, 255 or 257 edges after the first release. The first two must keep the lock with no preset and cal_fail never high, and the third must bring the retry one preset after the timer |
+| retry_lock_on_timer_last_edge, retry_lock_one_edge_before_timer_end | 125 °C | lock_ok low through the first acquire, then high from the comparison that makes locked rise 256 or 255 edges after the retry's release. The retry keeps the code of a loop on frequency and its lock, with cal_fail never high |
 | standby_in_bias_wait | 125 °C | standby written 5 cycles after reset and cleared 2 cycles later. Preset rises a whole bias wait after stby falls, and the loop locks |
 | lock_ok_twenty_after_release | 125 °C | lock_ok forced high in the release period and the 19 periods after it, 19 comparisons in all, and low otherwise, so locked must not rise. At the retry it covers the first 20 comparisons, and locked must rise exactly 23 edges after pfd_en |
 

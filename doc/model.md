@@ -44,12 +44,16 @@ The model counts every reference edge the logic spends between rst_n, or the reg
 | clamp wait, stby falling to the release | 10 | CLAMP_WAIT |
 | clean comparisons that make lock | 20 | edges.LOCK_COUNT |
 | the last of them to locked rising | 3 | LOCK_FLAG |
+| the acquire timer, from the release | 256 | ACQUIRE_TIMER |
+| the timer's end to the retry's release, and the retry's end to the return's | 25 + 1 | RETRY_START |
+
+The model's retry follows the logic: retry_code steps the search's code one away from the sign of the divided count over the timer (acquire_count, limits COUNT_LOW and COUNT_HIGH) and keeps it at an end code or with no error, and after cal_fail the model goes back to the search's code. The bench itself runs no retry, and its cal_fail marks a start that would need one.
 
 The loop model starts at the release edge. The PFD first compares on the next reference edge, and the first divided edge comes N oscillator cycles, the dividers' latency and a fraction of a cycle after it. Lock needs 20 consecutive edges within 100 ps, and locked rises three edges after the last of them, because lock_ok passes two synchroniser flops and locked is a flop of its own. Cold lock counts from rst_n rising just after a reference edge, the slower of the synchroniser's two cases, and runs the loop model from the preset level in the kept band. Relock counts from the edge that takes the write clearing standby. Its loop starts from the lock level plus the droop, with the wake run's charges added period by period.
 
 The fraction of a cycle is the ring's phase at the release, which nothing sets. Both ends of the cycle count, since an edge can just meet or just miss the release. Relock takes 17 fractions from 0 to 1 and then halves the step on both sides of the worst four times, down to 1/256 of a cycle. At tt relock rose steadily with the fraction, by 0.2 us over the cycle, and a grid of 257 fractions found the same worst at every N. Cold lock moves by under 0.05 us over the cycle and takes 9 fractions.
 
-tests/test_sequence.py runs tb/sequence_test.sv in Icarus, which drives pll_ctrl's register port through a cold start with the band override, 41 standbys and wakes, and a cold start with the search at every N and at N = 12 with every band 45% fast. A stand-in for the PFD raises lock_ok 1 ns after each comparison from the first after pfd_en, with one bad comparison placed later at each wake, so the test reads the length of the clean run the RTL needs and its flag's delay from where locked rises. The test reads every count from that run and fails when the model's differ, or when Icarus is missing. It also runs the loop model with every edge clean from the first comparison, and its lock time must land on the edge where the RTL raises locked after the override start and after a wake.
+tests/test_sequence.py runs tb/sequence_test.sv in Icarus, which drives pll_ctrl's register port through a cold start with the band override, 41 standbys and wakes, a cold start with the search at every N and at N = 12 with every band 45% fast, locks flagged 255, 256 and 257 edges after a release, and eight starts that never lock, whose retry steps each way and keeps the code with no error and at both end codes. A stand-in for the PFD raises lock_ok 1 ns after each comparison from the first after pfd_en, with one bad comparison placed later at each wake, so the test reads the length of the clean run the RTL needs and its flag's delay from where locked rises. The test reads every count from that run and fails when the model's differ, or when Icarus is missing. It also runs the loop model with every edge clean from the first comparison, and its lock time must land on the edge where the RTL raises locked after the override start and after a wake.
 
 ## Loop gain and margin
 
@@ -80,6 +84,7 @@ The jitter estimate (impelo/jitter.py) measures the free-running ring's noise, i
 | replica_settled, replica_settle_ns | 1 when op-amp B's vbn comes back within 2 mV of its running level after the wake, and the time it takes. A vbn still off at the end of the wake run prints 0 and no time |
 | wake_charge_fc | charge the wake puts on the filter beyond the running pump's own |
 | cal_fail | 1 where a cold start stays unlocked past the logic's acquire timer of 256 cycles, which the logic follows with a retry and then cal_fail |
+| acquire_cycles | the slowest cold start's edges from the release to the lock flag, over every N and ring phase. A lock on the timer's 256th edge is in time |
 | *_cpu_s | CPU seconds of each stage and of the whole bench |
 
 The bench also writes model_parameters.json in its run folder with every parameter it measured.
@@ -109,6 +114,8 @@ From the model bench at commit b9fcdde (`signoff sim signoff/impelo.toml model -
 | cpu_s | 325 | 340 | 410 | |
 
 Every ring phase that set relock was a whole cycle, and cold lock's was a whole cycle at tt and ss_hot and 0.125 at ff_cold. At ff_cold the search ends at band 7 still fast at the preset level for N = 12 to 14. That band still reaches the target lower on its curve, and the model locks in it within the acquire timer, so the logic raises no cal_fail there. The table's cal_fail figures come from the run it names, when the model's cal_fail still marked a search that ended at an end code.
+
+The model bench at commit 5038a42 (same command, one corner at a time) printed acquire_cycles of 87 at tt, 121 at ss_hot and 80 at ff_cold, with lock_us at 8.02, 8.70 and 7.60 us as above and cal_fail 0 at all three, in 340, 357 and 421 CPU seconds. The acquire timer's comment in rtl/pll_seq.sv and doc/logic.md size the timer from the 121 cycles.
 
 The same bench at tt before these changes, at commit e62df8f, against commit b9fcdde:
 
