@@ -159,7 +159,7 @@ A case that fails, or a module whose synthesis fails, counts as a miss in `failu
 
 ## Results
 
-`make logic` at commit 25c91be (logic bench at tt, Icarus around the plant on the sets above, no transistor run) passed all 39 cases with failures = 0 and reset_unknowns = 0, in 24 CPU seconds. Each cold lock counts from the first edge after rst_n rises.
+`make logic` at commit 9fe62e7 (logic bench at tt, Icarus around the plant on the sets above, no transistor run) passed all 49 cases with failures = 0 and reset_unknowns = 0, in 17 CPU seconds. Each cold lock counts from the first edge after rst_n rises.
 
 | N | tt, -40 °C | tt, 125 °C | ff_cold |
 |---|---|---|---|
@@ -182,5 +182,8 @@ The other cases print these figures in the same run. Times after a write count f
 | wake_after_warming | band 2 to band 3, locked 12.38 us after the wake write |
 | standby_on_loss_edge | band 2 to band 3, locked 7.26 us after the wake write |
 | standby_at_ten_bad_periods | band 2 to band 3, locked 12.38 us after the wake write |
-| lasting_frequency_error | locked in band 4 before the change, the search and its retry both in band 4, cal_fail 20.74 us after the loss |
+| lasting_error_fast | band 4 at N = 15, released in band 4 and then band 5, relocked 12.68 us after the loss |
+| lasting_error_slow | band 4 at N = 16, released in band 4 and then band 3, relocked 12.78 us after the loss |
+| only_band7_timer_miss_by_curve, only_band7_timer_miss_by_lock_ok | locked in band 7 1.92 us after the retry's release |
+| only_band0_timer_miss_by_curve, only_band0_timer_miss_by_lock_ok | locked in band 0 1.64 us after the retry's release |
 | standby_in_bias_wait | preset 1.14 us after reset, on the 58th edge after rst_n rises |
