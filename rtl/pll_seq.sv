@@ -2,7 +2,7 @@
 // search and then releases the PFD and the divider on one reference edge. A wake that does
 // not lock within the acquire timer searches. A search that does not lock is retried once on
 // the next code the divided count points to, and when the retry fails too cal_fail rises and
-// acquisition goes back to the search's code for good. A valid band lets a wake skip the
+// acquisition goes back to the search's code with no timer. A valid band lets a wake skip the
 // search, and a divide or band write, a loss of lock or a preset clears it.
 module pll_seq #(
     parameter int unsigned BIAS_CYCLES    = 50,
