@@ -24,7 +24,10 @@ CASES = [f"cold_lock_{corner}_n{ratio}" for corner in ("tt_cold", "tt_hot", "ff_
     "lasting_error_slow", "standby_in_bias_wait", "lock_ok_twenty_after_release"] + [
     f"only_band{band}_timer_miss_by_{miss}" for band in (7, 0) for miss in ("curve", "lock_ok")] + [
     "lock_on_timer_last_edge", "lock_one_edge_before_timer_end", "lock_one_edge_after_timer_end",
-    "retry_lock_on_timer_last_edge", "retry_lock_one_edge_before_timer_end"]
+    "retry_lock_on_timer_last_edge", "retry_lock_one_edge_before_timer_end", "lasting_error_band_moved_alone"]
+# Cases that miss and stand in signoff/pending under the key given. They run and print, and a listed
+# case that passes counts as a failure, so that the list stays true.
+LISTED_MISSES = {"lasting_error_band_moved_alone": "logic_band_moved_alone"}
 
 
 class BenchError(RuntimeError):
@@ -147,14 +150,22 @@ def main():
     outcome, log = cocotb_cases(workdir)
 
     for name in CASES:
-        print(f"case {name} {'passed' if outcome[name] else 'missed'}")
+        listed = f" (listed miss, signoff/pending {LISTED_MISSES[name]})" if name in LISTED_MISSES else ""
+        print(f"case {name} {'passed' if outcome[name] else 'missed'}{listed}")
     for line in log.read_text().splitlines():
         if "INFO" in line and "cocotb.pll_ctrl" in line:
             print(line.split("cocotb.pll_ctrl", 1)[1].strip())
-    misses = [name for name in CASES if not outcome[name]] + \
+    misses = [name for name in CASES if not outcome[name] and name not in LISTED_MISSES] + \
         [f"synthesis of {module}" for module in failed_modules]
+    passed_listed = [name for name in LISTED_MISSES if outcome[name]]
     if misses:
         print("missed: " + ", ".join(misses))
+    if passed_listed:
+        print("listed misses that passed: " + ", ".join(passed_listed))
+    listed = [name for name in LISTED_MISSES if not outcome[name]]
+    if listed:
+        print("listed misses: " + ", ".join(listed))
+    misses += passed_listed
 
     print(f"failures = {len(misses)}")
     print(f"reset_unknowns = {unknowns}")

@@ -785,6 +785,40 @@ async def lasting_error_slow(dut):
     await lasting_error(dut, 16, -0.005)
 
 
+@cocotb.test()
+async def lasting_error_band_moved_alone(dut):
+    """Band 4 flat 0.5% above 800 MHz at N = 16, where band 5 reaches only up to 782.5 MHz and
+    band 3 would lock. The count reads fast, so the retry steps to band 5 and cal_fail follows.
+    The case requires a relock within 20 us of the loss in any band, with cal_fail low, and is a
+    listed miss of the logic bench (signoff/pending, logic_band_moved_alone)."""
+    parameters = parameter_set("plant_tt_hot.json")
+    divide = 16
+    loop = await start_loop(dut, parameters, divide)
+    assert await loop.until(lambda r: r.locked, COLD_LOCK_LIMIT), "no cold lock"
+    await loop.cycles(MICROSECOND)
+    band = loop.trace[-1].band
+    target = divide * F_REF
+    loop.plant.curves[band] = TabulatedGain(parameters.volts, (1.005 * target, 1.005 * target))
+    lost = await loop.until(lambda r: not r.locked, 10 * MICROSECOND)
+    assert lost is not None, "lock is never lost"
+    record = await loop.until(lambda r: r.locked, LASTING_ERROR_RELOCK)
+    loop.stop()
+    after = loop.trace[lost.cycle:]
+    releases = [r.band for r, before in zip(after[1:], after) if r.pfd_en and not before.pfd_en]
+    problems = []
+    if record is None:
+        problems.append(f"no relock within {LASTING_ERROR_RELOCK / MICROSECOND:.0f} us of the loss, "
+                        f"released in bands {releases}")
+    else:
+        problems += locked_problems(record, divide)
+    if any(r.cal_fail for r in after):
+        problems.append("cal_fail rose")
+    dut._log.info("+0.5%% error in band %d alone at N = %d: released in bands %s, %s", band, divide,
+                  releases, "no relock" if record is None else
+                  f"relocked {(record.cycle - lost.cycle) / MICROSECOND:.2f} us after the loss")
+    assert not problems, "; ".join(problems)
+
+
 async def only_band_timer_miss(dut, divide, scale, end_band, miss):
     """Every band scaled so that the end band is the only one that reaches the target, and the
     first acquire forced to run out its timer. With miss "curve" the end band's curve is flat 1%
