@@ -8,7 +8,7 @@ export PYTHONPATH := $(abspath .)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv tables lock lock-long relock logic crossings check test signoff clean
+.PHONY: all venv layout tables lock lock-long relock logic crossings check test signoff clean
 
 all: venv
 
@@ -18,6 +18,11 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# The pump's drawing, and its picture in doc/
+layout: venv
+	mkdir -p build/layout
+	$(PY) layout/cp.py build/layout/cp.gds doc/cp_layout.png
 
 # Device tables for sizing, at tt
 tables: venv
