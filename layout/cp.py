@@ -40,7 +40,6 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
 
     def label(self, layer, x, y, text):
-        number, kind = LAYERS[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABELS[layer][0],
                                   texttype=LABELS[layer][1]))
 
@@ -117,6 +116,7 @@ class Row:
         self.kind = kind
         self.gap = gap
         self.pieces = []
+        self.names = []
 
     def device(self, w, l, drain, gate, source, nf=1, lvt=False):
         fingers = [(gate, source, drain) if index % 2 == 0 else (gate, drain, source)
@@ -125,10 +125,19 @@ class Row:
 
     def add(self, device, most=4.0, nf=None):
         """A schematic device in fingers of at most `most` um, or in its own count nf."""
-        drain, gate, source, _ = device["nets"]
+        drain, gate, source, body = device["nets"]
+        if body != ("vss" if self.kind == "n" else "vdd"):
+            raise SystemExit(f"a {self.kind} row taps its body to the rail, not to {body}")
         count = nf or int(device.get("nf", 0)) or math.ceil(device["w"] / most - 1e-9)
-        self.device(device["w"], device["l"], drain, gate, source, nf=count,
-                    lvt=device["model"].endswith("lvt"))
+        lvt = device["model"].endswith("lvt")
+        if count > 12 and count % 2 == 0:
+            # halves with a tap between, which keeps the middle fingers near their rail
+            rail = "vss" if self.kind == "n" else "vdd"
+            self.device(device["w"] / 2, device["l"], drain, gate, source, count // 2, lvt)
+            self.tap(rail)
+            self.device(device["w"] / 2, device["l"], drain, gate, source, count // 2, lvt)
+        else:
+            self.device(device["w"], device["l"], drain, gate, source, nf=count, lvt=lvt)
 
     def fingers(self, w, l, fingers, lvt=False):
         self.pieces.append(("mos", w, l, fingers, lvt))
@@ -195,7 +204,6 @@ class Row:
                 d.rect("poly", gx, y - 0.3, gx + l, y + w + 0.13)
                 d.rect("poly", centre - head / 2, y - 0.65, centre + head / 2, y - 0.3)
                 d.square("licon", centre, y - 0.485, 0.17)
-                d.rect("npc", centre - head / 2 - 0.1, y - 0.67, centre + head / 2 + 0.1, y - 0.3)
                 d.rect("li", centre - 0.085, y - 0.67, centre + 0.085, y - 0.3)
                 d.mcon(centre, y - 0.485)
                 heads.append((centre, gate, y - 0.485))
@@ -203,6 +211,8 @@ class Row:
             d.rect("diff", cursor, y, right, y + w)
             spans.append((cursor, right, "mos", lvt))
             cursor = right + self.gap
+        # one npc strip under every gate contact of the row, as separate ones stand too close
+        d.rect("npc", x, y - 0.67, cursor - self.gap, y - 0.3)
         # implants meet halfway across each gap
         own, other = ("nsdm", "psdm") if self.kind == "n" else ("psdm", "nsdm")
         for index, (left, right, what, lvt) in enumerate(spans):
@@ -261,6 +271,8 @@ class Channel:
 
 
 SPINE_PITCH = 0.8
+CORE_PORTS = ("vdd vss up upb dn dnb stby preset vmid icp_ref iamp_ref icp0 icp1 vctrl "
+              "steer rep vbn amp_en ibias_a ibias_b").split()
 
 
 def stack(d, x, y, rows, spine_x=None, ports=()):
@@ -375,6 +387,291 @@ def source_rows(core):
     return down, up, reference
 
 
+def placed(kind, core, names, most=4.0, taps=2):
+    """A row of schematic devices in the order given, with a tap at each end and
+    taps - 2 more spread between, so no diffusion is far from its rail."""
+    row = Row(kind)
+    rail = "vss" if kind == "n" else "vdd"
+    every = max(1, math.ceil(len(names) / (taps - 1)))
+    row.tap(rail)
+    for index, name in enumerate(names):
+        if index and index % every == 0:
+            row.tap(rail)
+        row.add(core[name], most)
+        row.names.append(name)
+    row.tap(rail)
+    return row
+
+
+def core_rows(core):
+    """cp_core's switches, drivers and logic, bottom to top, between the sources."""
+    gates = {}
+    for side in ("Upn", "Upp", "Upsn", "Upsp", "Dnn", "Dnp", "Dnsn", "Dnsp"):
+        gates[side] = [name for name in core if name.startswith("X" + side)
+                       and name[len(side) + 1:len(side) + 2].isupper()]
+    nmos = lambda names: [name for name in names if core[name]["model"].endswith("nfet_01v8")]
+    pmos = lambda names: [name for name in names if "pfet" in core[name]["model"]]
+    up_drive = gates["Upn"] + gates["Upp"] + gates["Upsn"] + gates["Upsp"]
+    down_drive = gates["Dnn"] + gates["Dnp"] + gates["Dnsn"] + gates["Dnsp"]
+    # The switches sit in one row each side, each beside its own dummy, so that a switch
+    # and the dummy that takes its charge see the same neighbours.
+    switches_n = ["XSupn", "XDsupn", "XTupn", "XDtupn", "XRupn", "XRdnn", "XTdnn", "XDtdnn",
+                  "XSdnn", "XDsdnn", "XPren", "XGupn", "XGdnn", "XPdn", "XKupn", "XKdnn"]
+    switches_p = ["XSupp", "XDsupp", "XTupp", "XDtupp", "XRupp", "XRdnp", "XTdnp", "XDtdnp",
+                  "XSdnp", "XDsdnp", "XPrep", "XGupp", "XGdnp", "XPup", "XKupp", "XKdnp"]
+    logic_n = ["XIenn", "XIpren", "XGrunna", "XGrunnb", "XGcana", "XGcanb", "XIcan",
+               "XGccna", "XGccnb", "XIccn"]
+    logic_p = ["XIenp", "XIprep", "XGrunpa", "XGrunpb", "XGcapa", "XGcapb", "XIcap",
+               "XGccpa", "XGccpb", "XIccp"]
+    bias_p = ["XRw0", "XRw1", "XRw2", "XRw3", "XAd", "XAa", "XAb"]
+    down, up, reference = source_rows(core)
+    down.names += ["XDn", "XDnr"]
+    up.names += ["XUp", "XUpr"]
+    reference.names += ["XRs0", "XRs1", "XRs2", "XRs3"]
+    rows = [
+        down,
+        placed("n", core, switches_n, taps=3),
+        placed("n", core, nmos(up_drive), taps=3),
+        placed("n", core, nmos(down_drive), taps=3),
+        placed("n", core, logic_n),
+        placed("p", core, logic_p),
+        placed("p", core, pmos(down_drive), taps=4),
+        placed("p", core, pmos(up_drive), taps=4),
+        placed("p", core, bias_p),
+        placed("p", core, switches_p, taps=3),
+        up,
+        reference,
+    ]
+    drawn = [name for row in rows for name in row.names]
+    transistors = [name for name in core if "fet" in core[name]["model"]]
+    if sorted(drawn) != sorted(transistors):
+        raise SystemExit(f"cp_core rows miss {set(transistors) - set(drawn)} "
+                         f"or repeat {[name for name in drawn if drawn.count(name) > 1]}")
+    return rows
+
+
+def instances():
+    """cp's children as {instance: devices}, each device's nets named as in cp.
+    A child's inner net becomes INSTANCE_NET, so two children's inner nets never meet."""
+    children = {}
+    for line in (ROOT / "circuits" / "cp.spice").read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        name, nets, child = words[0], words[1:-1], words[-1]
+        text = (ROOT / "circuits" / f"{child}.spice").read_text()
+        ports = next(line.split()[2:] for line in text.splitlines()
+                     if line.lower().startswith(".subckt " + child.lower()))
+        mapping = dict(zip(ports, nets))
+        devices = read_devices(child)
+        for device in devices.values():
+            device["nets"] = [mapping.get(net, f"{name.lower()}_{net}") for net in device["nets"]]
+        children[name] = devices
+    return children
+
+
+def pair_row(kind, devices, first, second, count, extra=()):
+    """An input pair as single fingers in ABBA order, which centres the two devices on each
+    other; the ends are first's drains, so the end dummies stand on their own diffusion."""
+    a, b = devices[first], devices[second]
+    total = int(a.get("nf", 1)) * count
+    w, l = a["w"] / total, a["l"]
+    assert (b["w"], b["l"]) == (a["w"], a["l"])
+    lvt = a["model"].endswith("lvt")
+    rail = "vss" if kind == "n" else "vdd"
+    fingers = []
+    for index, which in enumerate("ABBA" * (total // 2)):
+        drain, gate, source, _ = (a if which == "A" else b)["nets"]
+        fingers.append((gate, drain, source) if index % 2 == 0 else (gate, source, drain))
+    row = Row(kind)
+    row.tap(rail)
+    row.dummy(w, l, rail, lvt)
+    row.fingers(w, l, fingers, lvt)
+    row.dummy(w, l, rail, lvt)
+    row.tap(rail)
+    row.names += [first, second]
+    for name in extra:
+        row.add(devices[name])
+        row.names.append(name)
+    if extra:
+        row.tap(rail)
+    return row
+
+
+def amp_rows(devices, single):
+    """Op-amp rows, bottom to top: NMOS bias, pair, mirror and output, then the PMOS ones."""
+    has = lambda names: [name for name in names if name in devices]
+    rows = [
+        placed("n", devices, has(["XIenn", "XBn", "XBnp", "XDcn", "XBcp", "XBns", "XOffn",
+                                  "XOd", "XOffd", "XOsw"])),
+        pair_row("n", devices, "XN1", "XN2", single, extra=["XTn"]),
+        placed("n", devices, has(["XK1", "XM1", "XM2", "XK2"]), taps=3),
+        placed("n", devices, has(["XOk", "XOks", "XOn"])),
+        placed("p", devices, has(["XIenp", "XBp", "XBcn", "XDcp", "XOffp", "XOpark", "XOffo",
+                                  "XOr", "XBs"]), taps=3),
+        pair_row("p", devices, "XP1", "XP2", single, extra=["XTp"]),
+        placed("p", devices, has(["XC1", "XS1", "XS2", "XC2"]), taps=3),
+        placed("p", devices, ["XOg", "XOp"], most=8.0, taps=5),
+    ]
+    return rows
+
+
+def filter_rows(devices):
+    """The filter's rows in schematic order, which keeps each gate's devices together."""
+    nmos = [name for name in devices if "nfet" in devices[name]["model"]]
+    pmos = [name for name in devices if "pfet" in devices[name]["model"]]
+    rows = []
+    for kind, names in (("n", nmos), ("p", pmos)):
+        for start in range(0, len(names), 12):
+            rows.append(placed(kind, devices, names[start:start + 12], taps=3))
+    return rows
+
+
+def check_drawn(name, devices, rows, items):
+    drawn = [device for row in rows for device in row.names] + list(items)
+    wanted = [device for device in devices if "cwire" not in device.lower()
+              and not device.lower().startswith("c")]
+    missing = set(wanted) - set(drawn)
+    repeated = {device for device in drawn if drawn.count(device) > 1}
+    if missing or repeated:
+        raise SystemExit(f"{name}: rows miss {sorted(missing)} or repeat {sorted(repeated)}")
+
+
+def mim(d, x, y, device):
+    """A MIM capacitor with its top plate carried to a met3 island on its right.
+    Returns its right edge and the drops to the band as (x, net, y)."""
+    top, bottom = device["nets"][:2]
+    w, l = device["w"], device["l"]
+    d.rect("capm", x, y, x + w, y + l)
+    d.rect("met3", x - 0.3, y - 0.3, x + w + 0.3, y + l + 0.3)
+    d.rect("met4", x + 0.1, y + 0.1, x + w + 2.6, y + l - 0.1)
+    count_x, count_y = max(1, int((w - 0.8) // 1.5) + 1), max(1, int((l - 0.8) // 1.5) + 1)
+    for index in range(count_x):
+        for other in range(count_y):
+            d.square("via3", x + 0.5 + index * (w - 1.0) / max(1, count_x - 1),
+                     y + 0.5 + other * (l - 1.0) / max(1, count_y - 1), 0.2)
+    island = x + w + 2.2
+    d.via3(island, y + 0.5)
+    return x + w + 2.6, [(x + 0.3, bottom, y - 0.3), (island, top, y + 0.5)]
+
+
+def resistor(d, x, y, device):
+    """A vertical p+ poly resistor with a contact head at each end, both carried down in met3.
+    Returns its right edge and the drops to the band as (x, net, y)."""
+    ends = device["nets"][:2]
+    w, l = device["w"], device["l"]
+    body = l - 0.16
+    head = 2.16
+    top = y + 2 * head + body
+    d.rect("poly", x, y, x + w, top)
+    d.rect("polyres", x, y + head - 0.08, x + w, y + head + body + 0.08)
+    # rpm and psdm at least 1.27 um wide, the marker's minimum, for the narrow resistors
+    grow = max(0.2, (1.4 - w) / 2)
+    d.rect("rpm", x - grow, y - 0.2, x + w + grow, top + 0.2)
+    d.rect("psdm", x - grow, y - 0.2, x + w + grow, top + 0.2)
+    d.rect("npc", x - 0.1, y - 0.1, x + w + 0.1, top + 0.1)
+    slots = max(1, int((w - 0.16 + 0.52) // 0.71))
+    span = slots * 0.19 + (slots - 1) * 0.52
+    drops = []
+    for end, y0 in zip(ends, (y, top - head)):
+        for index in range(slots):
+            sx = x + (w - span) / 2 + index * 0.71
+            d.rect("licon", sx, y0 + 0.08, sx + 0.19, y0 + 2.08)
+            d.rect("li", sx - 0.08, y0, sx + 0.27, y0 + head)
+            for step in range(4):
+                d.square("mcon", sx + 0.095, y0 + 0.4 + step * 0.45, 0.17)
+        cx = x + w / 2
+        left = x + (w - span) / 2 - 0.03
+        d.rect("met1", min(left, cx - 0.16), y0 + 0.2, max(left + span + 0.06, cx + 0.16), y0 + 1.96)
+        d.square("via1", cx, y0 + 1.08, 0.15)
+        d.rect("met2", cx - 0.2, y0 + 0.8, cx + 0.2, y0 + 1.36)
+        if y0 == y:
+            d.via2(cx, y0 + 1.08)
+            drops.append((cx, end, y0 + 1.08))
+        else:
+            side = x + w + 1.0
+            d.rect("met2", cx - 0.2, y0 + 0.93, side + 0.15, y0 + 1.23)
+            d.via2(side, y0 + 1.08)
+            drops.append((side, end, y0 + 1.08))
+    return x + w + 1.5, drops
+
+
+TRACK_PITCH = 0.9
+
+
+def assemble(d):
+    """cp_core, op-amp A, op-amp B and the filter side by side, each a stack of rows with its
+    spine. Every net that leaves a stack, and every port, has a met4 track in the band above
+    the stacks. The capacitors and resistors stand above the band and drop to it in met3."""
+    children = instances()
+    core, amp_a, amp_b, scf = (children[name] for name in ("Xcore", "Xamp_a", "Xamp_b", "Xscf"))
+    parts = [
+        ("Xcore", core, core_rows(core)),
+        ("Xamp_a", amp_a, amp_rows(amp_a, 1)),
+        ("Xamp_b", amp_b, amp_rows(amp_b, 2)),
+        ("Xscf", scf, filter_rows(scf)),
+    ]
+    items = [(name, children[part][name]) for part in ("Xcore", "Xamp_a", "Xamp_b", "Xscf")
+             for name in children[part]
+             if "cap_mim" in children[part][name]["model"] or "res_" in children[part][name]["model"]]
+    for part, devices, rows in parts:
+        check_drawn(part, devices, rows, [name for name, device in items if device in devices.values()])
+    ports = (ROOT / "circuits" / "cp.spice").read_text().split(".subckt cp ")[1].split("\n")[0].split()
+    part_nets = []
+    for _, devices, rows in parts:
+        nets = set()
+        for row in rows:
+            below, above = row.nets()
+            nets.update(below + above)
+        part_nets.append(nets)
+    item_nets = {net for _, device in items for net in device["nets"][:2]}
+    band_nets = set(ports) | item_nets
+    for index, nets in enumerate(part_nets):
+        others = set().union(*(other for count, other in enumerate(part_nets) if count != index))
+        band_nets |= nets & others
+    columns, cursor, top = {}, 0.0, 0.0
+    spines = []
+    for (part, devices, rows), nets in zip(parts, part_nets):
+        external = sorted(nets & band_nets)
+        found, height = stack(d, cursor, 0, rows, ports=external)
+        for net in external:
+            columns.setdefault(net, []).append(found[net])
+        xs = [found[net][0] for net in found]
+        spines.append((min(xs) - 1.0, max(xs) + 1.0))
+        cursor = max(xs) + 3.0
+        top = max(top, height)
+    order = sorted(band_nets, key=lambda net: (net not in ports, net))
+    band = top + 2.0
+    track = {net: band + index * TRACK_PITCH for index, net in enumerate(order)}
+    reach = {net: [] for net in order}
+    for net, found in columns.items():
+        for cx, low, high in found:
+            d.rect("met3", cx - 0.15, high, cx + 0.15, track[net])
+            d.via3(cx, track[net])
+            reach[net].append(cx)
+    # items stand over the stacks' rows, clear of every spine
+    x, y = 1.0, band + len(order) * TRACK_PITCH + 2.0
+    for name, device in items:
+        width = device["w"] + 4.0 if "cap_mim" in device["model"] else device["w"] + 2.0
+        for left, right in spines:
+            if x < right and x + width > left:
+                x = right + 1.0
+        if "cap_mim" in device["model"]:
+            x, drops = mim(d, x, y, device)
+        else:
+            x, drops = resistor(d, x, y, device)
+        x += 1.5
+        for dx, net, dy in drops:
+            d.rect("met3", dx - 0.15, track[net], dx + 0.15, dy)
+            d.via3(dx, track[net])
+            reach[net].append(dx)
+    for net in order:
+        xs = reach[net]
+        d.rect("met4", min(xs) - 0.3, track[net] - 0.2, max(xs) + 0.3, track[net] + 0.2)
+        if net in ports:
+            d.label("met4", min(xs), track[net], net)
+
+
 COLOURS = [("nwell", "#e8e0c8"), ("diff", "#5aa05a"), ("tap", "#5aa05a"), ("poly", "#d04040"),
            ("li", "#a070c0"), ("met1", "#4070d0"), ("met2", "#d0a030"), ("met3", "#30b0b0"),
            ("met4", "#808080"), ("capm", "#404040")]
@@ -407,14 +704,16 @@ def main(argv):
     out, picture = argv[1], argv[2]
     part = argv[3] if len(argv) > 3 else "cp"
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    d = Drawing(part)
-    core = read_devices("cp_core")
-    if part in ("sources", "cp"):
-        columns, top = stack(d, 0, 0, list(source_rows(core)), ports=(
-            "ddn", "ddnr", "dup", "dupr", "up_gate", "down_gate", "vbn",
-            "icp_ref", "rs0", "rs1", "rs2", "rs3", "vdd", "vss"))
+    d = Drawing({"core": "cp_core"}.get(part, part))
+    if part == "cp":
+        assemble(d)
+    else:
+        devices = instances()["Xcore"]
+        rows = core_rows(devices) if part == "core" else list(source_rows(devices))
+        columns, top = stack(d, 0, 0, rows, ports=CORE_PORTS)
         for net, (cx, low, high) in columns.items():
-            d.label("met3", cx, low, net)
+            if net in CORE_PORTS:
+                d.label("met3", cx, low, net)
     library.add(d.cell)
     library.write_gds(out)
     if picture != "-":
