@@ -123,7 +123,7 @@ class Row:
                    for index in range(nf)]
         self.pieces.append(("mos", w / nf, l, fingers, lvt))
 
-    def add(self, device, most=4.0, nf=None):
+    def add(self, device, most=8.0, nf=None):
         """A schematic device in fingers of at most `most` um, or in its own count nf."""
         drain, gate, source, body = device["nets"]
         if body != ("vss" if self.kind == "n" else "vdd"):
@@ -387,7 +387,7 @@ def source_rows(core):
     return down, up, reference
 
 
-def placed(kind, core, names, most=4.0, taps=2):
+def placed(kind, core, names, most=8.0, taps=2):
     """A row of schematic devices in the order given, with a tap at each end and
     taps - 2 more spread between, so no diffusion is far from its rail."""
     row = Row(kind)
@@ -602,7 +602,7 @@ TRACK_PITCH = 0.9
 def assemble(d):
     """cp_core, op-amp A, op-amp B and the filter side by side, each a stack of rows with its
     spine. Every net that leaves a stack, and every port, has a met4 track in the band above
-    the stacks. The capacitors and resistors stand above the band and drop to it in met3."""
+    the stacks."""
     children = instances()
     core, amp_a, amp_b, scf = (children[name] for name in ("Xcore", "Xamp_a", "Xamp_b", "Xscf"))
     parts = [
@@ -630,7 +630,7 @@ def assemble(d):
         others = set().union(*(other for count, other in enumerate(part_nets) if count != index))
         band_nets |= nets & others
     columns, cursor, top = {}, 0.0, 0.0
-    spines = []
+    spines, heights = [], []
     for (part, devices, rows), nets in zip(parts, part_nets):
         external = sorted(nets & band_nets)
         found, height = stack(d, cursor, 0, rows, ports=external)
@@ -639,9 +639,9 @@ def assemble(d):
         xs = [found[net][0] for net in found]
         spines.append((min(xs) - 1.0, max(xs) + 1.0))
         cursor = max(xs) + 3.0
-        top = max(top, height)
+        heights.append(height)
     order = sorted(band_nets, key=lambda net: (net not in ports, net))
-    band = top + 2.0
+    band = max(heights) + 2.0
     track = {net: band + index * TRACK_PITCH for index, net in enumerate(order)}
     reach = {net: [] for net in order}
     for net, found in columns.items():
@@ -649,8 +649,9 @@ def assemble(d):
             d.rect("met3", cx - 0.15, high, cx + 0.15, track[net])
             d.via3(cx, track[net])
             reach[net].append(cx)
-    # items stand over the stacks' rows, clear of every spine
-    x, y = 1.0, band + len(order) * TRACK_PITCH + 2.0
+    # The items stand over the op-amps and the filter, which are lower than cp_core, clear
+    # of every spine, and rise to the band in met3.
+    x, y = spines[0][1] + 1.0, max(heights[1:]) + 3.0
     for name, device in items:
         width = device["w"] + 4.0 if "cap_mim" in device["model"] else device["w"] + 2.0
         for left, right in spines:
@@ -661,6 +662,7 @@ def assemble(d):
         else:
             x, drops = resistor(d, x, y, device)
         x += 1.5
+        assert y + device["l"] + 6.0 < band, f"{name} reaches the band"
         for dx, net, dy in drops:
             d.rect("met3", dx - 0.15, track[net], dx + 0.15, dy)
             d.via3(dx, track[net])
