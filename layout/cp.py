@@ -428,18 +428,20 @@ def core_rows(core):
     down.names += ["XDn", "XDnr"]
     up.names += ["XUp", "XUpr"]
     reference.names += ["XRs0", "XRs1", "XRs2", "XRs3"]
+    # The logic and drivers sit at the bottom and the sources and switches at the top, next
+    # to the band, so that steer, rep, vctrl and the source drains have short columns.
     rows = [
-        down,
-        placed("n", core, switches_n, taps=3),
+        placed("n", core, logic_n),
         placed("n", core, nmos(up_drive), taps=3),
         placed("n", core, nmos(down_drive), taps=3),
-        placed("n", core, logic_n),
-        placed("p", core, logic_p),
         placed("p", core, pmos(down_drive), taps=4),
         placed("p", core, pmos(up_drive), taps=4),
-        placed("p", core, bias_p),
+        placed("p", core, logic_p),
+        down,
+        placed("n", core, switches_n, taps=3),
         placed("p", core, switches_p, taps=3),
         up,
+        placed("p", core, bias_p),
         reference,
     ]
     drawn = [name for row in rows for name in row.names]
@@ -629,17 +631,20 @@ def assemble(d):
     for index, nets in enumerate(part_nets):
         others = set().union(*(other for count, other in enumerate(part_nets) if count != index))
         band_nets |= nets & others
-    columns, cursor, top = {}, 0.0, 0.0
-    spines, heights = [], []
-    for (part, devices, rows), nets in zip(parts, part_nets):
+    # Every stack hangs from the band, so that the short ones have short columns, and the
+    # items stand under the short ones.
+    heights = [stack(Drawing("measure"), 0, 0, rows, ports=sorted(nets & band_nets))[1]
+               for (_, _, rows), nets in zip(parts, part_nets)]
+    columns, cursor = {}, 0.0
+    spines = []
+    for (part, devices, rows), nets, height in zip(parts, part_nets, heights):
         external = sorted(nets & band_nets)
-        found, height = stack(d, cursor, 0, rows, ports=external)
+        found, _ = stack(d, cursor, max(heights) - height, rows, ports=external)
         for net in external:
             columns.setdefault(net, []).append(found[net])
         xs = [found[net][0] for net in found]
         spines.append((min(xs) - 1.0, max(xs) + 1.0))
         cursor = max(xs) + 3.0
-        heights.append(height)
     order = sorted(band_nets, key=lambda net: (net not in ports, net))
     band = max(heights) + 2.0
     track = {net: band + index * TRACK_PITCH for index, net in enumerate(order)}
@@ -649,20 +654,35 @@ def assemble(d):
             d.rect("met3", cx - 0.15, high, cx + 0.15, track[net])
             d.via3(cx, track[net])
             reach[net].append(cx)
-    # The items stand over the op-amps and the filter, which are lower than cp_core, clear
-    # of every spine, and rise to the band in met3.
-    x, y = spines[0][1] + 1.0, max(heights[1:]) + 3.0
+    # The items stand under the op-amps and the filter, clear of every spine, and rise to
+    # the band in met3 over the rows, which use nothing above met2.
+    x = spines[0][1] + 1.0
+    ceiling = max(heights) - max(heights[1:]) - 3.0
+    # steer's capacitor stands left of cp_core under the band, so that op-amp A's load is
+    # the capacitor and little wire
+    beside = [(name, device) for name, device in items if name == "XCs"]
+    for name, device in beside:
+        x_left = -device["w"] - 4.0
+        _, drops = mim(d, x_left, band - 3.0 - device["l"], device)
+        for dx, net, dy in drops:
+            d.rect("met3", dx - 0.15, track[net], dx + 0.15, dy)
+            d.via3(dx, track[net])
+            reach[net].append(dx)
     for name, device in items:
+        if (name, device) in beside:
+            continue
         width = device["w"] + 4.0 if "cap_mim" in device["model"] else device["w"] + 2.0
         for left, right in spines:
             if x < right and x + width > left:
                 x = right + 1.0
+        # each item's top just under the stacks, which keeps its rise short
+        y = ceiling - device["l"] - (1.0 if "cap_mim" in device["model"] else 5.0)
         if "cap_mim" in device["model"]:
             x, drops = mim(d, x, y, device)
         else:
             x, drops = resistor(d, x, y, device)
         x += 1.5
-        assert y + device["l"] + 6.0 < band, f"{name} reaches the band"
+        assert y > 0, f"{name} is taller than the room under the stacks"
         for dx, net, dy in drops:
             d.rect("met3", dx - 0.15, track[net], dx + 0.15, dy)
             d.via3(dx, track[net])
