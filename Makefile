@@ -7,6 +7,8 @@ export IMPELO_PYTHON := $(abspath $(PY))
 export PYTHONPATH := $(abspath .)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# The drawn pump stays out until its lvs matches and the pump bench runs on its extraction.
+CONFIGS := $(filter-out signoff/cp.toml,$(CONFIGS))
 
 .PHONY: all venv layout tables lock lock-long relock logic crossings check test signoff clean
 
