@@ -25,6 +25,12 @@ BUS = 0.3          # met2 bus width
 BUS_PITCH = 0.6
 
 
+def expect(condition, message):
+    """Stops the drawing where the schematic no longer fits the placement written here."""
+    if not condition:
+        raise SystemExit(f"layout/cp.py: {message}")
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
@@ -323,7 +329,7 @@ def source_rows(core):
     # the end dummies stand on their own diffusion.
     w, l, count, *main = unit("XDn")
     replica = unit("XDnr")[3:]
-    assert unit("XDnr")[:3] == (w, l, count) == (10, 2, 6)
+    expect(unit("XDnr")[:3] == (w, l, count) == (10, 2, 6), "the down array wants 6 + 6 fingers")
     rail = main[2]
     fingers = []
     for index, which in enumerate("ABBAABBAABBA"):
@@ -346,7 +352,7 @@ def source_rows(core):
     # so the row ends on vdd and the end dummies share that diffusion.
     w, l, count, *main = unit("XUp")
     replica = unit("XUpr")[3:]
-    assert unit("XUpr")[:3] == (w, l, count) == (10, 1, 12)
+    expect(unit("XUpr")[:3] == (w, l, count) == (10, 1, 12), "the up array wants 12 + 12 fingers")
     rail = main[2]
     dummy = (rail, rail, rail)
     fingers = []
@@ -360,12 +366,14 @@ def source_rows(core):
     up.fingers(w, l, [dummy] + fingers[12:] + [dummy])
     up.tap(rail)
 
-    # The six code-0 fingers sit as pairs at both ends and the middle, the rest between.
-    # The groups of one and three fingers put a drain at each row end, so the end dummies
+    # Code 0's six fingers stand as pairs near each end and at the middle, centred on the
+    # row, and the smaller groups fill in between without being centred. The groups of one
+    # and three fingers put a drain at each row end, so the end dummies
     # stand on their own diffusion.
     groups = {name: unit(name) for name in ("XRs0", "XRs1", "XRs2", "XRs3")}
-    assert {group[:2] for group in groups.values()} == {(w, l)}
-    assert [groups[name][2] for name in sorted(groups)] == [3, 1, 2, 6]
+    expect({group[:2] for group in groups.values()} == {(w, l)}
+           and [groups[name][2] for name in sorted(groups)] == [3, 1, 2, 6],
+           "the reference row wants unit fingers in groups of 3, 1, 2 and 6")
 
     def pair(name):
         _, _, _, drain, gate, source = groups[name]
@@ -478,7 +486,7 @@ def pair_row(kind, devices, first, second, count, extra=()):
     a, b = devices[first], devices[second]
     total = int(a.get("nf", 1)) * count
     w, l = a["w"] / total, a["l"]
-    assert (b["w"], b["l"]) == (a["w"], a["l"])
+    expect((b["w"], b["l"]) == (a["w"], a["l"]), f"{first} and {second} differ in size")
     lvt = a["model"].endswith("lvt")
     rail = "vss" if kind == "n" else "vdd"
     fingers = []
@@ -682,7 +690,7 @@ def assemble(d):
         else:
             x, drops = resistor(d, x, y, device)
         x += 1.5
-        assert y > 0, f"{name} is taller than the room under the stacks"
+        expect(y > 0, f"{name} is taller than the room under the stacks")
         for dx, net, dy in drops:
             d.rect("met3", dx - 0.15, track[net], dx + 0.15, dy)
             d.via3(dx, track[net])
