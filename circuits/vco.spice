@@ -37,13 +37,13 @@ Xnfloor_band band_sink nfloor_f vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 
 * drifted by 70 to 90 ppm over the following microsecond.
 Xnfloor_run pbias stby_n floor_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; into pbias when awake
 Xnfloor_park floor_park stby floor_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; into the replica in standby, the same drop as the run switch
-Xpfloor_park floor_park floor_park vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.3 l=0.5 ad=1.247 as=1.247 pd=10.18 ps=10.18  ; pbias's diode scaled to this sink alone, 6 for the 7 um sink it served before
+Xpfloor_park floor_park floor_park vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.3 l=0.5 ad=1.247 as=1.247 pd=10.18 ps=10.18  ; pbias's diode scaled to this sink, 5/7 of the 6 um that parked the whole floor at mid-rail
 * The second sink is never stopped. Band 7 and standby steer it to its own park.
 Xnband_run pbias band_run band_sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; into pbias in bands 0 to 6, about the first sink's drop at its share of the current
 Xnband_park7 band_park therm7 band_sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; parked in band 7, the run switch's drop
-Xnband_parks band_park stby band_sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; parked in standby
-Xpband_park band_park band_park vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.5 ad=0.493 as=0.493 pd=4.18 ps=4.18  ; pbias's diode scaled to this sink alone, as the first park
-* band_run is low in band 7 or standby
+Xnband_parks band_park stby band_sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; parked in standby, the run switch's drop
+Xpband_park band_park band_park vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.5 ad=0.493 as=0.493 pd=4.18 ps=4.18  ; pbias's diode scaled to this sink, 2/7 of the same 6 um
+* band_run is low in band 7 or standby, a minimum NOR with its series pair widened as in the decoder
 Xbrun_n7 band_run therm7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbrun_ns band_run stby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbrun_ps brun_a stby vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
