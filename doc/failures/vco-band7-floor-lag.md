@@ -12,9 +12,9 @@ The first split, 4.1 and 2.9 um, gave band 7 only 37.6 uA at ff and 125 °C agai
 
 ## Runs
 
-The ring bench now steps from band 6 into band 7 and back at 0.45 V, where the floor is the largest share of the ring's current. It reads the mean frequency over 32 reference periods from two periods after each write, as the search counts, against the band held (row band_step, at most 0.5%). These are `signoff sim` runs of the ring bench on the schematic, at commit 5ffdafe, one run each.
+The ring bench now steps from band 6 into band 7 and back at 0.45 V, where the floor is the largest share of the ring's current. It reads the mean frequency over 32 reference periods from two periods after each write, as the search counts, against the band held (row band_step, at most 0.5%). These are `signoff sim` runs of the ring bench on the schematic, at commit 5ffdafe, one run each. The step run's time is its wall time on one thread.
 
-| Process and supply | Temperature | Lowest band at 0.45 V | Highest band at 1.3 V | Smallest overlap | Band step, into 7 and back | CPU, bench / step run |
+| Process and supply | Temperature | Lowest band at 0.45 V | Highest band at 1.3 V | Smallest overlap | Band step, into 7 and back | Bench CPU / step run time |
 |---|---|---|---|---|---|---|
 | tt, 1.8 V | -40 °C | 233.5 MHz | 1356.0 MHz | 60.0% | 0.00% and -0.02% | 266 / 142 s |
 | tt, 1.8 V | 125 °C | 346.8 MHz | 1486.6 MHz | 34.1% | 0.04% and -0.01% | 294 / 173 s |
@@ -23,7 +23,7 @@ The ring bench now steps from band 6 into band 7 and back at 0.45 V, where the f
 | ff, 1.89 V | -40 °C | 408.3 MHz | 1965.2 MHz | 56.9% | 0.05% and 0.00% | 395 / 271 s |
 | ff, 1.89 V | 125 °C | 553.8 MHz | 2052.0 MHz | 31.1% | 0.04% and -0.01% | 389 / 296 s |
 
-The same step run on the first design at ff and 125 °C read +14.9% into band 7 and -8.8% back into band 6, and cost 253 CPU s. The whole ring bench there cost 93 s before the step run. The step run holds about 1.4 us of the ring at 50 steps a cycle and costs 90 to 296 CPU s a temperature end, about 18 CPU minutes over the six. KLU saved 7% on it (235 s), which we left out because KLU stopped the ring bench's operating point at ss and -40 °C before (doc/failures/ring-bench-klu.md), and twice the largest step saved 4% (242 s), because the error control sets most steps.
+The same step run on the first design at ff and 125 °C read +14.9% into band 7 and -8.8% back into band 6, and cost 253 CPU s. The whole ring bench there cost 93 s before the step run was added. The step run holds about 1.4 us of the ring at 50 steps a cycle and costs 90 to 296 CPU s a temperature end, about 18 CPU minutes over the six. On that first design KLU saved 7% of the step run (235 s), which we left out because KLU stopped the ring bench's operating point at ss and -40 °C before (doc/failures/ring-bench-klu.md), and twice the largest step saved 4% (242 s), because the error control sets most steps.
 
 Cycle by cycle, the ring comes within 0.5% of its held frequency 6 to 12 ns after the write into band 7 and within 0.1% after 10 to 18 ns at every end. Back into band 6 it comes within 0.5% after 11 to 15 ns, and the last 0.1% takes 40 to 205 ns, the most at ss and -40 °C, as group 7's plate, now off, settles through its keeper.
 
