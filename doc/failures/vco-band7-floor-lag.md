@@ -27,6 +27,8 @@ The same step run on the first design at ff and 125 °C read +14.9% into band 7 
 
 Cycle by cycle, the ring comes within 0.5% of its held frequency 6 to 12 ns after the write into band 7 and within 0.1% after 10 to 18 ns at every end. Back into band 6 it comes within 0.5% after 11 to 15 ns, and the last 0.1% takes 40 to 205 ns, the most at ss and -40 °C, as group 7's plate, now off, settles through its keeper.
 
+The second sink is parked in standby too, so we reran the drift bench at tt and ss_hot (`signoff sim`, schematic, commit 02af72f). Row ring_drift read 3.3 ppm at tt and 6.0 ppm at ss_hot, against its 100 ppm, and ff_cold was not run.
+
 ## Curves read settled
 
 The model bench's curve ramp now holds each band at the ramp's low end for 40 ns after its write, two reference periods as the search waits, and starts band 0's ramp 90 ns after the wake, once the off plates have settled through their keepers. The model's curves then agree with the ring bench within 0.6% at both ends of every band at all six temperature ends, against up to 47% in band 7 before. These runs took the model bench's curve deck alone on the cells of each ring run above (schematic, development runs outside signoff).
