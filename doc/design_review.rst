@@ -609,3 +609,61 @@ The loop at every corner
      - The README records the clean-clone CI run's wall time and bench CPU.
        The savings tried are in doc/failures/pump-range-bench-cost.md and
        doc/failures/bench-cost.md (pending, ci_budget).
+   * - 47
+     - The retry reran the search that failed. With band 4's curve flat 0.5%
+       off the target the search and its retry kept band 4, cal_fail rose
+       and the loop never relocked, though a neighbouring band would lock.
+     - erodes calibration
+     - At the acquire timer's end the logic reads the sign of the frequency
+       error from the divided count over the timer's 256 periods, and the
+       retry steps one code the way that corrects it. After cal_fail
+       acquisition returns to the search's code (doc/failures/
+       logic-retry-repeats-search.md).
+     - Logic cases lasting_error_fast and lasting_error_slow, each a relock
+       within 20 us of the loss. The first case of the finding, where band
+       4's curve moved alone and the count points away from the band that
+       would lock, stays in as the listed miss
+       lasting_error_band_moved_alone (pending, logic_band_moved_alone).
+   * - 53
+     - A retry that left out the failed code would throw away the only band
+       that reaches, band 7 at ff, 1.89 V and 125 °C with N = 12 to 14 and
+       band 0 at ss, 1.71 V and -40 °C with N = 17 and 18.
+     - blocks the fix of 47
+     - The retry keeps the code when the count shows no error or when the
+       step would pass an end code.
+     - Logic cases only_band7_timer_miss_by_curve, _by_lock_ok and the two
+       band 0 cases, each under a forced timer miss, which keep the end code
+       and lock. tests/test_sequence.py holds the model's retry to the
+       Icarus run.
+   * - 48
+     - A lock flagged on the acquire timer's last edge was thrown away and
+       retried, and cal_fail rose with locked on the retry. The timer was
+       sized from an older model figure.
+     - erodes the lock flag
+     - The timer's expiry leaves out an edge on which lock_detect sets
+       locked, in the RTL and the model alike. The model bench prints its
+       worst acquisition (acquire_cycles, 121 at ss_hot), which the timer's
+       comment and doc/logic.md cite (doc/failures/logic-timer-last-edge.md).
+     - Logic cases lock_on_timer_last_edge, lock_one_edge_before_timer_end,
+       lock_one_edge_after_timer_end and the two retry cases, and
+       tests/test_sequence.py at that edge.
+   * - 49
+     - Band 7 took part of the floor diode's current away, and the change
+       reached the sink only through the floor filter, so for one to two
+       microseconds after a step from band 6 band 7 ran on band 6's floor
+       (549 against 371 MHz at 0.45 V at ff_cold). A search trial, the model
+       bench's ramp and the preset point's bands run read the old band.
+     - erodes the band search
+     - The floor diode carries its current in every band and band 7 steers
+       2 of the sink's 7 um from pbias to a park diode. The model bench
+       holds each band 40 ns before its ramp (doc/failures/
+       vco-band7-floor-lag.md).
+     - Row band_step (at most 0.5%) at both temperature ends of every
+       corner, and the range rows. The pending row band7_curves is gone.
+   * - 50
+     - A second band 7 sink switched off would take about 45 fC off the
+       filtered gate, some 15% of the floor for the filter's 0.2 to 0.3 us.
+     - blocks the fix of 49
+     - The second sink never stops. Its drain is steered, as the floor
+       sink's standby park already was.
+     - Row band_step.
