@@ -14,7 +14,7 @@ Every analog block is hand-written SPICE on the kit's devices, one subcircuit a 
 
 ## Results
 
-All figures come from ngspice on the schematic (nothing is drawn or extracted yet) or from the model fed by schematic runs, in the clean-clone CI run of commit a4363c0, from the bench named in each row. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range, pump, filter, bias start-up, loop and wake rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two. A cell reads not measured where the bench stopped without the figure.
+All figures come from ngspice on the schematic (the drawn pump is not extracted into the benches yet) or from the model fed by schematic runs, in the clean-clone CI run of commit a4363c0, from the bench named in each row. Corners are tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, -40 °C, low R and C). The range, pump, filter, bias start-up, loop and wake rows run at -40 and 125 °C at each corner's process and supply, and the table gives the worse of the two. A cell reads not measured where the bench stopped without the figure.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
