@@ -67,7 +67,7 @@ The loop bench runs at every corner in the split form, for the phase error, the 
 
 The model bench measures every band's curve, the pump, the filter, the dividers' latency and the held nodes' leakage at the corner, then runs the band search as the logic does, the loop from its release, relock from the standby state, the exact sampled loop gain and the jitter estimate (the ring's impulse sensitivity from charge kicks and .noise at frozen points of the cycle, with the pump, filter and reference noise shaped by the loop). doc/phase_noise_tt.png shows the estimate at tt by source. benches/phase_noise_plot.py drew it from a run of `benches/jitter_estimate.py tt` at commit 3912098, before the bank keepers, which takes the drawn filter and the nominal Icp and gives 9.41 ps.
 
-Four rows took three or more recorded attempts each. The static phase error came inside 30 ps at every corner with matched switch drives and 1 pF on the steering node (doc/failures/pump-static-phase-error.md), and at both temperature ends of every corner once the filter's switches were low-Vt (it read +89.0 ps at ss, 1.71 V and -40 °C before). The lowest band reaches below 600 MHz at ff and 125 °C because band 7 steers part of its floor sink to a park diode (doc/failures/vco-range-fast-hot.md), and since neither sink ever stops band 7 reads its own floor from the first count after a step (doc/failures/vco-band7-floor-lag.md). The jitter came from 47 ps to under 10 ps by filtering the ring's floor current and quietening its bias rails (doc/failures/ring-rail-noise.md). The ring's drift after a wake took three keepers and three changes to the floor sink's parking (doc/failures/vco-wake-drift.md). The stretch phase margin now holds at every corner (61.9 degrees worst, at ss_hot, in the CI run of a4363c0), where it read 45.9 degrees at ff_cold before the keepers. Rows not met, and parts not built, stand in signoff/pending with their reasons. `make crossings` ran each block's shortest bench at the range crossings once more, outside CI, on the pump's repaired schematics at commits 158b778 and 24d84ef, whose circuits are the same, before the pump's switches were narrowed, and has not been rerun since (doc/crossings.rst), and every row held at all four crossings, the filter's tracking among them. At ss, 1.71 V and -40 C the power bench had found band 0 not monotonic, because the first oscillator window fell in the bank plates' settling after the wake (doc/failures/oscillator-window-wake.md). `make relock` ran the whole transistor relock after a long standby at commit b3dacc0 (doc/relock.rst, schematic against the model): 1.28 us at tt and 1.62 us at ss_hot, within 3.2% and 6.6% of the model from the same start.
+Four rows took three or more recorded attempts each. The static phase error came inside 30 ps at every corner with matched switch drives and 1 pF on the steering node (doc/failures/pump-static-phase-error.md), and at both temperature ends of every corner once the filter's switches were low-Vt (it read +89.0 ps at ss, 1.71 V and -40 °C before). The lowest band reaches below 600 MHz at ff and 125 °C because band 7 drops part of its floor current (doc/failures/vco-range-fast-hot.md). The jitter came from 47 ps to under 10 ps by filtering the ring's floor current and quietening its bias rails (doc/failures/ring-rail-noise.md). The ring's drift after a wake took three keepers and three changes to the floor sink's parking (doc/failures/vco-wake-drift.md). The stretch phase margin now holds at every corner (61.9 degrees worst, at ss_hot, in the CI run of a4363c0), where it read 45.9 degrees at ff_cold before the keepers. Rows not met, and parts not built, stand in signoff/pending with their reasons. `make crossings` ran each block's shortest bench at the range crossings once more, outside CI, on the pump's repaired schematics at commits 158b778 and 24d84ef, whose circuits are the same, before the pump's switches were narrowed, and has not been rerun since (doc/crossings.rst), and every row held at all four crossings, the filter's tracking among them. At ss, 1.71 V and -40 C the power bench had found band 0 not monotonic, because the first oscillator window fell in the bank plates' settling after the wake (doc/failures/oscillator-window-wake.md). `make relock` ran the whole transistor relock after a long standby at commit b3dacc0 (doc/relock.rst, schematic against the model): 1.28 us at tt and 1.62 us at ss_hot, within 3.2% and 6.6% of the model from the same start.
 
 Op-amp B and the replica run through standby, so op-amp B settles inside the clamp wait (row replica_settled). The bandgap's start-up kick holds until va passes a replica pnp, so icp_ref is within 1% at the earliest release from a 10 us ramp (row bias_start, doc/bias_start.rst). The pump bench sweeps codes 0 to 3 at both temperature ends of every corner, with both sources on vctrl at once so the forced source carries their difference, and opens one op-amp loop at a time.
 
