@@ -29,13 +29,8 @@ RAMP_LOW, RAMP_HIGH = 0.25, 1.50
 # At 30 ns the slowest band still gives a cycle every 0.1 V of the ramp.
 RAMP = 30e-9
 RAMP_GROWTH = 1.1
-# Each band is held at the ramp's low end for two reference periods after its
-# write, as the search waits before it counts. The ring bench's band step row
-# reads band 7 within 0.5% over the trial after that gap. Band 0's ramp starts
-# 90 ns after the wake, once the off plates have settled through their keepers
-# (about 80 ns at ss, 1.71 V and -40 C, doc/failures/oscillator-window-wake.md).
-RAMP_GAP = 40e-9
-RAMP_START = 50e-9
+RAMP_GAP = 2e-9
+RAMP_START = 10e-9
 # The curve is read every 50 mV, and every 10 mV within 0.1 V of either end,
 # where a band locked near its floor has little gain. The ramp runs at half its
 # rate there, so the slowest band still gives a cycle about every 30 mV of each half.

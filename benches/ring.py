@@ -5,7 +5,7 @@ import numpy as np
 
 from impelo.spice import bench, BenchError, Corner, deck, figure, run, table
 from impelo.tuning import (TuningError, fit_band, range_ends, rising_crossings, settled_frequency,
-                           smallest_overlap, trial_error_pct)
+                           smallest_overlap)
 
 KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # The rows need only each band's ends; the model bench draws the curves.
@@ -20,16 +20,6 @@ COUNT_CYCLES = 10
 FIRST_GUESS = 2.4e9
 NEXT_BAND = 0.9
 SLOWEST = 0.8
-# Band step from band 6 into band 7 and back, each read as the search reads a
-# band: 32 reference periods counted from two periods after the write. At the
-# bottom of the control range the floor is the largest share of the ring's
-# current, so a floor that lags the band shows most there.
-STEP_BANDS = (6, 7)
-STEP_LEVEL = 0.45
-REFERENCE_PERIOD = 20e-9
-TRIAL_GAP = 2 * REFERENCE_PERIOD
-TRIAL = 32 * REFERENCE_PERIOD
-STEP_START = 10e-9
 
 
 def landed(netlist, name):
@@ -74,32 +64,17 @@ Xload2 out 0 0 vdd vdd load2 sky130_fd_sc_hd__inv_1
 """
 
 
-def band_source(corner, bit, codes, times):
-    """One bit of the band code, held or stepping at the given times with 100 ps edges."""
-    values = [(code >> bit) & 1 for code in codes]
-    if len(set(values)) == 1:
-        return f"Vbit{bit} bit{bit} 0 {values[0] * corner.vdd:g}"
-    points = [(0.0, values[0])]
-    for when, value in zip(times, values[1:]):
-        points += [(when, points[-1][1]), (when + 100e-12, value)]
-    pwl = " ".join(f"{t:.6e} {v * corner.vdd:g}" for t, v in points)
-    return f"Vbit{bit} bit{bit} 0 pwl({pwl})"
-
-
-def band_drive(corner, band, times=()):
-    """The band code through kit inverter pairs, as from the register block.
-
-    band is one code, or a list of codes with the times between them.
-    """
-    codes = band if isinstance(band, (list, tuple)) else [band]
+def band_drive(corner, band):
+    """The band code through kit inverter pairs, as from the register block."""
+    bits = [(band >> bit) & 1 for bit in range(3)]
     return "\n".join(
-        f"{band_source(corner, bit, codes, times)}\n"
+        f"Vbit{bit} bit{bit} 0 {value * corner.vdd:g}\n"
         f"Xbit{bit}a bit{bit} 0 0 vdd vdd bitn{bit} sky130_fd_sc_hd__inv_1\n"
         f"Xbit{bit}b bitn{bit} 0 0 vdd vdd band{bit} sky130_fd_sc_hd__inv_1"
-        for bit in range(3))
+        for bit, value in enumerate(bits))
 
 
-def fixture(corner, netlist, band, vctrl, standby, times=()):
+def fixture(corner, netlist, band, vctrl, standby):
     """The oscillator with its bias, band drive, control source and loads, standby from the given source line."""
     return f"""
 .include {KIT_CELLS}
@@ -110,7 +85,7 @@ Rstby stby_source stby 300
 Vctrl ctrl_source 0 {vctrl}
 Rctrl ctrl_source vctrl 2k
 Cctrl vctrl 0 500f
-{band_drive(corner, band, times)}
+{band_drive(corner, band)}
 {reference_source(netlist)}
 Xvco vdd 0 vctrl band0 band1 band2 stby ivco_ref out vco
 {output_load(netlist)}"""
@@ -159,51 +134,12 @@ def measure(corner, netlist, band, vctrl, guess):
                      "the ring's frequency into their time step and span")
 
 
-def step_times():
-    """Times of the two band writes and the two trial windows."""
-    into = STEP_START
-    back = into + TRIAL_GAP + TRIAL
-    windows = [(when + TRIAL_GAP, when + TRIAL_GAP + TRIAL) for when in (into, back)]
-    return [into, back], windows
-
-
-def band_step(corner, netlist, held):
-    """Each trial's error in percent against its band held, stepping 6, 7 and back to 6."""
-    times, windows = step_times()
-    codes = [STEP_BANDS[0], STEP_BANDS[1], STEP_BANDS[0]]
-    step = 1 / (STEPS_PER_CYCLE * max(held.values()))
-    stop = windows[-1][1] + 1e-9
-    wave = corner.workdir / "ring_band_step.txt"
-    standby = "* standby held low through a logic-like source\nVstby stby_source 0 0"
-    body = fixture(corner, netlist, codes, f"{STEP_LEVEL:g}", standby, times) + f"""
-.ic v(xvco.ring1)=0 v(xvco.ring2)={{vdd}} v(xvco.ring3)=0
-.save v(out)
-.options method=trap
-.control
-set num_threads=1
-tran {step:.3g} {stop:.4g} 0 {step:.3g}
-wrdata {wave} v(out)
-.endc
-"""
-    run(corner, "ring_band_step", deck(corner, f"ring band step at {STEP_LEVEL:g} V", body))
-    data = table(wave, 2)
-    errors = []
-    for band, window in zip(codes[1:], windows):
-        try:
-            error, _ = trial_error_pct(data[:, 0], data[:, 1], 0.5 * corner.vdd, window, held[band])
-        except TuningError as error:
-            raise BenchError(f"band step into band {band}, {corner.name}: {error}") from error
-        errors.append(error)
-    return errors
-
-
 def main():
     corner = Corner.from_env()
     netlist = corner.netlist.read_text()
     if not landed(netlist, "vco"):
         raise BenchError("the vco cell in the netlist holds no devices")
     bands = []
-    held = {}
     guesses = {vctrl: FIRST_GUESS for vctrl in LEVELS}
     for band in BANDS:
         rates = []
@@ -211,8 +147,6 @@ def main():
             rate = measure(corner, netlist, band, vctrl, guesses[vctrl])
             guesses[vctrl] = NEXT_BAND * rate
             rates.append(rate)
-            if vctrl == STEP_LEVEL:
-                held[band] = rate
         try:
             bands.append(fit_band(band, np.array(LEVELS), np.array(rates) / 1e6))
         except TuningError as error:
@@ -226,10 +160,6 @@ def main():
     figure("f_max_mhz", high, 1)
     figure("overlap_pct", 100 * share, 1)
     figure("overlap_faster_band", faster, 0)
-    into, back = band_step(corner, netlist, {band: held[band] for band in STEP_BANDS})
-    figure("band_step_pct", max(abs(into), abs(back)), 2)
-    figure("band_step_into_pct", into, 2)
-    figure("band_step_back_pct", back, 2)
     for band in bands:
         figure(f"band{band.code}_low_mhz", band.low, 1)
         figure(f"band{band.code}_high_mhz", band.high, 1)

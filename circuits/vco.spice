@@ -7,15 +7,14 @@ Xstbyn_p stby_n stby vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 
 * floor current from ivco_ref
 * The floor sets the bottom of each band and grows by half from cold to hot with the
-* bias. Band 7 takes part of it away, so the lowest band still reaches below 600 MHz at
-* ff and 125 C while the other bands keep the whole floor. The floor diode and its
+* bias. We drop part of it in band 7, so the lowest band still reaches below 600 MHz
+* at ff and 125 C while the other bands keep the whole floor. The floor diode and its
 * filter keep running in standby, so the filter is settled at the wake.
-* The floor diode carries the same current in every band and band 7 steers a second
-* sink's drain away from pbias instead. Switching the diode's own current moved the
-* filtered gate, so band 7 ran on band 6's floor for the filter's microsecond.
 Xpref ivco_ref ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=1 ad=1.421 as=1.421 pd=10.38 ps=10.38  ; 40 uA diode, long for matching, 4.9 for the floor the bands were set with
-Xpfloor nfloor ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=7.7 l=1 ad=2.233 as=2.233 pd=16.98 ps=16.98  ; 77 uA in every band, the floor bands 0 to 6 were set with
-Xnfloor_d nfloor nfloor vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; floor diode, large as the sinks
+Xpfloor nfloor ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; 45 uA in every band
+Xpfloor_upper pfloor_u ivco_ref vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.78 ps=6.78  ; 32 uA more in bands 0 to 6
+Xpfloor_band nfloor therm7 pfloor_u vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; band switch, small drop
+Xnfloor_d nfloor nfloor vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; floor diode, large as the sink
 * floor filter
 * The floor carries no vctrl, so we filter the sink's gate with two RC sections near 0.8 MHz,
 * which take the noise of the beta multiplier, ivco_ref and the floor mirrors off the band
@@ -26,28 +25,16 @@ Xrfloor1 nfloor nfloor_f1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=15  ; about 11
 Xcfloor1 nfloor_f1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF, 0.2 us
 Xrfloor2 nfloor_f1 nfloor_f vss sky130_fd_pr__res_xhigh_po w=0.35 l=60  ; about 440 kOhm, four times the first so it loads it little
 Xcfloor2 nfloor_f vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15  ; 0.45 pF, 0.2 us
-* Two sinks share the filtered gate, 7 um in all as the one sink the bands were set with.
-Xnfloor_m floor_sink nfloor_f vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=12.58 ps=12.58  ; floor of every band, 5 gives band 7 the 46 uA it was set with at ff and 125 C
-Xnfloor_band band_sink nfloor_f vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; the rest of the floor in bands 0 to 6
-* The sinks keep their current in standby and we steer it away from pbias, because stopping
-* a sink moved its gate through its own capacitance and the floor took the filter's time to
-* return. Each is parked in a diode like pbias's, so its drain stays within a few mV of its
+Xnfloor_m floor_sink nfloor_f vss vss sky130_fd_pr__nfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58  ; floor sink, large for flicker, 7:8 for the floor the bands were set with
+* The sink keeps its current in standby and we steer it away from pbias, because stopping
+* it moved its gate through its own capacitance and the floor took the filter's time to
+* return. It is parked in a diode like pbias's, so its drain stays within a few mV of its
 * running level at mid-rail. Parked at vdd, the drain stepped 40 to 80 mV at every wake,
 * which kicked the filtered gate through the sink's overlap capacitance, and the ring
 * drifted by 70 to 90 ppm over the following microsecond.
 Xnfloor_run pbias stby_n floor_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; into pbias when awake
 Xnfloor_park floor_park stby floor_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; into the replica in standby, the same drop as the run switch
-Xpfloor_park floor_park floor_park vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.3 l=0.5 ad=1.247 as=1.247 pd=10.18 ps=10.18  ; pbias's diode scaled to this sink, 5/7 of the 6 um that parked the whole floor at mid-rail
-* The second sink is never stopped. Band 7 and standby steer it to its own park.
-Xnband_run pbias band_run band_sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; into pbias in bands 0 to 6, about the first sink's drop at its share of the current
-Xnband_park7 band_park therm7 band_sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; parked in band 7, the run switch's drop
-Xnband_parks band_park stby band_sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; parked in standby, the run switch's drop
-Xpband_park band_park band_park vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.5 ad=0.493 as=0.493 pd=4.18 ps=4.18  ; pbias's diode scaled to this sink, 2/7 of the same 6 um
-* band_run is low in band 7 or standby, a minimum NOR with its series pair widened as in the decoder
-Xbrun_n7 band_run therm7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbrun_ns band_run stby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbrun_ps brun_a stby vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xbrun_p7 band_run therm7 brun_a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xpfloor_park floor_park floor_park vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; pbias's diode scaled to the floor alone, 6 centres it at mid-rail at every corner
 
 * control to current
 Xnv pbias vctrl vdeg vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; wide for a low turn-on, long for flicker
@@ -277,7 +264,7 @@ Xt7n2 thermn7 band2 t7b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0
 Xt7p0 thermn7 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt7p1 thermn7 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt7p2 thermn7 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* bank switch drivers, three switches each and the floor steering on therm7
+* bank switch drivers, three switches each and the floor switch on therm7
 Xtd1n therm1 thermn1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xtd1p therm1 thermn1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xtd2n therm2 thermn2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

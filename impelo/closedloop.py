@@ -12,10 +12,6 @@ PERIOD = 1 / F_REF
 REF_DELAY = 5e-9
 
 MID_RAIL = 0.875
-# Each band is read 15 to 30 ns after its write. Band 7 comes within 0.5% of
-# its held frequency 6 to 12 ns after a write from band 6 at every corner's
-# temperature ends, now that the floor filter keeps its level in every band
-# (doc/failures/vco-band7-floor-lag.md).
 BAND_DWELL = 30e-9
 CURVE_POINTS = np.round(np.linspace(0.45, 1.3, 10), 3)
 # A bench that needs only the preset level runs three points of the chosen

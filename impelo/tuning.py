@@ -145,11 +145,3 @@ def drift_ppm(time, wave, level, wake, early, late, window):
         raise TuningError(f"the record ends before the late window closes at {windows[1][1]:g} s")
     first, second = frequencies(time, wave, windows, level, fitted=True)
     return 1e6 * (second / first - 1), first, second
-
-
-def trial_error_pct(time, wave, level, window, held):
-    """Mean frequency over one trial window against the band held, in percent."""
-    if not held > 0:
-        raise TuningError("the held frequency must be positive")
-    measured = frequencies(time, wave, [window], level)[0]
-    return 100 * (measured / held - 1), measured

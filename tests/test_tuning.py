@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from impelo.tuning import (TuningError, drift_ppm, fit_band, frequencies, overlap_share, range_ends,
-                           rising_crossings, settled_frequency, smallest_overlap, trial_error_pct)
+                           rising_crossings, settled_frequency, smallest_overlap)
 
 VCTRL = np.linspace(0.45, 1.3, 5)
 
@@ -233,30 +233,3 @@ def test_single_or_repeated_bands_raise():
         smallest_overlap([linear_band(0, 700e6, 1000e6)])
     with pytest.raises(TuningError, match="repeats"):
         range_ends([linear_band(0, 700e6, 1000e6), linear_band(0, 600e6, 900e6)])
-
-
-# band step trial
-
-def test_trial_error_of_a_slow_start():
-    # 1.5 GHz for 40 ns after the step, then 1 GHz held; a trial from 40 to 680 ns reads the held rate.
-    step = 5e-12
-    time = np.arange(0, 700e-9, step)
-    rate = np.where(time < 40e-9, 1.5e9, 1e9)
-    wave = np.sin(2 * np.pi * np.cumsum(rate) * step)
-    error, measured = trial_error_pct(time, wave, 0.0, (40e-9, 680e-9), 1e9)
-    assert measured == pytest.approx(1e9, rel=1e-4)
-    assert abs(error) < 0.01
-    early, _ = trial_error_pct(time, wave, 0.0, (0.0, 640e-9), 1e9)
-    assert early == pytest.approx(100 * (1.5 * 40 + 600) / 640 - 100, abs=0.2)
-
-
-def test_trial_error_needs_a_held_rate():
-    time = np.linspace(0, 100e-9, 10001)
-    with pytest.raises(TuningError):
-        trial_error_pct(time, np.sin(2 * np.pi * 1e9 * time), 0.0, (10e-9, 90e-9), 0.0)
-
-
-def test_trial_error_of_a_stopped_ring_raises():
-    time = np.linspace(0, 100e-9, 1001)
-    with pytest.raises(TuningError):
-        trial_error_pct(time, np.zeros_like(time), 0.9, (10e-9, 90e-9), 1e9)

@@ -44,4 +44,3 @@ With attempt 2 the ring bench gives these figures on the schematic (signoff sim,
 
 At the four crossings of benches/crossings.py the same design gives 504.2 MHz at the bottom for ff at 1.71 V and 125 °C, and 985.2 MHz at the top for ss at 1.71 V and -40 °C, with overlaps of 44.7 to 56.2%.
 
-Band 7 now takes its share of the floor away by steering a second sink off pbias, not by switching the diode's upper branch, because the switched branch reached the ring only through the floor filter (doc/failures/vco-band7-floor-lag.md).
