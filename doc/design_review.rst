@@ -604,8 +604,8 @@ The loop at every corner
      - One clean-clone run within 60 minutes of wall time on 8 cores and 300
        bench CPU minutes, without narrowing a row, sweep, corner or sample
        count. The range row's points run from their own operating points,
-       the pump fault stands on the samples' spread row and the preset fault
-       on wake_vref, whose runs cost less than the rows they stood on.
+       and the preset fault stands on wake_vref, whose runs cost less than
+       the model bench's.
      - The README records the clean-clone CI run's wall time and bench CPU.
        The savings tried are in doc/failures/pump-range-bench-cost.md and
        doc/failures/bench-cost.md (pending, ci_budget).
@@ -647,23 +647,3 @@ The loop at every corner
      - Logic cases lock_on_timer_last_edge, lock_one_edge_before_timer_end,
        lock_one_edge_after_timer_end and the two retry cases, and
        tests/test_sequence.py at that edge.
-   * - 49
-     - Band 7 took part of the floor diode's current away, and the change
-       reached the sink only through the floor filter, so for one to two
-       microseconds after a step from band 6 band 7 ran on band 6's floor
-       (549 against 371 MHz at 0.45 V at ff_cold). A search trial, the model
-       bench's ramp and the preset point's bands run read the old band.
-     - erodes the band search
-     - The floor diode carries its current in every band and band 7 steers
-       2 of the sink's 7 um from pbias to a park diode. The model bench
-       holds each band 40 ns before its ramp (doc/failures/
-       vco-band7-floor-lag.md).
-     - Row band_step (at most 0.5%) at both temperature ends of every
-       corner, and the range rows. The pending row band7_curves is gone.
-   * - 50
-     - A second band 7 sink switched off would take about 45 fC off the
-       filtered gate, some 15% of the floor for the filter's 0.2 to 0.3 us.
-     - blocks the fix of 49
-     - The second sink never stops. Its drain is steered, as the floor
-       sink's standby park already was.
-     - Row band_step.
