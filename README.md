@@ -25,8 +25,8 @@ All figures come from ngspice on the schematic (the drawn pump is not extracted 
 | Pump mismatch over 0.45 to 1.3 V, worst of codes 0 to 3 (%) | at most 1 | 0.061 | 0.037 | 0.086 | pump |
 | Pump mismatch, worst of 20 samples at code 1 (stretch, %) | at most 3 | 2.440 |  |  | pump |
 | Filter tracking, slowest fraction removed a period over Cs/(Cs+Ch) (scf_tracking) | at least 0.5 | 0.973 | 0.697 | 1.009 | pump |
-| Static phase error over the range from the pump's net charge (ps, pump_phase_error) | at most 30 | 12.82 | not measured | 26.66 | pump_range |
-| Op-amp A's offset, implied static phase error, worst of 20 samples (ps) | at most 19 | 7.40 |  |  | pump_range |
+| Static phase error over the range from the pump's net charge (ps, pump_phase_error) | at most 30 | 12.83 | 13.15 | 26.64 | pump_range (CI run of 122066f) |
+| Op-amp A's offset, implied static phase error, worst of 20 samples (ps) | at most 19 | 7.54 |  |  | pump_range (CI run of 122066f) |
 | Whole transistor loop locks (lock_typical, lock) | 1 | 1 | 1 | 1 | lock |
 | Static phase error, settled (ps) | at most 30 | 8.37 | 17.20 | 4.68 | loop |
 | Static phase error at tt, the share beside op-amp A's offset (ps) | at most 11 | 8.37 |  |  | loop |
@@ -77,7 +77,7 @@ The pump_range bench reads the static phase error from the pump's net charge a p
 
 ### CI time
 
-`make signoff` runs at most six benches at once. The clean-clone CI run of commit a4363c0 took 71.6 minutes of wall time on 8 cores and 406.0 bench CPU minutes (the sum of every bench run's final cpu_s line, 364.5 for the benches and 41.6 for the three faults), over the 60 minutes and 300 CPU minutes (signoff/pending, ci_budget). By bench it took the pump_range bench 139.3 CPU minutes (six runs of 1057 to 1223 s and 20 samples, 43.4 minutes), the loop bench 61.4 over six runs, the lock bench 48.6 over three corners, the drift bench 36.5, the pump bench 26.0 with its samples, the model bench 19.8, the ring bench 12.6, the standby bench 8.4, the preset bench 6.4 and the power bench 5.2. The savings tried on every bench are in doc/failures/pump-range-bench-cost.md and doc/failures/bench-cost.md. ngspice keeps a transient's options through a resume, so a coarse approach cannot be followed by fine windows in one run, and every option that saved steps (chgtol, bypass, gear, a longer step limit) moved a figure by more than its row's margin allows. The narrow pump switches took about a fifth off the pump and range benches. The clean-clone CI run of commit 08b915e took 36.7 minutes and 185.4 CPU minutes, before the loop rows ran at both temperature ends and before the filter, range, wake and offset rows.
+`make signoff` runs at most six benches at once. The last clean-clone CI run, of commit 122066f, took 60.8 minutes of wall time on 8 cores and 349.8 bench CPU minutes (the sum of every bench run's final cpu_s line, 340.5 for the benches and 9.3 for the faults), and ended SIGNOFF FAIL, so it is not the run of the present commit. Three of its items failed. The loop bench at ss_hot and -40 °C did not settle its N = 17 run (mean -10.44 ps against a balance of -13.44 ps), the model bench's bandwidth at tt read 2.432 MHz against 2.4 (its all-band phase margin 44.4 degrees, stretch), and the pump fault did not fail pump_mismatch_spread, a stretch row whose miss does not fail. The first two came with band 7's new floor and the model bench's settled curves, which we took back out of this line; the pump fault stands on pump_mismatch again. After those changes we ran the faults, the model bench at tt and the loop bench at ss_hot and -40 °C (signoff/pending, ci_budget, gives their figures), but not the whole of CI. By bench that run took the pump_range bench 111.8 CPU minutes (six runs of 723 to 805 s and 20 samples, 36.0 minutes), the loop bench 48.1 over its five finished runs, the lock bench 46.5, the drift bench 34.6, the ring bench 32.6 with its band step run, the pump bench 26.0 with its samples, the model bench 21.4, the standby bench 7.5, the preset bench 6.9 and the power bench 4.7. The clean-clone CI run of commit a4363c0 took 71.6 minutes and 406.0 CPU minutes, and pump_range's points, each now run from its own operating point, saved about 46 of them. Both are over the 60 minutes and 300 CPU minutes (signoff/pending, ci_budget). The savings tried on every bench are in doc/failures/pump-range-bench-cost.md and doc/failures/bench-cost.md. ngspice keeps a transient's options through a resume, so a coarse approach cannot be followed by fine windows in one run, and every option that saved steps (chgtol, bypass, gear, a longer step limit) moved a figure by more than its row's margin allows.
 
 ## Use
 
