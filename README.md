@@ -48,7 +48,7 @@ All figures come from ngspice on the schematic (the drawn pump is not extracted 
 | Output bits unknown after reset | 0 | 0 |  |  | logic |
 | Power at N = 18, buffer and load included (mW) | at most 14 | 4.692 |  |  | power |
 
-The lock bench is the main job. It runs the whole transistor loop at every corner from its preset band and vctrl, released as the sequencer will: pfd_en rises 0.3 ns after a reference edge and the first divided edge lags the next reference edge by 1 ns. div_rst falls at one fixed time, so the corner's divider latency and the ring's phase when it falls place that first edge, in steps of a whole oscillator period. A 130 ns pre-run of the same deck finds the edge, and the main run moves the reference and pfd_en by the difference (the reference is free in phase). The bench fails when the first error is not 1 ns within 0.2 ns. The run pauses half a period after every reference edge and checks the bench's own lock criterion on the last edge pair (20 edges in a row within 100 ps), and once it holds it runs 22 periods more and stops. The 20 edges after the flag give a tracking error, which is not yet the static phase error: `make lock-long` runs the same deck for 6 us at tt outside CI, and at commit b9272a3 it settled at -8.81 ps where the lock bench read -21.1 ps (doc/datasheet.rst). It also runs sf at 1.71 V and -40 °C with N = 18, which settled at -8.75 ps on the circuits of commit 07a6a0e, and fs at 1.89 V and 125 °C with N = 12. doc/lock_transient.png (written by benches/lock_plot.py from the waveforms at tt of the clean-clone CI run of e62df8f) shows the tt run.
+The lock bench is the main job. It runs the whole transistor loop at every corner from its preset band and vctrl, released as the sequencer will: pfd_en rises 0.3 ns after a reference edge and the first divided edge lags the next reference edge by 1 ns. div_rst falls at one fixed time, so the corner's divider latency and the ring's phase when it falls place that first edge, in steps of a whole oscillator period. A 130 ns pre-run of the same deck finds the edge, and the main run moves the reference and pfd_en by the difference (the reference is free in phase). The bench fails when the first error is not 1 ns within 0.2 ns. The run pauses half a period after every reference edge and checks the bench's own lock criterion on the last edge pair (20 edges in a row within 100 ps), and once it holds it runs 22 periods more and stops. The 20 edges after the flag give a tracking error, which is not yet the static phase error: `make lock-long` runs the same deck for 6 us at tt outside CI, and at commit b9272a3 it settled at -8.81 ps where the lock bench read -21.1 ps (doc/datasheet.rst). It also runs sf at 1.71 V and -40 °C with N = 18, which settled at -8.75 ps on the circuits of commit 07a6a0e, and fs at 1.89 V and 125 °C with N = 12, which settled at -0.23 ps in band 6 on the circuits of commit 122066f. doc/lock_transient.png (written by benches/lock_plot.py from the waveforms at tt of the clean-clone CI run of e62df8f) shows the tt run.
 
 | Lock bench, CI run of a4363c0 | tt | ss_hot | ff_cold |
 |---|---|---|---|
