@@ -150,8 +150,8 @@ def main():
     outcome, log = cocotb_cases(workdir)
 
     for name in CASES:
-        listed = f" (listed miss, signoff/pending {LISTED_MISSES[name]})" if name in LISTED_MISSES else ""
-        print(f"case {name} {'passed' if outcome[name] else 'missed'}{listed}")
+        mark = f" (listed miss, signoff/pending {LISTED_MISSES[name]})" if name in LISTED_MISSES else ""
+        print(f"case {name} {'passed' if outcome[name] else 'missed'}{mark}")
     for line in log.read_text().splitlines():
         if "INFO" in line and "cocotb.pll_ctrl" in line:
             print(line.split("cocotb.pll_ctrl", 1)[1].strip())
