@@ -10,7 +10,7 @@ Impelo is a 600 to 900 MHz integer-N charge-pump PLL on SKY130 at 1.8 V. It is t
  BIAS (beta multiplier, start-up, bandgap pump reference) ─► every analog block
 ```
 
-Every analog block is hand-written SPICE on the kit's devices, one subcircuit a file in circuits/, and the loop closes on transistors in ngspice. The control logic is synthesisable SystemVerilog in rtl/, checked by the logic bench around a Python loop plant (doc/logic.md). The model bench gives the sampled loop model its parameters from short transistor runs at each corner and prints cold lock with the band search, relock after standby, phase margin, bandwidth and jitter (doc/model.md). The pump is drawn by layout/cp.py (`make layout`, doc/cp_layout.png), clean in both DRC decks but not yet matched by LVS nor extracted into the benches, and the logic has not been through the stock flow (see signoff/pending).
+Every analog block is hand-written SPICE on the kit's devices, one subcircuit a file in circuits/, and the loop closes on transistors in ngspice. The control logic is synthesisable SystemVerilog in rtl/, checked by the logic bench around a Python loop plant (doc/logic.md). The model bench gives the sampled loop model its parameters from short transistor runs at each corner and prints cold lock with the band search, relock after standby, phase margin, bandwidth and jitter (doc/model.md). The pump is drawn by layout/cp.py (`make layout`, doc/cp_layout.png), clean in both DRC decks but not yet matched by LVS nor extracted into the benches, and on its extraction the loop fails the static phase error row and is never flagged as locked. The logic has not been through the stock flow (see signoff/pending).
 
 ## Results
 
