@@ -77,7 +77,7 @@ The pump_range bench reads the static phase error from the pump's net charge a p
 
 ### CI time
 
-`make signoff` runs at most six benches at once. The last clean-clone CI run, of commit 122066f, took 60.8 minutes of wall time on 8 cores and 349.8 bench CPU minutes (the sum of every bench run's final cpu_s line, 340.5 for the benches and 9.3 for the faults), and ended SIGNOFF FAIL, so it is not the run of the present commit. Three of its items failed. The loop bench at ss_hot and -40 °C did not settle its N = 17 run (mean -10.44 ps against a balance of -13.44 ps), the model bench's bandwidth at tt read 2.432 MHz against 2.4 (its all-band phase margin 44.4 degrees, stretch), and the pump fault did not fail pump_mismatch_spread, a stretch row whose miss does not fail. The first two came with band 7's new floor and the model bench's settled curves, which we took back out of this line; the pump fault stands on pump_mismatch again. After those changes we ran the faults, the model bench at tt and the loop bench at ss_hot and -40 °C (signoff/pending, ci_budget, gives their figures), but not the whole of CI. By bench that run took the pump_range bench 111.8 CPU minutes (six runs of 723 to 805 s and 20 samples, 36.0 minutes), the loop bench 48.1 over its five finished runs, the lock bench 46.5, the drift bench 34.6, the ring bench 32.6 with its band step run, the pump bench 26.0 with its samples, the model bench 21.4, the standby bench 7.5, the preset bench 6.9 and the power bench 4.7. The clean-clone CI run of commit a4363c0 took 71.6 minutes and 406.0 CPU minutes, and pump_range's points, each now run from its own operating point, saved about 46 of them. Both are over the 60 minutes and 300 CPU minutes (signoff/pending, ci_budget). The savings tried on every bench are in doc/failures/pump-range-bench-cost.md and doc/failures/bench-cost.md. ngspice keeps a transient's options through a resume, so a coarse approach cannot be followed by fine windows in one run, and every option that saved steps (chgtol, bypass, gear, a longer step limit) moved a figure by more than its row's margin allows.
+`make signoff` runs at most six benches at once, and the faults run after the spec items. The last clean-clone CI run, of commit 06de0a5 (the present commit differs from it only in this paragraph and in signoff/pending's ci_budget), took 70.9 minutes of wall time on 8 cores (56.5 for the spec items and 14.0 for the faults) and 401.5 bench CPU minutes, the sum of every bench run's final cpu_s line (360.3 for the benches and 41.2 for the faults' patched runs). It ended SIGNOFF OPEN with 28 of 31 spec items passed and the three flow rows open as signoff/pending lists them, and the faults check caught all three faults. Every cell of the Results table read the same in it. By bench it took pump_range 154.2 CPU minutes (six runs of 1019 to 1125 s and 20 samples, 46.6 minutes), the loop bench 53.0, the lock bench 41.2, the drift bench 34.2, the pump bench 30.0 with its samples, the model bench 17.1, the ring bench 11.1, the standby bench 9.0, the preset bench 6.1 and the power bench 4.0. The pump fault took 27.5, the preset fault 13.4 and the logic fault 0.3. The same pump_range deck took 111.8 CPU minutes in the clean-clone run of 122066f (60.8 minutes of wall time and 349.8 CPU minutes), so a bench's CPU seconds can move by over a third from one run to the next. The run is over the 60 minutes and 300 CPU minutes (signoff/pending, ci_budget). The savings tried on every bench are in doc/failures/pump-range-bench-cost.md and doc/failures/bench-cost.md. ngspice keeps a transient's options through a resume, so a coarse approach cannot be followed by fine windows in one run, and every option that saved steps (chgtol, bypass, gear, a longer step limit) moved a figure by more than its row's margin allows.
 
 ## Use
 
