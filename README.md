@@ -77,7 +77,7 @@ The pump_range bench reads the static phase error from the pump's net charge a p
 
 ### CI time
 
-`make signoff` runs at most six benches at once, and the faults run after the spec items. The last clean-clone CI run, of commit 06de0a5 (the present commit differs from it only in this paragraph and in signoff/pending's ci_budget), took 70.9 minutes of wall time on 8 cores (56.5 for the spec items and 14.0 for the faults) and 401.5 bench CPU minutes, the sum of every bench run's final cpu_s line (360.3 for the benches and 41.2 for the faults' patched runs). It ended SIGNOFF OPEN with 28 of 31 spec items passed and the three flow rows open as signoff/pending lists them, and the faults check caught all three faults. Every cell of the Results table read the same in it. By bench it took pump_range 154.2 CPU minutes (six runs of 1019 to 1125 s and 20 samples, 46.6 minutes), the loop bench 53.0, the lock bench 41.2, the drift bench 34.2, the pump bench 30.0 with its samples, the model bench 17.1, the ring bench 11.1, the standby bench 9.0, the preset bench 6.1 and the power bench 4.0. The pump fault took 27.5, the preset fault 13.4 and the logic fault 0.3. The same pump_range deck took 111.8 CPU minutes in the clean-clone run of 122066f (60.8 minutes of wall time and 349.8 CPU minutes), so a bench's CPU seconds can move by over a third from one run to the next. The run is over the 60 minutes and 300 CPU minutes (signoff/pending, ci_budget). The savings tried on every bench are in doc/failures/pump-range-bench-cost.md and doc/failures/bench-cost.md. ngspice keeps a transient's options through a resume, so a coarse approach cannot be followed by fine windows in one run, and every option that saved steps (chgtol, bypass, gear, a longer step limit) moved a figure by more than its row's margin allows.
+`make signoff` runs at most six benches at once, and the faults run after the spec items. The last clean-clone CI run, of commit 6504785 (the present commit differs from it only in this paragraph and in signoff/pending's ci_budget), took 86.0 minutes of wall time on 8 cores (72.8 for the spec items and 12.7 for the faults) and 507.4 bench CPU minutes, the sum of every bench run's final cpu_s line (470.6 for the benches and 36.9 for the faults' patched runs). It ended SIGNOFF OPEN with the lock check passed, 28 of 31 spec items passed and the three flow rows open as signoff/pending lists them, and the faults check caught all three faults. Every cell of the Results table read the same in it. By bench it took pump_range 149.1 CPU minutes (six runs of 937 to 1118 s and 20 samples, 44.8 minutes), the loop bench 90.2, the lock bench 78.1, the drift bench 48.3, the pump bench 33.4 with its samples, the model bench 25.2, the ring bench 15.4, the standby bench 13.6, the preset bench 10.2 and the power bench 6.7. The pump fault took 25.0, the preset fault 11.5 and the logic fault 0.4. The clean-clone run of 06de0a5 just before it, on the same circuits and benches, read every figure the same and took 70.9 minutes and 401.5 CPU minutes (the loop bench 53.0 and the lock bench 41.2), and the same pump_range deck took 111.8 CPU minutes in the run of 122066f, so a bench's CPU seconds can move by over a half from one run to the next. The run is over the 60 minutes and 300 CPU minutes (signoff/pending, ci_budget). The savings tried on every bench are in doc/failures/pump-range-bench-cost.md and doc/failures/bench-cost.md. ngspice keeps a transient's options through a resume, so a coarse approach cannot be followed by fine windows in one run, and every option that saved steps (chgtol, bypass, gear, a longer step limit) moved a figure by more than its row's margin allows.
 
 ## Use
 
